@@ -1,0 +1,5 @@
+import sys
+
+from tensyn.cli import main
+
+sys.exit(main())
