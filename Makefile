@@ -1,0 +1,35 @@
+# tensyn: the steps of the flow for the block ota5t.
+# `make demo` builds the views and the layout and prints the tt figures; `make test` runs the unit tests and
+# the sign-off (`signoff run`, whose last line SIGNOFF PASS is the only sign-off).
+PYTHON ?= python3
+DESIGN := designs/ota5t
+CELL := ota5t
+
+.PHONY: setup views commit-views layout signoff test demo clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -e .
+
+views:
+	$(PYTHON) -m tensyn views $(DESIGN) --out build/views
+
+# Copy the generated views that are committed; [[rebuilt]] in signoff/ota5t.toml holds them equal to build/views.
+commit-views: views
+	cp build/views/$(CELL).sch build/views/$(CELL).sym build/views/$(CELL).spice $(DESIGN)/
+	cp build/views/$(CELL)_params.spice benches/
+
+layout:
+	$(PYTHON) -m tensyn layout $(DESIGN)/design.toml --out build/gds/$(CELL).gds
+
+signoff: views layout
+	signoff run signoff/$(CELL).toml
+
+test: views layout
+	$(PYTHON) -m pytest -q
+	signoff run signoff/$(CELL).toml
+
+demo: views layout
+	@for b in ac noise power bias; do signoff sim signoff/$(CELL).toml $$b --corner tt | grep -v '^row '; done
+
+clean:
+	rm -rf build
