@@ -49,6 +49,14 @@ def check(rec, where="design"):
         names.add(name)
         model = dev.get("model")
         pins = dev.get("pins", {})
+        for key in ("l_um", "w_um"):
+            if key in dev and (isinstance(dev[key], bool) or not isinstance(dev[key], (int, float))):
+                raise DesignError(f"{where}: {name} {key} must be a number, not {dev[key]!r}")
+        for key in ("nf", "segments"):
+            if key in dev and (isinstance(dev[key], bool) or not isinstance(dev[key], int)):
+                raise DesignError(f"{where}: {name} {key} must be a whole number, not {dev[key]!r}")
+        if not isinstance(pins, dict) or not all(isinstance(v, str) and v for v in pins.values()):
+            raise DesignError(f"{where}: {name} pins must map each pin to a net name")
         if model in MOS_MODELS:
             if tuple(sorted(pins)) != tuple(sorted(MOS_PINS)):
                 raise DesignError(f"{where}: {name} needs pins d g s b")

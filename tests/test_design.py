@@ -1,0 +1,45 @@
+"""The design record reader: the real record loads; broken records fail with the device named."""
+from pathlib import Path
+
+import pytest
+
+from tensyn import design
+
+ROOT = Path(__file__).resolve().parent.parent
+REAL = (ROOT / "designs/ota5t/design.toml").read_text()
+
+
+def write(tmp_path, text):
+    p = tmp_path / "design.toml"
+    p.write_text(text)
+    return p
+
+
+def test_real_record_loads():
+    rec = design.load(ROOT / "designs/ota5t/design.toml")
+    names = [e["name"] for e in design.elements(rec)]
+    assert names[:5] == ["M1", "M2", "M3", "M4", "M5"]
+    r1 = design.by_role(rec, "bias_res")
+    segs = [e for e in design.elements(rec) if e["device"] == "R1"]
+    assert len(segs) == r1["segments"]
+    assert segs[0]["pins"]["p"] == "vdd_bias" and segs[-1]["pins"]["n"] == "nb"
+
+
+@pytest.mark.parametrize("old,new,says", [
+    ('nf = 32', 'nf = "many"', "whole number"),
+    ('l_um = 0.5', 'l_um = 0.55', "not on the L grid"),
+    ('model = "sky130_fd_pr__pfet_01v8"', 'model = "nokit_pfet"', "not one of the kit devices"),
+    ('pins = {d = "vout", g = "vinn", s = "tail", b = "vss"}', 'pins = {d = "vout", g = "vinn", s = "tail"}', "needs pins"),
+    ('segments = 8', 'segments = 0', "segments >= 1"),
+])
+def test_broken_record_fails(tmp_path, old, new, says):
+    assert old in REAL
+    with pytest.raises(design.DesignError, match=says):
+        design.load(write(tmp_path, REAL.replace(old, new, 1)))
+
+
+def test_missing_and_garbled_fail(tmp_path):
+    with pytest.raises(design.DesignError, match="no such"):
+        design.load(tmp_path / "none.toml")
+    with pytest.raises(design.DesignError, match="not TOML"):
+        design.load(write(tmp_path, "[cell\nname = "))
