@@ -1,0 +1,654 @@
+"""Pitch arithmetic of the ota5t layout: where each device, track, line, ring wall and jumper sits.
+
+Plain arithmetic on the design's device list; nothing is drawn here. `plan(rec)` returns every coordinate
+that place.py, route.py and rings.py draw, with the prBoundary that top.py draws ("boundary", nm, and
+"area_um2"); `area_um2(rec)` gives that area alone, for a prediction made without a GDS. Integer nanometres throughout (the GDS unit is 1 nm, sky130's grid
+5 nm); um only at the edges.
+
+Floorplan (y up):
+
+    +---------------- n-well, n+ ring (vdd) ----------------+
+    |  load: M3 M4 M4 M3 (or folded)                       |
+    +------------------------------------------------------+
+    +--------------------------+---------------------------+   p+ tap frame tied to vss: every
+    |  pair: D A B B A D       |  tail M5 (folded in rows) |   compartment is a closed ring
+    |        D B A A B D       |                           |
+    +--------------------------+---------------------------+
+    |  bias sinks M7 M6 M8     |  resistor R1 (n bodies)   |
+    +--------------------------+---------------------------+
+
+Inside a compartment: S/D columns are the generator's met1; horizontal met2 tracks over the diffusion join
+the columns of one net; gate pads (one side of each row) are joined by a met1 strip per unit and reach
+horizontal met2 gate buses; vertical met1 lines at the compartment's sides join tracks and buses of a net
+across rows. Between compartments, nets cross the walls on met2 only.
+"""
+from tensyn import design
+
+# ---- the kit generator's device geometry (sky130A.tcl ruleset), nm ----
+SD_HALF = 145            # S/D contact column centre to diffusion edge (contact 85 + diffusion surround 60)
+GATE_TO_SD = 145         # gate edge to S/D contact centre (gate_to_diffcont)
+GTP = {"nfet": 275, "pfet": 320}   # diffusion edge to poly contact centre (gate_to_polycont)
+POLY_HEAD = 165          # poly contact centre to poly head end
+NPC_OVER = 185           # poly contact centre to npc end
+GATE_EXT = 130           # poly past diffusion on the side without contacts
+IMPLANT = 125            # nsdm/psdm past diffusion
+MIN_EFFL = 250           # finger pitch as for L >= 0.25 um, so one row of poly contacts fits (passed to Magic)
+PAD_M1_HALF = 115        # generator's gate-pad met1 half height
+RES_SPACE = 480          # res_xhigh_po body spacing (res_spacing)
+RES_END = 2080           # poly past the body end (res_to_endcont + contact half + surround + l_delta)
+RES_HEAD = (-55, 2050)   # head met1 span from the body end, along the body
+RES_KEEP_SIDE = 460      # urpm past the poly side (1.27 um minimum urpm width on 0.35 um bodies)
+RES_KEEP_END = 200       # urpm past the poly end
+
+# ---- wiring (kit rules: via 0.15, met1/met2 enclosure 0.055 and 0.085 on two opposite sides), nm ----
+WIRE = 260               # met1 lines, met2 tracks and buses, met1 gate strips
+VIA_REACH = 160          # via centre to the end of the wire that encloses it (75 + 85)
+TRACK_PITCH_MIN = 400
+LINE_PITCH = 500
+BUS_PITCH = 500
+LINE_GAP = 500           # array's diffusion edge to the first line centre
+SLOT_GAP = 400           # diffusion edge to diffusion edge between units of a row
+ROW_GAP = 400            # between the outer features of two rows
+TAP = 290                # ring wall: tap 0.29 (licon 0.17 + 0.06 each side), li1, mcon, met1
+SIDE_LINE = 430          # line centre to the wall's tap edge
+SIDE_DIFF = 500          # diffusion edge to the wall's tap edge (no lines on that side)
+END_MARGIN = 400         # row's outer feature to the wall's tap edge
+EXIT_MARGIN = 800        # the same where a net leaves through that wall (room for its via)
+EXIT_VIA = 460           # wall's tap edge to the via of a net that leaves through it
+NWELL_GAP = 600          # p+ frame tap to the n-well edge
+NWELL_OVER = 300         # n-well past the n+ ring tap
+RES_MARGIN = 600         # resistor keep-out (urpm) to the wall's tap edge (its psdm 0.38 um clear of the wall's)
+RES_VIA = 1500           # body end to the via on a resistor head
+
+MAX_TAIL_ROWS = 6
+
+
+class LayoutError(ValueError):
+    """A design that this floorplan cannot draw, or a drawing that disagrees with the floorplan."""
+
+
+def nm(um):
+    """um -> integer nm; refuses values off the 5 nm grid."""
+    v = round(float(um) * 1000)
+    if abs(v - float(um) * 1000) > 1e-6 or v % 5:
+        raise LayoutError(f"{um} um is not on the 5 nm grid")
+    return v
+
+
+def snap(v):
+    """Round to the 5 nm grid."""
+    return int(5 * round(v / 5))
+
+
+def half(v):
+    """Half of a length, on the 5 nm grid (v must be a multiple of 10)."""
+    if v % 10:
+        raise LayoutError(f"{v} nm cannot be halved on the 5 nm grid")
+    return v // 2
+
+
+# ---------------------------------------------------------------- device geometry
+
+def mos_kind(model):
+    return {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}[model]
+
+
+def mos_geom(kind, nf, l, w):
+    """Geometry of the generator's nf-finger device (guard 0, poly contacts on top only), relative to the
+    diffusion's lower-left corner: diffusion width, S/D column and gate centres, pad height."""
+    he = half(max(l, MIN_EFFL)) if nf > 1 else half(l)
+    pitch = 2 * he + 2 * GATE_TO_SD
+    cols = [SD_HALF + k * pitch for k in range(nf + 1)]
+    gates = [c + he + GATE_TO_SD for c in cols[:-1]]
+    pad = w + GTP[kind]
+    return {"kind": kind, "nf": nf, "l": l, "w": w, "pitch": pitch, "diff_w": nf * pitch + 2 * SD_HALF,
+            "cols": cols, "gates": gates, "pad_y": pad, "strip_ext": max(half(l) - 20, 200)}
+
+
+def row_extent(g, nbus):
+    """(below, above) of a row with pads up, from the diffusion centre: poly end below; pad, npc and gate
+    buses above."""
+    hw = half(g["w"])
+    pad = g["pad_y"] - hw
+    above = max(pad + NPC_OVER, pad + (nbus - 1) * BUS_PITCH + VIA_REACH) if nbus else pad + NPC_OVER
+    return hw + GATE_EXT, above
+
+
+def track_ys(w, n):
+    """Centres of n met2 tracks over a diffusion of height w, from the pad side (+) down."""
+    if n == 0:
+        return []
+    if w / n < TRACK_PITCH_MIN or w / (2 * n) < VIA_REACH:
+        raise LayoutError(f"{n} tracks do not fit over a {w / 1000} um finger")
+    return [snap(w / 2 - (2 * j + 1) * w / (2 * n)) for j in range(n)]
+
+
+def res_geom(l, w, n):
+    """The kit's res_xhigh_po cell of n bodies (nx = n): body centres along x, body length along y,
+    relative to the cell's centre."""
+    pitch = w + RES_SPACE
+    xs = [snap(-(n - 1) * pitch / 2 + i * pitch) for i in range(n)]
+    hl = half(l)
+    return {"n": n, "l": l, "w": w, "pitch": pitch, "xs": xs, "poly_half": hl + RES_END,
+            "head": (hl + RES_HEAD[0], hl + RES_HEAD[1]), "head_half_w": half(w) - 50,
+            "keep": (xs[0] - half(w) - RES_KEEP_SIDE, -(hl + RES_END + RES_KEEP_END),
+                     xs[-1] + half(w) + RES_KEEP_SIDE, hl + RES_END + RES_KEEP_END)}
+
+
+# ---------------------------------------------------------------- the design, by role
+
+def _devices(rec):
+    """The devices of the design by role, with the nets this floorplan relies on checked."""
+    by = {}
+    for d in rec["device"]:
+        role = d.get("role", "")
+        if role in by:
+            raise LayoutError(f"layout draws one device a role; {by[role]['name']} and {d['name']} are both {role!r}")
+        by[role] = d
+    need = ("pair_a", "pair_b", "load_diode", "load_out", "tail", "bias_res", "bias_diode", "spare_a", "spare_b")
+    missing = [r for r in need if r not in by]
+    extra = [r for r in by if r not in need]
+    if missing or extra:
+        raise LayoutError(f"layout draws roles {need}; missing {missing}, not drawn {extra}")
+    a, b, m3, m4, m5 = by["pair_a"], by["pair_b"], by["load_diode"], by["load_out"], by["tail"]
+    m6, m7, m8, r1 = by["bias_diode"], by["spare_a"], by["spare_b"], by["bias_res"]
+    gnd = a["pins"]["b"]
+    rules = [
+        (a["model"] == b["model"] == "sky130_fd_pr__nfet_01v8", "pair devices are one nfet model"),
+        (a["l_um"] == b["l_um"] and a["nf"] == b["nf"], "pair devices have equal L and nf"),
+        (int(a["nf"]) % 4 == 0, f"pair nf a multiple of 4 (4 units of nf/4), not {a['nf']}"),
+        (a["pins"]["s"] == b["pins"]["s"] == m5["pins"]["d"], "pair sources meet the tail drain"),
+        (m3["model"] == m4["model"] == "sky130_fd_pr__pfet_01v8", "load devices are pfets"),
+        (m3["pins"]["d"] == m3["pins"]["g"] == m4["pins"]["g"] == a["pins"]["d"], "M3 is the diode on M1's drain"),
+        (m4["pins"]["d"] == b["pins"]["d"], "M4 drives M2's drain"),
+        (m3["pins"]["s"] == m4["pins"]["s"] == m3["pins"]["b"] == m4["pins"]["b"], "load sources and n-well on one supply"),
+        (m3["l_um"] == m4["l_um"], "load devices have equal L"),
+        (all(d["model"] == "sky130_fd_pr__nfet_01v8" for d in (m5, m6, m7, m8)), "tail and bias devices are nfets"),
+        (all(d["pins"]["b"] == gnd and d["pins"]["s"] == gnd for d in (m5, m6, m7, m8)), "sinks on the ground"),
+        (b["pins"]["b"] == gnd and r1["pins"]["b"] == gnd, "pair and resistor body on the ground"),
+        (m6["pins"]["d"] == m6["pins"]["g"] == m5["pins"]["g"] == m7["pins"]["g"] == m8["pins"]["g"]
+         == r1["pins"]["n"], "M6 is the diode that feeds the tail and spare gates, fed by R1"),
+    ]
+    for ok, what in rules:
+        if not ok:
+            raise LayoutError(f"layout expects: {what}")
+    if nm(r1["l_um"]) - 160 < 350:
+        raise LayoutError(f"{r1['name']} l_um={r1['l_um']}: the kit generator draws a body of l - 0.16 um, under "
+                          f"the 0.35 um minimum of res_xhigh_po (Magic's P+ poly.1a); l_um >= 0.51 is drawable")
+    return by
+
+
+# ---------------------------------------------------------------- compartments built from rows of units
+
+def _unit(cell, kind, nf, l, w, s, d, g, dummy=False):
+    return {"cell": cell, "kind": kind, "nf": nf, "l": l, "w": w, "s": s, "d": d, "g": g, "dummy": dummy}
+
+
+def mos_block(name, rows, left, right, ties=None, exits=()):
+    """A compartment of MOS rows in local coordinates (origin at the interior's lower-left corner).
+
+    rows: top to bottom, each {"flip": pads down?, "slots": [unit...], "tracks": [net...] from the pad side,
+    "buses": [net...] from the pad side}. left/right: nets of the side lines, inner first. ties: {net: side}
+    for tracks that end on a wall. exits: walls ("top"/"bottom") that nets leave through, vertically.
+    """
+    ties = ties or {}
+    # rows laid out left to right and stacked top to bottom
+    geo = []
+    for row in rows:
+        units = []
+        x = 0
+        for s in row["slots"]:
+            g = mos_geom(s["kind"], s["nf"], s["l"], s["w"])
+            units.append(dict(s, geo=g, x0=x))
+            x += g["diff_w"] + SLOT_GAP
+        width = x - SLOT_GAP
+        w = max(u["w"] for u in units)
+        if any(u["w"] != w for u in units):
+            raise LayoutError(f"{name}: one finger width a row")
+        below, above = row_extent(units[0]["geo"], len(row["buses"]))
+        if any(row_extent(u["geo"], len(row["buses"])) != (below, above) for u in units):
+            raise LayoutError(f"{name}: units of one row must share the kind of device")
+        geo.append({"row": row, "units": units, "width": width, "w": w,
+                    "down": above if row["flip"] else below, "up": below if row["flip"] else above})
+    aw = max(r["width"] for r in geo)
+    ys = []
+    y = 0
+    for r in reversed(geo):                       # bottom row first
+        y += r["down"]
+        ys.append(y)
+        y += r["up"] + ROW_GAP
+    ys.reverse()
+    ah = y - ROW_GAP
+
+    lx = [-(LINE_GAP + i * LINE_PITCH) for i in range(len(left))]
+    rx = [aw + LINE_GAP + i * LINE_PITCH for i in range(len(right))]
+    x_lo = (lx[-1] - SIDE_LINE) if left else -SIDE_DIFF
+    x_hi = (rx[-1] + SIDE_LINE) if right else aw + SIDE_DIFF
+    y_lo = -(EXIT_MARGIN if "bottom" in exits else END_MARGIN)
+    y_hi = ah + (EXIT_MARGIN if "top" in exits else END_MARGIN)
+    dx, dy = -x_lo, -y_lo                         # shift to the interior's lower-left corner
+
+    blk = {"name": name, "w": x_hi - x_lo, "h": y_hi - y_lo, "units": [], "tracks": [], "buses": [],
+           "strips": [], "lines": [], "li_ties": [], "exits": list(exits)}
+    lines = {}
+    for net, x in zip(left, lx):
+        lines[(net, "left")] = {"net": net, "side": "left", "x": x + dx, "vias": []}
+    for net, x in zip(right, rx):
+        lines[(net, "right")] = {"net": net, "side": "right", "x": x + dx, "vias": []}
+
+    for r, yc in zip(geo, ys):
+        row, sign = r["row"], (-1 if r["row"]["flip"] else 1)
+        off = snap((aw - r["width"]) / 2)          # rows centred on the widest
+        cy = yc + dy
+        tys = [cy + sign * t for t in track_ys(r["w"], len(row["tracks"]))]
+        vias = {net: [] for net in row["tracks"]}
+        bus_y = {net: cy + sign * (r["units"][0]["geo"]["pad_y"] - half(r["w"]) + j * BUS_PITCH)
+                 for j, net in enumerate(row["buses"])}
+        bus_vias = {net: [] for net in row["buses"]}
+        for u in r["units"]:
+            g = u["geo"]
+            ux = off + u["x0"] + dx
+            cols = [ux + c for c in g["cols"]]
+            gates = [ux + c for c in g["gates"]]
+            pad = cy + sign * (g["pad_y"] - half(g["w"]))
+            unit = {k: u[k] for k in ("cell", "kind", "nf", "l", "w", "s", "d", "g", "dummy")}
+            unit.update(x=ux + half(g["diff_w"]), y=cy, flip=row["flip"], cols=cols, gates=gates, pad_y=pad,
+                        diff=(ux, cy - half(g["w"]), ux + g["diff_w"], cy + half(g["w"])))
+            blk["units"].append(unit)
+            ext = g["strip_ext"]
+            if u["dummy"]:
+                # the dummy's gate pad gets a met1 strip too (met1 area); li1 ties it to its columns and the wall
+                blk["strips"].append({"net": u["g"], "x0": gates[0] - ext, "x1": gates[-1] + ext, "y": pad,
+                                      "stub_x": None, "stub_y": None})
+                outer = cols[0] if ux - dx < aw / 2 else cols[-1]
+                blk["li_ties"].append({"net": u["s"], "x": outer, "y": cy,
+                                       "side": "left" if ux - dx < aw / 2 else "right", "unit": unit})
+                continue
+            for k, c in enumerate(cols):
+                net = u["s"] if k % 2 == 0 else u["d"]
+                if net in vias:
+                    vias[net].append(c)
+            sx = snap((gates[0] + gates[-1]) / 2)
+            by = bus_y[u["g"]]
+            blk["strips"].append({"net": u["g"], "x0": gates[0] - ext, "x1": gates[-1] + ext, "y": pad,
+                                  "stub_x": sx, "stub_y": by})
+            bus_vias[u["g"]].append(sx)
+        for net, ty in zip(row["tracks"], tys):
+            xs = list(vias[net])
+            for side in ("left", "right"):
+                if (net, side) in lines:
+                    lines[(net, side)]["vias"].append(ty)
+                    xs.append(lines[(net, side)]["x"])
+            if not xs:
+                raise LayoutError(f"{name}: track {net} joins nothing")
+            blk["tracks"].append({"net": net, "y": ty, "vias": sorted(set(xs)), "tie": ties.get(net),
+                                  "x0": min(xs) - VIA_REACH, "x1": max(xs) + VIA_REACH})
+        for net in row["buses"]:
+            xs = list(bus_vias[net])
+            for side in ("left", "right"):
+                if (net, side) in lines:
+                    lines[(net, side)]["vias"].append(bus_y[net])
+                    xs.append(lines[(net, side)]["x"])
+            blk["buses"].append({"net": net, "y": bus_y[net], "vias": sorted(set(bus_vias[net])),
+                                 "x0": min(xs) - VIA_REACH, "x1": max(xs) + VIA_REACH})
+    blk["lines"] = list(lines.values())
+    blk["array"] = (dx, dy, dx + aw, dy + ah)
+    return blk
+
+
+def pair_block(by, fw, cell):
+    a, b = by["pair_a"], by["pair_b"]
+    nfu, l = int(a["nf"]) // 4, nm(a["l_um"])
+    gnd = a["pins"]["b"]
+    ua = _unit(f"{cell}_pair_unit", "nfet", nfu, l, fw, a["pins"]["s"], a["pins"]["d"], a["pins"]["g"])
+    ub = _unit(f"{cell}_pair_unit", "nfet", nfu, l, fw, b["pins"]["s"], b["pins"]["d"], b["pins"]["g"])
+    dm = _unit(f"{cell}_pair_dummy", "nfet", 1, l, fw, gnd, gnd, gnd, dummy=True)
+    na, nb_ = a["pins"]["d"], b["pins"]["d"]
+    ga, gb = a["pins"]["g"], b["pins"]["g"]
+    tail = a["pins"]["s"]
+    rows = [{"flip": False, "slots": [dm, ua, ub, ub, ua, dm], "tracks": [na, nb_, tail], "buses": [ga, gb]},
+            {"flip": True, "slots": [dm, ub, ua, ua, ub, dm], "tracks": [nb_, na, tail], "buses": [gb, ga]}]
+    return mos_block("pair", rows, left=[ga, na], right=[gb, nb_, tail], exits=("top",))
+
+
+def load_block(by, fw, cell, arrangement):
+    m3, m4 = by["load_diode"], by["load_out"]
+    l = nm(m3["l_um"])
+    s, nd, out = m3["pins"]["s"], m3["pins"]["d"], m4["pins"]["d"]
+    n3, n4 = int(m3["nf"]), int(m4["nf"])
+
+    def u(dev, nf):
+        return _unit(f"{cell}_load_nf{nf}", "pfet", nf, l, fw, s, dev["pins"]["d"], nd)
+    if arrangement == "ABBA":
+        rows = [[u(m3, n3 // 2), u(m4, n4 // 2), u(m4, n4 // 2), u(m3, n3 // 2)]]
+    elif arrangement == "AB":
+        rows = [[u(m3, n3), u(m4, n4)]]
+    elif arrangement == "AB/BA":
+        rows = [[u(m3, n3 // 2), u(m4, n4 // 2)], [u(m4, n4 // 2), u(m3, n3 // 2)]]
+    elif arrangement == "ABBA/BAAB":
+        a, b = u(m3, n3 // 4), u(m4, n4 // 4)
+        rows = [[a, b, b, a], [b, a, a, b]]
+    else:
+        raise LayoutError(f"load arrangement {arrangement}")
+    spec = [{"flip": i % 2 == 1, "slots": r, "tracks": [nd, out, s], "buses": [nd]} for i, r in enumerate(rows)]
+    blk = mos_block("load", spec, left=[nd], right=[out], ties={s: "both"}, exits=("bottom",))
+    blk["arrangement"] = arrangement
+    return blk
+
+
+def load_arrangements(by):
+    """Arrangements of the load that its finger counts allow, best matched first (ties of area go to the
+    first): M3 M4 M4 M3 in one row, then M3 M4, then the two-row forms."""
+    n3, n4 = int(by["load_diode"]["nf"]), int(by["load_out"]["nf"])
+    even, four = n3 % 2 == 0 and n4 % 2 == 0, n3 % 4 == 0 and n4 % 4 == 0
+    return (["ABBA"] if even else []) + ["AB"] + (["ABBA/BAAB"] if four else []) + (["AB/BA"] if even else [])
+
+
+def tail_block(by, fw, cell, nrows):
+    m5 = by["tail"]
+    nf, l = int(m5["nf"]), nm(m5["l_um"])
+    d, g, s = m5["pins"]["d"], m5["pins"]["g"], m5["pins"]["s"]
+    split = [nf // nrows + (1 if i < nf % nrows else 0) for i in range(nrows)]
+    spec = [{"flip": i % 2 == 1, "slots": [_unit(f"{cell}_tail_nf{k}", "nfet", k, l, fw, s, d, g)],
+             "tracks": [d, s], "buses": [g]} for i, k in enumerate(split)]
+    blk = mos_block("tail", spec, left=[g, d], right=[], ties={s: "right"}, exits=("bottom",))
+    blk["rows"] = nrows
+    return blk
+
+
+def bias_block(by, fw, cell):
+    m6, m7, m8 = by["bias_diode"], by["spare_a"], by["spare_b"]
+    gnd, nb = m6["pins"]["s"], m6["pins"]["d"]
+    slots = [_unit(f"{cell}_bias_nf{int(d['nf'])}_l{nm(d['l_um'])}", "nfet", int(d["nf"]), nm(d["l_um"]), fw,
+                   gnd, d["pins"]["d"], nb) for d in (m7, m6, m8)]
+    tracks = [nb, m7["pins"]["d"], m8["pins"]["d"], gnd]
+    return mos_block("bias", [{"flip": False, "slots": slots, "tracks": tracks, "buses": [nb]}],
+                     left=[], right=[nb], ties={gnd: "left"})
+
+
+def res_block(by, cell, orient):
+    """The resistor's compartment: the kit cell of n bodies ("h": turned to lie across, "v": upright),
+    joined in series by met1 bridges over their heads. The chain's n end is the head nearest the
+    compartment's top-left corner (facing the tail above and the bias sinks on the left); its p end is
+    the free head of the last body."""
+    r1 = by["bias_res"]
+    n, l, w = int(r1["segments"]), nm(r1["l_um"]), nm(r1["w_um"])
+    g = res_geom(l, w, n)
+
+    def tr(x, y):                                  # cell frame -> compartment frame before the shift
+        return (-y, x) if orient == "h" else (x, y)
+
+    k = g["keep"]
+    c = [tr(k[0], k[1]), tr(k[2], k[3])]
+    kx0, kx1 = sorted(p[0] for p in c)
+    ky0, ky1 = sorted(p[1] for p in c)
+    dx, dy = RES_MARGIN - kx0, RES_MARGIN - ky0
+    blk = {"name": "res", "w": kx1 - kx0 + 2 * RES_MARGIN, "h": ky1 - ky0 + 2 * RES_MARGIN, "units": [],
+           "tracks": [], "buses": [], "strips": [], "lines": [], "li_ties": [], "exits": ["top"],
+           "orient": orient}
+    blk["res_cell"] = {"cell": f"{cell}_res", "x": dx, "y": dy, "rot": 90 if orient == "h" else 0, "geo": g,
+                       "model": r1["model"], "n": n, "l": l, "w": w}
+    # bodies in chain order from the n end; the chain starts at each body's cell +y head, which is the
+    # compartment's left ("h", x = -y) or top ("v")
+    hw = g["head_half_w"]
+    h0, h1 = g["head"]
+    order = list(range(n - 1, -1, -1)) if orient == "h" else list(range(n))   # top body / leftmost body first
+    bridges = []
+    # walk the chain: body i enters at e_in and leaves at -e_in; the next body enters at the same end
+    e_in = +1
+    terms = {}
+    xb0 = g["xs"][order[0]]
+    yv = e_in * (half(l) + RES_VIA)
+    terms["n"] = tr(xb0, yv)
+    for i in range(n - 1):
+        e_out = -e_in
+        xa, xb = g["xs"][order[i]], g["xs"][order[i + 1]]
+        lo, hi = sorted((xa, xb))
+        ys = sorted((e_out * h0, e_out * h1))
+        bridges.append((lo - hw, ys[0], hi + hw, ys[1]))
+        e_in = e_out
+    e_last = -e_in
+    terms["p"] = tr(g["xs"][order[-1]], e_last * (half(l) + RES_VIA))
+    blk["res_cell"]["bridges"] = []
+    for b in bridges:
+        p, q = tr(b[0], b[1]), tr(b[2], b[3])
+        blk["res_cell"]["bridges"].append((min(p[0], q[0]) + dx, min(p[1], q[1]) + dy,
+                                           max(p[0], q[0]) + dx, max(p[1], q[1]) + dy))
+    blk["res_cell"]["terms"] = {r1["pins"]["n"]: (terms["n"][0] + dx, terms["n"][1] + dy),
+                                r1["pins"]["p"]: (terms["p"][0] + dx, terms["p"][1] + dy)}
+    blk["res_cell"]["nb"] = r1["pins"]["n"]
+    return blk
+
+
+# ---------------------------------------------------------------- arrangement
+
+def _shift(blk, dx, dy):
+    """Move a compartment's contents by (dx, dy)."""
+    for u in blk["units"]:
+        u["x"] += dx
+        u["y"] += dy
+        u["cols"] = [c + dx for c in u["cols"]]
+        u["gates"] = [c + dx for c in u["gates"]]
+        u["pad_y"] += dy
+        d = u["diff"]
+        u["diff"] = (d[0] + dx, d[1] + dy, d[2] + dx, d[3] + dy)
+    for t in blk["tracks"] + blk["buses"]:
+        t["y"] += dy
+        t["x0"] += dx
+        t["x1"] += dx
+        t["vias"] = [x + dx for x in t["vias"]]
+    for s in blk["strips"]:
+        s["x0"] += dx
+        s["x1"] += dx
+        s["y"] += dy
+        if s["stub_x"] is not None:
+            s["stub_x"] += dx
+            s["stub_y"] += dy
+    for ln in blk["lines"]:
+        ln["x"] += dx
+        ln["vias"] = [y + dy for y in ln["vias"]]
+    for t in blk["li_ties"]:
+        t["x"] += dx
+        t["y"] += dy
+    if "array" in blk:
+        a = blk["array"]
+        blk["array"] = (a[0] + dx, a[1] + dy, a[2] + dx, a[3] + dy)
+    if "res_cell" in blk:
+        rc = blk["res_cell"]
+        rc["x"] += dx
+        rc["y"] += dy
+        rc["bridges"] = [(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in rc["bridges"]]
+        rc["terms"] = {k: (v[0] + dx, v[1] + dy) for k, v in rc["terms"].items()}
+
+
+def _put(blk, box):
+    """Centre a compartment's contents in its interior box (x0, y0, x1, y1)."""
+    blk["box"] = box
+    _shift(blk, snap((box[2] - box[0] - blk["w"]) / 2) + box[0], snap((box[3] - box[1] - blk["h"]) / 2) + box[1])
+
+
+def _line(blk, net, side=None):
+    found = [ln for ln in blk["lines"] if ln["net"] == net and (side is None or ln["side"] == side)]
+    if len(found) != 1:
+        raise LayoutError(f"{blk['name']}: expected one {side or ''} line of {net}, found {len(found)}")
+    return found[0]
+
+
+def _through_wall(net, start, line, wall_x):
+    """A met2 jumper from start (a via already drawn) through the wall at wall_x to the via of line nearest
+    to start's height: along start's height to the wall's centre, along the wall, then across to the line.
+    Landing on a via that the line has anyway keeps new vias off the line."""
+    x, y = start
+    if not line["vias"]:
+        raise LayoutError(f"line {net} has no via to land on")
+    yl = min(line["vias"], key=lambda v: (abs(v - y), v))
+    pts = [(x, y), (wall_x, y), (wall_x, yl), (line["x"], yl)]
+    pts = [p for i, p in enumerate(pts) if i == 0 or p != pts[i - 1]]
+    return {"net": net, "pts": pts, "vias": []}
+
+
+def arrange(rec, tail_rows, load_arr, res_orient):
+    """Every coordinate of one floorplan option."""
+    cell = rec["cell"]["name"]
+    fw = nm(rec["cell"]["finger_w_um"])
+    by = _devices(rec)
+    P = pair_block(by, fw, cell)
+    T = tail_block(by, fw, cell, tail_rows)
+    B = bias_block(by, fw, cell)
+    R = res_block(by, cell, res_orient)
+    L = load_block(by, fw, cell, load_arr)
+
+    c0, c1 = max(P["w"], B["w"]), max(T["w"], R["w"])
+    hb, ht = max(B["h"], R["h"]), max(P["h"], T["h"])
+    xw = [0, TAP + c0, 2 * TAP + c0 + c1]          # left edges of the vertical walls
+    yw = [0, TAP + hb, 2 * TAP + hb + ht]          # bottom edges of the horizontal walls
+    fx1, fy1 = xw[2] + TAP, yw[2] + TAP
+    _put(B, (TAP, TAP, TAP + c0, TAP + hb))
+    _put(R, (xw[1] + TAP, TAP, xw[1] + TAP + c1, TAP + hb))
+    _put(P, (TAP, yw[1] + TAP, TAP + c0, yw[1] + TAP + ht))
+    _put(T, (xw[1] + TAP, yw[1] + TAP, xw[1] + TAP + c1, yw[1] + TAP + ht))
+
+    # the load's n+ ring sits above the frame, centred over the pair
+    nw_y0 = fy1 + NWELL_GAP
+    ring_y0 = nw_y0 + NWELL_OVER
+    pcx = (P["box"][0] + P["box"][2]) // 2
+    lx0 = snap(pcx - L["w"] / 2)
+    lbox = (lx0, ring_y0 + TAP, lx0 + L["w"], ring_y0 + TAP + L["h"])
+    _put(L, lbox)
+    ring = (lbox[0] - TAP, lbox[1] - TAP, lbox[2] + TAP, lbox[3] + TAP)
+    nwell = (ring[0] - NWELL_OVER, ring[1] - NWELL_OVER, ring[2] + NWELL_OVER, ring[3] + NWELL_OVER)
+
+    walls = {"h": [(0, y, fx1, y + TAP) for y in yw], "v": [(x, 0, x + TAP, fy1) for x in xw]}
+    jumpers = []     # met2 paths: list of points; vias at the ends that land on met1
+
+    # wall ties of tracks (vss in tail and bias, supply in the load)
+    def tie(blk, wall_left, wall_right):
+        for t in blk["tracks"]:
+            if not t["tie"]:
+                continue
+            sides = ("left", "right") if t["tie"] == "both" else (t["tie"],)
+            t["wall_vias"] = []
+            for side in sides:
+                xc = snap((wall_left if side == "left" else wall_right) + TAP / 2)
+                t["vias"] = sorted(set(t["vias"] + [xc]))
+                t["wall_vias"].append(xc)
+                t["x0"] = min(t["x0"], xc - VIA_REACH)
+                t["x1"] = max(t["x1"], xc + VIA_REACH)
+    tie(T, xw[1], xw[2])
+    tie(B, xw[0], xw[1])
+    tie(L, ring[0], ring[2] - TAP)
+    for t in P["li_ties"]:
+        t["wall_x"] = snap((xw[0] if t["side"] == "left" else xw[1]) + TAP / 2)
+
+    # pair -> load: drains of the pair go up to the load's lines
+    top_exit_p = P["box"][3] - EXIT_VIA
+    bot_exit_l = L["box"][1] + EXIT_VIA
+    jog = snap((fy1 + ring_y0) / 2)
+    spans = []
+    for net in (by["pair_a"]["pins"]["d"], by["pair_b"]["pins"]["d"]):
+        lp, ll = _line(P, net), _line(L, net)
+        lp["vias"].append(top_exit_p)
+        ll["vias"].append(bot_exit_l)
+        jumpers.append({"net": net, "pts": [(lp["x"], top_exit_p), (lp["x"], jog), (ll["x"], jog),
+                                            (ll["x"], bot_exit_l)], "vias": [0, 3]})
+        spans.append(sorted((lp["x"], ll["x"])))
+    if spans[0][1] + WIRE + 140 > spans[1][0] and spans[1][1] + WIRE + 140 > spans[0][0]:
+        raise LayoutError("pair-to-load jumpers overlap; the load is too far off the pair's centre")
+
+    # pair -> tail: the pair's first-row tail track runs on through the wall, along the wall to the height
+    # of a via already on the tail's line, and on to it
+    tail_net = by["pair_a"]["pins"]["s"]
+    lp, lt = _line(P, tail_net, "right"), _line(T, tail_net, "left")
+    ty = [t for t in P["tracks"] if t["net"] == tail_net][0]["y"]
+    jumpers.append(_through_wall(tail_net, (lp["x"], ty), lt, snap(xw[1] + TAP / 2)))
+
+    # tail gate (nb) -> resistor's nb head -> bias line
+    nb = by["bias_diode"]["pins"]["d"]
+    lt = _line(T, nb, "left")
+    bot_exit_t = T["box"][1] + EXIT_VIA
+    lt["vias"].append(bot_exit_t)
+    hx, hy = R["res_cell"]["terms"][nb]
+    jy = snap(yw[1] + TAP / 2)
+    jumpers.append({"net": nb, "pts": [(lt["x"], bot_exit_t), (lt["x"], jy), (hx, jy), (hx, hy)], "vias": [0, 3]})
+    jumpers.append(_through_wall(nb, (hx, hy), _line(B, nb, "right"), snap(xw[1] + TAP / 2)))
+
+    x0, y0 = -IMPLANT, -IMPLANT
+    x1, y1 = fx1 + IMPLANT, fy1 + IMPLANT
+    bnd = (min(x0, nwell[0]), y0, max(x1, nwell[2]), max(y1, nwell[3]))
+
+    # port labels: (net, layer, x, y)
+    labels = []
+    pa, pb = by["pair_a"], by["pair_b"]
+    for g in (pa["pins"]["g"], pb["pins"]["g"]):
+        bus = [b for b in P["buses"] if b["net"] == g][0]
+        labels.append((g, "met2", snap((bus["x0"] + bus["x1"]) / 2), bus["y"]))
+    jv = [j for j in jumpers if j["net"] == pb["pins"]["d"]][0]
+    labels.append((pb["pins"]["d"], "met2", jv["pts"][1][0], snap((jv["pts"][0][1] + jv["pts"][1][1]) / 2)))
+    labels.append((by["load_diode"]["pins"]["s"], "met1", snap((ring[0] + ring[2]) / 2), ring[3] - TAP // 2))
+    labels.append((pa["pins"]["b"], "met1", snap(TAP / 2), snap(fy1 / 2)))
+    labels.append((by["bias_res"]["pins"]["p"], "met1") + R["res_cell"]["terms"][by["bias_res"]["pins"]["p"]])
+    for dev in (by["spare_a"], by["spare_b"]):
+        t = [t for t in B["tracks"] if t["net"] == dev["pins"]["d"]][0]
+        labels.append((dev["pins"]["d"], "met2", t["vias"][0], t["y"]))
+
+    return {"cell": cell, "blocks": {"pair": P, "tail": T, "bias": B, "res": R, "load": L},
+            "frame": walls, "frame_box": (0, 0, fx1, fy1), "nring": ring, "nwell": nwell,
+            "jumpers": jumpers, "labels": labels, "boundary": bnd,
+            "area_um2": (bnd[2] - bnd[0]) * (bnd[3] - bnd[1]) / 1e6,
+            "options": {"tail_rows": tail_rows, "load": load_arr, "res": res_orient},
+            "ground": pa["pins"]["b"], "supply": by["load_diode"]["pins"]["s"]}
+
+
+def options(rec):
+    by = _devices(rec)
+    nf = int(by["tail"]["nf"])
+    for r in range(1, min(nf, MAX_TAIL_ROWS) + 1):
+        for la in load_arrangements(by):
+            for ro in ("h", "v"):
+                yield r, la, ro
+
+
+def plan(rec, choice=None):
+    """The floorplan of least drawn area over the options (tail rows, load arrangement, resistor
+    orientation); ties go to the squarer outline, then to the first in order. `choice` forces one."""
+    design.check(rec)
+    _devices(rec)                                  # a design this floorplan cannot draw fails here, once
+    if choice is not None:
+        return arrange(rec, *choice)
+    best, key = None, None
+    errors = []
+    for opt in options(rec):
+        try:
+            p = arrange(rec, *opt)
+        except LayoutError as err:
+            errors.append(f"{opt}: {err}")
+            continue
+        b = p["boundary"]
+        w, h = b[2] - b[0], b[3] - b[1]
+        k = (w * h, max(w, h) / min(w, h))
+        if key is None or k < key:
+            best, key = p, k
+    if best is None:
+        raise LayoutError("no floorplan option fits: " + "; ".join(errors))
+    return best
+
+
+def area_um2(rec):
+    """Drawn prBoundary area of the design's layout, um^2, from the arithmetic alone."""
+    return plan(rec)["area_um2"]
+
+
+def cells(p):
+    """The device cells that Magic draws for a plan: name -> (gencell, parameters in um)."""
+    out = {}
+    for blk in p["blocks"].values():
+        for u in blk["units"]:
+            gen = f"sky130_fd_pr__{u['kind']}_01v8"
+            par = {"w": u["w"] / 1000, "l": u["l"] / 1000, "nf": u["nf"]}
+            if u["cell"] in out and out[u["cell"]][1] != par:
+                raise LayoutError(f"cell {u['cell']} drawn with two sizes")
+            out[u["cell"]] = (gen, par)
+        if "res_cell" in blk:
+            rc = blk["res_cell"]
+            out[rc["cell"]] = (rc["model"], {"w": rc["w"] / 1000, "l": rc["l"] / 1000, "nx": rc["n"]})
+    return out

@@ -1,0 +1,135 @@
+"""Layout generator (tensyn.layout): the floorplan's arithmetic against Magic's cells, the build of ota5t
+and of a resized copy, and its refusals. Magic and the sky130A kit must be present: without them these tests
+fail (never skip)."""
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from tensyn import design
+from tensyn.layout import devices, floorplan, guard_check, place, top
+from tensyn.layout.floorplan import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "ota5t" / "design.toml"
+PORTS = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
+
+
+def variant(tmp_path, changes):
+    """A copy of the design record with {device: {key: value}} changed."""
+    text = DESIGN.read_text()
+    for dev, kv in changes.items():
+        i = text.index(f'name = "{dev}"')
+        j = text.find("[[device]]", i)
+        j = len(text) if j < 0 else j
+        blk = text[i:j]
+        for k, v in kv.items():
+            blk, n = re.subn(rf"^{k} = .*$", f"{k} = {v}", blk, flags=re.M)
+            assert n == 1, (dev, k)
+        text = text[:i] + blk + text[j:]
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    return path
+
+
+def test_floorplan_predicts_the_generators_cells(tmp_path):
+    """Magic's cells at the corners of the L grid sit where floorplan.py's arithmetic puts them."""
+    mos = {"n1_l150": ("nfet", 1, 150), "n3_l150": ("nfet", 3, 150), "n2_l250": ("nfet", 2, 250),
+           "n4_l4000": ("nfet", 4, 4000), "p2_l180": ("pfet", 2, 180), "p1_l1000": ("pfet", 1, 1000)}
+    res = {"r035": ("sky130_fd_pr__res_xhigh_po_0p35", 350, 510, 1),
+           "r069": ("sky130_fd_pr__res_xhigh_po_0p69", 690, 3000, 2),
+           "r141": ("sky130_fd_pr__res_xhigh_po_1p41", 1410, 8500, 3)}
+    cells = {k: (f"sky130_fd_pr__{kind}_01v8", {"w": 2.0, "l": l / 1000, "nf": nf}) for k, (kind, nf, l) in mos.items()}
+    cells |= {k: (m, {"w": w / 1000, "l": l / 1000, "nx": n}) for k, (m, w, l, n) in res.items()}
+    paths = devices.draw(cells, tmp_path)
+    ly = db.Layout()
+    got = place.read_cells(ly, paths)
+    for k, (kind, nf, l) in mos.items():
+        place.check_mos(ly, got[k], {"kind": kind, "nf": nf, "l": l, "w": 2000})
+    for k, (m, w, l, n) in res.items():
+        place.check_res(ly, got[k], {"geo": floorplan.res_geom(l, w, n), "l": l, "w": w})
+
+
+def _labels(ly, cell):
+    found = {}
+    for ld in ((68, 5), (69, 5)):
+        li = ly.find_layer(*ld)
+        if li is None:
+            continue
+        for s in cell.shapes(li).each():
+            if s.is_text():
+                found[s.text.string] = ld
+    return found
+
+
+def test_build_ota5t(tmp_path):
+    gds = tmp_path / "ota5t.gds"
+    plan = top.build(DESIGN, gds, layout_dir=tmp_path / "layout")
+    ly = db.Layout()
+    ly.read(str(gds))
+    assert [c.name for c in ly.top_cells()] == ["ota5t"]
+    t = ly.top_cell()
+    bnd = [s.bbox() for s in t.shapes(ly.find_layer(235, 4)).each()]
+    assert bnd == [db.Box(*plan["boundary"])]
+    assert bnd[0].contains(t.bbox().p1) and bnd[0].contains(t.bbox().p2)
+    assert plan["area_um2"] <= 3000
+    assert sorted(_labels(ly, t)) == sorted(PORTS)
+    # A B B A over B A A B: 8 units and 4 dummies of the pair
+    counts = {}
+    for inst in t.each_inst():
+        counts[inst.cell.name] = counts.get(inst.cell.name, 0) + 1
+    assert counts["ota5t_pair_unit"] == 8 and counts["ota5t_pair_dummy"] == 4
+    assert guard_check.check(gds)[0]
+
+
+def test_build_is_parametric(tmp_path):
+    """Pair nf 16 at L 0.5, load nf 8 at L 2, tail nf 12 at L 4, 10 resistor segments."""
+    rec_path = variant(tmp_path, {"M1": {"nf": 16, "l_um": 0.5}, "M2": {"nf": 16, "l_um": 0.5},
+                                  "M3": {"nf": 8, "l_um": 2.0}, "M4": {"nf": 8, "l_um": 2.0},
+                                  "M5": {"nf": 12, "l_um": 4.0}, "R1": {"segments": 10}})
+    gds = tmp_path / "ota5t.gds"
+    plan = top.build(rec_path, gds, layout_dir=tmp_path / "layout")
+    rec = design.load(rec_path)
+    fingers = {}
+    for blk in plan["blocks"].values():
+        for u in blk["units"]:
+            if not u["dummy"]:
+                fingers[(blk["name"], u["d"])] = fingers.get((blk["name"], u["d"]), 0) + u["nf"]
+    for d in rec["device"]:
+        if "nf" in d:
+            blk = {"pair_a": "pair", "pair_b": "pair", "load_diode": "load", "load_out": "load",
+                   "tail": "tail"}.get(d["role"], "bias")
+            assert fingers[(blk, d["pins"]["d"])] == d["nf"], d["name"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    bodies = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(66, 13)))
+    assert bodies.count() == 10 and {b.bbox().height() if plan["options"]["res"] == "v" else b.bbox().width()
+                                     for b in bodies.each()} == {8500}
+    assert guard_check.check(gds)[0]
+
+
+def test_refuses_a_pair_not_in_fours(tmp_path):
+    rec = design.load(variant(tmp_path, {"M1": {"nf": 6}, "M2": {"nf": 6}}))
+    with pytest.raises(LayoutError, match="multiple of 4"):
+        floorplan.plan(rec)
+
+
+def test_refuses_a_resistor_the_generator_draws_too_short(tmp_path):
+    rec = design.load(variant(tmp_path, {"R1": {"l_um": 0.5}}))
+    with pytest.raises(LayoutError, match="0.51"):
+        floorplan.plan(rec)
+    floorplan.plan(design.load(variant(tmp_path, {"R1": {"l_um": 0.51}})))
+
+
+def test_failed_build_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "x.gds"
+    assert top.main(variant(tmp_path, {"M1": {"nf": 6}, "M2": {"nf": 6}}), out, tmp_path / "layout") == 1
+    assert "multiple of 4" in capsys.readouterr().err
+    assert not out.exists() and not list(tmp_path.glob(".x.gds*"))
+
+
+def test_a_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(LayoutError, match="magicrc"):
+        devices.draw({"c": ("sky130_fd_pr__nfet_01v8", {"w": 2.0, "l": 1.0, "nf": 1})}, tmp_path)
