@@ -69,8 +69,9 @@ def check(rec, where="design"):
                 raise DesignError(f"{where}: {name} needs pins p n b")
             if abs(dev.get("w_um", -1) - RES_WIDTH_UM[model]) > 1e-9:
                 raise DesignError(f"{where}: {name} w_um must be {RES_WIDTH_UM[model]} for {model}")
-            if float(dev.get("l_um", 0)) < 0.5 or int(dev.get("segments", 0)) < 1:
-                raise DesignError(f"{where}: {name} needs l_um >= 0.5 and segments >= 1")
+            # 0.51 um: the kit's Magic generator draws a body 0.16 um shorter than l, and P+ poly.1a wants 0.35 um.
+            if float(dev.get("l_um", 0)) < 0.51 or int(dev.get("segments", 0)) < 1:
+                raise DesignError(f"{where}: {name} needs l_um >= 0.51 (drawable) and segments >= 1")
         else:
             raise DesignError(f"{where}: {name} has model {model!r}, not one of the kit devices tensyn draws")
     return rec

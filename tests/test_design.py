@@ -31,6 +31,7 @@ def test_real_record_loads():
     ('model = "sky130_fd_pr__pfet_01v8"', 'model = "nokit_pfet"', "not one of the kit devices"),
     ('pins = {d = "vout", g = "vinn", s = "tail", b = "vss"}', 'pins = {d = "vout", g = "vinn", s = "tail"}', "needs pins"),
     ('segments = 8', 'segments = 0', "segments >= 1"),
+    ('l_um = 8.5', 'l_um = 0.5', "drawable"),
 ])
 def test_broken_record_fails(tmp_path, old, new, says):
     assert old in REAL
@@ -43,3 +44,7 @@ def test_missing_and_garbled_fail(tmp_path):
         design.load(tmp_path / "none.toml")
     with pytest.raises(design.DesignError, match="not TOML"):
         design.load(write(tmp_path, "[cell\nname = "))
+
+
+def test_shortest_drawable_resistor_loads(tmp_path):
+    design.load(write(tmp_path, REAL.replace("l_um = 8.5", "l_um = 0.51", 1)))

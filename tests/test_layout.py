@@ -116,8 +116,10 @@ def test_refuses_a_pair_not_in_fours(tmp_path):
 
 
 def test_refuses_a_resistor_the_generator_draws_too_short(tmp_path):
-    rec = design.load(variant(tmp_path, {"R1": {"l_um": 0.5}}))
-    with pytest.raises(LayoutError, match="0.51"):
+    # the record is edited after loading, so that plan() itself must refuse it (through design.check or its own)
+    rec = design.load(variant(tmp_path, {"R1": {"l_um": 0.51}}))
+    design.by_role(rec, "bias_res")["l_um"] = 0.5
+    with pytest.raises((LayoutError, design.DesignError), match="0.51"):
         floorplan.plan(rec)
     floorplan.plan(design.load(variant(tmp_path, {"R1": {"l_um": 0.51}})))
 
