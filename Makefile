@@ -5,7 +5,7 @@ PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
 
-.PHONY: setup views commit-views layout signoff test demo clean
+.PHONY: setup views commit-views layout picture signoff test demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -20,6 +20,10 @@ commit-views: views
 
 layout:
 	$(PYTHON) -m tensyn layout $(DESIGN)/design.toml --out build/gds/$(CELL).gds
+
+# The committed picture of the layout, docs/ota5t-layout.png.
+picture: layout
+	$(PYTHON) -m tensyn.layout.picture build/gds/$(CELL).gds docs/$(CELL)-layout.png
 
 signoff: views layout
 	signoff run signoff/$(CELL).toml
