@@ -44,11 +44,8 @@ def parse_figures(text):
     return out
 
 
-def run(deck_text, folder, figures, name="deck"):
-    """Run one deck in `folder` (emptied first) and return {figure: value} for each name in `figures`.
-
-    Raises NgspiceError when ngspice is missing, exits non-zero, logs an error, or leaves a figure out.
-    """
+def run_log(deck_text, folder, name="deck"):
+    """Run one deck in `folder` (emptied first) and return its log; raise NgspiceError on any failure."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -71,7 +68,16 @@ def run(deck_text, folder, figures, name="deck"):
     if bad:
         line = log[bad.start():].splitlines()[0]
         raise NgspiceError(f"ngspice reported an error on {deck}: {line.strip()}")
-    found = parse_figures(log)
+    return log
+
+
+def run(deck_text, folder, figures, name="deck"):
+    """Run one deck in `folder` (emptied first) and return {figure: value} for each name in `figures`.
+
+    Raises NgspiceError when ngspice is missing, exits non-zero, logs an error, or leaves a figure out.
+    """
+    deck = Path(folder) / f"{name}.sp"
+    found = parse_figures(run_log(deck_text, folder, name))
     out = {}
     for fig in figures:
         if fig not in found:

@@ -1,0 +1,92 @@
+"""Drain and source junction capacitance of an nf-finger device from the kit's model card (DR15).
+
+Geometry: the shared-drain fingers that Magic's sky130 generator draws, with the same AD/AS/PD/PS formula
+that the kit's xschem symbols write into the netlists: each diffusion strip is 0.29 um long beside a finger of
+width W/nf; with nf fingers there are int((nf+1)/2) drain strips and int((nf+2)/2) source strips, and every
+strip's perimeter 2 (W/nf + 0.29) counts both of its gate edges (the model's perMod = 1).
+
+Card: the junction parameters of the model bin at that L (cj, cjsw, cjswg, pb, pbsw, pbswg, mj, mjsw, mjswg,
+their temperature coefficients tcj*, tpb* and tnom), read once per device, corner and L from ngspice's own
+evaluation of the card (`showmod`), since the kit writes them as corner-dependent expressions.
+
+Capacitance at a reverse bias V (BSIM4, as the kit's models use it):
+  C = cj(T) A (1 + V/pb(T))^-mj + cjsw(T) (P - W) (1 + V/pbsw(T))^-mjsw + cjswg(T) W (1 + V/pbswg(T))^-mjswg
+with cj(T) = cj (1 + tcj (T - tnom)) and pb(T) = pb - tpb (T - tnom), A and P the strip area and perimeter,
+W the total gate width (each finger has one drain edge and one source edge).
+"""
+import json
+import re
+from pathlib import Path
+
+from tensyn import ngspice
+
+STRIP_UM = 0.29
+KEYS = ("cjs", "cjsws", "cjswgs", "pbs", "pbsws", "pbswgs", "mjs", "mjsws", "mjswgs",
+        "tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg", "tnom", "permod")
+MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+CACHE = Path("build/junction")
+
+
+def netlist_geometry(nf, w_finger_um):
+    """AD, AS (um^2) and PD, PS (um) of nf fingers of w_finger_um, as the netlists write them."""
+    nf = int(nf)
+    if nf < 1 or w_finger_um <= 0:
+        raise ValueError(f"need nf >= 1 and a positive finger width, not nf={nf}, w={w_finger_um}")
+    n_d, n_s = (nf + 1) // 2, (nf + 2) // 2
+    return {"ad_um2": n_d * w_finger_um * STRIP_UM, "as_um2": n_s * w_finger_um * STRIP_UM,
+            "pd_um": 2 * n_d * (w_finger_um + STRIP_UM), "ps_um": 2 * n_s * (w_finger_um + STRIP_UM)}
+
+
+def card(device, corner, l_um, folder=None):
+    """Junction parameters of the model bin of `device` at `l_um` (one 2 um finger), corner `corner`."""
+    if device not in MODELS:
+        raise ngspice.NgspiceError(f"junction card: device {device!r} is not one of {tuple(MODELS)}")
+    folder = Path(folder or CACHE) / f"{device}_{corner}_l{l_um:g}"
+    cached = folder / "card.json"
+    if cached.is_file():
+        return json.loads(cached.read_text())
+    body = "vd d 0 0\nvg g 0 0\n" if device == "nfet_01v8" else "vd d 0 0\nvg g 0 0\n"
+    deck = "\n".join([
+        f"junction card of {device} at L = {l_um:g} um, {corner}",
+        *ngspice.header(corner, 27),
+        body + f"xm1 d g 0 0 {MODELS[device]} L={l_um:g} W=2 nf=1",
+        ".control", "op",
+        f"showmod m.xm1.m{MODELS[device]} : " + " ".join(KEYS),
+        ".endc", ".end", ""])
+    text = ngspice.run_log(deck, folder, name="card")
+    out = {}
+    for key in KEYS:
+        m = re.search(rf"^\s*{key}\s+(\S+)\s*$", text, re.M)
+        if not m:
+            raise ngspice.NgspiceError(f"junction card of {device}: showmod gave no {key}")
+        out[key] = float(m.group(1))
+    if out["permod"] != 1:
+        raise ngspice.NgspiceError(f"junction card of {device}: perMod = {out['permod']:g}, the formula assumes 1")
+    cached.write_text(json.dumps(out, indent=1))
+    return out
+
+
+def cap_f(c, area_m2, perim_m, gate_w_m, v_rev_v, temp_c):
+    """BSIM4 junction capacitance (F) of one junction at reverse bias v_rev_v and temp_c, card c."""
+    dt = temp_c + 273.15 - c["tnom"]
+    cj = c["cjs"] * (1 + c["tcj"] * dt)
+    cjsw = c["cjsws"] * (1 + c["tcjsw"] * dt)
+    cjswg = c["cjswgs"] * (1 + c["tcjswg"] * dt)
+    pb, pbsw, pbswg = c["pbs"] - c["tpb"] * dt, c["pbsws"] - c["tpbsw"] * dt, c["pbswgs"] - c["tpbswg"] * dt
+    if min(pb, pbsw, pbswg) <= 0:
+        raise ValueError(f"junction potential not positive at {temp_c} C")
+    if v_rev_v <= -min(pb, pbsw, pbswg):
+        raise ValueError(f"junction forward-biased past its potential: {v_rev_v} V")
+    return (cj * area_m2 * (1 + v_rev_v / pb) ** -c["mjs"]
+            + cjsw * (perim_m - gate_w_m) * (1 + v_rev_v / pbsw) ** -c["mjsws"]
+            + cjswg * gate_w_m * (1 + v_rev_v / pbswg) ** -c["mjswgs"])
+
+
+def drain_source_cap_f(device, corner, temp_c, l_um, nf, w_finger_um, vdb_v, vsb_v):
+    """(C_db, C_sb) in F of an nf-finger device; voltages are reverse biases (magnitudes for the pfet)."""
+    g = netlist_geometry(nf, w_finger_um)
+    c = card(device, corner, l_um)
+    w_m = nf * w_finger_um * 1e-6
+    cdb = cap_f(c, g["ad_um2"] * 1e-12, g["pd_um"] * 1e-6, w_m, vdb_v, temp_c)
+    csb = cap_f(c, g["as_um2"] * 1e-12, g["ps_um"] * 1e-6, w_m, vsb_v, temp_c)
+    return cdb, csb
