@@ -5,10 +5,21 @@ PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
 
-.PHONY: setup views commit-views layout picture signoff test demo clean
+.PHONY: setup tables tables-all plots views commit-views layout picture signoff test demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
+
+# gm/ID tables: CI builds the set its tests use (tt, 27 C); tables-all builds all 15 (corners x -40, 27, 125 C).
+tables:
+	$(PYTHON) -m tensyn tables --corner tt --temp 27
+
+tables-all:
+	$(PYTHON) -m tensyn tables --all --jobs 2
+
+# The committed plot of the tt, 27 C set, docs/gmid-tt27.png.
+plots: tables
+	$(PYTHON) -m tensyn.plots --corner tt --temp 27 --out docs/gmid-tt27.png
 
 views:
 	$(PYTHON) -m tensyn views $(DESIGN) --out build/views
@@ -28,7 +39,7 @@ picture: layout
 signoff: views layout
 	signoff run signoff/$(CELL).toml
 
-test: views layout
+test: tables views layout
 	$(PYTHON) -m pytest -q
 	signoff run signoff/$(CELL).toml
 

@@ -1,4 +1,4 @@
-"""Command line of tensyn: `tensyn views`, `tensyn layout`."""
+"""Command line of tensyn: `tensyn views`, `tensyn layout`, `tensyn tables`."""
 import argparse
 import sys
 
@@ -12,7 +12,21 @@ def main(argv=None):
     lay = sub.add_parser("layout", help="Magic devices and klayout.db assembly into build/gds/")
     lay.add_argument("design", nargs="?", default="designs/ota5t/design.toml")
     lay.add_argument("--out", default="build/gds/ota5t.gds")
+    tab = sub.add_parser("tables", help="gm/ID table sets swept in ngspice into build/tables/")
+    tab.add_argument("--corner", choices=("tt", "ss", "ff", "sf", "fs"))
+    tab.add_argument("--temp", type=float, help="-40, 27 or 125 (C)")
+    tab.add_argument("--all", action="store_true", help="all 15 sets (5 corners x 3 temperatures)")
+    tab.add_argument("--force", action="store_true", help="rebuild even a set whose manifest is current")
+    tab.add_argument("--root", default="build/tables")
+    tab.add_argument("--jobs", type=int, default=1, help="sets built at once, one ngspice thread each")
     args = ap.parse_args(argv)
+    if args.cmd == "tables":
+        from tensyn import ngspice, sweep
+        try:
+            return sweep.main(args.corner, args.temp, args.all, args.force, args.root, args.jobs)
+        except (sweep.SweepError, ngspice.NgspiceError) as err:
+            print(f"tensyn tables: {err}", file=sys.stderr)
+            return 2
     if args.cmd == "views":
         from tensyn import views
         return views.main(args.design_dir, args.out)

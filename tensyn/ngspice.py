@@ -85,3 +85,124 @@ def run(deck_text, folder, figures, name="deck"):
         vals = found[fig]
         out[fig] = vals[0] if len(vals) == 1 else vals
     return out
+
+
+# --- added for the table sweep (tensyn/sweep.py) -------------------------------------------------------------
+
+KIT_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"?)([^\"\s]+)\2(?:\s+(\S+))?", re.I)
+
+
+def version():
+    """The ngspice on PATH as it names itself (e.g. 'ngspice-45'); raises NgspiceError when it cannot say."""
+    import subprocess
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    out = subprocess.run([exe, "-v"], capture_output=True, text=True, check=False).stdout
+    m = re.search(r"\bngspice-(\S+)", out)
+    if not m:
+        raise NgspiceError(f"`ngspice -v` printed no version: {out.strip()[:200]!r}")
+    return f"ngspice-{m.group(1)}"
+
+
+def library_files(corner):
+    """The files a deck with `.lib <combined library> <corner>` reads: the library, then every .include and
+    `.lib file section` reached from the corner's section, recursively, in the order first met."""
+    lib = kit_library()
+    if corner not in CORNERS:
+        raise NgspiceError(f"corner {corner!r} is not one of {CORNERS}")
+    seen = [lib.resolve()]
+
+    def walk(path, section):
+        lines = path.read_text(errors="replace").splitlines()
+        if section is not None:
+            start = [i for i, ln in enumerate(lines) if re.match(rf"^\s*\.lib\s+{re.escape(section)}\s*$", ln, re.I)]
+            end = [i for i, ln in enumerate(lines) if re.match(rf"^\s*\.endl\s+{re.escape(section)}\s*$", ln, re.I)]
+            if len(start) != 1 or not end or end[-1] < start[0]:
+                raise NgspiceError(f"{path}: no single section `.lib {section}` ... `.endl {section}`")
+            lines = lines[start[0] + 1:min(e for e in end if e > start[0])]
+        for line in lines:
+            m = KIT_INCLUDE.match(line)
+            if not m:
+                continue
+            kind, target, sub = m.group(1).lower(), m.group(3), m.group(4)
+            if kind == "lib" and sub is None:
+                continue                      # a section header inside an included file, not a file
+            target = (path.parent / target).resolve()
+            if not target.is_file():
+                raise NgspiceError(f"{path}: includes {target}, which is not there")
+            if target in seen:
+                continue
+            seen.append(target)
+            walk(target, sub if kind == "lib" else None)
+
+    walk(lib.resolve(), corner)
+    return seen
+
+
+def _raw_key(name):
+    """A raw file's vector name as the deck wrote it: lower case, and a device parameter that spicelib reads
+    back as i(@dev[p]) or v(@dev[p]) (after the vector's type) named @dev[p] again."""
+    name = name.lower()
+    m = re.match(r"^[iv]\((@.*)\)$", name)
+    return m.group(1) if m else name
+
+
+def run_raw(deck_text, folder, figures, raw_names, name="deck"):
+    """Run one deck in `folder` (emptied first) as run() does, and read the raw files it writes.
+
+    `raw_names` are files the deck writes with `write` (several plots in one file with `set appendwrite`).
+    Returns (figures, raws): figures as run() gives them, raws {raw_name: [plot, ...]} with each plot a dict
+    {trace name (lower case, see _raw_key): numpy array}. Every raw file in the folder is deleted once read, and also when the
+    run fails. Raises NgspiceError as run() does, and when a raw file is missing or unreadable.
+    """
+    import numpy as np
+    from spicelib import RawRead
+
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        rc = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
+        log = ""
+        for cand in (folder / f"{name}.log", folder / f"{name}.exe.log"):
+            if cand.is_file():
+                log += cand.read_text(errors="replace")
+        bad = ERROR.search(log)
+        first = log[bad.start():].splitlines()[0].strip() if bad else ""
+        if rc != 0:
+            raise NgspiceError(f"ngspice exited {rc} on {deck}" + (f": {first}" if first else "") + f"; see {folder}")
+        if bad:
+            raise NgspiceError(f"ngspice reported an error on {deck}: {first}")
+        found = parse_figures(log)
+        out = {}
+        for fig in figures:
+            if fig not in found:
+                raise NgspiceError(f"{deck}: figure {fig} was not printed")
+            vals = found[fig]
+            out[fig] = vals[0] if len(vals) == 1 else vals
+        raws = {}
+        for raw_name in raw_names:
+            path = folder / raw_name
+            if not path.is_file():
+                raise NgspiceError(f"{deck}: raw file {raw_name} was not written")
+            try:
+                rr = RawRead(str(path), verbose=False)
+                plots = []
+                for plot in rr.plots:
+                    plots.append({_raw_key(n): np.asarray(plot.get_trace(n).get_wave(), dtype=float)
+                                  for n in plot.get_trace_names()})
+            except Exception as err:          # spicelib raises several kinds on a truncated or garbled file
+                raise NgspiceError(f"{path}: unreadable raw file ({type(err).__name__}: {err})") from None
+            path.unlink()
+            raws[raw_name] = plots
+        return out, raws
+    finally:
+        for raw in folder.glob("*.raw"):
+            raw.unlink()

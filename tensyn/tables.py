@@ -16,13 +16,43 @@ Noise on a sub-grid at vds = noise_vds_v, vsb = 0:
   thermal_g (nL, nN) (1 gives the thesis's 2/3 factor), flicker_k (nL, nN), flicker_alpha (nL, nN).
 
 `res_xhigh_po.npz`: w_um (nW,), rsh_ohm (nW,) body ohms per square (of drawn width), rhead_ohm (nW,) ohms
-of each end, at the set's temperature.
+of each end, at the set's temperature (float64; rhead is an end correction and may be negative, rsh may not).
 
 `manifest.json`: the request (corner, temp_c, finger_w_um, axes, devices, res widths, noise frequencies and
 sub-grid) and the facts (model library path and sha256, ngspice version, format). A set whose manifest
-differs from the request is rebuilt, never reused.
+differs from the request is rebuilt, never reused. As JSON: {"request": request(corner, temp_c), "facts": {...}},
+written last (`write_manifest`), so a set without a manifest is unfinished.
+
+## Writing a set
+
+`save_device(folder, device, arrays)` and `save_resistor(folder, w_um, rsh_ohm, rhead_ohm)` check what they are
+given as the reader does, cast to the stored dtypes and write through a temporary name; `write_manifest` closes
+the set. The sweep calls them; the tests write small synthetic sets with them.
+
+## The lookup
+
+`load(corner, temp_c, root)` -> TableSet; `TableSet.device(name)` -> DeviceTables; `TableSet.resistor(w_um)`.
+`DeviceTables.at(l_um, vgs_v, vds_v, vsb_v)` interpolates, at one L of the grid (never between two L), along
+VGS, VDS and VSB (trilinear, over the eight nodes around the point) on log(ID), on the ratios gm/ID, gds/ID,
+gmb/ID, cgg/ID, cgs/ID, cgd/ID, and on vth and vdsat directly; it returns per-finger ID, gm, gds, gmb, caps,
+vth, vdsat and the ratios. Arguments broadcast as numpy arrays. For the pfet, pass magnitudes: vgs_v is VSG,
+vds_v is VSD, vsb_v is VBS, and every result is a magnitude.
+`DeviceTables.vgs_for_gm_id(l_um, gm_id, vds_v, vsb_v)` inverts gm/ID on one branch: from the VGS node of the
+greatest gm/ID on the swept axis (the top of the weak-inversion plateau, at that L, VDS and VSB) up to 1.8 V;
+it returns the lowest VGS on that branch whose interpolated gm/ID equals the target, so `at()` at that VGS
+gives back the target. A gm/ID above the greatest or below the least on the branch is refused. On the tt 27 C
+nfet the peak sits at VGS 0 to 20 mV and the branch falls but for float32 ripples of under 0.002 /V in the
+plateau, where the answer (the lowest VGS) is ill-conditioned: gm/ID there is flat over a hundred mV.
+
+Anything not swept raises Uncharacterised, naming the region asked for and the nearest characterised one:
+a corner or temperature not built, an L off the grid, a voltage past either end of an axis (a tolerance of
+AXIS_TOL_V only absorbs rounding), a gm/ID not reached, another device, an unswept resistor width, and a
+missing, truncated or garbled file. Nothing extrapolates.
 """
 import json
+import os
+import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +72,16 @@ RES_WIDTHS_UM = (0.35, 0.69, 1.41)
 NOISE_F_HZ = (10.0, 1e3, 1e5, 1e7)
 QUANTITIES = ("id_a", "gm_s", "gds_s", "gmb_s", "cgg_f", "cgs_f", "cgd_f", "vth_v", "vdsat_v")
 ROOT = Path("build/tables")
+
+AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
+NOISE_KEYS = ("noise_f_hz", "noise_vds_v", "noise_vgs_v", "noise_sid_a2hz", "noise_gm_s", "noise_id_a",
+              "thermal_g", "flicker_k", "flicker_alpha")
+RATIO_OF = {"gm_s": "gm_id", "gds_s": "gds_id", "gmb_s": "gmb_id", "cgg_f": "cgg_id", "cgs_f": "cgs_id",
+            "cgd_f": "cgd_id"}
+COL = {name: i for i, name in enumerate(("log_id", *RATIO_OF.values(), "vth_v", "vdsat_v"))}
+RES_FILE = "res_xhigh_po.npz"
+AXIS_TOL_V = 1e-9          # absorbs rounding of a caller's voltage only; 1 uV past an end is refused
+CHUNK = 1 << 15            # lookup points per gather (memory, not speed)
 
 
 class Uncharacterised(LookupError):
@@ -74,6 +114,7 @@ def request(corner, temp_c):
 
 
 def read_manifest(folder):
+    """The manifest of a set folder as a dict, None when there is none; a garbled one raises Uncharacterised."""
     path = Path(folder) / "manifest.json"
     try:
         return json.loads(path.read_text())
@@ -81,3 +122,419 @@ def read_manifest(folder):
         return None
     except (json.JSONDecodeError, UnicodeDecodeError) as err:
         raise Uncharacterised(f"{path}: garbled manifest ({err}); rebuild the set with `tensyn tables`") from None
+
+
+# --- writing a set -------------------------------------------------------------------------------------------
+
+def _atomic_savez(path, arrays):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".part")
+    with open(tmp, "wb") as fh:
+        np.savez_compressed(fh, **arrays)
+    os.replace(tmp, path)
+
+
+def save_device(folder, device, arrays, req=None):
+    """Write `<device>.npz` in `folder` from a dict of arrays in the stored format (checked as the reader checks).
+
+    `req` is the request the set answers (default: the module's axes, as request() gives them).
+    """
+    if device not in DEVICES:
+        raise ValueError(f"device {device!r} is not one of {DEVICES}")
+    req = req or request("tt", 27)
+    f64 = AXES + ("noise_f_hz", "noise_vds_v")
+    out = {key: np.asarray(arrays[key], dtype=np.float64 if key in f64 else np.float32)
+           for key in AXES + QUANTITIES + NOISE_KEYS if key in arrays}
+    where = Path(folder) / f"{device}.npz"
+    try:
+        _check_device(out, req, where)
+        if any(k in out for k in NOISE_KEYS):       # noise is optional to write, checked whole when present
+            _check_noise(out, req, where)
+    except Uncharacterised as err:
+        raise ValueError(f"not written: {err}") from None
+    _atomic_savez(where, out)
+    return where
+
+
+def save_resistor(folder, w_um, rsh_ohm, rhead_ohm, req=None):
+    """Write `res_xhigh_po.npz` in `folder` (checked as the reader checks)."""
+    req = req or request("tt", 27)
+    out = {"w_um": np.asarray(w_um, dtype=np.float64), "rsh_ohm": np.asarray(rsh_ohm, dtype=np.float64),
+           "rhead_ohm": np.asarray(rhead_ohm, dtype=np.float64)}
+    where = Path(folder) / RES_FILE
+    try:
+        _check_resistor(out, req, where)
+    except Uncharacterised as err:
+        raise ValueError(f"not written: {err}") from None
+    _atomic_savez(where, out)
+    return where
+
+
+def write_manifest(folder, corner, temp_c, facts):
+    """Close a set: write manifest.json with request(corner, temp_c) and the facts of the build, last."""
+    path = Path(folder) / "manifest.json"
+    tmp = path.with_name("manifest.json.part")
+    tmp.write_text(json.dumps({"request": request(corner, temp_c), "facts": facts}, indent=1) + "\n")
+    os.replace(tmp, path)
+    return path
+
+
+# --- reading and checking ------------------------------------------------------------------------------------
+
+def _rebuild(path, what):
+    return Uncharacterised(f"{path}: {what}; rebuild the set with `tensyn tables`")
+
+
+def _read_npz(path):
+    """Every array of an npz file, read in full; a missing, truncated or garbled file raises Uncharacterised."""
+    path = Path(path)
+    if not path.is_file():
+        raise _rebuild(path, "missing table file")
+    try:
+        with np.load(path, allow_pickle=False) as npz:
+            return {key: npz[key] for key in npz.files}
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as err:
+        raise _rebuild(path, f"truncated or garbled table file ({type(err).__name__}: {err})") from None
+
+
+def _axes_of(req):
+    lo, hi, n = req["vgs_v"]
+    vgs = np.linspace(lo, hi, int(n))
+    lo, hi, n = req["vds_v"]
+    vds = np.linspace(lo, hi, int(n))
+    return {"l_um": np.array(req["l_um"], float), "vsb_v": np.array(req["vsb_v"], float), "vds_v": vds,
+            "vgs_v": vgs}
+
+
+def _check_device(arr, req, where):
+    for key in AXES + QUANTITIES:
+        if key not in arr:
+            raise _rebuild(where, f"garbled table file: no array {key}")
+    want = _axes_of(req)
+    for key in AXES:
+        a = np.asarray(arr[key], float)
+        if a.shape != want[key].shape or not np.allclose(a, want[key], rtol=0, atol=AXIS_TOL_V):
+            raise _rebuild(where, f"garbled table file: axis {key} is not the manifest's "
+                                  f"({a.size} points from {a.min() if a.size else 'none'})")
+    shape = tuple(want[k].size for k in ("l_um", "vsb_v", "vds_v", "vgs_v"))
+    for key in QUANTITIES:
+        q = arr[key]
+        if q.shape != shape:
+            raise _rebuild(where, f"garbled table file: {key} has shape {q.shape}, not {shape}")
+        bad = ~np.isfinite(q)
+        if bad.any():
+            raise _rebuild(where, f"garbled table file: {key} has {int(bad.sum())} values that are not numbers")
+    low = arr["id_a"] <= 0
+    if low.any():
+        raise _rebuild(where, f"garbled table file: id_a is not positive at {int(low.sum())} points "
+                              f"(first at index {tuple(int(i) for i in np.argwhere(low)[0])})")
+    for key in ("cgg_f", "cgs_f", "cgd_f"):
+        if (arr[key] < 0).any():
+            raise _rebuild(where, f"garbled table file: {key} is negative at {int((arr[key] < 0).sum())} points; "
+                                  "the format stores capacitances positive")
+
+
+def _check_noise(arr, req, where):
+    for key in NOISE_KEYS:
+        if key not in arr:
+            raise _rebuild(where, f"garbled table file: no noise array {key}")
+    n_l = len(req["l_um"])
+    f = np.asarray(arr["noise_f_hz"], float)
+    if f.shape != (len(req["noise_f_hz"]),) or not np.allclose(f, req["noise_f_hz"], rtol=1e-12, atol=0):
+        raise _rebuild(where, f"garbled table file: noise_f_hz {f.tolist()} is not the manifest's "
+                              f"{req['noise_f_hz']}")
+    if np.asarray(arr["noise_vds_v"]).size != 1:
+        raise _rebuild(where, "garbled table file: noise_vds_v is not one voltage")
+    sub = np.asarray(arr["noise_vgs_v"])
+    if sub.ndim != 2 or sub.shape[0] != n_l or sub.shape[1] < 1:
+        raise _rebuild(where, f"garbled table file: noise_vgs_v has shape {sub.shape}, not ({n_l}, nN)")
+    for key in NOISE_KEYS:
+        a = np.asarray(arr[key])
+        want = {"noise_f_hz": f.shape, "noise_vds_v": a.shape,
+                "noise_sid_a2hz": sub.shape + f.shape}.get(key, sub.shape)
+        if a.shape != want:
+            raise _rebuild(where, f"garbled table file: {key} has shape {a.shape}, not {want}")
+        if not np.isfinite(a).all():
+            raise _rebuild(where, f"garbled table file: {key} has values that are not numbers")
+
+
+def _check_resistor(arr, req, where):
+    for key in ("w_um", "rsh_ohm", "rhead_ohm"):
+        if key not in arr:
+            raise _rebuild(where, f"garbled table file: no array {key}")
+    w = np.asarray(arr["w_um"], float)
+    want = np.array(req["res_widths_um"], float)
+    if w.shape != want.shape or not np.allclose(w, want, rtol=0, atol=1e-9):
+        raise _rebuild(where, f"garbled table file: widths {w.tolist()} are not the manifest's {want.tolist()}")
+    for key in ("rsh_ohm", "rhead_ohm"):
+        a = np.asarray(arr[key], float)
+        if a.shape != want.shape or not np.isfinite(a).all():
+            raise _rebuild(where, f"garbled table file: {key} is not {want.size} finite ohms")
+    # rhead is the fit's end correction and may be negative (the kit's model is linear in L); rsh may not.
+    if (np.asarray(arr["rsh_ohm"]) <= 0).any():
+        raise _rebuild(where, "garbled table file: rsh_ohm is not positive")
+
+
+def _nearest(grid, x):
+    grid = np.asarray(grid, float)
+    return grid[int(np.argmin(np.abs(grid - x)))]
+
+
+def built_sets(root=ROOT):
+    """Names (corner, temp_c) of the sets under root that have a manifest."""
+    out = []
+    root = Path(root)
+    if not root.is_dir():
+        return out
+    for corner in CORNERS:
+        for temp in TEMPS_C:
+            if (set_dir(corner, temp, root) / "manifest.json").is_file():
+                out.append((corner, temp))
+    return out
+
+
+def load(corner, temp_c, root=ROOT):
+    """The table set of one (corner, temperature) under root, its manifest checked against request().
+
+    Refuses (Uncharacterised) a corner or temperature that is not characterised or not built, a missing or
+    garbled manifest, a manifest built for another request, and a missing table file.
+    """
+    if corner not in CORNERS:
+        raise Uncharacterised(f"corner {corner!r} is not characterised; characterised corners: {' '.join(CORNERS)}")
+    temp = float(temp_c)
+    if not np.isfinite(temp) or min(abs(temp - t) for t in TEMPS_C) > 1e-9:
+        raise Uncharacterised(f"temperature {temp_c} C is not characterised; nearest characterised: "
+                              f"{_nearest(TEMPS_C, temp if np.isfinite(temp) else 27):g} C "
+                              f"(of {', '.join(str(t) for t in TEMPS_C)} C)")
+    folder = set_dir(corner, temp, root)
+    if not folder.is_dir():
+        built = built_sets(root)
+        if built:
+            near = min(built, key=lambda ct: (ct[0] != corner, abs(ct[1] - temp)))
+            hint = f"nearest characterised set built: {set_name(*near)}"
+        else:
+            hint = "no set is built there"
+        raise Uncharacterised(f"set {set_name(corner, temp)} is not built under {root}; {hint}; "
+                              "build it with `tensyn tables`")
+    man = read_manifest(folder)
+    if man is None:
+        raise _rebuild(folder / "manifest.json", "missing manifest")
+    if not isinstance(man, dict) or not isinstance(man.get("request"), dict):
+        raise _rebuild(folder / "manifest.json", "garbled manifest (no request)")
+    want = json.loads(json.dumps(request(corner, temp)))
+    if man["request"] != want:
+        keys = sorted(k for k in set(want) | set(man["request"]) if man["request"].get(k) != want.get(k))
+        raise _rebuild(folder / "manifest.json", f"set built for another request (differs in {', '.join(keys)})")
+    for name in [f"{d}.npz" for d in DEVICES] + [RES_FILE]:
+        if not (folder / name).is_file():
+            raise _rebuild(folder / name, "missing table file")
+    return TableSet(corner, int(round(temp)), folder, man)
+
+
+class TableSet:
+    """One built set: devices read on first use, the resistor, the manifest."""
+
+    def __init__(self, corner, temp_c, folder, manifest):
+        self.corner, self.temp_c, self.folder, self.manifest = corner, temp_c, Path(folder), manifest
+        self.request = manifest["request"]
+        self._devices = {}
+        self._res = None
+
+    def device(self, name):
+        """DeviceTables of `name` (nfet_01v8 or pfet_01v8, or the kit's full model name)."""
+        short = {m: d for d, m in MODEL_OF.items()}.get(name, name)
+        if short not in DEVICES:
+            raise Uncharacterised(f"device {name!r} is not characterised in {self.folder}; "
+                                  f"characterised devices: {', '.join(DEVICES)}")
+        if short not in self._devices:
+            path = self.folder / f"{short}.npz"
+            arr = _read_npz(path)
+            _check_device(arr, self.request, path)
+            self._devices[short] = DeviceTables(short, arr, self.request, path)
+        return self._devices[short]
+
+    def resistor(self, w_um):
+        """(rsh_ohm, rhead_ohm) of res_xhigh_po at a swept width, at this set's corner and temperature."""
+        if self._res is None:
+            path = self.folder / RES_FILE
+            arr = _read_npz(path)
+            _check_resistor(arr, self.request, path)
+            self._res = arr
+        w = np.asarray(self._res["w_um"], float)
+        hit = np.abs(w - float(w_um)) <= 1e-9
+        if not hit.any():
+            raise Uncharacterised(f"res_xhigh_po width {w_um} um is not swept in {self.folder}; nearest swept: "
+                                  f"{_nearest(w, float(w_um)):g} um (of {', '.join(f'{x:g}' for x in w)} um)")
+        k = int(np.argmax(hit))
+        return float(self._res["rsh_ohm"][k]), float(self._res["rhead_ohm"][k])
+
+
+class DeviceTables:
+    """The tables of one device in one set, held as the interpolated quantities (log ID, ratios, vth, vdsat)."""
+
+    def __init__(self, name, arr, req, path):
+        self.name, self.path, self.request = name, Path(path), req
+        self._arr = arr
+        self.l_um = np.asarray(arr["l_um"], float)
+        self.vsb_v = np.asarray(arr["vsb_v"], float)
+        self.vds_v = np.asarray(arr["vds_v"], float)
+        self.vgs_v = np.asarray(arr["vgs_v"], float)
+        i_d = arr["id_a"].astype(np.float64)
+        cols = [np.log(i_d)]
+        for key in RATIO_OF:
+            cols.append(arr[key].astype(np.float64) / i_d)
+        cols += [arr["vth_v"].astype(np.float64), arr["vdsat_v"].astype(np.float64)]
+        self._shape = i_d.shape
+        # (nL * nVSB * nVDS * nVGS, nQ), VGS fastest: the two VGS neighbours sit side by side.
+        self._t = np.ascontiguousarray(np.stack(cols, axis=-1).reshape(-1, len(cols)))
+        self._gm_id = self._t[:, COL["gm_id"]].reshape(self._shape)
+        # the names the caller's voltages carry: magnitudes VBS, VSD, VSG for the pfet
+        self._vsb, self._vds, self._vgs = ("VSB", "VDS", "VGS") if name.startswith("n") else ("VBS", "VSD", "VSG")
+        self._noise_checked = False
+
+    # -- the axes --
+
+    def _l_index(self, l_um):
+        l_um = np.asarray(l_um, float)
+        k = np.minimum(np.searchsorted(self.l_um, l_um - 1e-9), self.l_um.size - 1)
+        ok = np.abs(self.l_um[k] - l_um) <= 1e-9
+        if not ok.all():
+            bad = float(l_um[~ok].flat[0])
+            grid = ", ".join(f"{x:g}" for x in self.l_um)
+            raise Uncharacterised(f"{self.name}: L = {bad:g} um is off the L grid; nearest characterised "
+                                  f"L = {_nearest(self.l_um, bad):g} um (grid {grid} um)")
+        return k
+
+    def _locate(self, axis, x, label):
+        """Index of the lower neighbour and the weight of the upper one; refuses a point past either end."""
+        x = np.asarray(x, float)
+        lo, hi = axis[0], axis[-1]
+        bad = ~((x >= lo - AXIS_TOL_V) & (x <= hi + AXIS_TOL_V))
+        if bad.any():
+            v = float(x[bad].flat[0])
+            near = lo if not (v > hi) else hi
+            raise Uncharacterised(f"{self.name}: {label} = {v:.9g} V is past the swept {label} axis "
+                                  f"({lo:g} to {hi:g} V; {int(bad.sum())} point(s) outside); nearest "
+                                  f"characterised {label} = {near:g} V")
+        k = np.minimum(np.maximum(np.searchsorted(axis, x, side="right") - 1, 0), axis.size - 2)
+        t = np.minimum(np.maximum((x - axis[k]) / (axis[k + 1] - axis[k]), 0.0), 1.0)
+        return k, t
+
+    # -- forward lookup --
+
+    def at(self, l_um, vgs_v, vds_v, vsb_v):
+        """Per-finger small-signal quantities at (L on the grid, VGS, VDS, VSB); arrays broadcast.
+
+        Returns id_a, gm_s, gds_s, gmb_s, cgg_f, cgs_f, cgd_f (positive), vth_v, vdsat_v, and the ratios
+        gm_id, gds_id, gmb_id (1/V). For the pfet the arguments and results are magnitudes.
+        """
+        l_um, vgs_v, vds_v, vsb_v = np.broadcast_arrays(*(np.asarray(a, float) for a in (l_um, vgs_v, vds_v, vsb_v)))
+        shape = l_um.shape
+        li = self._l_index(l_um).ravel()
+        ia, ta = self._locate(self.vsb_v, vsb_v.ravel(), self._vsb)
+        ja, ua = self._locate(self.vds_v, vds_v.ravel(), self._vds)
+        ka, sa = self._locate(self.vgs_v, vgs_v.ravel(), self._vgs)
+        n_l, n_b, n_d, n_g = self._shape
+        out = np.empty((li.size, self._t.shape[1]))
+        offs = np.array([0, 1, n_g, n_g + 1, n_d * n_g, n_d * n_g + 1, (n_d + 1) * n_g, (n_d + 1) * n_g + 1])
+        for a in range(0, li.size, CHUNK):
+            b = slice(a, a + CHUNK)
+            base = ((li[b] * n_b + ia[b]) * n_d + ja[b]) * n_g + ka[b]
+            t, u, s = ta[b], ua[b], sa[b]
+            w = np.stack([(1 - t) * (1 - u) * (1 - s), (1 - t) * (1 - u) * s, (1 - t) * u * (1 - s), (1 - t) * u * s,
+                          t * (1 - u) * (1 - s), t * (1 - u) * s, t * u * (1 - s), t * u * s], axis=1)
+            out[b] = np.einsum("nc,ncq->nq", w, self._t[base[:, None] + offs])
+        return self._result(out, shape)
+
+    @staticmethod
+    def _result(q, shape):
+        i_d = np.exp(q[:, COL["log_id"]])
+        res = {"id_a": i_d}
+        for key, ratio in RATIO_OF.items():
+            res[ratio] = q[:, COL[ratio]]
+            res[key] = q[:, COL[ratio]] * i_d
+        res["vth_v"] = q[:, COL["vth_v"]]
+        res["vdsat_v"] = q[:, COL["vdsat_v"]]
+        return {k: v.reshape(shape) for k, v in res.items()}
+
+    # -- inverse: VGS for a gm/ID --
+
+    def gm_id_curve(self, l_um, vds_v, vsb_v):
+        """gm/ID at every VGS node for one (L, VDS, VSB), bilinear in VDS and VSB as `at()` takes it."""
+        li = int(self._l_index(float(l_um)))
+        i, t = self._locate(self.vsb_v, float(vsb_v), self._vsb)
+        j, u = self._locate(self.vds_v, float(vds_v), self._vds)
+        g = self._gm_id[li]
+        return ((1 - t) * ((1 - u) * g[i, j] + u * g[i, j + 1]) + t * ((1 - u) * g[i + 1, j] + u * g[i + 1, j + 1]))
+
+    def vgs_for_gm_id(self, l_um, gm_id, vds_v, vsb_v):
+        """VGS (V) at which the interpolated gm/ID equals `gm_id` (1/V), on the branch above the peak.
+
+        The branch runs from the VGS node of the greatest gm/ID (at that L, VDS and VSB) to the top of the
+        axis; the answer is the lowest VGS on it where gm/ID meets the target, found on the same piecewise-linear
+        gm/ID that `at()` interpolates. Arrays broadcast; a target above the greatest or below the least gm/ID
+        on the branch raises Uncharacterised with the characterised range.
+        """
+        if np.size(l_um) == np.size(vds_v) == np.size(vsb_v) == 1:          # one bias: one curve
+            l, vds, vsb = (float(np.ravel(a)[0]) for a in (l_um, vds_v, vsb_v))
+            gm_id = np.asarray(gm_id, float)
+            return self._invert(self.gm_id_curve(l, vds, vsb), gm_id.ravel(), l, vds, vsb).reshape(gm_id.shape)
+        l_um, gm_id, vds_v, vsb_v = np.broadcast_arrays(*(np.asarray(a, float) for a in (l_um, gm_id, vds_v, vsb_v)))
+        shape = gm_id.shape
+        out = np.empty(gm_id.size)
+        cases = np.stack([l_um.ravel(), vds_v.ravel(), vsb_v.ravel()], axis=1)
+        uniq, inv = np.unique(cases, axis=0, return_inverse=True)
+        inv = inv.ravel()
+        targets = gm_id.ravel()
+        for c, (l, vds, vsb) in enumerate(uniq):
+            sel = inv == c
+            out[sel] = self._invert(self.gm_id_curve(l, vds, vsb), targets[sel], l, vds, vsb)
+        return out.reshape(shape)
+
+    def _invert(self, g, target, l, vds, vsb):
+        bad = ~np.isfinite(target)
+        if bad.any():
+            raise Uncharacterised(f"{self.name}: gm/ID = {float(target[bad][0])} is not a number")
+        k0 = int(np.argmax(g))
+        branch = np.minimum.accumulate(g[k0:])
+        top, least = branch[0], branch[-1]
+        over, under = target > top, target < least
+        if over.any() or under.any():
+            x = float(target[over | under][0])
+            near, at_v = (top, self.vgs_v[k0]) if x > top else (least, self.vgs_v[k0 + int(np.argmin(g[k0:]))])
+            raise Uncharacterised(
+                f"{self.name} L = {l:g} um, {self._vds} = {vds:g} V, {self._vsb} = {vsb:g} V: gm/ID = {x:.6g} /V "
+                f"is reached by no {self._vgs} on the swept axis (branch {self.vgs_v[k0]:g} to {self.vgs_v[-1]:g} V "
+                f"gives {least:.6g} to {top:.6g} /V); nearest characterised gm/ID = {near:.6g} /V at "
+                f"{self._vgs} = {at_v:g} V")
+        # first node of the branch whose running minimum is at or below the target
+        k1 = np.argmax(branch[None, :] <= target[:, None], axis=1)
+        vgs = np.empty(target.size)
+        on_peak = k1 == 0
+        vgs[on_peak] = self.vgs_v[k0]
+        k = k0 + k1[~on_peak]
+        g0, g1 = g[k - 1], g[k]          # g0 > target >= g1
+        x = target[~on_peak]
+        vgs[~on_peak] = self.vgs_v[k - 1] + (g0 - x) / (g0 - g1) * (self.vgs_v[k] - self.vgs_v[k - 1])
+        return vgs
+
+    # -- noise sub-grid --
+
+    def noise(self, l_um):
+        """The noise sub-grid at one L of the grid (VDS = noise_vds_v, VSB = 0): arrays over its nN points.
+
+        vgs_v, gm_id (1/V), id_a, gm_s, thermal_g, flicker_k, flicker_alpha (nN,); sid_a2hz (nN, nF); f_hz (nF,);
+        vds_v (one voltage). The fit is S_id(f) = (8/3) k T g gm + K / f**alpha.
+        """
+        li = int(self._l_index(float(l_um)))
+        if not self._noise_checked:
+            _check_noise(self._arr, self.request, self.path)
+            self._noise_checked = True
+        a = self._arr
+        return {"f_hz": np.asarray(a["noise_f_hz"], float), "vds_v": float(np.asarray(a["noise_vds_v"]).ravel()[0]),
+                "vgs_v": a["noise_vgs_v"][li].astype(float), "id_a": a["noise_id_a"][li].astype(float),
+                "gm_s": a["noise_gm_s"][li].astype(float),
+                "gm_id": a["noise_gm_s"][li].astype(float) / a["noise_id_a"][li].astype(float),
+                "sid_a2hz": a["noise_sid_a2hz"][li].astype(float), "thermal_g": a["thermal_g"][li].astype(float),
+                "flicker_k": a["flicker_k"][li].astype(float), "flicker_alpha": a["flicker_alpha"][li].astype(float)}

@@ -1,0 +1,460 @@
+"""The gm/ID lookup: hand arithmetic on a synthetic set, every refusal, and the real tt 27 C set against ngspice.
+
+The synthetic set has the real axes (the manifest must match request()) and values in which VGS, VDS, VSB and
+L each move every quantity differently, so a swapped axis, edge or weight gives another number. It is written
+with tables.save_device/save_resistor/write_manifest, once a session, under pytest's tmp folder.
+"""
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tensyn import ngspice, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/tests/tables"
+REAL_ROOT = ROOT / "build/tables"
+
+
+# --- the synthetic set ---------------------------------------------------------------------------------------
+
+def synthetic_device(sign):
+    """Arrays of one device on the real axes; `sign` (+1 nfet, -1 pfet) only changes the numbers a little."""
+    l_um = np.array(tables.L_GRID_UM, float)
+    a = np.arange(l_um.size)[:, None, None, None]
+    b = tables.VSB_V[None, :, None, None]
+    d = tables.VDS_V[None, None, :, None]
+    g = tables.VGS_V[None, None, None, :]
+    i_d = 1e-9 * np.exp(12 * g - 2.0 * b + 0.1 * sign * d) * (1 + 0.3 * d ** 2) * (1 + 0.1 * a)
+    gm_id = 30 * (1 - 0.5 * np.exp(-g / 0.05)) / (1 + (g / 0.4) ** 2) * (1 + 0.02 * d - 0.1 * b ** 2) * (1 - 0.01 * a)
+    gm = gm_id * i_d
+    cgg = 1e-15 * (2 + g ** 2) * (1 + 0.1 * a) * (1 + 0.05 * b)
+    vth = 0.5 + 0.3 * (np.sqrt(0.7 + b) - np.sqrt(0.7)) - 0.05 * d + 0.01 * a + 0.0 * g
+    full = np.broadcast_to
+    shape = (l_um.size, tables.VSB_V.size, tables.VDS_V.size, tables.VGS_V.size)
+    arr = {
+        "l_um": l_um, "vsb_v": tables.VSB_V, "vds_v": tables.VDS_V, "vgs_v": tables.VGS_V,
+        "id_a": i_d, "gm_s": gm, "gds_s": i_d * (0.5 / (1 + 5 * d) + 0.1 * b + 0.01 * g),
+        "gmb_s": gm * (0.2 + 0.1 * b + 0.02 * d), "cgg_f": cgg, "cgs_f": 0.7 * cgg * (1 - 0.1 * d),
+        "cgd_f": 0.1 * cgg * (1 - 0.3 * d) + 0 * b, "vth_v": vth,
+        "vdsat_v": 0.05 + 0.5 * np.maximum(g - vth, 0) + 0.01 * d + 0.001 * b,
+    }
+    arr = {k: (full(v, shape) if k in tables.QUANTITIES else v) for k, v in arr.items()}
+    n_n = 3
+    arr.update({
+        "noise_f_hz": np.array(tables.NOISE_F_HZ), "noise_vds_v": np.array(0.9),
+        "noise_vgs_v": 0.3 + 0.2 * np.arange(n_n)[None, :] + 0.01 * np.arange(l_um.size)[:, None],
+        "noise_gm_s": 1e-5 * (1 + np.arange(n_n))[None, :] * (1 + 0.1 * np.arange(l_um.size))[:, None],
+        "noise_id_a": 1e-6 * (1 + np.arange(n_n) ** 2)[None, :] * np.ones((l_um.size, 1)),
+        "thermal_g": np.full((l_um.size, n_n), 1.2), "flicker_k": np.full((l_um.size, n_n), 3e-18),
+        "flicker_alpha": 0.8 + 0.01 * np.arange(l_um.size)[:, None] + np.zeros((1, n_n)),
+    })
+    arr["noise_sid_a2hz"] = (1e-23 + 3e-18 / np.array(tables.NOISE_F_HZ)[None, None, :] ** 0.85
+                             + 0 * arr["noise_gm_s"][..., None])
+    return arr
+
+
+def write_synthetic(root, corner="tt", temp_c=27):
+    folder = tables.set_dir(corner, temp_c, root)
+    for dev, sign in (("nfet_01v8", 1), ("pfet_01v8", -1)):
+        tables.save_device(folder, dev, synthetic_device(sign))
+    tables.save_resistor(folder, tables.RES_WIDTHS_UM, [2000.0, 1990.0, 1980.0], [80.0, 40.0, 20.0])
+    tables.write_manifest(folder, corner, temp_c, {"model_lib": "synthetic", "model_sha256": "none",
+                                                    "ngspice": "none"})
+    return folder
+
+
+@pytest.fixture(scope="session")
+def syn_root(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tables")
+    write_synthetic(root)
+    return root
+
+
+@pytest.fixture(scope="session")
+def syn(syn_root):
+    return tables.load("tt", 27, syn_root)
+
+
+@pytest.fixture(scope="session")
+def stored(syn_root):
+    """The stored float32 node values, read straight from the file for the hand arithmetic."""
+    with np.load(tables.set_dir("tt", 27, syn_root) / "nfet_01v8.npz") as npz:
+        return {k: npz[k].astype(float) for k in npz.files}
+
+
+def node(stored, key, l, b, d, g):
+    """One stored value at index (L, VSB, VDS, VGS)."""
+    return stored[key][l, b, d, g]
+
+
+# --- the lookup against hand arithmetic ----------------------------------------------------------------------
+
+L1 = 6     # L = 1 um
+
+
+def test_on_a_node_gives_the_stored_values(syn, stored):
+    got = syn.device("nfet_01v8").at(1.0, 0.5, 0.6, 0.1)
+    for key in tables.QUANTITIES:
+        assert got[key] == pytest.approx(node(stored, key, L1, 2, 11, 50), rel=1e-12)
+    assert got["gm_id"] == pytest.approx(node(stored, "gm_s", L1, 2, 11, 50) / node(stored, "id_a", L1, 2, 11, 50))
+
+
+@pytest.mark.parametrize("s", [0.25, 0.75])
+def test_vgs_log_linear_id(syn, stored, s):
+    """VGS = 0.50 + s * 10 mV at VDS 0.6, VSB 0.1: ID = I(0.50)^(1-s) * I(0.51)^s; gm = (linear gm/ID) * ID."""
+    i0, i1 = node(stored, "id_a", L1, 2, 11, 50), node(stored, "id_a", L1, 2, 11, 51)
+    r0 = node(stored, "gm_s", L1, 2, 11, 50) / i0
+    r1 = node(stored, "gm_s", L1, 2, 11, 51) / i1
+    got = syn.device("nfet_01v8").at(1.0, 0.50 + s * 0.01, 0.6, 0.1)
+    want_id = i0 ** (1 - s) * i1 ** s
+    assert got["id_a"] == pytest.approx(want_id, rel=1e-9)
+    assert got["gm_s"] == pytest.approx(((1 - s) * r0 + s * r1) * want_id, rel=1e-9)
+    assert got["vth_v"] == pytest.approx((1 - s) * node(stored, "vth_v", L1, 2, 11, 50)
+                                         + s * node(stored, "vth_v", L1, 2, 11, 51), rel=1e-12)
+
+
+@pytest.mark.parametrize("u", [0.25, 0.75])
+def test_vds_linear_ratios(syn, stored, u):
+    """VDS = 0.60 + u * 50 mV at VGS 0.5, VSB 0.1: gm/ID and gds/ID linear between the two VDS nodes."""
+    got = syn.device("nfet_01v8").at(1.0, 0.5, 0.60 + u * 0.05, 0.1)
+    for key, ratio in (("gm_s", "gm_id"), ("gds_s", "gds_id")):
+        r0 = node(stored, key, L1, 2, 11, 50) / node(stored, "id_a", L1, 2, 11, 50)
+        r1 = node(stored, key, L1, 2, 12, 50) / node(stored, "id_a", L1, 2, 12, 50)
+        assert got[ratio] == pytest.approx((1 - u) * r0 + u * r1, rel=1e-9)
+    want_id = node(stored, "id_a", L1, 2, 11, 50) ** (1 - u) * node(stored, "id_a", L1, 2, 12, 50) ** u
+    assert got["id_a"] == pytest.approx(want_id, rel=1e-9)
+
+
+@pytest.mark.parametrize("t", [0.25, 0.75])
+def test_vsb_log_linear_id(syn, stored, t):
+    """VSB = 0.05 + t * 50 mV (between the 0.05 and 0.1 nodes): log-linear ID, linear vth and cgg/ID."""
+    got = syn.device("nfet_01v8").at(1.0, 0.5, 0.6, 0.05 + t * 0.05)
+    i0, i1 = node(stored, "id_a", L1, 1, 11, 50), node(stored, "id_a", L1, 2, 11, 50)
+    want_id = i0 ** (1 - t) * i1 ** t
+    assert got["id_a"] == pytest.approx(want_id, rel=1e-9)
+    c = (1 - t) * node(stored, "cgg_f", L1, 1, 11, 50) / i0 + t * node(stored, "cgg_f", L1, 2, 11, 50) / i1
+    assert got["cgg_f"] == pytest.approx(c * want_id, rel=1e-9)
+    assert got["vth_v"] == pytest.approx((1 - t) * node(stored, "vth_v", L1, 1, 11, 50)
+                                         + t * node(stored, "vth_v", L1, 2, 11, 50), rel=1e-12)
+
+
+def bilinear_id(stored, l, b0, t, d0, u, g):
+    """log ID bilinear over (VSB node b0 + t, VDS node d0 + u) at one VGS node, by hand."""
+    ln = np.log
+    return np.exp((1 - t) * (1 - u) * ln(node(stored, "id_a", l, b0, d0, g))
+                  + (1 - t) * u * ln(node(stored, "id_a", l, b0, d0 + 1, g))
+                  + t * (1 - u) * ln(node(stored, "id_a", l, b0 + 1, d0, g))
+                  + t * u * ln(node(stored, "id_a", l, b0 + 1, d0 + 1, g)))
+
+
+def test_vds_and_vsb_swapped(syn, stored):
+    """(VDS 0.125, VSB 0.15) and (VDS 0.15, VSB 0.125) at VGS 0.4 give different, hand-computed IDs.
+
+    First: VDS between nodes 0.10 and 0.15 (u = 0.5), VSB between 0.1 and 0.2 (t = 0.5).
+    Second: VDS on node 0.15 (index 2, u = 0), VSB between 0.1 and 0.2 (t = 0.25).
+    """
+    dev = syn.device("nfet_01v8")
+    a = dev.at(1.0, 0.4, 0.125, 0.15)["id_a"]
+    b = dev.at(1.0, 0.4, 0.15, 0.125)["id_a"]
+    assert a == pytest.approx(bilinear_id(stored, L1, 2, 0.5, 1, 0.5, 40), rel=1e-9)
+    assert b == pytest.approx(bilinear_id(stored, L1, 2, 0.25, 2, 0.0, 40), rel=1e-9)
+    assert abs(a / b - 1) > 0.05
+
+
+def test_trilinear_by_hand(syn, stored):
+    """VGS 0.503 (s = 0.3), VDS 0.61 (u = 0.2), VSB 0.16 (t = 0.6 between 0.1 and 0.2): eight nodes, by hand."""
+    s, u, t = 0.3, 0.2, 0.6
+    ln = 0.0
+    gm_id = 0.0
+    for db, wb in ((0, 1 - t), (1, t)):
+        for dd, wd in ((0, 1 - u), (1, u)):
+            for dg, wg in ((0, 1 - s), (1, s)):
+                i_d = node(stored, "id_a", L1, 2 + db, 11 + dd, 50 + dg)
+                ln += wb * wd * wg * np.log(i_d)
+                gm_id += wb * wd * wg * node(stored, "gm_s", L1, 2 + db, 11 + dd, 50 + dg) / i_d
+    got = syn.device("nfet_01v8").at(1.0, 0.503, 0.61, 0.16)
+    assert got["id_a"] == pytest.approx(np.exp(ln), rel=1e-9)
+    assert got["gm_s"] == pytest.approx(gm_id * np.exp(ln), rel=1e-9)
+
+
+def test_l_only_on_the_grid(syn, stored):
+    """L = 0.75 and 1 um each give their own nodes: nothing blends two L."""
+    dev = syn.device("nfet_01v8")
+    for l_um, li in ((0.75, 5), (1.0, 6)):
+        assert dev.at(l_um, 0.5, 0.6, 0.1)["id_a"] == pytest.approx(node(stored, "id_a", li, 2, 11, 50), rel=1e-12)
+
+
+def test_vectorised_equals_pointwise(syn):
+    dev = syn.device("pfet_01v8")
+    rng = np.random.default_rng(3)           # fixed seed
+    vgs, vds, vsb = rng.uniform(0, 1.8, 50), rng.uniform(0.05, 1.8, 50), rng.uniform(0, 0.6, 50)
+    l = np.array(tables.L_GRID_UM)[rng.integers(0, 11, 50)]
+    many = dev.at(l, vgs, vds, vsb)
+    for i in (0, 17, 49):
+        one = dev.at(l[i], vgs[i], vds[i], vsb[i])
+        for key in ("id_a", "gm_s", "gds_s", "cgd_f", "vdsat_v"):
+            assert many[key][i] == pytest.approx(float(one[key]), rel=1e-12)
+
+
+@pytest.mark.parametrize("target", [25.0, 12.0, 3.0])
+def test_vgs_for_gm_id_inverts_at(syn, target):
+    """The VGS found gives back the target through at(), and lies above the gm/ID peak."""
+    dev = syn.device("nfet_01v8")
+    vgs = float(dev.vgs_for_gm_id(1.0, target, 0.62, 0.15))
+    assert float(dev.at(1.0, vgs, 0.62, 0.15)["gm_id"]) == pytest.approx(target, rel=1e-9)
+    curve = dev.gm_id_curve(1.0, 0.62, 0.15)
+    assert vgs >= tables.VGS_V[int(np.argmax(curve))]
+
+
+def test_vgs_for_gm_id_vectorised(syn):
+    """Several biases in one call (one curve each) equal one call a bias."""
+    dev = syn.device("pfet_01v8")
+    vds, vsb, target = np.array([0.3, 1.7, 0.3]), np.array([0.5, 0.05, 0.05]), np.array([20.0, 8.0, 8.0])
+    many = dev.vgs_for_gm_id(1.5, target, vds, vsb)
+    for i in range(3):
+        assert many[i] == pytest.approx(float(dev.vgs_for_gm_id(1.5, target[i], vds[i], vsb[i])), abs=1e-12)
+    assert many[1] != pytest.approx(many[2], abs=1e-4)
+
+
+def test_vgs_for_gm_id_by_hand(syn, stored):
+    """At a node (VDS 0.6, VSB 0.1) the answer is linear between the two VGS nodes whose gm/ID bracket it."""
+    g = stored["gm_s"][L1, 2, 11] / stored["id_a"][L1, 2, 11]
+    k = 60
+    for w in (0.25, 0.75):
+        target = (1 - w) * g[k] + w * g[k + 1]
+        vgs = float(syn.device("nfet_01v8").vgs_for_gm_id(1.0, target, 0.6, 0.1))
+        assert vgs == pytest.approx(tables.VGS_V[k] + w * 0.01, abs=1e-12)
+
+
+def test_resistor_and_noise_getters(syn):
+    assert syn.resistor(0.69) == (1990.0, 40.0)
+    assert syn.resistor(1.41) == (1980.0, 20.0)
+    nz = syn.device("nfet_01v8").noise(1.5)
+    assert nz["flicker_alpha"] == pytest.approx([0.87] * 3)
+    assert nz["gm_id"] == pytest.approx([1e-5 * 1.7 / 1e-6, 2e-5 * 1.7 / 2e-6, 3e-5 * 1.7 / 5e-6])
+    assert nz["vgs_v"] == pytest.approx([0.37, 0.57, 0.77])
+
+
+# --- refusals ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vgs,vds,vsb,axis,near", [
+    (-1e-6, 0.9, 0.1, "VGS", "0 V"), (1.8 + 1e-6, 0.9, 0.1, "VGS", "1.8 V"),
+    (0.5, 0.05 - 1e-6, 0.1, "VDS", "0.05 V"), (0.5, 1.8 + 1e-6, 0.1, "VDS", "1.8 V"),
+    (0.5, 0.9, -1e-6, "VSB", "0 V"), (0.5, 0.9, 0.6 + 1e-6, "VSB", "0.6 V"),
+])
+def test_just_past_each_axis_end(syn, vgs, vds, vsb, axis, near):
+    dev = syn.device("nfet_01v8")
+    with pytest.raises(tables.Uncharacterised, match=f"{axis} = .* past the swept {axis} axis.*nearest "
+                                                     f"characterised {axis} = {near}"):
+        dev.at(1.0, vgs, vds, vsb)
+    dev.at(1.0, min(max(vgs, 0), 1.8), min(max(vds, 0.05), 1.8), min(max(vsb, 0), 0.6))    # the end itself is kept
+
+
+def test_pfet_refuses_signed_voltages(syn):
+    with pytest.raises(tables.Uncharacterised, match="VSD = -0.9 V is past"):
+        syn.device("pfet_01v8").at(1.0, 0.8, -0.9, 0.0)
+
+
+def test_one_point_past_in_an_array_refuses_all(syn):
+    with pytest.raises(tables.Uncharacterised, match="1 point"):
+        syn.device("nfet_01v8").at(1.0, [0.3, 0.4, 1.81], 0.9, 0.1)
+
+
+def test_l_off_the_grid(syn):
+    with pytest.raises(tables.Uncharacterised, match=r"L = 0.2 um is off the L grid; nearest characterised L = 0.18"):
+        syn.device("nfet_01v8").at(0.2, 0.5, 0.9, 0.1)
+
+
+def test_gm_id_above_the_peak(syn):
+    with pytest.raises(tables.Uncharacterised, match=r"gm/ID = 40 /V is reached by no VGS.*nearest characterised"):
+        syn.device("nfet_01v8").vgs_for_gm_id(1.0, 40.0, 0.9, 0.1)
+
+
+def test_gm_id_below_the_branch(syn):
+    with pytest.raises(tables.Uncharacterised, match=r"gm/ID = 0.5 /V is reached by no VGS.*VGS = 1.8 V"):
+        syn.device("nfet_01v8").vgs_for_gm_id(1.0, 0.5, 0.9, 0.1)
+
+
+def test_other_device(syn):
+    with pytest.raises(tables.Uncharacterised, match="'nokit_fet' is not characterised.*nfet_01v8, pfet_01v8"):
+        syn.device("nokit_fet")
+
+
+def test_unswept_resistor_width(syn):
+    with pytest.raises(tables.Uncharacterised, match="width 0.5 um is not swept.*nearest swept: 0.35 um"):
+        syn.resistor(0.5)
+
+
+def test_corner_not_built(syn_root):
+    with pytest.raises(tables.Uncharacterised, match="set ss_27 is not built.*nearest characterised set built: tt_27"):
+        tables.load("ss", 27, syn_root)
+
+
+def test_temperature_not_built(syn_root):
+    with pytest.raises(tables.Uncharacterised, match="set tt_125 is not built.*tt_27"):
+        tables.load("tt", 125, syn_root)
+
+
+def test_temperature_not_characterised(syn_root):
+    with pytest.raises(tables.Uncharacterised, match="temperature 50 C is not characterised; nearest.*: 27 C"):
+        tables.load("tt", 50, syn_root)
+
+
+def test_corner_not_characterised(syn_root):
+    with pytest.raises(tables.Uncharacterised, match="corner 'nokit' is not characterised"):
+        tables.load("nokit", 27, syn_root)
+
+
+def damaged_copy(syn_root, tmp_path):
+    src = tables.set_dir("tt", 27, syn_root)
+    dst = tables.set_dir("tt", 27, tmp_path)
+    shutil.copytree(src, dst)
+    return dst
+
+
+def truncate(path):
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+
+
+def garble(path):
+    data = bytearray(path.read_bytes())
+    rng = np.random.default_rng(7)              # fixed seed
+    mid = len(data) // 3
+    data[mid:mid + 64] = rng.integers(0, 256, 64, dtype=np.uint8).tobytes()
+    path.write_bytes(bytes(data))
+
+
+@pytest.mark.parametrize("damage,match", [
+    ("missing", "missing table file"), ("truncated", "truncated or garbled"), ("garbled", "truncated or garbled"),
+])
+def test_damaged_device_file(syn_root, tmp_path, damage, match):
+    path = damaged_copy(syn_root, tmp_path) / "nfet_01v8.npz"
+    {"missing": path.unlink, "truncated": lambda: truncate(path), "garbled": lambda: garble(path)}[damage]()
+    with pytest.raises(tables.Uncharacterised, match=f"nfet_01v8.npz: {match}.*rebuild the set"):
+        tables.load("tt", 27, tmp_path).device("nfet_01v8")
+
+
+def test_missing_resistor_file(syn_root, tmp_path):
+    (damaged_copy(syn_root, tmp_path) / tables.RES_FILE).unlink()
+    with pytest.raises(tables.Uncharacterised, match="res_xhigh_po.npz: missing table file"):
+        tables.load("tt", 27, tmp_path)
+
+
+def test_not_numbers_in_a_table(syn_root, tmp_path):
+    folder = damaged_copy(syn_root, tmp_path)
+    arr = synthetic_device(1)
+    arr["gds_s"] = np.array(arr["gds_s"])
+    arr["gds_s"][3, 2, 1, 0] = np.nan
+    np.savez_compressed(folder / "nfet_01v8.npz", **arr)          # written around the checking writer
+    with pytest.raises(tables.Uncharacterised, match="gds_s has 1 values that are not numbers"):
+        tables.load("tt", 27, tmp_path).device("nfet_01v8")
+
+
+def test_writer_refuses_a_signed_capacitance(tmp_path):
+    """ngspice prints cgs negative; the format keeps it positive, and the writer refuses the raw sign."""
+    arr = synthetic_device(1)
+    arr["cgs_f"] = -arr["cgs_f"]
+    with pytest.raises(ValueError, match="not written: .*cgs_f is negative"):
+        tables.save_device(tmp_path, "nfet_01v8", arr)
+    assert not (tmp_path / "nfet_01v8.npz").exists()
+
+
+def test_noise_getter_refuses_a_file_without_noise(syn_root, tmp_path):
+    folder = damaged_copy(syn_root, tmp_path)
+    arr = {k: v for k, v in synthetic_device(1).items() if k not in tables.NOISE_KEYS}
+    tables.save_device(folder, "nfet_01v8", arr)
+    dev = tables.load("tt", 27, tmp_path).device("nfet_01v8")
+    dev.at(1.0, 0.5, 0.9, 0.1)
+    with pytest.raises(tables.Uncharacterised, match="no noise array noise_f_hz"):
+        dev.noise(1.0)
+
+
+@pytest.mark.parametrize("damage,match", [
+    ("missing", "missing manifest"), ("truncated", "garbled manifest"), ("garbled", "garbled manifest"),
+])
+def test_damaged_manifest(syn_root, tmp_path, damage, match):
+    path = damaged_copy(syn_root, tmp_path) / "manifest.json"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "truncated":
+        truncate(path)
+    else:
+        path.write_bytes(b"\x89\xff garbage \x00")
+    with pytest.raises(tables.Uncharacterised, match=f"manifest.json: {match}.*rebuild the set"):
+        tables.load("tt", 27, tmp_path)
+
+
+def test_manifest_of_another_request(syn_root, tmp_path):
+    path = damaged_copy(syn_root, tmp_path) / "manifest.json"
+    man = json.loads(path.read_text())
+    man["request"]["vsb_v"] = [0.0, 0.2, 0.4, 0.6]              # the old, coarse VSB grid (DR11)
+    path.write_text(json.dumps(man))
+    with pytest.raises(tables.Uncharacterised, match="another request \\(differs in vsb_v\\).*rebuild the set "
+                                                     "with `tensyn tables`"):
+        tables.load("tt", 27, tmp_path)
+
+
+# --- the real tt 27 C set against direct ngspice operating points (DR11) -------------------------------------
+
+# (L um, VGS, VDS, VSB) off the VGS grid and, but for one, off the VSB grid between 0.05 and 0.3 V, in weak and
+# moderate inversion where log interpolation matters; for the pfet the same columns are VSG, VSD, VBS.
+DIRECT = {
+    "nfet_01v8": [(1.0, 0.455, 0.9, 0.075), (0.15, 0.405, 0.6, 0.15), (0.5, 0.525, 1.2, 0.25),
+                  (4.0, 0.505, 0.9, 0.125), (2.0, 0.615, 0.45, 0.075), (0.35, 0.365, 0.9, 0.275),
+                  (1.0, 0.555, 0.625, 0.175), (0.18, 0.485, 0.9, 0.0)],
+    "pfet_01v8": [(1.0, 0.805, 0.9, 0.075), (0.15, 0.655, 0.6, 0.15), (0.5, 0.745, 1.2, 0.25),
+                  (4.0, 0.905, 0.9, 0.125), (2.0, 0.965, 0.45, 0.075), (0.35, 0.615, 0.9, 0.275),
+                  (1.0, 0.875, 0.625, 0.175), (0.18, 0.715, 0.9, 0.0)],
+}
+LIMIT_REL = 0.02
+
+
+def direct_op(device, points, folder):
+    """One 2 um finger of each point in one deck (tt, 27 C): id, gm, gds of each, as magnitudes."""
+    model = tables.MODEL_OF[device]
+    sign = 1 if device == "nfet_01v8" else -1
+    lines = [f"{device}: one 2 um finger at {len(points)} operating points, against the tables",
+             "* --- Include ---", *ngspice.header("tt", 27), "* --- Force ---"]
+    for i, (_, vgs, vds, vsb) in enumerate(points):
+        lines += [f"vg{i} g{i} 0 {sign * vgs:.6f}", f"vd{i} d{i} 0 {sign * vds:.6f}", f"vb{i} b{i} 0 {-sign * vsb:.6f}"]
+    lines.append("* --- DUT ---")
+    for i, (l_um, *_) in enumerate(points):
+        lines.append(f"xm{i} d{i} g{i} 0 b{i} {model} L={l_um:g} W={tables.FINGER_W_UM:g} nf=1")
+    lines += ["* --- Control ---", ".control", "op"]
+    names = []
+    for i in range(len(points)):
+        for q in ("id", "gm", "gds"):
+            lines += [f"let {q}{i} = abs(@m.xm{i}.m{model}[{q}])", f'echo "{q}{i} = $&{q}{i}"']
+            names.append(f"{q}{i}")
+    lines += [".endc", ".end", ""]
+    return ngspice.run("\n".join(lines), folder, names)
+
+
+@pytest.fixture(scope="module")
+def real():
+    """The real tt 27 C set, built by the sweep if it is not there; a missing sweep is a failure, not a skip."""
+    from tensyn import sweep
+    sweep.ensure_set("tt", 27, REAL_ROOT, runs=RUNS / "sweep")
+    return tables.load("tt", 27, REAL_ROOT)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_off_grid_against_ngspice(real, device):
+    points = DIRECT[device]
+    sim = direct_op(device, points, RUNS / f"direct_{device}")
+    arr = np.array(points)
+    got = real.device(device).at(arr[:, 0], arr[:, 1], arr[:, 2], arr[:, 3])
+    worst = (0.0, "")
+    for i, p in enumerate(points):
+        for q, key in (("id", "id_a"), ("gm", "gm_s"), ("gds", "gds_s")):
+            err = float(got[key][i]) / sim[f"{q}{i}"] - 1
+            print(f"{device} L={p[0]:g} VGS={p[1]:g} VDS={p[2]:g} VSB={p[3]:g} {q}: table {float(got[key][i]):.5e} "
+                  f"ngspice {sim[f'{q}{i}']:.5e} error_pct = {100 * err:.3f}")
+            if abs(err) > abs(worst[0]):
+                worst = (err, f"{q} at {p}")
+    print(f"{device} largest error_pct = {100 * worst[0]:.3f} ({worst[1]})")
+    assert abs(worst[0]) <= LIMIT_REL, f"{device}: {100 * worst[0]:.2f}% on {worst[1]}"
