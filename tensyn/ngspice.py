@@ -10,6 +10,10 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+# spicelib passes -D ngbehavior=kiltpsa by default; the kit's models want HSPICE compatibility (hsa), which the
+# run folder's .spiceinit sets too, so the command line says the same.
+NGspiceSimulator.set_compatibility_mode("hsa")
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal)\b|\bfailed!?\s*$|no such vector|simulation\(s\) aborted", re.M)

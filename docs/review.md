@@ -10,17 +10,17 @@ that will cover it and the row of `signoff/pending` that holds it meanwhile.
 | DR1 | ac/noise fixture must be open loop: 1 TH vout-vinn plus 1 F vinn-vcm; guard vinn_rel_db | `benches/ac.sp`, `benches/noise.sp`; `[[goal]]` ac.vinn_rel_db <= -100 in `signoff/ota5t.toml`; `tests/test_crosscheck.py::test_ac_against_balun_fixture` (balun with a DC servo search, within 2%) | covered (step 1) |
 | DR2 | flicker must come off the noise budget, refuse below the flicker floor, flicker fitted | thesis code and fault `flicker_sign` | open: step 3 (`tensyn:thesis_code`, `tensyn:fault_flicker_sign`) |
 | DR3 | a dead reference must not pass: bias read at the end of a ramp, startup voided unless running, fault startup_removed | `benches/bias.sp` reads at the end of a 1 us ramp transient (covered); the startup bench and `startup_removed` come with the reference | part covered; open: step 4 (`tensyn:beta_multiplier`, `tensyn:startup_bench`, `tensyn:fault_startup_removed`) |
-| DR4 | res_xhigh_po in the tables, unswept widths refused | tables | open: step 2 (`tensyn:tables`) |
+| DR4 | res_xhigh_po in the tables, unswept widths refused | `res_xhigh_po.npz` in every set (`tensyn tables`); `tests/test_sweep.py` (ohms per square against a direct simulation of 8.5 um at 27 and 125 C, within 1%); `tests/test_tables.py` (an unswept width refused); `tests/test_res_tc.py` (ngspice-45 drops the card's body coefficient: listed as `tensyn:res_xhigh_po_tc`) | covered (step 2); the tail prediction from tables against the schematic at 15 points is open with step 4 (`tensyn:beta_multiplier`) |
 | DR5 | grid can pass by refusing; bound in SI | grid report, bound tests | open: step 3 (`tensyn:bound`, `tensyn:grid40`) |
-| DR6 | one ngspice process per set, not per sweep | timed table build | open: step 2 (`tensyn:tables`) |
+| DR6 | one ngspice process per set, not per sweep | one process per (corner, temperature, device) looping L and VSB (`tensyn/sweep.py`); timed in the gm/ID tables' notes: one set 36 s against 4.2 to 4.9 s of kit loading, all 15 in 5 min 14 s with 2 jobs | covered (step 2) |
 | DR7 | CI budget in 2-core minutes | CI time in each closing note | covered for step 1 by the closing note's CI time |
 | DR8 | least-power sizing, so the halved tail breaks UGB | hand sizing at least power (`designs/ota5t/README.md`); fault `tail_mirror_halved_ugb` in `signoff/ota5t.toml` | covered by hand for step 1; `--least-power` sizing open: step 3 (`tensyn:sizing`) |
 | DR9 | least-area search memory | `tensyn area` peak memory | open: step 5 (`tensyn:least_area`) |
-| DR10 | float32 tables, build under 500 MB | `du -sh build` | open: step 2 (`tensyn:tables`) |
-| DR11 | VSB grid and log(ID) interpolation | lookups against direct ngspice runs | open: step 2 (`tensyn:tables`) |
+| DR10 | float32 tables, build under 500 MB | float32 npz rounded to 14 mantissa bits, raw files deleted once read; `du -sh build/tables` = 262 MB for all 15 sets (the gm/ID tables' notes) | covered (step 2) |
+| DR11 | VSB grid and log(ID) interpolation | VSB grid 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6 V; `tests/test_tables.py`: off-grid VGS and VSB lookups against direct ngspice ops, nfet and pfet, within 2% (largest 0.47%; 5.8% with linear ID) | covered (step 2) |
 | DR12 | views built under build/, committed copies compared, no absolute path | `[[rebuilt]]` pairs in `signoff/ota5t.toml`; `tests/test_views.py` (two checkouts give equal files); `.ci/run` fails if `designs/` or `benches/` change | covered (step 1); fault `stale_view` (a record changed without commit-views) must fail the rebuilt check |
 | DR13 | tail_nominal_ua from spec.toml, not from the design | `benches/bias.sp` reads `tail_nominal_ua` from `benches/ota5t_params.spice`, written from `designs/ota5t/spec.toml`; faults `tail_mirror_halved_tail`, `reference_resistor_halved` patch only `design.toml` | covered (step 1); `startup_removed` open with step 4 |
 | DR14 | power with NMOS spare sinks, counted at 1.8 V | `benches/power.sp`; `tests/test_crosscheck.py::test_power_against_hand_sum` | covered (step 1) |
-| DR15 | junction capacitance of nf fingers from the model card | 10-finger device against ngspice's op | open: step 2 (`tensyn:tables`) |
+| DR15 | junction capacitance of nf fingers from the model card | `tensyn/junction.py`; `tests/test_junction.py`: 10 fingers against ngspice's op, drain and source, within 5% (read 0.01%); nf isolated fingers read over 40% high | covered (step 2) |
 | S1 | a second self-biased loop in the compensated reference has its own zero state; start-up watches one | rule written into the reference's pending row; bias bench to release each loop from zero at full supply | not built yet: step 4 (`tensyn:review2_startup_loops`) |
 | S2 | the grid can confirm a wrong refusal by simulating the widest pair | rule written into the grid's pending row | not built yet: step 3 (`tensyn:review2_grid_refusals`) |

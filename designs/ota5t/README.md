@@ -36,9 +36,12 @@ Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 2
    tail's VDS = V(tail). Over the 15 corner-temperatures of a probe run, VDS - VDsat stayed at least 0.128 V
    for M1 (sf, -40 C) and 0.143 V for M5 (fs, -40 C); at 1.0 V M1's margin fell to 0.086 V.
 6. **Bias stand-in.** I_ref = (VDD - VGS6)/R1 = (1.8 - 0.69)/R1; 8 x 8.5 um / 0.35 um = 194 squares give
-   about 500 kohm (the model's 2 kohm body per square with end resistance and width loss), 2.22 uA (op). The
-   tail mirror is 8:1 (M5 8 fingers, M6 1, both L = 2 um), the spares 1:1. The resistor's current stays
-   within -4% to +5% from -40 to 125 C: the falling VGS6 and the resistor's temperature behaviour nearly cancel.
+   about 500 kohm (2.58 kohm per square as the tables read it, with the card's shortened length), 2.22 uA (op).
+   The tail mirror is 8:1 (M5 8 fingers, M6 1, both L = 2 um), the spares 1:1. In simulation the tail stays
+   within -7% to +9% from -40 to 125 C because ngspice-45 gives the resistor's body no temperature
+   coefficient (the gm/ID tables' notes); with the card's -0.25%/K put back by hand the tail reads +33% at
+   125 C, outside the +/-25% row (`tensyn:res_xhigh_po_tc` in the pending list). The beta-multiplier
+   reference of step 4 must be designed against the card's coefficient, not the simulator's flat body.
 7. **Power.** 1.8 V * (17.1 + 2.2 + 2 x 2.25) uA = 43.0 uW, under half the 100 uW row.
 8. **Halved tail (fault of the specification, item 3).** At 8.5 uA the UGB falls to 22 to 30 MHz over all 15
    points (`signoff sim ... ac --schematic` on a copy with the patch), so the UGB row catches it.

@@ -1,0 +1,63 @@
+# gm/ID tables: what was swept
+
+`tensyn tables` sweeps the kit's models in ngspice into one set per corner (tt, ss, ff, sf, fs) and
+temperature (-40, 27, 125 C), in `build/tables/<corner>_<temp>/`. Sizing predicts from these sets and from
+nothing else; the lookup (`tensyn/tables.py`) refuses any query outside them (design review DR4, DR11).
+
+| what | swept |
+|---|---|
+| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`: one finger, W = 2 um, nf = 1, no junction area (junctions come from the model card, `tensyn/junction.py`) |
+| L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um (only these are drawn) |
+| VGS | 0 to 1.8 V by 10 mV (181) |
+| VDS | 0.05 to 1.8 V by 50 mV (36) |
+| VSB | 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6 V |
+| stored per point | ID, gm, gds, gmb, cgg, cgs, cgd (with overlaps, positive), vth, vdsat; float32 rounded to 14 mantissa bits (3e-5 relative); the pfet as magnitudes |
+| noise | 7 gate voltages per L (vth + -0.15 ... +0.5 V), VDS = 0.9 V, VSB = 0, at 10 Hz, 1 kHz, 100 kHz, 10 MHz; fit S_id = (8/3) k T g gm + K/f^alpha |
+| `res_xhigh_po` | widths 0.35, 0.69, 1.41 um, lengths 2, 6, 18 um; body ohms per square and head ohms per end |
+| manifest | the request (axes, corner, temperature, finger) and the facts (library path, sha256 over its 119 files, ngspice version, noise sub-grid); a set whose manifest differs is rebuilt |
+
+Runs: one ngspice process per (corner, temperature, device) loads the kit once and loops L (`alterparam`,
+`reset`) and VSB (`alter`) over a DC double sweep of VGS and VDS; the resistor has a third process; one thread
+each, a folder each under `build/runs/tables/`; raw files are deleted once read.
+
+## Figures
+
+From `tensyn tables --corner tt --temp 27 --force` and `tensyn tables --all --jobs 2 --force` (and `--jobs 4`),
+2026-12-25, on this 8-core machine shared with other runs:
+
+| figure | value |
+|---|---|
+| loading the kit alone (`python -m tensyn.sweep --load-time`) | 4.2 to 4.9 s |
+| one set, tt 27 C, one job | 36 s: nfet 14 s, pfet 14 s, resistor 4 s, Python about 4 s (about 8 kit loads) |
+| all 15 sets, 2 jobs | 5 min 14 s (budget: 8 min on 2 cores) |
+| all 15 sets, 4 jobs | 2 min 50 s |
+| `du -sh build/tables` | 262 MB, 17.5 MB a set (budget for the build folder: 500 MB) |
+| largest lookup error against direct ngspice ops, off-grid VGS and VSB (`tests/test_tables.py`, tt 27 C) | 0.47% (nfet gds); 5.8% if ID were interpolated linearly |
+| junction capacitance of 10 fingers against ngspice's op (`tests/test_junction.py`) | within 0.01% (drain and source, nfet and pfet, 27 and 125 C) |
+| noise fit at nfet L = 0.5 um, VGS = vth = 0.63 V, tt 27 C | g = 2.38, K = 1.64e-19, alpha = 0.84 |
+
+![gm/ID against ID/W and gm/gds against gm/ID, tt 27 C](gmid-tt27.png)
+
+The plot (`make plots`, `python -m tensyn.plots`) is at VDS = 0.9 V, VSB = 0.
+
+## What the sets show that a designer must know
+
+- **The resistor's body has no temperature coefficient in ngspice-45.** The kit's card writes the body of
+  `res_xhigh_po` as an expression of its own voltage (the voltage coefficient), and ngspice then drops the
+  card's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2: the body reads 2581.6 ohm per square (0.35 um) at -40, 27
+  and 125 C alike; only the heads move. The sets record what ngspice simulates, which is also what sign-off
+  judges. With the card's coefficient put back by hand the stand-in bias of ota5t leaves the +/-25% tail row
+  at 125 C (+33%; `tests/test_res_tc.py`, an expected failure listed as `tensyn:res_xhigh_po_tc`).
+- The thermal factor g is far from the thesis's 1 (the card uses tnoimod = 1): nfet 1.5 to 3.6, pfet 0.6 to
+  3.4 over the sub-grid.
+- Quantities are BSIM4's at the internal nodes, behind the kit's source and drain resistances; the axes are
+  terminal voltages. At 1 mA a finger they differ by about gm Rs.
+- At L = 0.15 um the pfet's total Cgd goes slightly negative in strong inversion (down to -2.7% of cgg at ff);
+  such points are stored as 0 and counted in the manifest.
+- The pfet's gm/ID rises again below about 1e-3 A/m, where the card's leakage currents take over, and its
+  gm/gds has a step near gm/ID = 17 /V at every L; both are the card's, shown as swept.
+- The head resistance fitted on drawn L is negative at 0.35 um (-107 ohm at 27 C): the card shortens L by
+  0.0592 um. R = rsh L/W + 2 rhead reproduces ngspice within 1% at 27 and 125 C (`tests/test_sweep.py`).
+
+Not run: sets at other supply voltages, and any comparison of capacitances with ngspice beyond the sweep's
+own check at one point.
