@@ -48,8 +48,8 @@ def parse_figures(text):
     return out
 
 
-def run_log(deck_text, folder, name="deck"):
-    """Run one deck in `folder` (emptied first) and return its log; raise NgspiceError on any failure."""
+def _run_in(deck_text, folder, name, keep_raw=False):
+    """Run one deck in `folder` (emptied first); return the log. Raw files are deleted unless keep_raw."""
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -59,29 +59,30 @@ def run_log(deck_text, folder, name="deck"):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    rc = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
-    log = ""
-    for cand in (folder / f"{name}.log", folder / f"{name}.exe.log"):
-        if cand.is_file():
-            log += cand.read_text(errors="replace")
-    for raw in folder.glob("*.raw"):
-        raw.unlink()
-    if rc != 0:
-        raise NgspiceError(f"ngspice exited {rc} on {deck}; see {folder}")
-    bad = ERROR.search(log)
-    if bad:
-        line = log[bad.start():].splitlines()[0]
-        raise NgspiceError(f"ngspice reported an error on {deck}: {line.strip()}")
-    return log
+    try:
+        rc = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
+        log = ""
+        for cand in (folder / f"{name}.log", folder / f"{name}.exe.log"):
+            if cand.is_file():
+                log += cand.read_text(errors="replace")
+        bad = ERROR.search(log)
+        first = log[bad.start():].splitlines()[0].strip() if bad else ""
+        if rc != 0:
+            raise NgspiceError(f"ngspice exited {rc} on {deck}" + (f": {first}" if first else "") + f"; see {folder}")
+        if bad:
+            raise NgspiceError(f"ngspice reported an error on {deck}: {first}")
+        return log
+    except BaseException:
+        keep_raw = False
+        raise
+    finally:
+        if not keep_raw:
+            for raw in folder.glob("*.raw"):
+                raw.unlink()
 
 
-def run(deck_text, folder, figures, name="deck"):
-    """Run one deck in `folder` (emptied first) and return {figure: value} for each name in `figures`.
-
-    Raises NgspiceError when ngspice is missing, exits non-zero, logs an error, or leaves a figure out.
-    """
-    deck = Path(folder) / f"{name}.sp"
-    found = parse_figures(run_log(deck_text, folder, name))
+def _pick(log, figures, deck):
+    found = parse_figures(log)
     out = {}
     for fig in figures:
         if fig not in found:
@@ -89,6 +90,19 @@ def run(deck_text, folder, figures, name="deck"):
         vals = found[fig]
         out[fig] = vals[0] if len(vals) == 1 else vals
     return out
+
+
+def run_log(deck_text, folder, name="deck"):
+    """Run one deck in `folder` (emptied first) and return its log; raise NgspiceError on any failure."""
+    return _run_in(deck_text, folder, name)
+
+
+def run(deck_text, folder, figures, name="deck"):
+    """Run one deck in `folder` (emptied first) and return {figure: value} for each name in `figures`.
+
+    Raises NgspiceError when ngspice is missing, exits non-zero, logs an error, or leaves a figure out.
+    """
+    return _pick(_run_in(deck_text, folder, name), figures, Path(folder) / f"{name}.sp")
 
 
 # --- added for the table sweep (tensyn/sweep.py) -------------------------------------------------------------
@@ -163,34 +177,11 @@ def run_raw(deck_text, folder, figures, raw_names, name="deck"):
     import numpy as np
     from spicelib import RawRead
 
-    if shutil.which("ngspice") is None:
-        raise NgspiceError("ngspice is not on PATH")
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    log = _run_in(deck_text, folder, name, keep_raw=True)
     try:
-        rc = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
-        log = ""
-        for cand in (folder / f"{name}.log", folder / f"{name}.exe.log"):
-            if cand.is_file():
-                log += cand.read_text(errors="replace")
-        bad = ERROR.search(log)
-        first = log[bad.start():].splitlines()[0].strip() if bad else ""
-        if rc != 0:
-            raise NgspiceError(f"ngspice exited {rc} on {deck}" + (f": {first}" if first else "") + f"; see {folder}")
-        if bad:
-            raise NgspiceError(f"ngspice reported an error on {deck}: {first}")
-        found = parse_figures(log)
-        out = {}
-        for fig in figures:
-            if fig not in found:
-                raise NgspiceError(f"{deck}: figure {fig} was not printed")
-            vals = found[fig]
-            out[fig] = vals[0] if len(vals) == 1 else vals
+        out = _pick(log, figures, deck)
         raws = {}
         for raw_name in raw_names:
             path = folder / raw_name
