@@ -1,7 +1,13 @@
 """The one way tensyn runs ngspice: through spicelib, in a run folder of its own, one thread, the kit's library.
 
 Every run gets `.spiceinit` with `set ngbehavior=hsa` and `set num_threads=1`. A run that fails, prints an
-error, or does not print a requested figure raises NgspiceError; nothing reads as zero.
+error, drops a line, a model or a model parameter with a warning, leaves no log, or does not print a requested
+figure raises NgspiceError; nothing reads as zero.
+
+ngspice reads on past a line it cannot use: "Warning: 'r2 b' is not a valid resistor instance line, ignored!",
+"unrecognized parameter (x) - ignored" under "Warning: Model issue on line ...", "warning, can't find model
+'m' from line". The run then simulates another circuit than the deck's, so each of these is an error here.
+Both of ngspice's logs are read: the output log (-o) and the console log that spicelib writes beside the deck.
 """
 import os
 import re
@@ -17,6 +23,9 @@ NGspiceSimulator.set_compatibility_mode("hsa")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal)\b|\bfailed!?\s*$|no such vector|simulation\(s\) aborted", re.M)
+# A warning that drops part of the deck: a line, an element, a model or a model parameter.
+DROPPED = re.compile(r"^.*(?:\bignored\b|\bcan'?t find model\b|\bcannot find model\b|\bnot a valid\b).*$",
+                     re.M | re.I)
 
 
 class NgspiceError(RuntimeError):
@@ -57,20 +66,27 @@ def _run_in(deck_text, folder, name, keep_raw=False):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    deck = folder / f"{name}.sp"
+    deck = (folder / f"{name}.sp").resolve()
     deck.write_text(deck_text)
     try:
-        rc = NGspiceSimulator.run(deck.name, cwd=folder, exe_log=True)
-        log = ""
-        for cand in (folder / f"{name}.log", folder / f"{name}.exe.log"):
-            if cand.is_file():
-                log += cand.read_text(errors="replace")
+        # an absolute deck path: spicelib writes NAME.log and NAME.exe.log beside the deck, not in the cwd
+        rc = NGspiceSimulator.run(deck, cwd=deck.parent, exe_log=True)
+        logs = [deck.with_suffix(".log"), deck.with_suffix(".exe.log")]
+        absent = [str(p.name) for p in logs if not p.is_file()]
+        if absent:
+            raise NgspiceError(f"ngspice left no log {', '.join(absent)} for {deck} (exit {rc}); see {folder}")
+        log = "".join(p.read_text(errors="replace") for p in logs)
         bad = ERROR.search(log)
         first = log[bad.start():].splitlines()[0].strip() if bad else ""
+        drop = DROPPED.search(log)
+        dropped = drop.group(0).strip() if drop else ""
         if rc != 0:
-            raise NgspiceError(f"ngspice exited {rc} on {deck}" + (f": {first}" if first else "") + f"; see {folder}")
+            said = "; ".join(s for s in (first, dropped) if s)
+            raise NgspiceError(f"ngspice exited {rc} on {deck}" + (f": {said}" if said else "") + f"; see {folder}")
         if bad:
             raise NgspiceError(f"ngspice reported an error on {deck}: {first}")
+        if drop:
+            raise NgspiceError(f"ngspice dropped part of {deck} with a warning: {dropped}")
         return log
     except BaseException:
         keep_raw = False

@@ -41,9 +41,48 @@ def test_garbled_deck_fails():
 
 
 def test_failed_measure_fails():
+    """Only vb_v is asked for and it is printed, so the run must fail on the failed measure itself."""
     deck = DIVIDER.replace("op\n", "op\ntran 1n 10n\nmeas tran t_cross when v(b)=5\n")
-    with pytest.raises(ngspice.NgspiceError):
-        ngspice.run(deck, RUNS / "failed_meas", ["vb_v", "t_cross"])
+    with pytest.raises(ngspice.NgspiceError, match=r"reported an error.*(out of interval|failed)"):
+        ngspice.run(deck, RUNS / "failed_meas", ["vb_v"])
+
+
+def test_bad_line_among_good_ones_fails():
+    """ngspice drops `R2 b` with a warning and would give vb_v = 0.9 V from R1 and R3 alone."""
+    deck = DIVIDER.replace("R2 b 0 2k\n", "R2 b\nR3 b 0 1k\n")
+    with pytest.raises(ngspice.NgspiceError, match=r"dropped.*'r2 b' is not a valid resistor instance line, ignored"):
+        ngspice.run(deck, RUNS / "bad_line", ["vb_v"])
+
+
+def test_dropped_model_parameter_fails():
+    """A model card parameter that ngspice does not know is dropped with a warning on a line of its own."""
+    deck = DIVIDER.replace("R2 b 0 2k\n", "R2 b 0 rm\n.model rm r rsh=2k nokitparam=1\n")
+    with pytest.raises(ngspice.NgspiceError, match=r"dropped.*unrecognized parameter \(nokitparam\) - ignored"):
+        ngspice.run(deck, RUNS / "bad_model", ["vb_v"])
+
+
+def test_missing_model_fails():
+    deck = DIVIDER.replace("R2 b 0 2k\n", "R2 b 0 2k\nM1 b a 0 0 nokit_nmos w=1u l=1u\n")
+    with pytest.raises(ngspice.NgspiceError, match=r"can't find model 'nokit_nmos'"):
+        ngspice.run(deck, RUNS / "no_model", ["vb_v"])
+
+
+def test_run_leaves_nothing_outside_its_folder(tmp_path, monkeypatch):
+    """spicelib writes its console log beside the deck it is given: the run folder, never the working folder."""
+    cwd = tmp_path / "cwd"
+    cwd.mkdir()
+    monkeypatch.chdir(cwd)
+    folder = tmp_path / "run"
+    ngspice.run(DIVIDER, folder, ["vb_v"], name="div")
+    assert sorted(p.name for p in cwd.iterdir()) == []
+    assert (folder / "div.exe.log").is_file() and (folder / "div.log").is_file()
+
+
+def test_missing_console_log_fails(tmp_path, monkeypatch):
+    """A run that leaves no console log is an error, never a clean run."""
+    monkeypatch.setattr(ngspice.NGspiceSimulator, "run", classmethod(lambda cls, *a, **k: 0))
+    with pytest.raises(ngspice.NgspiceError, match="no log"):
+        ngspice.run(DIVIDER, tmp_path / "nolog", ["vb_v"])
 
 
 def test_unknown_corner_fails():
