@@ -114,3 +114,48 @@ def test_built_layout_passes_and_open_frame_fails(tmp_path):
     ly.write(str(opened))
     code, out = run(opened)
     assert code == 1 and "guard ring open" in out
+
+
+def _without_walls(gds, walls, out):
+    """The GDS with the frame's tap boxes of `walls` erased from its top cell."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.top_cell()
+    tap = ly.layer(65, 44)
+    boxes = {db.Box(*w) for w in walls}
+    gone = [s for s in t.shapes(tap).each() if s.bbox() in boxes]
+    assert len(gone) == len(boxes), "every wall to remove is a tap box of the top cell"
+    for s in gone:
+        t.shapes(tap).erase(s)
+    ly.write(str(out))
+    return out
+
+
+def test_outer_frame_is_not_the_pairs_ring(tmp_path):
+    """With the frame's inner walls gone (the horizontal one under the pair, the vertical one between pair and
+    tail), the pair shares the frame's one hole with the tail, bias and resistor: that hole is no guard ring."""
+    gds = tmp_path / "ota5t.gds"
+    plan = top.build(DESIGN, gds, layout_dir=tmp_path / "layout")
+    inner = [plan["frame"]["h"][1], plan["frame"]["v"][1]]
+    code, out = run(_without_walls(gds, inner, tmp_path / "no_inner.gds"))
+    assert code == 1 and "guard ring open" in out and "other devices" in out
+
+
+def test_ring_holding_other_diffusion_fails(tmp_path):
+    """A closed p+ ring around the pair that also holds one diffusion box of another cell fails; the same ring
+    with that box moved outside passes."""
+    def with_other(path, at):
+        draw(path, ring=(0, 0, 30000, 8000))
+        ly = db.Layout()
+        ly.read(str(path))
+        t = ly.top_cell()
+        o = ly.create_cell("t_tail_unit")
+        o.shapes(ly.layer(65, 20)).insert(db.Box(0, 0, 2000, 2000))
+        t.insert(db.CellInstArray(o.cell_index(), db.Trans(*at)))
+        ly.write(str(path))
+        return path
+    code, out = run(with_other(tmp_path / "other_in.gds", (20000, 3000)))
+    assert code == 1 and "guard ring open" in out and "other devices" in out
+    code, out = run(with_other(tmp_path / "other_out.gds", (32000, 3000)))
+    assert code == 0 and "guard ring closed" in out
+

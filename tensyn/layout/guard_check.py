@@ -8,8 +8,10 @@ How the pair is found: by its device cells' names. floorplan.py names the cell o
 pair's.
 
 What passes: the tap (65/44) of the whole hierarchy, merged, has a polygon with a hole that holds all of
-that diffusion, and that polygon lies wholly under psdm (94/20), so the ring is p+. A ring with a gap of any
-size has no hole and fails; so does a ring that holds only part of the pair.
+that diffusion and no other diffusion (a hole shared with other devices, such as the block's outer frame
+with its inner walls gone, is no ring of the pair's), and that polygon lies wholly under psdm (94/20), so the
+ring is p+. A ring with a gap of any size has no hole and fails; so does a ring that holds only part of the
+pair, or the pair together with diffusion of any cell that is not the pair's.
 
 Exit 0 and a line 'guard ring closed: ...' when it holds; exit 1 and 'guard ring open: ...' when no such ring
 is found; exit 2 and 'guard check: ...' when the GDS is missing or unreadable, has no single top cell, or holds
@@ -64,22 +66,33 @@ def check(path):
     diff = _region(ly, top, DIFF, pair).merged()
     if diff.is_empty():
         raise InputError(f"{path}: the input-pair cells hold no diffusion under top cell {top.name}")
+    everything = _region(ly, top, DIFF).merged()
+    others = everything - diff
     tap = _region(ly, top, TAP).merged()
     psdm = _region(ly, top, PSDM).merged()
     bbox = diff.bbox()
     where = f"pair diffusion {bbox.width() / 1000:.3f} x {bbox.height() / 1000:.3f} um at " \
             f"({bbox.left / 1000:.3f}, {bbox.bottom / 1000:.3f})"
-    nplus = False
+    nplus, shared = False, None
     for poly in tap.each():
         for h in range(poly.holes()):
             hole = db.Region(db.Polygon(list(poly.each_point_hole(h))))
             if not (diff - hole).is_empty():
                 continue
+            inside = others & hole
+            if not inside.is_empty():
+                b = inside.bbox()
+                shared = f"{inside.count()} other diffusion shape(s), within {b.width() / 1000:.3f} x " \
+                         f"{b.height() / 1000:.3f} um at ({b.left / 1000:.3f}, {b.bottom / 1000:.3f})"
+                continue
             if (db.Region(poly) - psdm).is_empty():
-                return True, f"guard ring closed: a p+ tap ring encloses the {where}"
+                return True, f"guard ring closed: a p+ tap ring encloses the {where} and nothing else"
             nplus = True
     if nplus:
         return False, f"guard ring open: the tap ring around the {where} is not p+ (outside psdm)"
+    if shared:
+        return False, f"guard ring open: the only tap ring around the {where} also holds other devices " \
+                      f"({shared})"
     return False, f"guard ring open: no closed tap ring encloses all of the {where}"
 
 
