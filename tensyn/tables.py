@@ -521,6 +521,31 @@ class DeviceTables:
 
     # -- noise sub-grid --
 
+    def noise_fit(self, l_um, gm_id):
+        """The noise fit at (L on the grid, gm/ID in 1/V), between the two sub-grid points whose gm/ID bracket it.
+
+        Returns thermal_g and flicker_alpha linear in gm/ID, and flicker_k (A^2 Hz^alpha-1 per finger, at the
+        finger's current for that gm/ID) log-linear in gm/ID. A gm/ID outside the sub-grid's range at that L is
+        refused (nothing extrapolates), as is a sub-grid whose gm/ID does not fall strictly as VGS rises.
+        """
+        nz = self.noise(l_um)
+        x = float(gm_id)
+        g = nz["gm_id"]
+        if not np.all(np.diff(g) < 0):
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's gm/ID does not fall "
+                                  f"strictly with VGS ({', '.join(f'{v:.4g}' for v in g)} /V) in {self.path}")
+        lo, hi = float(g[-1]), float(g[0])
+        if not (lo <= x <= hi):
+            near = hi if x > hi else lo
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: gm/ID = {x:.6g} /V is outside the noise "
+                                  f"sub-grid ({lo:.6g} to {hi:.6g} /V); nearest characterised gm/ID = {near:.6g} /V")
+        k = min(int(np.searchsorted(-g, -x, side="right")), g.size - 1)     # g[k-1] >= x >= g[k]
+        k = max(k, 1)
+        w = (g[k - 1] - x) / (g[k - 1] - g[k])
+        lin = lambda a: float((1 - w) * a[k - 1] + w * a[k])
+        return {"thermal_g": lin(nz["thermal_g"]), "flicker_alpha": lin(nz["flicker_alpha"]),
+                "flicker_k": float(np.exp(lin(np.log(nz["flicker_k"])))), "gm_id": x}
+
     def noise(self, l_um):
         """The noise sub-grid at one L of the grid (VDS = noise_vds_v, VSB = 0): arrays over its nN points.
 

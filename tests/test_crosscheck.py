@@ -28,7 +28,8 @@ def test_ac_against_balun_fixture():
                      ["ad", "ugb_mhz", "vinn_rel_db"])
     bal = ngspice.run(bench.instance(ROOT / "tests/cases/ac_balun.sp", NETLIST), RUNS / "ac_balun_tt27",
                       ["ad_balun", "ugb_balun_mhz", "vout_servo"])
-    ad = ac["ad"][0] if isinstance(ac["ad"], list) else ac["ad"]
+    ad = ac["ad"]
+    assert not isinstance(ad, list), "the ac bench prints ad once a run"
     assert abs(bal["vout_servo"] - params_file()["vcm"]) < 1e-3, "servo missed vcm"
     assert ac["vinn_rel_db"] <= -100
     assert ad == pytest.approx(bal["ad_balun"], rel=0.02)

@@ -1,20 +1,24 @@
-"""The hand arithmetic of designs/ota5t/README.md against the schematic simulated at tt, 27 C.
+"""The hand arithmetic of the ota5t sizing notes against the schematic simulated at tt, 27 C.
 
-Gain by eq. 6.3 of the thesis from the op's gm and gds against the ac bench; noise by eq. 6.2 with the
-kit's thermal factor g = 2.0 (the README's figure) against the thermal part of the simulated noise.
+Gain by eq. 6.3 of the thesis from the op's gm and gds against the ac bench. Noise by eq. 6.2 with each
+device's thermal factor g taken from the tables' noise fit at its own L and gm/ID (never fitted from the op it
+is checked against), against the thermal part of the simulated noise. The op figures that the sizing notes
+mark (op) are held here to the values printed there.
 """
 import math
 from pathlib import Path
 
 import pytest
 
-from tensyn import bench, ngspice
+from tensyn import bench, ngspice, sweep, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs/ota5t/ota5t.spice"
 K_B = 1.380649e-23
+T_K = 300.15
 FIGS = ["gm_m1_us", "gds_m2_us", "gm_m4_us", "gds_m4_us", "id_m1_ua", "vds_m1_v", "vdsat_m1_v",
         "gain_10mhz", "vin_10mhz_nv", "pair_thermal_nv", "load_thermal_nv", "flicker_nv"]
+PAIR_L_UM, LOAD_L_UM = 0.5, 2.0
 
 
 @pytest.fixture(scope="module")
@@ -27,20 +31,64 @@ def ac():
     return ngspice.run(bench.instance(ROOT / "benches/ac.sp", NETLIST), ROOT / "build/tests/ac_hand", ["ad"])
 
 
+@pytest.fixture(scope="module")
+def tt27():
+    """The tt 27 C tables, built by the sweep if they are not there (a missing sweep fails, never skips)."""
+    sweep.ensure_set("tt", 27, tables.ROOT, runs=ROOT / "build/tests/hand_sizing_sweep")
+    return tables.load("tt", 27, tables.ROOT)
+
+
 def test_gain_eq_6_3(op, ac):
     ad_hand = op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"])
-    ad_sim = ac["ad"][0] if isinstance(ac["ad"], list) else ac["ad"]
-    assert ad_hand == pytest.approx(ad_sim, rel=0.03)
+    assert ad_hand == pytest.approx(ac["ad"], rel=0.03)
 
 
-def test_noise_eq_6_2_with_kit_factor(op):
-    """(16/3) kT/gmi * g * (1 + gml/gmi), g = 2.0, against the pair's and the load's simulated thermal noise."""
+def thermal_factors(op, tt27):
+    """g of the pair (nfet, L 0.5 um) and of the load (pfet, L 2 um) from the tables at each one's gm/ID."""
+    gm_id_pair = op["gm_m1_us"] / op["id_m1_ua"]
+    gm_id_load = op["gm_m4_us"] / op["id_m1_ua"]      # the load carries the pair's current
+    g_i = tt27.device("nfet_01v8").noise_fit(PAIR_L_UM, gm_id_pair)["thermal_g"]
+    g_l = tt27.device("pfet_01v8").noise_fit(LOAD_L_UM, gm_id_load)["thermal_g"]
+    return g_i, g_l
+
+
+def test_noise_eq_6_2_with_table_factors(op, tt27):
+    """Eq. 6.2 with each device's own factor: v^2 = (16/3) kT/gmi (g_i + g_l gml/gmi), against the pair's and
+    the load's simulated thermal noise. At tt 27 C the tables give g_i 1.94 and g_l 1.53 here, and the hand
+    value reads 16.53 against 16.68 nV/rtHz simulated (0.9%). A tolerance of 3% fails a factor of 2 and a
+    dropped (1 + gml/gmi), which reads 14.74 nV/rtHz (-12%)."""
+    g_i, g_l = thermal_factors(op, tt27)
     gmi, gml = op["gm_m1_us"] * 1e-6, op["gm_m4_us"] * 1e-6
-    hand = math.sqrt(16 / 3 * K_B * 300.15 / gmi * 2.0 * (1 + gml / gmi)) * 1e9
-    sim = math.hypot(op["pair_thermal_nv"], op["load_thermal_nv"])
-    assert hand == pytest.approx(sim, rel=0.05)
+    pair_v2 = 16 / 3 * K_B * T_K / gmi * g_i                 # V^2/Hz
+    load_v2 = 16 / 3 * K_B * T_K / gmi * g_l * gml / gmi     # V^2/Hz
+    sim_nv = math.hypot(op["pair_thermal_nv"], op["load_thermal_nv"])
+    assert math.sqrt(pair_v2) * 1e9 == pytest.approx(op["pair_thermal_nv"], rel=0.03)
+    assert math.sqrt(load_v2) * 1e9 == pytest.approx(op["load_thermal_nv"], rel=0.03)
+    assert math.sqrt(pair_v2 + load_v2) * 1e9 == pytest.approx(sim_nv, rel=0.03)
+    dropped = math.sqrt(pair_v2) * 1e9                        # the factor (1 + gml/gmi) left out
+    assert dropped != pytest.approx(sim_nv, rel=0.03)
 
 
 def test_pair_in_saturation_at_vcm(op):
     """The pair's diode-side device keeps VDS above VDsat + 50 mV at the fixture's operating point."""
     assert op["vds_m1_v"] > op["vdsat_m1_v"] + 0.05
+
+
+# The figures that the sizing notes mark (op), as printed there, from tests/cases/op_noise.sp at tt, 27 C.
+NOTES_OP = {"gm_m1_us": 197.6, "id_m1_ua": 8.59, "gm_m4_us": 64.8, "gds_m2_us": 1.52, "gds_m4_us": 0.13,
+            "flicker_nv": 4.9}
+
+
+@pytest.mark.parametrize("name", sorted(NOTES_OP))
+def test_notes_op_figures(op, name):
+    """Each (op) figure of the notes against the op, to the digits printed (half a unit of the last digit)."""
+    printed = NOTES_OP[name]
+    digits = len(f"{printed}".split(".")[1])
+    assert abs(op[name] - printed) <= 0.5 * 10 ** -digits
+
+
+def test_notes_op_ratios(op):
+    """gm/ID of the pair 23.0 /V, gm_l/gm_i 0.33, Ad 120 by eq. 6.3: the notes' (op) ratios."""
+    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(23.0, abs=0.05)
+    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.33, abs=0.005)
+    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(120, abs=0.5)

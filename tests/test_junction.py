@@ -43,10 +43,13 @@ def test_geometry_by_hand():
     assert odd["ad_um2"] == pytest.approx(odd["as_um2"])
 
 
-@pytest.mark.parametrize("device,temp_c", [("nfet_01v8", 27), ("pfet_01v8", 27), ("nfet_01v8", 125)])
+@pytest.mark.parametrize("device,temp_c", [("nfet_01v8", 27), ("pfet_01v8", 27), ("nfet_01v8", 125),
+                                           ("pfet_01v8", 125)])
 def test_ten_fingers_against_ngspice_op(device, temp_c):
     cdb, csb = junction.drain_source_cap_f(device, "tt", temp_c, 0.5, 10, 2.0, vdb_v=0.9, vsb_v=0.2)
     op = op_caps(device, "tt", temp_c, 0.5, 10, 0.9, 0.2)
+    print(f"{device} tt {temp_c} C: drain_error_pct = {100 * (cdb * 1e15 / op['cbd_ff'] - 1):.4f} "
+          f"source_error_pct = {100 * (csb * 1e15 / op['cbs_ff'] - 1):.4f}")
     assert cdb * 1e15 == pytest.approx(op["cbd_ff"], rel=0.05)
     assert csb * 1e15 == pytest.approx(op["cbs_ff"], rel=0.05)
 

@@ -54,8 +54,9 @@ def with_card_tc(netlist_text, temp_c):
     return out
 
 
-MISS = pytest.mark.xfail(strict=True, reason="listed miss tensyn:res_xhigh_po_tc: the stand-in bias leaves "
-                                              "+/-25% at 125 C once the card's body coefficient is applied")
+MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                         reason="listed miss tensyn:res_xhigh_po_tc: the stand-in bias leaves +/-25% at 125 C once "
+                                "the card's body coefficient is applied")
 
 
 @pytest.mark.parametrize("temp_c", [-40, pytest.param(125, marks=MISS)])

@@ -458,3 +458,38 @@ def test_off_grid_against_ngspice(real, device):
                 worst = (err, f"{q} at {p}")
     print(f"{device} largest error_pct = {100 * worst[0]:.3f} ({worst[1]})")
     assert abs(worst[0]) <= LIMIT_REL, f"{device}: {100 * worst[0]:.2f}% on {worst[1]}"
+
+
+# --- the noise fit at a gm/ID (thermal factor g, flicker K and alpha) -----------------------------------------
+
+def test_noise_fit_between_two_points_by_hand(real):
+    """Half-way in gm/ID between the sub-grid's 3rd and 4th points of the nfet at L = 0.5 um: g is their mean,
+    K their geometric mean. The pfet at L = 2 um a quarter of the way, so a swapped weight reads another g."""
+    nz = real.device("nfet_01v8").noise(0.5)
+    x = 0.5 * (nz["gm_id"][2] + nz["gm_id"][3])
+    got = real.device("nfet_01v8").noise_fit(0.5, x)
+    assert got["thermal_g"] == pytest.approx(0.5 * (nz["thermal_g"][2] + nz["thermal_g"][3]), rel=1e-9)
+    assert got["flicker_k"] == pytest.approx(np.sqrt(nz["flicker_k"][2] * nz["flicker_k"][3]), rel=1e-9)
+    pz = real.device("pfet_01v8").noise(2.0)
+    x = 0.75 * pz["gm_id"][4] + 0.25 * pz["gm_id"][5]
+    got = real.device("pfet_01v8").noise_fit(2.0, x)
+    assert got["thermal_g"] == pytest.approx(0.75 * pz["thermal_g"][4] + 0.25 * pz["thermal_g"][5], rel=1e-9)
+    assert pz["thermal_g"][4] != pytest.approx(pz["thermal_g"][5], rel=0.01)
+
+
+def test_noise_fit_just_past_each_end(real):
+    dev = real.device("nfet_01v8")
+    nz = dev.noise(0.5)
+    top, low = nz["gm_id"][0], nz["gm_id"][-1]
+    assert dev.noise_fit(0.5, top)["thermal_g"] == pytest.approx(nz["thermal_g"][0], rel=1e-9)
+    assert dev.noise_fit(0.5, low)["thermal_g"] == pytest.approx(nz["thermal_g"][-1], rel=1e-9)
+    with pytest.raises(tables.Uncharacterised, match="outside the noise sub-grid.*nearest characterised gm/ID"):
+        dev.noise_fit(0.5, top * 1.0001)
+    with pytest.raises(tables.Uncharacterised, match="outside the noise sub-grid"):
+        dev.noise_fit(0.5, low * 0.9999)
+
+
+def test_noise_fit_refuses_a_sub_grid_that_does_not_fall(syn):
+    """The synthetic set's sub-grid reads gm/ID 17, 17, 10.2 /V: two equal points, which no fit may bracket."""
+    with pytest.raises(tables.Uncharacterised, match="does not fall strictly"):
+        syn.device("nfet_01v8").noise_fit(1.5, 12.0)

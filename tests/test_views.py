@@ -136,7 +136,9 @@ def test_netlist_solves_with_the_kit(built, tmp_path):
                       f"X1 {PORTS} ota5t",
                       ".control", "op", "let i_stage_ua = -i(Vds)*1e6", "print i_stage_ua", ".endc", ".end", ""])
     got = ngspice.run(deck, tmp_path / "op", ["i_stage_ua"])
-    assert 1 < got["i_stage_ua"] < 100
+    # the hand value of the sizing notes: 8 x 2.22 uA of the stand-in reference less the mirror's VDS error,
+    # the 17 uA tail that spec.toml names as tail_nominal_ua
+    assert got["i_stage_ua"] == pytest.approx(17.0, rel=0.10)
 
 
 def fails(capsys, design_dir, out, says):
