@@ -27,7 +27,7 @@ Xdut vinp vinn vout vdd_stage vdd_bias vss ispare_a ispare_b ota5t
 * --- Measures ---
 .control
 ac dec 40 1 1g
-meas ac ad find vm(vout) at=1
+meas ac ad_1hz find vm(vout) at=1
 meas ac ugb_hz when vm(vout)=1 fall=1
 meas ac vinn_db find vdb(vinn) at=1
 meas ac vout_db find vdb(vout) at=1
@@ -35,7 +35,7 @@ let ugb_mhz = ugb_hz/1e6
 let vinn_rel_db = vinn_db - vout_db
 
 * --- Control ---
-echo "ad = $&ad"
+echo "ad = $&ad_1hz"
 echo "ugb_mhz = $&ugb_mhz"
 echo "vinn_rel_db = $&vinn_rel_db"
 .endc

@@ -2,6 +2,8 @@ ota5t bias: tail and spare currents against their nominals, read at the end of a
 * Design review DR3: the currents are read at the end of a transient from a 0 V supply, never from .op,
 * whose source stepping can start a reference that would stay dead from power-up. The tail current is
 * the stage's supply current, I(vdd_stage); the nominals are the specification's (designs/ota5t/spec.toml).
+* Each spare prints its own error (spare_a_error_pct, spare_b_error_pct, a binding row each) and
+* spare_error_pct, the worse of the two, for the locked stretch row.
 
 * --- Include ---
 .include $ROOT/benches/ota5t_params.spice
@@ -44,11 +46,15 @@ let spare_b_ua = -ib*1e6
 let tail_error_pct = 100*(tail_ua/tail_nom_ua - 1)
 let spare_a_error_pct = 100*(spare_a_ua/spare_nom_ua - 1)
 let spare_b_error_pct = 100*(spare_b_ua/spare_nom_ua - 1)
+* the worse spare: the one farther from its nominal, with its sign (A where both are as far)
+let a_worse = abs(spare_a_error_pct) >= abs(spare_b_error_pct)
+let spare_error_pct = a_worse*spare_a_error_pct + (1 - a_worse)*spare_b_error_pct
 echo "tail_ua = $&tail_ua"
 echo "spare_a_ua = $&spare_a_ua"
 echo "spare_b_ua = $&spare_b_ua"
 echo "tail_error_pct = $&tail_error_pct"
-echo "spare_error_pct = $&spare_a_error_pct"
-echo "spare_error_pct = $&spare_b_error_pct"
+echo "spare_a_error_pct = $&spare_a_error_pct"
+echo "spare_b_error_pct = $&spare_b_error_pct"
+echo "spare_error_pct = $&spare_error_pct"
 .endc
 .end

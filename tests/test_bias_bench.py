@@ -1,0 +1,55 @@
+"""The bias bench's own arithmetic, on a stand-in block of ideal sinks whose currents are set by hand.
+
+The stand-in (a test circuit, never a design) draws chosen currents from vdd_stage and the two spare pins, so
+every figure that benches/bias.sp prints has a hand value: tail_error_pct = 100 (I/17 uA - 1), each spare's
+against 2.2 uA, and spare_error_pct, the spare farther from its nominal with its sign. The worse-of-two is run
+with unequal errors in both orders, so a bench that always printed A (or B) fails.
+"""
+from pathlib import Path
+
+import pytest
+
+from tensyn import bench, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/tests/bias_bench"
+FIGS = ["tail_error_pct", "spare_a_error_pct", "spare_b_error_pct", "spare_error_pct"]
+TAIL_NOM_UA, SPARE_NOM_UA = 17.0, 2.2
+
+
+def standin(path, tail_ua, a_ua, b_ua):
+    path.write_text("\n".join([
+        "* test stand-in for the bias bench: ideal sinks of set currents (a test circuit, not a design)",
+        ".subckt ota5t vinp vinn vout vdd_stage vdd_bias vss ispare_a ispare_b",
+        f"Itail vdd_stage vss {tail_ua}u",
+        f"Ia ispare_a vss {a_ua}u",
+        f"Ib ispare_b vss {b_ua}u",
+        "Rout vout vss 1meg",
+        "Rin vinp vss 1meg",
+        "Rbias vdd_bias vss 1meg",
+        ".ends", ""]))
+    return path
+
+
+def run(tmp_path, name, tail_pct, a_pct, b_pct):
+    net = standin(tmp_path / f"{name}.spice", TAIL_NOM_UA * (1 + tail_pct / 100),
+                  SPARE_NOM_UA * (1 + a_pct / 100), SPARE_NOM_UA * (1 + b_pct / 100))
+    return ngspice.run(bench.instance(ROOT / "benches/bias.sp", net), RUNS / name, FIGS)
+
+
+def test_params_file_holds_the_nominals_used_here():
+    text = (ROOT / "benches/ota5t_params.spice").read_text()
+    assert f".param tail_nominal_ua = {TAIL_NOM_UA}" in text
+    assert f".param spare_nominal_ua = {SPARE_NOM_UA}" in text
+
+
+@pytest.mark.parametrize("a_pct,b_pct,worse", [(10.0, -20.0, -20.0), (-20.0, 10.0, -20.0),
+                                                (15.0, -5.0, 15.0), (-5.0, 15.0, 15.0)])
+def test_each_spare_and_the_worse_of_two(tmp_path, a_pct, b_pct, worse):
+    got = run(tmp_path, f"spares_{a_pct:+g}_{b_pct:+g}", 7.0, a_pct, b_pct)
+    assert got["tail_error_pct"] == pytest.approx(7.0, abs=0.01)
+    assert got["spare_a_error_pct"] == pytest.approx(a_pct, abs=0.01)
+    assert got["spare_b_error_pct"] == pytest.approx(b_pct, abs=0.01)
+    assert got["spare_error_pct"] == pytest.approx(worse, abs=0.01)
+    for name in FIGS:
+        assert not isinstance(got[name], list), f"{name} printed more than once"

@@ -1,13 +1,14 @@
 # Review table
 
-Each finding of the plan's design review (one round, DR1 to DR15) and of the second review of the plan
-(cases S1, S2, written up in "Second review of the plan: cases that held"), the test or run that covers it, and its state.
+Each finding of the plan's design review (one round, DR1 to DR15), of the second review of the plan
+(cases S1, S2, written up in "Second review of the plan: cases that held") and of the review of the first
+landing (R1 to R10, "Design review of the plan", later findings), the test or run that covers it, and its state.
 "Covered" means the named test or run exists and passes in `bash .ci/run`; "open" names the step of the plan
 that will cover it and the row of `signoff/pending` that holds it meanwhile.
 
 | id | finding (short) | test or run | state |
 |---|---|---|---|
-| DR1 | ac/noise fixture must be open loop: 1 TH vout-vinn plus 1 F vinn-vcm; guard vinn_rel_db | `benches/ac.sp`, `benches/noise.sp`; `[[goal]]` ac.vinn_rel_db <= -100 in `signoff/ota5t.toml`; `tests/test_crosscheck.py::test_ac_against_balun_fixture` (balun with a DC servo search, within 2%) | covered (step 1) |
+| DR1 | ac/noise fixture must be open loop: 1 TH vout-vinn plus 1 F vinn-vcm; guard vinn_rel_db | `benches/ac.sp`, `benches/noise.sp`; project `[[spec]]` row `fixture_guard` (ac.vinn_rel_db <= -100 dB, every corner, extracted) in `signoff/ota5t.toml`; `tests/test_crosscheck.py::test_ac_against_balun_fixture` (balun with a DC servo search, within 2%) | covered (step 1; the guard as a spec row since R2) |
 | DR2 | flicker must come off the noise budget, refuse below the flicker floor, flicker fitted | thesis code and fault `flicker_sign` | open: step 3 (`tensyn:thesis_code`, `tensyn:fault_flicker_sign`) |
 | DR3 | a dead reference must not pass: bias read at the end of a ramp, startup voided unless running, fault startup_removed | `benches/bias.sp` reads at the end of a 1 us ramp transient (covered); the startup bench and `startup_removed` come with the reference | part covered; open: step 4 (`tensyn:beta_multiplier`, `tensyn:startup_bench`, `tensyn:fault_startup_removed`) |
 | DR4 | res_xhigh_po in the tables, unswept widths refused | `res_xhigh_po.npz` in every set (`tensyn tables`); `tests/test_sweep.py` (ohms per square against a direct simulation of 8.5 um at 27 and 125 C, within 1%); `tests/test_tables.py` (an unswept width refused); `tests/test_res_tc.py` (ngspice-45 drops the card's body coefficient: listed as `tensyn:res_xhigh_po_tc`) | covered (step 2); the tail prediction from tables against the schematic at 15 points is open with step 4 (`tensyn:beta_multiplier`) |
@@ -24,3 +25,13 @@ that will cover it and the row of `signoff/pending` that holds it meanwhile.
 | DR15 | junction capacitance of nf fingers from the model card | `tensyn/junction.py`; `tests/test_junction.py`: 10 fingers against ngspice's op, drain and source, within 5% (read 0.01%); nf isolated fingers read over 40% high | covered (step 2) |
 | S1 | a second self-biased loop in the compensated reference has its own zero state; start-up watches one | rule written into the reference's pending row; bias bench to release each loop from zero at full supply | not built yet: step 4 (`tensyn:review2_startup_loops`) |
 | S2 | the grid can confirm a wrong refusal by simulating the widest pair | rule written into the grid's pending row | not built yet: step 3 (`tensyn:review2_grid_refusals`) |
+| R1 | res_xhigh_po's card tc1/tc2 dropped by ngspice: the simulated resistor is flat in temperature | `tests/test_res_tc.py` (the flat body recorded; the stand-in with the card's coefficient put back is an expected failure, `raises=AssertionError`) | open: the reference of step 4 with its 15-point table both ways (`tensyn:res_xhigh_po_tc`, `tensyn:beta_multiplier`) |
+| R2 | the goal on ac.vinn_rel_db errored in every run | project `[[spec]]` row `fixture_guard` in `signoff/ota5t.toml`; the 'tool:' row dropped | covered: -289.3 dB worst of 5 corners, extracted (`signoff run signoff/ota5t.toml -v`, 2026-12-25) |
+| R3 | a deck line that ngspice drops with a warning passed; the console log landed in the working folder and was never read | `tensyn/ngspice.py` (dropped lines, models and model parameters are errors; both logs read from the run folder; no log is an error); `tests/test_ngspice.py` (one bad line among good ones, a dropped model parameter, a missing model, a failed measure reaching the error check, nothing left outside the run folder, no log) | covered |
+| R4 | the guard check took the outer frame as the pair's ring | `tensyn/layout/guard_check.py` (the ring's hole holds only the pair's diffusion); `tests/test_guard_check.py` (inner walls removed from the built GDS; a ring that also holds another cell's diffusion, and the same diffusion just outside); fault `guard_ring_inner_walls_removed` | covered |
+| R5 | a fault on a stretch row is never caught; one dead spare passed | `benches/bias.sp` prints `spare_a_error_pct`, `spare_b_error_pct` and the worse of the two (`tests/test_bias_bench.py`, unequal values in both orders); binding project rows `spare_a_current`, `spare_b_current`; faults `spare_a_broken`, `spare_b_broken` | covered |
+| R6 | robust sizing must judge each row where the limits file does; sized tail within 5% of `tail_nominal_ua` | `tensyn size --corners all` | open: step 3 (`tensyn:sizing`) |
+| R7 | a generated design.toml copied by a fault's build would undo the fault | `make size` into `build/size/`, `make commit-design` | open: step 3 (`tensyn:sizing`) |
+| R8 | sizing must try every grid L before refusing; the grid's optional columns | `tensyn size`, grid report | open: step 3 (`tensyn:sizing`, `tensyn:grid40`) |
+| R9 | tables must carry the card's tc1/tc2; bias sizes for the worse case | tables and `tensyn bias` | open: step 4 (`tensyn:beta_multiplier`) |
+| R10 | each loop's current printed and held by a binding row, a fault per loop | bias bench and faults of step 4 | open: step 4 (`tensyn:fault_startup_removed`, `tensyn:review2_startup_loops`) |

@@ -32,8 +32,8 @@ From `tensyn tables --corner tt --temp 27 --force` and `tensyn tables --all --jo
 | all 15 sets, 2 jobs | 5 min 14 s (budget: 8 min on 2 cores) |
 | all 15 sets, 4 jobs | 2 min 50 s |
 | `du -sh build/tables` | 262 MB, 17.5 MB a set (budget for the build folder: 500 MB) |
-| largest lookup error against direct ngspice ops, off-grid VGS and VSB (`tests/test_tables.py`, tt 27 C) | 0.47% (nfet gds); 5.8% if ID were interpolated linearly |
-| junction capacitance of 10 fingers against ngspice's op (`tests/test_junction.py`) | within 0.01% (drain and source, nfet and pfet, 27 and 125 C) |
+| largest lookup error against direct ngspice ops, off-grid VGS and VSB (`pytest -s tests/test_tables.py -k off_grid`, tt 27 C, 2026-12-25) | 0.473% (nfet gds), 0.404% (pfet ID) |
+| junction capacitance of 10 fingers against ngspice's op (`pytest -s tests/test_junction.py -k ten_fingers`, 2026-12-25) | within 0.01% (largest 0.0092%; drain and source, nfet and pfet, tt at 27 and 125 C) |
 | noise fit at nfet L = 0.5 um, VGS = vth = 0.63 V, tt 27 C | g = 2.38, K = 1.64e-19, alpha = 0.84 |
 
 ![gm/ID against ID/W and gm/gds against gm/ID, tt 27 C](gmid-tt27.png)
@@ -59,5 +59,6 @@ The plot (`make plots`, `python -m tensyn.plots`) is at VDS = 0.9 V, VSB = 0.
 - The head resistance fitted on drawn L is negative at 0.35 um (-107 ohm at 27 C): the card shortens L by
   0.0592 um. R = rsh L/W + 2 rhead reproduces ngspice within 1% at 27 and 125 C (`tests/test_sweep.py`).
 
-Not run: sets at other supply voltages, and any comparison of capacitances with ngspice beyond the sweep's
-own check at one point.
+Not run: sets at other supply voltages, any comparison of capacitances with ngspice beyond the sweep's own
+check at one point, and the same off-grid points with ID interpolated linearly (so no figure is given for
+what log(ID) interpolation gains here).

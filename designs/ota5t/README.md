@@ -9,8 +9,8 @@ targets, `vcm_v` and the nominal currents.
 
 Sized for the least power that meets the binding table with the margins of `spec.toml` (noise 10%, UGB 10%),
 the tail taken from the noise and UGB rows (plan, sections 4 step 1, 7 and 8), not from leftover power.
-Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 27 C (the same numbers
-`tests/test_hand_sizing.py` checks); k T at 300 K = 4.14e-21 J.
+Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 27 C; `tests/test_hand_sizing.py`
+holds each of them to the digits printed here; k T at 300 K = 4.14e-21 J.
 
 ## Arithmetic
 
@@ -19,8 +19,10 @@ Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 2
    inversion (gm/ID = 197.6 uS / 8.59 uA = 23.0 /V (op) at 27 C), whose gm/ID falls as 1/T: at 125 C about
    23.0 * 300/398 = 17.3 /V, so ID >= 114/17.3 = 6.6 uA a side, a tail of at least 13.2 uA.
 2. **Noise row, eqs. 6.2 and 6.9.** Aim 18 nV/rtHz (10% under 20), 324 nV^2/Hz. The kit's channel noise
-   is larger than the thesis's 2/3 kT factor: the pair's simulated thermal noise gives a factor g = 2.0 on
-   eq. 6.2. Flicker of pair and load at 10 MHz (4.9 nV (op), 24 nV^2) and the tail and bias path (about
+   is larger than the thesis's 2/3 kT factor: this sizing took one factor g = 2.0 on eq. 6.2, fitted from
+   the pair's simulated thermal noise. The tables' noise fit at each device's own L and gm/ID gives
+   g = 1.94 for the pair (L 0.5 um, 23.0 /V) and 1.53 for the load (L 2 um, 7.5 /V); with those, eq. 6.2
+   reads 16.53 nV/rtHz of thermal noise against 16.68 simulated (`tests/test_hand_sizing.py`). Flicker of pair and load at 10 MHz (4.9 nV (op), 24 nV^2) and the tail and bias path (about
    14 nV^2) leave a thermal budget of about 286 nV^2. With g in eq. 6.9 and gm_l/gm_i = 0.33 (below):
    gm_i = 16 kT g (1 + gm_l/gm_i) / (3 IRN^2) = 16 * 4.14e-21 * 2.0 * 1.33 / (3 * 286e-18) = 205 uS,
    ID = 205/23.0 = 8.9 uA a side, a tail of about 17.8 uA. **The noise row binds** (17.8 uA against 13.2 uA
@@ -42,7 +44,8 @@ Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 2
    coefficient (the gm/ID tables' notes); with the card's -0.25%/K put back by hand the tail reads +33% at
    125 C, outside the +/-25% row (`tensyn:res_xhigh_po_tc` in the pending list). The beta-multiplier
    reference of step 4 must be designed against the card's coefficient, not the simulator's flat body.
-7. **Power.** 1.8 V * (17.1 + 2.2 + 2 x 2.25) uA = 43.0 uW, under half the 100 uW row.
+7. **Power.** 1.8 V * (17.1 + 2.2 + 2 x 2.25) uA = 1.8 V * 23.8 uA = 42.8 uW, under half the 100 uW row
+   (the power bench reads 42.96 uW on the schematic, below).
 8. **Halved tail (fault of the specification, item 3).** At 8.5 uA the UGB falls to 22 to 30 MHz over all 15
    points (`signoff sim ... ac --schematic` on a copy with the patch), so the UGB row catches it.
 
@@ -60,5 +63,21 @@ Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 2
 | spare current (stretch) | +/-25% of 2.2 uA | +9.2% | sf 125 C |
 | offset sigma (stretch) | <= 2 mV | 1.33 mV | tt, 40 samples |
 
-The extracted figures are those of the sign-off run named in the closing note of the issue and in
-`signoff/pending`.
+## Figures after extraction
+
+`signoff run signoff/ota5t.toml -v`, 2026-12-25 (SIGNOFF PASS; the rows the binding table names, and the
+project's own rows of `signoff/ota5t.toml`):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| power | <= 100 uW | 42.96 uW | tt 27 C |
+| Ad | >= 30 V/V | 101.4 | ff 125 C |
+| UGB | >= 30 MHz | 36.20 MHz | fs 125 C |
+| noise at 10 MHz | <= 20 nV/rtHz | 17.98 | tt 27 C |
+| tail current | +/-25% of 17 uA | +9.19% (-6.80% at the other end) | sf 125 C |
+| area | <= 3000 um^2 | 1116.1 um^2 | drawn |
+| fixture guard (project) | <= -100 dB | -289.3 dB | ss |
+| spare A, spare B (project, each) | +/-25% of 2.2 uA | +9.16% (-3.67% at the other end) | sf 125 C |
+| offset sigma (stretch) | <= 2 mV | 1.26 mV | tt, 40 samples |
+
+Not measured: the startup stretch row (no startup bench until the reference of step 4).
