@@ -19,6 +19,7 @@ import re
 from pathlib import Path
 
 from tensyn import ngspice
+from tensyn.design import L_GRID_UM
 
 STRIP_UM = 0.29
 KEYS = ("cjs", "cjsws", "cjswgs", "pbs", "pbsws", "pbswgs", "mjs", "mjsws", "mjswgs",
@@ -38,32 +39,46 @@ def netlist_geometry(nf, w_finger_um):
 
 
 def card(device, corner, l_um, folder=None):
-    """Junction parameters of the model bin of `device` at `l_um` (one 2 um finger), corner `corner`."""
+    """Junction parameters of the model bin of `device` at `l_um` (one 2 um finger), corner `corner`.
+
+    Read from a cache under build/junction; on a miss, one ngspice run reads the cards of every L of the grid
+    (and `l_um` if it is off the grid) for that device and corner, and caches each.
+    """
     if device not in MODELS:
         raise ngspice.NgspiceError(f"junction card: device {device!r} is not one of {tuple(MODELS)}")
-    folder = Path(folder or CACHE) / f"{device}_{corner}_l{l_um:g}"
-    cached = folder / "card.json"
+    root = Path(folder or CACHE)
+    cached = root / f"{device}_{corner}_l{l_um:g}" / "card.json"
     if cached.is_file():
         return json.loads(cached.read_text())
-    body = "vd d 0 0\nvg g 0 0\n" if device == "nfet_01v8" else "vd d 0 0\nvg g 0 0\n"
-    deck = "\n".join([
-        f"junction card of {device} at L = {l_um:g} um, {corner}",
-        *ngspice.header(corner, 27),
-        body + f"xm1 d g 0 0 {MODELS[device]} L={l_um:g} W=2 nf=1",
-        ".control", "op",
-        f"showmod m.xm1.m{MODELS[device]} : " + " ".join(KEYS),
-        ".endc", ".end", ""])
-    text = ngspice.run_log(deck, folder, name="card")
-    out = {}
-    for key in KEYS:
-        m = re.search(rf"^\s*{key}\s+(\S+)\s*$", text, re.M)
-        if not m:
-            raise ngspice.NgspiceError(f"junction card of {device}: showmod gave no {key}")
-        out[key] = float(m.group(1))
-    if out["permod"] != 1:
-        raise ngspice.NgspiceError(f"junction card of {device}: perMod = {out['permod']:g}, the formula assumes 1")
-    cached.write_text(json.dumps(out, indent=1))
-    return out
+    lengths = sorted(set(L_GRID_UM) | {float(l_um)})
+    lines = [f"junction cards of {device} at {len(lengths)} lengths, {corner}", *ngspice.header(corner, 27),
+             "vd d 0 0", "vg g 0 0"]
+    lines += [f"xm{i} d g 0 0 {MODELS[device]} L={l:g} W=2 nf=1" for i, l in enumerate(lengths)]
+    lines += [".control", "op"]
+    for i, l in enumerate(lengths):
+        lines += [f'echo "card {i} begins"', f"showmod m.xm{i}.m{MODELS[device]} : " + " ".join(KEYS)]
+    lines += ['echo "cards end"', ".endc", ".end", ""]
+    text = ngspice.run_log("\n".join(lines), root / f"{device}_{corner}_run", name="card")
+    parts = re.split(r"^card (\d+) begins\s*$", text.split("cards end")[0], flags=re.M)
+    blocks = {int(parts[k]): parts[k + 1] for k in range(1, len(parts) - 1, 2)}
+    for i, l in enumerate(lengths):
+        if i not in blocks:
+            raise ngspice.NgspiceError(f"junction card of {device} at L = {l:g} um: showmod printed nothing")
+        out = {}
+        for key in KEYS:
+            m = re.search(rf"^\s*{key}\s+(\S+)\s*$", blocks[i], re.M)
+            if not m:
+                raise ngspice.NgspiceError(f"junction card of {device} at L = {l:g} um: showmod gave no {key}")
+            out[key] = float(m.group(1))
+        if out["permod"] != 1:
+            raise ngspice.NgspiceError(f"junction card of {device}: perMod = {out['permod']:g}, the formula "
+                                       f"assumes 1")
+        dest = root / f"{device}_{corner}_l{l:g}" / "card.json"
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        tmp = dest.with_suffix(".tmp")
+        tmp.write_text(json.dumps(out, indent=1))
+        tmp.replace(dest)
+    return json.loads(cached.read_text())
 
 
 def cap_f(c, area_m2, perim_m, gate_w_m, v_rev_v, temp_c):

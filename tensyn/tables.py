@@ -519,21 +519,76 @@ class DeviceTables:
         vgs[~on_peak] = self.vgs_v[k - 1] + (g0 - x) / (g0 - g1) * (self.vgs_v[k] - self.vgs_v[k - 1])
         return vgs
 
+    # -- inverse: VGS for a drain current --
+
+    def vgs_for_id(self, l_um, id_a, vds_v, vsb_v):
+        """VGS (V) at which the interpolated per-finger ID equals `id_a` (A), at one L of the grid.
+
+        log(ID) is taken along VGS at each point's (VDS, VSB), bilinear in VDS and VSB as `at()` takes it, and
+        inverted on its rising branch (from the VGS node of the least ID up; the running maximum makes it
+        monotonic where float32 ripples would not be), linear in VGS between nodes as `at()` interpolates, so
+        `at()` at the answer gives back `id_a`. Arrays broadcast. An ID below the least or above the greatest on
+        the branch raises Uncharacterised with the characterised range.
+        """
+        l_um, id_a, vds_v, vsb_v = np.broadcast_arrays(*(np.asarray(a, float) for a in (l_um, id_a, vds_v, vsb_v)))
+        shape = id_a.shape
+        li = self._l_index(l_um).ravel()
+        target = id_a.ravel()
+        if not (np.all(np.isfinite(target)) and np.all(target > 0)):
+            raise Uncharacterised(f"{self.name}: ID = {float(target[~(np.isfinite(target) & (target > 0))][0])} A "
+                                  f"is not a positive number")
+        ia, ta = self._locate(self.vsb_v, vsb_v.ravel(), self._vsb)
+        ja, ua = self._locate(self.vds_v, vds_v.ravel(), self._vds)
+        n_l, n_b, n_d, n_g = self._shape
+        logid = self._t[:, COL["log_id"]].reshape(self._shape)
+        t, u = ta[:, None], ua[:, None]
+        curve = ((1 - t) * ((1 - u) * logid[li, ia, ja] + u * logid[li, ia, ja + 1])
+                 + t * ((1 - u) * logid[li, ia + 1, ja] + u * logid[li, ia + 1, ja + 1]))   # (N, nVGS)
+        k0 = np.argmin(curve, axis=1)
+        cols = np.arange(n_g)[None, :]
+        branch = np.where(cols >= k0[:, None], curve, -np.inf)
+        branch = np.maximum.accumulate(branch, axis=1)
+        lo = curve[np.arange(curve.shape[0]), k0]
+        hi = branch[:, -1]
+        x = np.log(target)
+        bad = (x < lo - 1e-12) | (x > hi + 1e-12)
+        if bad.any():
+            b = int(np.argmax(bad))
+            near = np.exp(lo[b]) if x[b] < lo[b] else np.exp(hi[b])
+            raise Uncharacterised(
+                f"{self.name} L = {float(l_um.ravel()[b]):g} um, {self._vds} = {float(vds_v.ravel()[b]):g} V, "
+                f"{self._vsb} = {float(vsb_v.ravel()[b]):g} V: ID = {target[b]:.6g} A a finger is reached by no "
+                f"{self._vgs} on the swept axis ({np.exp(lo[b]):.4g} to {np.exp(hi[b]):.4g} A; {int(bad.sum())} "
+                f"point(s) outside); nearest characterised ID = {near:.6g} A")
+        # first node whose running maximum reaches the target (at or after k0)
+        k = np.argmax(branch >= x[:, None] - 1e-12, axis=1)
+        k = np.maximum(k, 1)
+        g0 = branch[np.arange(k.size), k - 1]
+        g1 = branch[np.arange(k.size), k]
+        step = np.where(g1 > g0, g1 - g0, 1.0)
+        w = np.clip(np.where(g1 > g0, (x - g0) / step, 1.0), 0.0, 1.0)
+        vgs = self.vgs_v[k - 1] + w * (self.vgs_v[k] - self.vgs_v[k - 1])
+        at_k0 = k <= k0
+        vgs = np.where(at_k0, self.vgs_v[k0], vgs)
+        return vgs.reshape(shape)
+
     # -- noise sub-grid --
 
-    def noise_fit(self, l_um, gm_id):
+    def noise_fit(self, l_um, gm_id, id_a=None):
         """The noise fit at (L on the grid, gm/ID in 1/V), between the two sub-grid points whose gm/ID bracket it.
 
-        Returns thermal_g and flicker_alpha linear in gm/ID, and flicker_k (A^2 Hz^alpha-1 per finger, at the
-        finger's current for that gm/ID) log-linear in gm/ID. A gm/ID outside the sub-grid's range at that L is
-        refused (nothing extrapolates), as is a sub-grid whose gm/ID does not fall strictly as VGS rises.
+        The sub-grid is read on its falling branch: from its point of greatest gm/ID up in VGS (below that point
+        the pfet's leakage lifts gm/ID again at some corners). Returns thermal_g and flicker_alpha linear in
+        gm/ID, and flicker_k (A^2 Hz^alpha-1 per finger). Flicker follows the finger's current, not its gm/ID
+        (the sub-grid's K grows about as ID^1.9, and a body bias moves the current at one gm/ID): with id_a (A
+        a finger) it is log-log in ID between the two sub-grid points whose currents bracket id_a; without, at
+        the sub-grid's own current for that gm/ID (log-linear in gm/ID). A gm/ID or a current outside the
+        branch's range at that L is refused (nothing extrapolates), as is a branch whose gm/ID does not fall
+        (or whose current does not rise) strictly as VGS rises.
         """
-        nz = self.noise(l_um)
+        nz = self.noise_branch(l_um)
         x = float(gm_id)
         g = nz["gm_id"]
-        if not np.all(np.diff(g) < 0):
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's gm/ID does not fall "
-                                  f"strictly with VGS ({', '.join(f'{v:.4g}' for v in g)} /V) in {self.path}")
         lo, hi = float(g[-1]), float(g[0])
         if not (lo <= x <= hi):
             near = hi if x > hi else lo
@@ -543,8 +598,36 @@ class DeviceTables:
         k = max(k, 1)
         w = (g[k - 1] - x) / (g[k - 1] - g[k])
         lin = lambda a: float((1 - w) * a[k - 1] + w * a[k])
-        return {"thermal_g": lin(nz["thermal_g"]), "flicker_alpha": lin(nz["flicker_alpha"]),
-                "flicker_k": float(np.exp(lin(np.log(nz["flicker_k"])))), "gm_id": x}
+        out = {"thermal_g": lin(nz["thermal_g"]), "flicker_alpha": lin(nz["flicker_alpha"]),
+               "flicker_k": float(np.exp(lin(np.log(nz["flicker_k"])))), "gm_id": x}
+        if id_a is not None:
+            out["flicker_k"] = self._flicker_at_id(nz, float(id_a), l_um)
+        return out
+
+    def _flicker_at_id(self, nz, i, l_um):
+        ids = nz["id_a"]
+        if not np.all(np.diff(ids) > 0):
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's current does not rise "
+                                  f"strictly with VGS in {self.path}")
+        if not (ids[0] <= i <= ids[-1]):
+            near = ids[0] if i < ids[0] else ids[-1]
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: ID = {i:.6g} A a finger is outside the noise "
+                                  f"sub-grid ({ids[0]:.6g} to {ids[-1]:.6g} A); nearest characterised ID = "
+                                  f"{near:.6g} A")
+        return float(np.exp(np.interp(np.log(i), np.log(ids), np.log(nz["flicker_k"]))))
+
+    def noise_branch(self, l_um):
+        """The noise sub-grid at one L from its point of greatest gm/ID up in VGS, checked to fall strictly."""
+        nz = self.noise(l_um)
+        k0 = int(np.argmax(nz["gm_id"]))
+        out = {k: (v[k0:] if isinstance(v, np.ndarray) and v.ndim >= 1 and v.shape[0] == nz["gm_id"].size else v)
+               for k, v in nz.items()}
+        g = out["gm_id"]
+        if g.size < 2 or not np.all(np.diff(g) < 0):
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's gm/ID does not fall "
+                                  f"strictly with VGS ({', '.join(f'{v:.4g}' for v in nz['gm_id'])} /V) in "
+                                  f"{self.path}")
+        return out
 
     def noise(self, l_um):
         """The noise sub-grid at one L of the grid (VDS = noise_vds_v, VSB = 0): arrays over its nN points.
