@@ -1,0 +1,221 @@
+"""`tensyn size SPEC.toml` and `tensyn bound SPEC.toml`: the command line of the sizing.
+
+    tensyn size designs/ota5t/spec.toml --least-power --corners all --out build/size/design.toml [--plot PNG]
+    tensyn bound designs/ota5t/spec.toml
+
+size writes the design record (its first line names the command that wrote it) with the predicted figures, the
+robust table, the trace through the procedure and the table sets it read; it writes to a temporary name and
+renames it when whole, so a refusal or an error leaves nothing. Every refusal is one line naming its binding
+constraint with its numbers; exit 1 for a refusal, 2 for a specification or tables that cannot be read.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tensyn import bound, spec as specmod, stage, tables
+
+
+def _f(x, unit_scale=1.0):
+    return float(f"{x * unit_scale:.6g}")
+
+
+def sections(res, s, root=tables.ROOT):
+    d, nom = res["design"], res["nominal"]
+    pred = {"where": "tt 27 C table set at the benches' fixture (vout = vcm)" if (s["corner"], s["temp_c"]) == ("tt", 27)
+            else f"{s['corner']} {s['temp_c']} C table set",
+            "ad": _f(nom["ad"]), "ugb_mhz": _f(nom["ugb_hz"], 1e-6), "ugb_eq_6_1_mhz": _f(nom["ugb_61_hz"], 1e-6),
+            "noise_nv": _f(nom["irn_v"], 1e9), "power_uw": _f(nom["power_w"], 1e6),
+            "tail_ua": _f(nom["i_tail"], 1e6), "gm_i_us": _f(nom["gm_i"], 1e6), "gm_l_us": _f(nom["gm_l"], 1e6),
+            "gm_id_pair": _f(nom["gm_id_i"]), "gm_id_load": _f(nom["gm_id_l"]), "vs_v": _f(nom["vs"]),
+            "c_out_ff": _f(nom["c_out"], 1e15), "c_nd_ff": _f(nom["c_nd"], 1e15)}
+    if d.get("bias"):
+        pred["ref_ua"] = _f(nom["i_ref"], 1e6)
+        pred["spare_ua"] = _f(nom["i_spare"], 1e6)
+    else:
+        pred["ibias_ua"] = _f(d["ibias"], 1e6)
+    if d.get("area_um2") is not None:
+        pred["area_um2"] = _f(d["area_um2"])
+    out = [("predicted", pred)]
+    if "at" in res:
+        rows = res["rows"]
+        rob = {}
+        for key, fig, scale, pick in (("ad", "ad", 1, min), ("ugb", "ugb_hz", 1e-6, min),
+                                      ("noise", "irn_v", 1e9, max), ("power", "power_w", 1e6, max)):
+            v, pt = pick((res["at"][pt][fig], pt) for pt in rows[key][1])
+            rob[f"{key}_worst"] = _f(v, scale)
+            rob[f"{key}_worst_at"] = f"{pt[0]} {pt[1]} C"
+            rob[f"{key}_points"] = len(rows[key][1])
+        if "tail_error_pct" in res:
+            (lo, lo_pt), (hi, hi_pt) = res["tail_error_pct"]
+            rob["tail_error_pct_low"], rob["tail_error_pct_low_at"] = _f(lo), f"{lo_pt[0]} {lo_pt[1]} C"
+            rob["tail_error_pct_high"], rob["tail_error_pct_high_at"] = _f(hi), f"{hi_pt[0]} {hi_pt[1]} C"
+        v, pt = res["halved_ugb"]
+        rob["halved_tail_ugb_worst_mhz"], rob["halved_tail_ugb_worst_at"] = _f(v, 1e-6), f"{pt[0]} {pt[1]} C"
+        rob["reruns"] = len(res["reruns"]) - 1
+        out.append(("robust", rob))
+        pts = sorted({pt for key in ("ad", "ugb", "noise") for pt in rows[key][1]})
+        per = {}
+        for pt in pts:
+            a = res["at"][pt]
+            vals = [_f(a["ad"]), _f(a["ugb_hz"], 1e-6), _f(a["i_tail"], 1e6)]
+            if np.isfinite(a["irn_v"]):
+                vals.append(_f(a["irn_v"], 1e9))
+            per[f"{pt[0]}_{pt[1]}".replace("-", "m")] = vals
+        per = {"columns": "ad, ugb_mhz, tail_ua[, noise_nv where judged]", **per}
+        out.append(("points", per))
+    tr = d["trace"]
+    line = tr["line"]
+    trace = {"lengths_tried": d["tried"], "refused_before": ", ".join(f"{k} {v}" for k, v in
+                                                                    sorted(d["refusals_before"].items())) or "none",
+             "l_i_um": tr["l_i"], "l_l_um": tr["l_l"], "nf_l": tr["nf_l"], "nf_t": tr["nf_t"],
+             "tail_ua": _f(d["i_tail"], 1e6)}
+    for name in ("A", "U", "N"):
+        k = tr[name]
+        trace[f"point_{name}"] = [int(line["nf_i"][k]) * 2, _f(line["ad"][k]), _f(line["ugb_hz"][k], 1e-6),
+                                  _f(line["irn_v"][k], 1e9)]
+    trace["points_are"] = "Wi_um, ad, ugb_mhz, noise_nv: A gain met, U then UGB, N then noise (the design)"
+    targets = res["targets"]
+    trace["targets"] = [_f(targets["ad"]), _f(targets["ugb_hz"], 1e-6), _f(targets["irn_v"], 1e9)]
+    trace["targets_are"] = "ad, ugb_mhz, noise_nv held at the nominal set (raised by the robust reruns)"
+    out.append(("trace", trace))
+    man = {}
+    for corner, temp in res["sets"]:
+        m = tables.read_manifest(tables.set_dir(corner, temp, root))
+        man[tables.set_name(corner, temp)] = m["facts"].get("model_sha256", "")[:16]
+    facts = tables.read_manifest(tables.set_dir(s["corner"], s["temp_c"], root))["facts"]
+    man["ngspice"] = facts.get("ngspice", "")
+    man["model_sha256_are"] = "the first 16 hex digits of each set's model library hash"
+    out.append(("tables", man))
+    return out
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
+
+
+def command_line(spec_path, least_power, corners):
+    cmd = f"tensyn size {spec_path}"
+    if least_power:
+        cmd += " --least-power"
+    if corners:
+        cmd += " --corners all"
+    return cmd
+
+
+def plot_plane(res, s, png, root=tables.ROOT):
+    """Fig. 6.1's plane: sqrt(Iref) against sqrt(Wi) at the design's lengths, with the curves where the tables
+    put Ad, UGB and noise at their targets, a few constant-Ad curves, the constant-power line at the sized tail
+    and the one at the power limit, and the points A, U, N of the procedure."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    d = res["design"]
+    env = stage.Env(tables.load(s["corner"], s["temp_c"], root), s)
+    env.irn_target = None
+    i_star, i_max = d["i_tail"], stage.tail_current_max(s)
+    currents = np.geomspace(i_star / 4, 1.3 * max(i_max, 2 * i_star), 28)
+    nf = np.arange(stage.PAIR_STEP, stage.NF_PAIR_MAX + 1, stage.PAIR_STEP)
+    maps = {key: np.full((currents.size, nf.size), np.nan) for key in ("ad", "ugb_hz", "irn_v")}
+    for k, i in enumerate(currents):
+        try:
+            r, m = stage.solve(env, d["l_i"], nf, d["l_l"], d["nf_l"], i, stage.planned_tail(env, i))
+        except tables.Uncharacterised:
+            continue
+        for key in maps:
+            maps[key][k] = np.where(m.bad, np.nan, r[key])
+    x, y = np.sqrt(nf * stage.FINGER_W_UM), np.sqrt(currents * 1e6)
+    fig, axis = plt.subplots(figsize=(7, 5), dpi=80)
+    tg = res["targets"]
+    for key, level, color, label in (("ad", tg["ad"], "tab:blue", f"Ad = {tg['ad']:.3g}"),
+                                     ("ugb_hz", tg["ugb_hz"], "tab:orange", f"UGB = {tg['ugb_hz'] / 1e6:.3g} MHz"),
+                                     ("irn_v", tg["irn_v"], "tab:red", f"noise = {tg['irn_v'] * 1e9:.3g} nV/rtHz")):
+        z = maps[key]
+        if np.isfinite(z).any() and np.nanmin(z) < level < np.nanmax(z):
+            axis.contour(x, y, z, levels=[level], colors=color, linewidths=1.2)
+            axis.plot([], [], color=color, lw=1.2, label=f"{label} (target; blank where the tables refuse)")
+    finite = maps["ad"][np.isfinite(maps["ad"])]
+    if finite.size:
+        levels = sorted({float(f"{v:.2g}") for v in np.percentile(finite, [10, 50, 90])})
+        cs = axis.contour(x, y, maps["ad"], levels=levels, colors="tab:blue", linewidths=0.5, linestyles="dotted")
+        axis.clabel(cs, fmt="Ad %g", fontsize=6)
+    axis.axhline(np.sqrt(i_star * 1e6), color="k", lw=1, label=f"constant power, sized tail {i_star * 1e6:.3g} uA")
+    axis.axhline(np.sqrt(i_max * 1e6), color="gray", lw=1, ls="--", label=f"power limit, {i_max * 1e6:.3g} uA")
+    tr, line = d["trace"], d["trace"]["line"]
+    for name, color in (("A", "tab:green"), ("U", "tab:orange"), ("N", "tab:red")):
+        k = tr[name]
+        axis.plot(np.sqrt(line["nf_i"][k] * stage.FINGER_W_UM), np.sqrt(i_star * 1e6), "o", color=color,
+                  label=f"{name}: Wi {line['nf_i'][k] * stage.FINGER_W_UM:g} um")
+    axis.set(xlabel="sqrt(Wi) (um^0.5)", ylabel="sqrt(Iref) (uA^0.5)",
+             title=f"Fig. 6.1's plane on SKY130 tables: Li {d['l_i']:g} um, Ll {d['l_l']:g} um ({s['corner']} "
+                   f"{s['temp_c']} C)")
+    axis.set_xlim(x[0], min(x[-1], 3 * np.sqrt(d["nf_i"] * stage.FINGER_W_UM)))
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, metadata={"Comment": f"generated by tensyn size --plot {png}"})
+    plt.close(fig)
+
+
+def main_size(argv=None):
+    ap = argparse.ArgumentParser(prog="tensyn size", description="size the stage from a specification")
+    ap.add_argument("spec")
+    ap.add_argument("--least-power", action="store_true", help="the least power that meets every row")
+    ap.add_argument("--corners", choices=("all",), help="robust: each row held where the limits file judges it")
+    ap.add_argument("--limits", default="signoff/ota5t.limits.toml", help="the limits file of --corners all")
+    ap.add_argument("--out", default="build/size/design.toml")
+    ap.add_argument("--plot", help="PNG of Fig. 6.1's plane")
+    ap.add_argument("--root", default=str(tables.ROOT), help="table sets")
+    a = ap.parse_args(argv)
+    try:
+        s = specmod.load(a.spec)
+        if a.corners and not Path(a.limits).is_file():
+            raise specmod.SpecError(f"{a.limits}: no such limits file (--corners all reads it)")
+        res = stage.size(s, Path(a.root), a.least_power, a.limits if a.corners else None)
+    except (specmod.SpecError, tables.Uncharacterised) as err:
+        print(f"tensyn size: {err}", file=sys.stderr)
+        return 2
+    except stage.Refused as err:
+        print(f"tensyn size: refused: {err}", file=sys.stderr)
+        return 1
+    first = f"# generated by {command_line(a.spec, a.least_power, a.corners)}: the design record of the sizing"
+    text = stage.toml_text(res["record"], first, sections(res, s, Path(a.root)))
+    write_atomic(a.out, text)
+    if a.plot:
+        plot_plane(res, s, a.plot, Path(a.root))
+    nom = res["nominal"]
+    print(f"tensyn size: {a.out}: Li {res['design']['l_i']:g} um, Wi {2 * res['design']['nf_i']} um, "
+          f"Ll {res['design']['l_l']:g} um, tail {res['i_tail'] * 1e6:.4g} uA; predicted ad = {nom['ad']:.4g}, "
+          f"ugb_mhz = {nom['ugb_hz'] / 1e6:.4g}, noise_nv = {nom['irn_v'] * 1e9:.4g}, "
+          f"power_uw = {nom['power_w'] * 1e6:.4g}")
+    return 0
+
+
+def main_bound(argv=None):
+    ap = argparse.ArgumentParser(prog="tensyn bound", description="the loaded Ad*UGB bound of a specification")
+    ap.add_argument("spec")
+    ap.add_argument("--root", default=str(tables.ROOT))
+    a = ap.parse_args(argv)
+    try:
+        s = specmod.load(a.spec)
+        b, requested, i_tail = bound.report(s, Path(a.root))
+    except (specmod.SpecError, tables.Uncharacterised) as err:
+        print(f"tensyn bound: {err}", file=sys.stderr)
+        return 2
+    except stage.Refused as err:
+        print(f"tensyn bound: refused: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(bound.lines(b, requested, i_tail)))
+    return 0

@@ -1,0 +1,836 @@
+"""Sizing of the five-transistor stage by the procedure of the thesis, section 6.2, on the gm/ID tables.
+
+Every prediction is made at the benches' operating point: the fixture holds vout at the input common mode
+vcm, so M2's VDS is vcm - VS, M4's VSD is VDD - vcm, and M1's VDS is VDD - VSG(load) - VS (architecture,
+section 4). The equations are the ones of `tensyn/thesis.py`; the tables give gm, gds, gate capacitances,
+the thermal factor and flicker (`tensyn/tables.py`), the model card the drain junctions (`tensyn/junction.py`).
+
+The procedure at one tail current I (each pair device I/2) and one pair of lengths (Li, Ll):
+  - load: nf_l fingers at the load's gm/ID (LOAD_GM_ID), even, at least 2;
+  - the constant-power line of Fig. 6.1: Iref = I frozen, Wi = nf_i x 2 um with nf_i = 4, 8, 12 ... (the layout
+    draws the pair as four units a device); every point is solved for its own operating point;
+  - point A: the narrowest Wi whose Ad (eq. 6.3) meets the gain; then right for UGB (eq. 6.1 into the output
+    node's CL + drain junctions + gate-drain capacitances, which grow with Wi); then right for noise, where gmi
+    must reach the positive root of eq. 6.9 on the thermal budget that flicker leaves (IRN^2 - F_in), both
+    recomputed at each Wi;
+  - every device in saturation at vcm (VDS >= VDsat + 50 mV).
+Lengths: Li takes the grid from the shortest; at each Li, Ll takes the grid lengths >= Li from the shortest;
+the first pair that meets everything is the design (the thesis takes the least permissible lengths), so a
+refusal at one L is tried at every longer grid L before the specification is refused (second review, S2).
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from tensyn import ac, junction, tables, thesis
+from tensyn.design import L_GRID_UM
+
+FINGER_W_UM = 2.0
+SAT_MARGIN_V = 0.05          # VDS >= VDsat + 50 mV (architecture, section 4, step 6)
+PAIR_STEP = 4                # pair fingers in fours: A B B A over B A A B
+NF_PAIR_MAX = 1200
+LOAD_GM_ID = 8.0             # 1/V: the load in strong inversion keeps gml/gmi and the load's noise share small
+TAIL_GM_ID = 10.0            # 1/V: the tail of a stage without its bias (the grid's), at TAIL_L_UM
+TAIL_L_UM = 2.0              # tail, bias diode and spare sinks
+BIAS_RES = "sky130_fd_pr__res_xhigh_po_0p35"
+BIAS_RES_W_UM = 0.35
+RES_SEGMENT_MAX_UM = 9.0     # longest resistor segment drawn
+SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
+ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "noise": 3, "flicker floor": 3, "saturation": 4, "area": 5,
+         "bound": 6}
+
+
+class Refused(Exception):
+    """A specification that the procedure cannot meet; `binding` names the constraint, the text its numbers."""
+
+    def __init__(self, binding, text):
+        super().__init__(f"{binding}: {text}")
+        self.binding, self.text = binding, text
+
+
+class Env:
+    """One table set with the conditions of the benches: supply, common mode, load, noise frequency."""
+
+    def __init__(self, ts, s):
+        self.ts, self.corner, self.temp_c = ts, ts.corner, ts.temp_c
+        self.t_k = ts.temp_c + 273.15
+        self.vdd, self.vcm = s["vdd_v"], s["vcm_v"]
+        self.cl = s["cl_pf"] * 1e-12
+        self.f_noise = s["noise_freq_mhz"] * 1e6
+        self.spare_nom = s["spare_nominal_ua"] * 1e-6 if s["bias"] else None
+        self.n = ts.device("nfet_01v8")
+        self.p = ts.device("pfet_01v8")
+        self._cards = {}
+
+    def card(self, device, l_um):
+        key = (device, float(l_um))
+        if key not in self._cards:
+            self._cards[key] = junction.card(device, self.corner, l_um)
+        return self._cards[key]
+
+
+# ---------------------------------------------------------------- guarded lookups
+
+class _Mask:
+    """Points that left the tables, with the first reason."""
+
+    def __init__(self, n):
+        self.bad = np.zeros(n, bool)
+        self.why = None
+
+    def flag(self, sel, why):
+        sel = np.broadcast_to(np.asarray(sel, bool), self.bad.shape)
+        if sel.any() and self.why is None:
+            self.why = why
+        self.bad |= sel
+
+
+def _clip(mask, x, lo, hi, what):
+    x = np.asarray(x, float)
+    out = (x < lo) | (x > hi)
+    mask.flag(out, f"{what} outside the swept {lo:g} to {hi:g} V")
+    return np.clip(x, lo, hi)
+
+
+def _vgs_for_id(dev, mask, l_um, id_a, vds, vsb, what):
+    """dev.vgs_for_id with every argument held inside the tables; points held are flagged in mask."""
+    vds = _clip(mask, vds, dev.vds_v[0], dev.vds_v[-1], f"{what} VDS")
+    vsb = _clip(mask, vsb, dev.vsb_v[0], dev.vsb_v[-1], f"{what} VSB")
+    id_a = np.broadcast_to(np.asarray(id_a, float), np.broadcast(vds, vsb).shape)
+    top = dev.at(l_um, dev.vgs_v[-1], vds, vsb)["id_a"]
+    low = dev.at(l_um, dev.vgs_v[0], vds, vsb)["id_a"]
+    over = id_a > top
+    mask.flag(over, f"{what}: {float(np.max(id_a)):.3g} A a finger needs more than VGS = {dev.vgs_v[-1]:g} V gives")
+    mask.flag(id_a < low, f"{what}: current a finger below the swept range")
+    return dev.vgs_for_id(l_um, np.clip(id_a, low, top), vds, vsb)
+
+
+def _at(dev, mask, l_um, vgs, vds, vsb, what):
+    vgs = _clip(mask, vgs, dev.vgs_v[0], dev.vgs_v[-1], f"{what} VGS")
+    vds = _clip(mask, vds, dev.vds_v[0], dev.vds_v[-1], f"{what} VDS")
+    vsb = _clip(mask, vsb, dev.vsb_v[0], dev.vsb_v[-1], f"{what} VSB")
+    return dev.at(l_um, vgs, vds, vsb)
+
+
+def noise_fit(dev, mask, l_um, gm_id, id_a, what):
+    """Thermal factor g (at the gm/ID), flicker alpha (at the gm/ID) and flicker K (at the finger's current
+    id_a, log-log), arrays, as tables.noise_fit reads them on the falling branch of the noise sub-grid; a
+    gm/ID or a current outside it is flagged (the lookup itself refuses it)."""
+    nz = dev.noise_branch(l_um)
+    g = nz["gm_id"]
+    x = np.asarray(gm_id, float)
+    i = np.broadcast_to(np.asarray(id_a, float), x.shape)
+    lo, hi = float(g[-1]), float(g[0])
+    mask.flag((x < lo) | (x > hi), f"{what}: gm/ID outside the noise sub-grid ({lo:.4g} to {hi:.4g} /V)")
+    ids = nz["id_a"]
+    mask.flag((i < ids[0]) | (i > ids[-1]), f"{what}: current a finger outside the noise sub-grid "
+                                            f"({ids[0]:.3g} to {ids[-1]:.3g} A)")
+    x = np.clip(x, lo, hi)
+    i = np.clip(i, ids[0], ids[-1])
+    out = {key: np.interp(-x, -g, nz[key]) for key in ("thermal_g", "flicker_alpha")}
+    out["flicker_k"] = np.exp(np.interp(np.log(i), np.log(ids), np.log(nz["flicker_k"])))
+    # the lookup's own refusals hold at both ends of the range
+    dev.noise_fit(l_um, float(np.max(x)), float(np.max(i)))
+    dev.noise_fit(l_um, float(np.min(x)), float(np.min(i)))
+    return out
+
+
+def junction_cap(env, device, l_um, nf, v_rev):
+    """Drain junction capacitance (F) of nf-finger devices (arrays of nf) at reverse bias v_rev (V)."""
+    nf = np.asarray(nf)
+    n_d = (nf + 1) // 2
+    w = FINGER_W_UM
+    area = n_d * w * junction.STRIP_UM * 1e-12
+    perim = 2 * n_d * (w + junction.STRIP_UM) * 1e-6
+    return junction.cap_f(env.card(device, l_um), area, perim, nf * w * 1e-6, float(v_rev), env.temp_c)
+
+
+# ---------------------------------------------------------------- the stage's operating point and figures
+
+def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
+    """Operating point and figures of the stage at env for arrays of nf_i (and of i_tail), at the fixture's
+    point (vout = vcm). `tail`: {"nf_t": tail fingers, "r_ohm": the stand-in's resistor or None (a diode fed by
+    an ideal current)}; the bias diode M6 is one finger at the tail's current over nf_t. Returns a dict of
+    arrays and the mask of points that left the tables. noise=False leaves the noise figures out (NaN): where no
+    row judges noise, its sub-grid is not asked."""
+    nf_i = np.atleast_1d(np.asarray(nf_i, float))
+    i_tail = np.broadcast_to(np.asarray(i_tail, float), nf_i.shape).copy()
+    m = _Mask(nf_i.size)
+    n, p = env.n, env.p
+    vdd, vcm = env.vdd, env.vcm
+    vsd4 = np.full(nf_i.shape, vdd - vcm)
+    # load: the diode M3 carries M1's current i1, M4 carries i4 = i_tail - i1 at VSD = VDD - vcm; it does
+    # not depend on the pair's width, so one tail current is solved once
+    uniform = bool(np.all(i_tail == i_tail[0]))
+    it = i_tail[:1] if uniform else i_tail
+    lm = _Mask(it.size)
+    i1 = it / 2
+    vsg = np.full(it.shape, 1.0)
+    for _ in range(3):
+        for _ in range(3):
+            vsg = _vgs_for_id(p, lm, l_l, i1 / nf_l, vsg, 0.0, "load M3")
+        i4 = nf_l * _at(p, lm, l_l, vsg, vdd - vcm, 0.0, "load M4")["id_a"]
+        i1 = it - i4
+    m.flag(np.broadcast_to(lm.bad, nf_i.shape), lm.why)
+    i1, i4, vsg = (np.broadcast_to(x, nf_i.shape) for x in (i1, i4, vsg))
+    # pair: M1 at i1 with VS = vcm - VGS1, VSB = VS
+    vs = np.full(nf_i.shape, vcm - 0.6)
+    for _ in range(5):
+        vs = np.clip(vs, 0.0, vcm)
+        vgs1 = _vgs_for_id(n, m, l_i, i1 / nf_i, vdd - vsg - vs, vs, "pair M1")
+        vs = vcm - vgs1
+    m.flag(vs < 0, "pair: the tail node VS below 0 V")
+    vs = np.clip(vs, 0.0, vcm)
+    vds1 = vdd - vsg - vs
+    vds2 = vcm - vs
+    q1 = _at(n, m, l_i, vgs1, vds1, vs, "pair M1")
+    vgs2 = _vgs_for_id(n, m, l_i, i4 / nf_i, vds2, vs, "pair M2")
+    q2 = _at(n, m, l_i, vgs2, vds2, vs, "pair M2")
+    q3 = _at(p, m, l_l, vsg, vsg, 0.0, "load M3")
+    q4 = _at(p, m, l_l, vsg, vsd4, 0.0, "load M4")
+    # tail M5 at VDS = VS, the bias diode M6 (one finger) at the tail's current over nf_t
+    nf_t = tail["nf_t"]
+    vgs5 = _vgs_for_id(n, m, TAIL_L_UM, i_tail / nf_t, vs, 0.0, "tail M5")
+    q5 = _at(n, m, TAIL_L_UM, vgs5, vs, 0.0, "tail M5")
+    vgs6 = np.full(nf_i.shape, 0.7)
+    for _ in range(4):
+        vgs6 = _vgs_for_id(n, m, TAIL_L_UM, i_tail / nf_t, vgs6, 0.0, "bias M6")
+    q6 = _at(n, m, TAIL_L_UM, vgs6, vgs6, 0.0, "bias M6")
+    gm1, gm2 = nf_i * q1["gm_s"], nf_i * q2["gm_s"]
+    gm_i = 0.5 * (gm1 + gm2)
+    gm_l = 0.5 * nf_l * (q3["gm_s"] + q4["gm_s"])
+    gds2, gds4 = nf_i * q2["gds_s"], nf_l * q4["gds_s"]
+    # drain junctions of M2 and M4 and their gate-drain capacitances at the output (eqs. 6.14 to 6.24)
+    c_di = junction_cap(env, "nfet_01v8", l_i, nf_i, vcm) + nf_i * q2["cgd_f"]
+    c_dl = junction_cap(env, "pfet_01v8", l_l, nf_l, vdd - vcm) + nf_l * q4["cgd_f"]
+    c_out = env.cl + c_di + c_dl
+    nd_v = vdd - vsg
+    r_ohm = tail.get("r_ohm")
+    n_spares = 2 if r_ohm else 0
+    e = {
+        "gm1": gm1, "gmb1": nf_i * q1["gmb_s"], "gds1": nf_i * q1["gds_s"],
+        "gm2": gm2, "gmb2": nf_i * q2["gmb_s"], "gds2": gds2,
+        "gm3": nf_l * q3["gm_s"], "gds3": nf_l * q3["gds_s"], "gm4": nf_l * q4["gm_s"], "gds4": gds4,
+        "gm5": nf_t * q5["gm_s"], "gds5": nf_t * q5["gds_s"],
+        "g_nb": q6["gm_s"] + q6["gds_s"] + (1.0 / r_ohm if r_ohm else 0.0),
+        "cgd1": nf_i * q1["cgd_f"], "cgs1": nf_i * q1["cgs_f"], "cgd4": nf_l * q4["cgd_f"],
+        "cgd5": nf_t * q5["cgd_f"],
+        "c_nd": (junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(nd_v)))
+                 + junction_cap(env, "pfet_01v8", l_l, nf_l, float(np.mean(vsg)))
+                 + nf_l * (q3["cgg_f"] - q3["cgd_f"]) + nf_l * (q4["cgg_f"] - q4["cgd_f"])),
+        "c_out": c_out,
+        "c_tail": (2 * junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(vs)))
+                   + junction_cap(env, "nfet_01v8", TAIL_L_UM, nf_t, float(np.mean(vs))) + nf_i * q2["cgs_f"]),
+        "c_nb": (nf_t * (q5["cgg_f"] - q5["cgd_f"]) + (q6["cgg_f"] - q6["cgd_f"])
+                 + junction_cap(env, "nfet_01v8", TAIL_L_UM, 1, float(np.mean(vgs6)))
+                 + n_spares * q6["cgg_f"]),
+    }
+    gmid_i = 0.5 * (q1["gm_id"] + q2["gm_id"])
+    gmid_l = 0.5 * (q3["gm_id"] + q4["gm_id"])
+    ugb_61 = thesis.ugb_hz(gm_i, c_out)
+    out = {
+        "nf_i": nf_i, "i_tail": i_tail, "i1": i1, "i4": i4, "vs": vs, "vsg_l": vsg, "vgs1": vgs1, "vgs2": vgs2,
+        "vds1": vds1, "vds2": vds2, "gm_i": gm_i, "gm_l": gm_l, "gds_i": gds2, "gds_l": gds4,
+        "gm_id_i": gmid_i, "gm_id_l": gmid_l, "c_di": c_di, "c_dl": c_dl, "c_out": c_out, "c_nd": e["c_nd"],
+        "ad": thesis.ad(gm_i, gds2, gds4), "ugb_61_hz": ugb_61,
+        "sat_m1": vds1 - q1["vdsat_v"] - SAT_MARGIN_V, "sat_m2": vds2 - q2["vdsat_v"] - SAT_MARGIN_V,
+        "sat_m4": vsd4 - q4["vdsat_v"] - SAT_MARGIN_V, "sat_m5": vs - q5["vdsat_v"] - SAT_MARGIN_V,
+    }
+    good = ~m.bad
+    ugb = np.full(nf_i.shape, np.nan)
+    if good.any():
+        ugb[good] = ac.ugb_hz({k: (v[good] if np.ndim(v) else v) for k, v in e.items()}, ugb_61[good])
+    out["ugb_hz"] = ugb
+    m.flag(good & ~np.isfinite(ugb), "the gain's unity crossing lies outside a twentieth to five times eq. 6.1's")
+    nan = np.full(nf_i.shape, np.nan)
+    out.update(g_i=nan, g_l=nan, thermal_v2=nan, flicker_v2=nan, tail_bias_v2=nan, other_v2=nan, irn_v=nan,
+               gm_noise=nan)
+    if noise:
+        fi = noise_fit(n, m, l_i, gmid_i, 0.5 * (q1["id_a"] + q2["id_a"]), "pair")
+        fl = noise_fit(p, m, l_l, gmid_l, 0.5 * (q3["id_a"] + q4["id_a"]), "load")
+        f5 = noise_fit(n, m, TAIL_L_UM, q5["gm_id"], q5["id_a"], "tail")
+        f6 = noise_fit(n, m, TAIL_L_UM, q6["gm_id"], q6["id_a"], "bias diode")
+        f, t_k = env.f_noise, env.t_k
+        e["s_m1"] = ac.drain_noise(fi["thermal_g"], gm1, nf_i, fi["flicker_k"], fi["flicker_alpha"], f, t_k)
+        e["s_m2"] = ac.drain_noise(fi["thermal_g"], gm2, nf_i, fi["flicker_k"], fi["flicker_alpha"], f, t_k)
+        e["s_m3"] = ac.drain_noise(fl["thermal_g"], e["gm3"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
+        e["s_m4"] = ac.drain_noise(fl["thermal_g"], e["gm4"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
+        e["s_m5"] = ac.drain_noise(f5["thermal_g"], e["gm5"], nf_t, f5["flicker_k"], f5["flicker_alpha"], f, t_k)
+        e["s_bias"] = (ac.drain_noise(f6["thermal_g"], q6["gm_s"], 1, f6["flicker_k"], f6["flicker_alpha"], f, t_k)
+                       + (4 * thesis.K_B * t_k / r_ohm if r_ohm else 0.0))
+        good = ~m.bad
+        irn = np.full(nf_i.shape, np.nan)
+        tail_bias = np.full(nf_i.shape, np.nan)
+        if good.any():
+            irn[good], parts, amag = ac.noise({k: (v[good] if np.ndim(v) else v) for k, v in e.items()}, f, t_k)
+            tail_bias[good] = (parts["m5"] + parts["bias"]) / amag ** 2
+        thermal = thesis.irn2_thermal(gm_i, gm_l, t_k, fi["thermal_g"], fl["thermal_g"])
+        flicker = 2 * (nf_i * fi["flicker_k"] / f ** fi["flicker_alpha"]
+                       + nf_l * fl["flicker_k"] / f ** fl["flicker_alpha"]) / gm_i ** 2
+        out.update(g_i=fi["thermal_g"], g_l=fl["thermal_g"], thermal_v2=thermal, flicker_v2=flicker,
+                   tail_bias_v2=tail_bias, other_v2=irn ** 2 - thermal - flicker, irn_v=irn)
+        # the noise step of the procedure: eq. 6.9's root on the budget that the pair's and load's flicker and
+        # the tail and bias path leave
+        out["gm_noise"] = thesis_root(fi, fl, gm_l, env, flicker + tail_bias)
+    return out, m
+
+
+def thesis_root(fi, fl, gm_l, env, off_v2):
+    """The noise target's gmi by eq. 6.9 at each point, on the budget IRN^2 - off_v2 that the noise eq. 6.2
+    leaves out (flicker, the tail and bias path) leaves; +inf where that budget is gone. The target is
+    env.irn_target (None: NaN)."""
+    target = getattr(env, "irn_target", None)
+    if target is None:
+        return np.full(np.shape(gm_l), np.nan)
+    budget_ok = np.isfinite(off_v2) & (off_v2 < target ** 2)
+    out = np.full(np.shape(gm_l), np.inf)
+    if budget_ok.any():
+        out[budget_ok] = thesis.gm_for_noise_s(target, gm_l[budget_ok], env.t_k, fi["thermal_g"][budget_ok],
+                                               fl["thermal_g"][budget_ok], off_v2[budget_ok])
+    return out
+
+
+def load_fingers(env, l_l, i_half):
+    """Load fingers at LOAD_GM_ID: even, at least 2 (M3 M4 M4 M3)."""
+    p = env.p
+    vsd = env.vdd - env.vcm
+    vsg = p.vgs_for_gm_id(l_l, LOAD_GM_ID, vsd, 0.0)
+    per_finger = float(p.at(l_l, vsg, vsd, 0.0)["id_a"])
+    return max(2, 2 * int(round(i_half / per_finger / 2)))
+
+
+def planned_tail(env, i_tail):
+    """The tail as the sizing scan sees it at i_tail: with the stand-in bias, N = i_tail over the spare nominal
+    (rounded) and R1 = (VDD - VGS6) / Iref; without it, TAIL_GM_ID fingers and a diode fed by an ideal current."""
+    if env.spare_nom:
+        nf_t = max(1, int(round(i_tail / env.spare_nom)))
+        iref = i_tail / nf_t
+        return {"nf_t": nf_t, "r_ohm": (env.vdd - float(diode_vgs(env, iref))) / iref}
+    return {"nf_t": tail_fingers(env, i_tail), "r_ohm": None}
+
+
+def tail_fingers(env, i_tail):
+    """Tail fingers of a stage without its bias: TAIL_GM_ID at TAIL_L_UM."""
+    n = env.n
+    vgs = n.vgs_for_gm_id(TAIL_L_UM, TAIL_GM_ID, 0.4, 0.0)
+    per_finger = float(n.at(TAIL_L_UM, vgs, 0.4, 0.0)["id_a"])
+    return max(1, int(round(i_tail / per_finger)))
+
+
+# ---------------------------------------------------------------- one pair of lengths
+
+def try_lengths(env, tg, l_i, l_l, i_tail):
+    """The procedure at one (Li, Ll) and tail current: (design dict) or raises Refused."""
+    env.irn_target = tg["irn_v"]
+    i_half = i_tail / 2
+    try:
+        nf_l = load_fingers(env, l_l, i_half)
+    except tables.Uncharacterised as err:
+        raise Refused("tables", f"load at Ll = {l_l:g} um: {err}") from None
+    nf = np.arange(PAIR_STEP, NF_PAIR_MAX + 1, PAIR_STEP)
+    try:
+        tail = planned_tail(env, i_tail)
+        r, m = solve(env, l_i, nf, l_l, nf_l, i_tail, tail)
+    except tables.Uncharacterised as err:
+        raise Refused("tables", f"Li = {l_i:g} um, Ll = {l_l:g} um: {err}") from None
+    ok = ~m.bad
+    if not ok.any():
+        raise Refused("tables", f"Li = {l_i:g} um, Ll = {l_l:g} um: every Wi leaves the tables ({m.why})")
+    where = f"Li = {l_i:g} um, Ll = {l_l:g} um, I = {i_tail * 1e6:.4g} uA"
+    trace = {"l_i": l_i, "l_l": l_l, "nf_l": nf_l, "nf_t": tail["nf_t"]}
+    gain = ok & (r["ad"] >= tg["ad"])
+    if not gain.any():
+        raise Refused("gain", f"{where}: Ad reaches at most {np.max(r['ad'][ok]):.4g} V/V against "
+                              f"{tg['ad']:.4g} (Wi up to {2 * int(nf[ok][-1])} um)")
+    a = int(np.argmax(gain))
+    trace["A"] = a
+    ugb = gain & (np.arange(nf.size) >= a) & (r["ugb_hz"] >= tg["ugb_hz"])
+    if not ugb.any():
+        best = np.max(r["ugb_hz"][gain])
+        raise Refused("ugb", f"{where}: UGB reaches at most {best / 1e6:.4g} MHz where Ad holds, against "
+                             f"{tg['ugb_hz'] / 1e6:.4g} MHz")
+    u = int(np.argmax(ugb))
+    trace["U"] = u
+    if np.all(r["flicker_v2"][ugb] >= tg["irn_v"] ** 2):
+        raise Refused("flicker floor", f"{where}: flicker alone reads at least "
+                                       f"{math.sqrt(np.min(r['flicker_v2'][ugb])) * 1e9:.4g} nV/rtHz against "
+                                       f"{tg['irn_v'] * 1e9:.4g} nV/rtHz")
+    noise = ugb & (np.arange(nf.size) >= u) & (r["gm_i"] >= r["gm_noise"])
+    if not noise.any():
+        k = np.where(ugb)[0]
+        best = k[np.argmin(r["irn_v"][k])]
+        raise Refused("noise", f"{where}: gmi reaches {r['gm_i'][best] * 1e6:.4g} uS against the root of eq. 6.9 "
+                               f"{r['gm_noise'][best] * 1e6:.4g} uS (IRN at best {r['irn_v'][best] * 1e9:.4g} "
+                               f"nV/rtHz against {tg['irn_v'] * 1e9:.4g}) while Ad and UGB hold")
+    # every device in saturation at vcm: moving right lowers the pair's VGS, which raises VS (M2 and the
+    # tail gain headroom) and lowers M1's VDS, so the first point of the rest that holds all is taken
+    devs = ("m1", "m2", "m4", "m5")
+    sat = np.all([r[f"sat_{dev}"] >= 0 for dev in devs], axis=0)
+    k0 = int(np.argmax(noise))
+    if not (noise & sat).any():
+        worst = min(devs, key=lambda dev: r[f"sat_{dev}"][k0])
+        raise Refused("saturation", f"{where}, Wi = {2 * int(nf[k0])} um and wider: {worst.upper()} has VDS - "
+                                    f"VDsat = {(r[f'sat_{worst}'][k0] + SAT_MARGIN_V) * 1e3:.0f} mV at vcm = "
+                                    f"{env.vcm:g} V, under 50 mV, wherever Ad, UGB and noise hold")
+    k = int(np.argmax(noise & sat))
+    trace["N"] = k
+    pick = {key: (float(val[k]) if np.ndim(val) else float(val)) for key, val in r.items()}
+    pick.update(l_i=l_i, l_l=l_l, nf_i=int(nf[k]), nf_l=nf_l, tail_plan=tail)
+    line = {key: r[key] for key in ("nf_i", "ad", "ugb_hz", "irn_v", "gm_i", "gm_noise")}
+    line["ok"] = ok
+    trace["line"] = line
+    pick["trace"] = trace
+    return pick
+
+
+def length_pairs():
+    """(Li, Ll) in the order tried: Li from the shortest, then Ll >= Li from the shortest."""
+    return [(li, ll) for li in L_GRID_UM for ll in L_GRID_UM if ll >= li]
+
+
+def size_at(env, tg, i_tail, accept=None):
+    """The first (Li, Ll) that meets everything at i_tail (and `accept(design)`, which may raise Refused);
+    raises the refusal that got furthest otherwise."""
+    refusals = []
+    for l_i, l_l in length_pairs():
+        try:
+            d = try_lengths(env, tg, l_i, l_l, i_tail)
+            if accept is not None:
+                d = accept(d, i_tail)
+            d["tried"] = len(refusals) + 1
+            d["refusals_before"] = summary(refusals)
+            return d
+        except Refused as err:
+            refusals.append(err)
+    raise furthest(refusals)
+
+
+def summary(refusals):
+    counts = {}
+    for r in refusals:
+        counts[r.binding] = counts.get(r.binding, 0) + 1
+    return counts
+
+
+def furthest(refusals):
+    """The refusal whose procedure got furthest (gain < UGB < noise < saturation), the first such in L order."""
+    best = max(refusals, key=lambda r: ORDER[r.binding])
+    counts = ", ".join(f"{k} {v}" for k, v in sorted(summary(refusals).items()))
+    return Refused(best.binding, f"{best.text} [every grid L tried: {len(refusals)} (Li, Ll) pairs refused: "
+                                 f"{counts}]")
+
+
+# ---------------------------------------------------------------- the loaded Ad*UGB bound (section 6.5)
+
+def ad_ugb_bound(env, i_tail):
+    """The loaded Ad*UGB bound of the thesis, section 6.5: the greatest eq. 6.12 in SI (kn = gmi^2 Li / (Wi Io),
+    (dxd/dVDS) = 2 L gd / Io from the tables at each point's bias, C = Cdi + Cdl + CL as eqs. 6.35 to 6.37
+    load it) over (Li, Ll) and Wi at i_tail, where every device is in saturation at vcm. Returns a dict with
+    where it is, or None if no point lies in the tables."""
+    best = None
+    nf = np.arange(PAIR_STEP, NF_PAIR_MAX + 1, PAIR_STEP)
+    env.irn_target = None
+    for l_i, l_l in length_pairs():
+        try:
+            nf_l = load_fingers(env, l_l, i_tail / 2)
+            r, m = solve(env, l_i, nf, l_l, nf_l, i_tail, planned_tail(env, i_tail), noise=False)
+        except tables.Uncharacterised:
+            continue
+        ok = ~m.bad & (r["sat_m1"] >= 0) & (r["sat_m2"] >= 0) & (r["sat_m4"] >= 0)
+        if not ok.any():
+            continue
+        w_i = nf * FINGER_W_UM * 1e-6
+        kn = r["gm_i"] ** 2 * (l_i * 1e-6) / (w_i * i_tail)
+        dxd_n = 2 * (l_i * 1e-6) * r["gds_i"] / i_tail
+        dxd_p = 2 * (l_l * 1e-6) * r["gds_l"] / i_tail
+        prod = thesis.ad_ugb_hz(kn, w_i, l_i * 1e-6, dxd_n, l_l * 1e-6, dxd_p, r["c_out"])
+        prod = np.where(ok, prod, -np.inf)
+        k = int(np.argmax(prod))
+        if best is None or prod[k] > best["ad_ugb_hz"]:
+            best = {"ad_ugb_hz": float(prod[k]), "l_i": l_i, "l_l": l_l, "nf_i": int(nf[k]), "nf_l": nf_l,
+                    "kn": float(kn[k]), "dxd_n": float(dxd_n[k]), "dxd_p": float(dxd_p[k]),
+                    "c_di": float(r["c_di"][k]), "c_dl": float(r["c_dl"][k]),
+                    "f_load": float(thesis.load_factor(r["c_di"][k], r["c_dl"][k], env.cl)),
+                    "ad": float(r["ad"][k]), "ugb_hz": float(r["ugb_hz"][k])}
+    return best
+
+
+
+# ---------------------------------------------------------------- the stand-in bias (until the reference step)
+
+def diode_vgs(env, i_a, l_um=TAIL_L_UM):
+    """VGS of a one-finger nfet diode at i_a (VDS = VGS)."""
+    v = np.full(np.shape(i_a), 0.7)
+    for _ in range(5):
+        v = env.n.vgs_for_id(l_um, i_a, v, 0.0)
+    return v
+
+
+def res_ohm(env, n_seg, l_um):
+    rsh, rhead = env.ts.resistor(BIAS_RES_W_UM)
+    return n_seg * (rsh * l_um / BIAS_RES_W_UM + 2 * rhead)
+
+
+def standin_bias(env, i_tail, vs, spare_nom_a):
+    """R1 into the diode M6 (one finger), mirrored N:1 into the tail M5 and 1:1 into the spare sinks M7, M8.
+
+    N = the tail over the spare nominal, rounded; the reference current is solved so that the tail, at its
+    own VDS = VS, carries i_tail; R1 = (VDD - VGS6) / Iref in segments of at most RES_SEGMENT_MAX_UM, each
+    length in 10 nm steps (the layout halves it on the 5 nm grid)."""
+    n_tail = max(1, int(round(i_tail / spare_nom_a)))
+    iref = i_tail / n_tail
+    for _ in range(30):
+        vgs6 = float(diode_vgs(env, iref))
+        it = n_tail * float(env.n.at(TAIL_L_UM, vgs6, vs, 0.0)["id_a"])
+        iref *= i_tail / it
+    vgs6 = float(diode_vgs(env, iref))
+    r_total = (env.vdd - vgs6) / iref
+    rsh, rhead = env.ts.resistor(BIAS_RES_W_UM)
+    body_um = r_total * BIAS_RES_W_UM / rsh
+    n_seg = max(1, math.ceil(body_um / RES_SEGMENT_MAX_UM))
+    l_um = (r_total / n_seg - 2 * rhead) * BIAS_RES_W_UM / rsh
+    l_um = round(l_um * 100) / 100         # 10 nm steps: the layout halves the body on the 5 nm grid
+    if l_um < 0.51:
+        raise Refused("tables", f"stand-in bias: a resistor segment of {l_um} um is under the drawable 0.51 um")
+    return {"n_tail": n_tail, "iref": iref, "vgs6": vgs6, "r_ohm": res_ohm(env, n_seg, l_um), "n_seg": n_seg,
+            "l_um": l_um}
+
+
+def bias_at(env, b):
+    """Reference current and diode voltage of a drawn stand-in bias (R1, M6) at env: Iref R + VGS6 = VDD."""
+    r = res_ohm(env, b["n_seg"], b["l_um"])
+    lo, hi = 1e-9, env.vdd / r
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        if mid * r + float(diode_vgs(env, mid)) > env.vdd:
+            hi = mid
+        else:
+            lo = mid
+    iref = math.sqrt(lo * hi)
+    return iref, float(diode_vgs(env, iref))
+
+
+# ---------------------------------------------------------------- a drawn design at one table set
+
+def predict(env, d, tail_ratio=1.0, noise=True):
+    """Figures of a sized design at env: the stage at the tail current its bias gives there (the stand-in's,
+    or the sized current for a stage without its bias). tail_ratio scales the tail mirror (0.5: halved)."""
+    if d.get("bias"):
+        b = d["bias"]
+        iref, vgs6 = bias_at(env, b)
+        n_tail = b["n_tail"] * tail_ratio
+        tail = {"nf_t": n_tail, "r_ohm": res_ohm(env, b["n_seg"], b["l_um"])}
+        i_tail, vs = n_tail * iref, env.vcm - 0.6
+        env.irn_target = None
+        for _ in range(4):
+            r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=False)
+            vs = float(r["vs"][0])
+            i_tail = n_tail * float(env.n.at(TAIL_L_UM, vgs6, max(vs, env.n.vds_v[0]), 0.0)["id_a"])
+        spare = float(env.n.at(TAIL_L_UM, vgs6, SPARE_VDS_V, 0.0)["id_a"])
+        power = env.vdd * (i_tail + iref + 2 * spare)
+    else:
+        i_tail = d["i_tail"] * tail_ratio
+        tail = {"nf_t": d["nf_t"] * tail_ratio, "r_ohm": None}
+        spare, iref = 0.0, d.get("ibias", 0.0) * tail_ratio
+        power = env.vdd * i_tail
+    env.irn_target = None
+    r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=noise)
+    if m.bad.any():
+        raise Refused("tables", f"{env.corner} {env.temp_c} C: {m.why}")
+    out = {k: float(v[0]) for k, v in r.items() if np.ndim(v)}
+    out.update(power_w=power, i_tail=i_tail, i_ref=iref, i_spare=spare)
+    return out
+
+
+# ---------------------------------------------------------------- the whole sizing
+
+def tail_current_max(s):
+    """Tail current at the power limit: (P - P_bias) / VDD, with the stand-in bias at its spare nominal."""
+    p_bias = s["vdd_v"] * 3 * s["spare_nominal_ua"] * 1e-6 if s["bias"] else 0.0
+    return (s["power_uw"] * 1e-6 - p_bias) / s["vdd_v"]
+
+
+def least_current(env, tg, i_max, accept=None, steps=40):
+    """The least tail current at which the procedure meets everything (bisection on a log scale, at most
+    `steps` halvings, to 0.2%); raises the refusal at i_max when even that fails."""
+    d_hi = size_at(env, tg, i_max, accept)
+    lo, hi = i_max / 1000, i_max
+    for _ in range(steps):
+        if hi / lo < 1.002:
+            break
+        mid = math.sqrt(lo * hi)
+        try:
+            d_hi = size_at(env, tg, mid, accept)
+            hi = mid
+        except Refused:
+            lo = mid
+    return hi, d_hi
+
+
+def finisher(env, s, area_max_um2=None):
+    """The accept step of the sizing: the tail (and the stand-in bias where the specification has one), the
+    tail's saturation at vcm, and the drawn area of the floorplan against area_max_um2 (None: not judged)."""
+    from tensyn.layout import floorplan
+
+    def accept(d, i_tail):
+        d = dict(d)
+        d["i_tail"] = i_tail
+        vs = d["vs"]
+        if s["bias"]:
+            d["bias"] = standin_bias(env, i_tail, vs, s["spare_nominal_ua"] * 1e-6)
+        else:
+            d["bias"] = None
+        n_tail = d["bias"]["n_tail"] if d["bias"] else d["tail_plan"]["nf_t"]
+        d["nf_t"] = n_tail
+        if d["bias"] is None:
+            d["ibias"] = ibias_for(env, i_tail, n_tail, vs)
+        d["area_um2"] = None
+        if d["bias"] is not None:
+            try:
+                d["area_um2"] = floorplan.area_um2(record(d))
+            except floorplan.LayoutError as err:
+                raise Refused("area", f"Li = {d['l_i']:g} um, Wi = {2 * d['nf_i']} um: the floorplan cannot "
+                                      f"draw it: {err}") from None
+            if area_max_um2 is not None and d["area_um2"] > area_max_um2:
+                raise Refused("area", f"Li = {d['l_i']:g} um, Ll = {d['l_l']:g} um, Wi = {2 * d['nf_i']} um: "
+                                      f"drawn area {d['area_um2']:.0f} um^2 against {area_max_um2:.0f} um^2")
+        return d
+    return accept
+
+
+def ibias_for(env, i_tail, n_tail, vs):
+    """The current into the `ibias` diode M6 (one finger) that makes the tail of n_tail fingers, at its own
+    VDS = VS, carry i_tail (a stage without its bias)."""
+    iref = i_tail / n_tail
+    for _ in range(30):
+        vgs6 = float(diode_vgs(env, iref))
+        iref *= i_tail / (n_tail * float(env.n.at(TAIL_L_UM, vgs6, max(vs, float(env.n.vds_v[0])), 0.0)["id_a"]))
+    return iref
+
+
+# ---------------------------------------------------------------- the design record
+
+def _mos(name, role, model, l_um, nf, d, g, s, b):
+    return {"name": name, "role": role, "model": model, "l_um": float(l_um), "nf": int(nf),
+            "pins": {"d": d, "g": g, "s": s, "b": b}}
+
+
+def record(d, cell="ota5t"):
+    """The design record (design.toml as a dict) of a sized design: the stage, and the stand-in bias where the
+    specification gives one, else a diode M6 on an `ibias` port that mirrors into the tail."""
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    b = d.get("bias")
+    vdd = "vdd_stage" if b else "vdd"
+    nb = "nb" if b else "ibias"
+    devs = [
+        _mos("M1", "pair_a", nfet, d["l_i"], d["nf_i"], "nd", "vinp", "tail", "vss"),
+        _mos("M2", "pair_b", nfet, d["l_i"], d["nf_i"], "vout", "vinn", "tail", "vss"),
+        _mos("M3", "load_diode", pfet, d["l_l"], d["nf_l"], "nd", "nd", vdd, vdd),
+        _mos("M4", "load_out", pfet, d["l_l"], d["nf_l"], "vout", "nd", vdd, vdd),
+        _mos("M5", "tail", nfet, TAIL_L_UM, d["nf_t"], "tail", nb, "vss", "vss"),
+    ]
+    if b:
+        devs.append({"name": "R1", "role": "bias_res", "model": BIAS_RES, "w_um": BIAS_RES_W_UM,
+                     "l_um": b["l_um"], "segments": b["n_seg"], "pins": {"p": "vdd_bias", "n": nb, "b": "vss"}})
+        devs.append(_mos("M6", "bias_diode", nfet, TAIL_L_UM, 1, nb, nb, "vss", "vss"))
+        devs.append(_mos("M7", "spare_a", nfet, TAIL_L_UM, 1, "ispare_a", nb, "vss", "vss"))
+        devs.append(_mos("M8", "spare_b", nfet, TAIL_L_UM, 1, "ispare_b", nb, "vss", "vss"))
+        ports = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
+    else:
+        devs.append(_mos("M6", "bias_diode", nfet, TAIL_L_UM, 1, nb, nb, "vss", "vss"))
+        ports = ["vinp", "vinn", "vout", "vdd", "vss", "ibias"]
+    return {"cell": {"name": cell, "ports": ports, "finger_w_um": FINGER_W_UM}, "device": devs}
+
+
+def _val(v):
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, int):
+        return str(v)
+    if isinstance(v, float):
+        s = f"{v:.6g}"
+        return s if any(c in s for c in ".en") else s + ".0"
+    if isinstance(v, str):
+        return '"' + v.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(v, dict):
+        return "{" + ", ".join(f"{k} = {_val(x)}" for k, x in v.items()) + "}"
+    if isinstance(v, (list, tuple)):
+        return "[" + ", ".join(_val(x) for x in v) + "]"
+    raise TypeError(f"cannot write {v!r} to TOML")
+
+
+def toml_text(rec, first_line, sections=()):
+    """The record as TOML: the first line names the command that wrote it; floats at 6 significant digits, so
+    the same sizing writes the same bytes. `sections`: (name, dict) tables written after the devices."""
+    out = [first_line, "[cell]"]
+    out += [f"{k} = {_val(v)}" for k, v in rec["cell"].items()]
+    for dev in rec["device"]:
+        out += ["", "[[device]]"] + [f"{k} = {_val(v)}" for k, v in dev.items()]
+    for name, table in sections:
+        out += ["", f"[{name}]"]
+        for k, v in table.items():
+            out.append(f"{k} = {_val(v)}")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- robust mode: the rows where the limits file judges them
+
+FIGURE_KEY = {"ac.ad": "ad", "ac.ugb_mhz": "ugb", "noise.vin_10mhz_nv": "noise", "power.total_uw": "power",
+              "bias.tail_error_pct": "tail"}
+ROBUST_RERUNS = 8
+TAIL_NOMINAL_TOL = 0.05
+
+
+def judged_points(limits_path):
+    """{row key: (limit dict, [(process, temp_c) ...])} for the rows that sizing predicts, read from the limits
+    file: a row's corners (all if it names none) at its `at` temperatures (else each corner's own)."""
+    import tomllib
+    from tensyn.spec import SpecError
+    try:
+        raw = tomllib.loads(Path(limits_path).read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise SpecError(f"{limits_path}: the limits file cannot be read: {err}") from None
+    corners = {c["name"]: c for c in raw.get("corner", [])}
+    out = {}
+    for row in raw.get("spec", []):
+        key = FIGURE_KEY.get(row.get("figure"))
+        if row.get("figure", "").endswith(".area_um2"):
+            key = "area"
+        if key is None or row.get("stretch"):
+            continue
+        names = row.get("corners", list(corners))
+        temps = row.get("at", {}).get("temp")
+        pts = []
+        for name in names:
+            if name not in corners:
+                raise SpecError(f"{limits_path}: row {row.get('name')} names corner {name!r}, which no [[corner]] "
+                                f"defines")
+            c = corners[name]
+            for temp in (temps if temps is not None else [c.get("temp", 27)]):
+                pts.append((c["process"], int(temp)))
+        out[key] = ({k: row[k] for k in ("min", "max") if k in row}, pts)
+    missing = [k for k in ("ad", "ugb", "noise", "power") if k not in out]
+    if missing:
+        raise Refused("limits", f"{limits_path}: no row of {', '.join(missing)} to hold")
+    return out
+
+
+def beyond(env, s, i_tail):
+    """Raise Refused("bound") when the specification's Ad*UGB lies past the loaded bound at its power."""
+    b = ad_ugb_bound(env, i_tail)
+    requested = s["ad"] * s["ugb_mhz"] * 1e6
+    if b is not None and requested > b["ad_ugb_hz"]:
+        raise Refused("bound", f"Ad*UGB = {requested / 1e6:.4g} MHz asked, beyond the loaded bound "
+                               f"{b['ad_ugb_hz'] / 1e6:.4g} MHz at {i_tail * 1e6:.4g} uA (ratio "
+                               f"{requested / b['ad_ugb_hz']:.3g}; best at Li {b['l_i']:g} um, Ll {b['l_l']:g} um, "
+                               f"Wi {2 * b['nf_i']} um, f_load {b['f_load']:.3g})")
+
+
+def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
+    """Size a checked specification. Returns a result dict: the design, its record, the figures predicted at
+    the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
+    worst-corner UGB with the tail halved. Raises Refused naming the binding constraint. `sets`: a dict
+    {(corner, temp_c): TableSet} kept by the caller, so that many specifications load the tables once."""
+    from tensyn import spec as specmod
+    tg = specmod.targets(s)
+    envs = {}
+    sets = {} if sets is None else sets
+
+    def env_of(corner, temp_c):
+        if (corner, temp_c) not in envs:
+            if (corner, temp_c) not in sets:
+                sets[(corner, temp_c)] = tables.load(corner, temp_c, root)
+            envs[(corner, temp_c)] = Env(sets[(corner, temp_c)], s)
+        return envs[(corner, temp_c)]
+
+    env0 = env_of(s["corner"], s["temp_c"])
+    rows = judged_points(limits_path) if limits_path else None
+    area_max = tg["area_um2"]
+    if rows and "area" in rows and "max" in rows["area"][0]:
+        lim = rows["area"][0]["max"] * (1 - s["margins"]["area"])
+        area_max = lim if area_max is None else min(area_max, lim)
+    accept = finisher(env0, s, area_max)
+    reruns = []
+    for attempt in range(ROBUST_RERUNS + 1):
+        i_max = tail_current_max(s)
+        if i_max <= 0:
+            raise Refused("power", f"power_uw = {s['power_uw']:g} leaves no current for the stage")
+        try:
+            if least_power:
+                i_tail, d = least_current(env0, tg, i_max, accept)
+            else:
+                i_tail, d = i_max, size_at(env0, tg, i_max, accept)
+        except Refused as err:
+            if err.binding in ("gain", "ugb"):
+                beyond(env0, s, i_max)
+            raise
+        nominal = predict(env0, d)
+        if rows is None:
+            break
+        at, short = {}, {}
+        noise_pts = set(rows["noise"][1])
+        for key, (lim, pts) in rows.items():
+            if key == "area":
+                continue
+            for pt in pts:
+                if pt not in at:
+                    at[pt] = predict(env_of(*pt), d, noise=pt in noise_pts)
+        m = s["margins"]
+
+        def worst(key, fig, pick):
+            vals = [(at[pt][fig], pt) for pt in rows[key][1]]
+            return pick(vals)
+        ad_w, ad_pt = worst("ad", "ad", min)
+        ugb_w, ugb_pt = worst("ugb", "ugb_hz", min)
+        irn_w, irn_pt = worst("noise", "irn_v", max)
+        need_ad = rows["ad"][0]["min"] * (1 + m["ad"])
+        need_ugb = rows["ugb"][0]["min"] * 1e6 * (1 + m["ugb"])
+        need_irn = rows["noise"][0]["max"] * 1e-9 * (1 - m["noise"])
+        if ad_w < need_ad * (1 - 1e-3):
+            short["ad"] = (ad_w, need_ad, ad_pt)
+        if ugb_w < need_ugb * (1 - 1e-3):
+            short["ugb"] = (ugb_w, need_ugb, ugb_pt)
+        if irn_w > need_irn * (1 + 1e-3):
+            short["noise"] = (irn_w, need_irn, irn_pt)
+        p_w, p_pt = worst("power", "power_w", max)
+        if p_w > rows["power"][0]["max"] * 1e-6:
+            raise Refused("power", f"predicted power {p_w * 1e6:.4g} uW at {p_pt[0]} {p_pt[1]} C over the row's "
+                                   f"{rows['power'][0]['max']:g} uW")
+        reruns.append({"attempt": attempt, "i_tail_ua": i_tail * 1e6, "ad_worst": ad_w, "ugb_worst_mhz": ugb_w / 1e6,
+                       "irn_worst_nv": irn_w * 1e9,
+                       "short": ", ".join(f"{k} at {v[2][0]} {v[2][1]} C" for k, v in short.items()) or "none"})
+        if not short:
+            break
+        if attempt == ROBUST_RERUNS:
+            raise Refused("robust", f"after {ROBUST_RERUNS} reruns still short: " + "; ".join(
+                f"{k} {v[0]:.4g} against {v[1]:.4g} at {v[2][0]} {v[2][1]} C" for k, v in short.items()))
+        if "ad" in short:
+            tg["ad"] *= short["ad"][1] / short["ad"][0]
+        if "ugb" in short:
+            tg["ugb_hz"] *= short["ugb"][1] / short["ugb"][0]
+        if "noise" in short:
+            tg["irn_v"] *= short["noise"][1] / short["noise"][0]
+    res = {"design": d, "record": record(d), "nominal": nominal, "targets": tg, "reruns": reruns,
+           "i_tail": i_tail, "sets": sorted(envs)}
+    if s["bias"]:
+        nom = s["tail_nominal_ua"] * 1e-6
+        if abs(i_tail / nom - 1) > TAIL_NOMINAL_TOL:
+            raise Refused("tail nominal", f"the sized tail is {i_tail * 1e6:.4g} uA, more than 5% from "
+                                          f"tail_nominal_ua = {s['tail_nominal_ua']:g} in the specification; "
+                                          f"write tail_nominal_ua = {i_tail * 1e6:.3g} there if that is the intent")
+    if rows is not None:
+        res["at"] = at
+        res["rows"] = rows
+        if "tail" in rows and s["bias"]:
+            nom = s["tail_nominal_ua"] * 1e-6
+            errs = [(100 * (at[pt]["i_tail"] / nom - 1), pt) for pt in rows["tail"][1]]
+            lo, hi = min(errs), max(errs)
+            res["tail_error_pct"] = (lo, hi)
+            lim = rows["tail"][0]
+            if lo[0] < lim.get("min", -1e9) or hi[0] > lim.get("max", 1e9):
+                raise Refused("tail", f"predicted tail error {lo[0]:.3g}% to {hi[0]:.3g}% over the judged points, "
+                                      f"outside {lim}")
+        halved = [(predict(env_of(*pt), d, tail_ratio=0.5, noise=False)["ugb_hz"], pt) for pt in rows["ugb"][1]]
+        res["halved_ugb"] = min(halved)
+    return res

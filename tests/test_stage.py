@@ -1,0 +1,133 @@
+"""The sizing procedure (tensyn/stage.py) on the real tt 27 C tables: its predictions against a second
+simulation, each refusal with its binding constraint and numbers, every grid L before a refusal (second review
+S2), the least-power edge, and the specification's tail nominal (design review DR13, R6).
+
+The tables are built by the sweep if they are not there (a missing sweep fails, never skips). Robust mode is
+not run here (it reads all 15 sets; `make size` runs it for ota5t and sign-off's [[rebuilt]] holds its record).
+"""
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tensyn import bench, ngspice, spec, stage, sweep, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/tests/stage"
+RECORD = ROOT / "designs/ota5t/design.toml"
+NETLIST = ROOT / "designs/ota5t/ota5t.spice"
+
+
+@pytest.fixture(scope="module")
+def sets():
+    sweep.ensure_set("tt", 27, tables.ROOT, runs=RUNS / "sweep")
+    return {}
+
+
+def stage_spec(**kw):
+    base = {"power_uw": 100.0, "ad": 30.0, "ugb_mhz": 30.0, "noise_nv": 20.0, "cl_pf": 0.5}
+    base.update(kw)
+    return spec.check(base)
+
+
+def refusal(s, sets):
+    with pytest.raises(stage.Refused) as err:
+        stage.size(s, sets=sets)
+    return err.value
+
+
+# ---------------------------------------------------------------- predictions against a second simulation
+
+@pytest.fixture(scope="module")
+def sim_tt27():
+    got = {}
+    got.update(ngspice.run(bench.instance(ROOT / "benches/ac.sp", NETLIST), RUNS / "ac", ["ad", "ugb_mhz"]))
+    got.update(ngspice.run(bench.instance(ROOT / "benches/noise.sp", NETLIST), RUNS / "noise", ["vin_10mhz_nv"]))
+    got.update(ngspice.run(bench.instance(ROOT / "benches/power.sp", NETLIST), RUNS / "power", ["total_uw"]))
+    return got
+
+
+def test_predicted_against_the_schematic_at_tt27(sim_tt27):
+    """The committed record's [predicted] figures (tt 27 C, the fixture's point) against the schematic in the
+    sign-off benches: Ad within 5%, UGB within 8%, noise within 5%, power within 3% (a factor of 2, a dropped
+    mirror pole (eq. 6.1 alone read 24% high on the hand-sized stage) or a dropped load factor would not pass)."""
+    pred = tomllib.loads(RECORD.read_text())["predicted"]
+    print(f"ad {pred['ad']} / {sim_tt27['ad']}, ugb_mhz {pred['ugb_mhz']} / {sim_tt27['ugb_mhz']}, noise_nv "
+          f"{pred['noise_nv']} / {sim_tt27['vin_10mhz_nv']}, power_uw {pred['power_uw']} / {sim_tt27['total_uw']}")
+    assert pred["ad"] == pytest.approx(sim_tt27["ad"], rel=0.05)
+    assert pred["ugb_mhz"] == pytest.approx(sim_tt27["ugb_mhz"], rel=0.08)
+    assert pred["noise_nv"] == pytest.approx(sim_tt27["vin_10mhz_nv"], rel=0.05)
+    assert pred["power_uw"] == pytest.approx(sim_tt27["total_uw"], rel=0.03)
+    assert pred["ugb_eq_6_1_mhz"] > 1.1 * sim_tt27["ugb_mhz"], "eq. 6.1 alone no longer reads high: recheck"
+
+
+# ---------------------------------------------------------------- refusals with their numbers
+
+def test_gain_beyond_every_l(sets):
+    err = refusal(stage_spec(ad=1000.0, ugb_mhz=1.0), sets)
+    assert err.binding == "gain"
+    assert "Ad reaches at most" in str(err) and "every grid L tried: 66 (Li, Ll) pairs" in str(err)
+
+
+def test_flicker_floor(sets):
+    """2 nV/rtHz at 50 uW: flicker alone reads 9.7 nV/rtHz at the shortest lengths (design review DR2)."""
+    err = refusal(stage_spec(power_uw=50.0, ad=10.0, ugb_mhz=1.0, noise_nv=2.0), sets)
+    assert err.binding == "flicker floor"
+    assert "flicker alone reads at least" in str(err) and "against 2 nV/rtHz" in str(err)
+
+
+def test_past_the_bound_names_the_bound(sets):
+    """Ad 200 at 100 MHz (2e4 MHz) at 50 uW: past the loaded bound (1.8e4 MHz), shown with its ratio."""
+    err = refusal(stage_spec(power_uw=50.0, ad=200.0, ugb_mhz=100.0), sets)
+    assert err.binding == "bound"
+    assert "beyond the loaded bound" in str(err) and "ratio 1.1" in str(err)
+
+
+def test_out_of_saturation_at_vcm(sets):
+    """vcm 0.6 V leaves the tail M5 no headroom at any length; the refusal names the device and its margin."""
+    err = refusal(stage_spec(vcm_v=0.6), sets)
+    assert err.binding == "saturation"
+    assert "M5 has VDS - VDsat" in str(err) and "under 50 mV" in str(err)
+
+
+def test_longer_l_before_refusing(sets):
+    """Ad 60 at 100 uW: the shortest lengths refuse the gain, the sizing goes on to a longer grid L (second
+    review, S2) and sizes there."""
+    res = stage.size(stage_spec(ad=60.0, ugb_mhz=1.0), sets=sets)
+    d = res["design"]
+    assert d["refusals_before"].get("gain", 0) > 0
+    assert d["l_i"] > 0.15
+    assert res["nominal"]["ad"] >= 60.0
+
+
+def test_furthest_refusal_in_both_orders():
+    """The refusal that got furthest in the procedure is named, whichever L reached it first."""
+    gain, noise = stage.Refused("gain", "a"), stage.Refused("noise", "b")
+    assert stage.furthest([gain, noise]).binding == "noise"
+    assert stage.furthest([noise, gain]).binding == "noise"
+    first, second = stage.Refused("ugb", "first"), stage.Refused("ugb", "second")
+    assert "first" in str(stage.furthest([first, second]))
+
+
+# ---------------------------------------------------------------- least power and the tail nominal
+
+def test_least_power_edge(sets):
+    """The least tail current meets every step (the noise step: gmi at the root of eq. 6.9); 0.5% less does not
+    (the bisection stops within 0.2%). The network's own noise at that point sits within 1% of the target: the
+    step's budget leaves out the mirror's phase at 10 MHz, which robust mode holds with the network model."""
+    s = stage_spec(noise_nv=15.0)
+    env = stage.Env(tables.load("tt", 27), s)
+    tg = spec.targets(s)
+    i_star, d = stage.least_current(env, tg, stage.tail_current_max(s))
+    assert d["gm_i"] >= d["gm_noise"] and d["ad"] >= tg["ad"] and d["ugb_hz"] >= tg["ugb_hz"]
+    assert d["irn_v"] == pytest.approx(tg["irn_v"], rel=0.01)
+    with pytest.raises(stage.Refused):
+        stage.size_at(env, tg, i_star / 1.005)
+
+
+def test_tail_far_from_its_nominal_stops(sets):
+    """With the stand-in bias, a sized tail more than 5% from tail_nominal_ua stops the sizing and names the
+    value to write; the nominal moves only by a designer's edit (design review DR13, R6)."""
+    err = refusal(stage_spec(tail_nominal_ua=14.7, spare_nominal_ua=2.2), sets)
+    assert err.binding == "tail nominal"
+    assert "more than 5% from tail_nominal_ua = 14.7" in str(err) and "write tail_nominal_ua =" in str(err)
