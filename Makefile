@@ -1,11 +1,12 @@
 # tensyn: the steps of the flow for the block ota5t.
-# `make demo` builds the views and the layout and prints the tt figures; `make test` runs the unit tests and
-# the sign-off (`signoff run`, whose last line SIGNOFF PASS is the only sign-off).
+# `make demo` sizes ota5t from its specification, builds the views and the layout, and prints predicted against
+# simulated (extracted) figures at tt 27 C; `make test` runs the unit tests and the sign-off (`signoff run`,
+# whose last line SIGNOFF PASS is the only sign-off).
 PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
 
-.PHONY: setup tables tables-all plots views commit-views layout picture signoff test demo clean
+.PHONY: setup tables tables-all plots size commit-design sizing-plot views commit-views layout picture signoff test demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -20,6 +21,20 @@ tables-all:
 # The committed plot of the tt, 27 C set, docs/gmid-tt27.png.
 plots: tables
 	$(PYTHON) -m tensyn.plots --corner tt --temp 27 --out docs/gmid-tt27.png
+
+# Sizing from the specification, robust over the points the limits file judges (all 15 table sets).
+# The record is written under build/size; `make commit-design` copies it, and views and layout read the
+# committed record, so a fault that patches the record survives their build. [[rebuilt]] holds the two equal.
+size: tables-all
+	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/design.toml
+
+commit-design: size
+	cp build/size/design.toml $(DESIGN)/design.toml
+
+# The committed picture of the sizing in Fig. 6.1's plane, docs/ota5t-sizing.png.
+sizing-plot: tables-all
+	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/plot/design.toml \
+		--plot docs/$(CELL)-sizing.png
 
 views:
 	$(PYTHON) -m tensyn views $(DESIGN) --out build/views
@@ -39,12 +54,12 @@ picture: layout
 signoff: views layout
 	signoff run signoff/$(CELL).toml
 
-test: tables views layout
+test: tables-all size views layout
 	$(PYTHON) -m pytest -q
 	signoff run signoff/$(CELL).toml
 
-demo: views layout
-	@for b in ac noise power bias; do signoff sim signoff/$(CELL).toml $$b --corner tt | grep -v '^row '; done
+demo: size views layout
+	$(PYTHON) -m tensyn.compare --design build/size/design.toml --signoff signoff/$(CELL).toml
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 """The bias bench's own arithmetic, on a stand-in block of ideal sinks whose currents are set by hand.
 
 The stand-in (a test circuit, never a design) draws chosen currents from vdd_stage and the two spare pins, so
-every figure that benches/bias.sp prints has a hand value: tail_error_pct = 100 (I/17 uA - 1), each spare's
-against 2.2 uA, and spare_error_pct, the spare farther from its nominal with its sign. The worse-of-two is run
+every figure that benches/bias.sp prints has a hand value: tail_error_pct = 100 (I/Inom - 1), each spare's
+against its nominal (both from the specification), and spare_error_pct, the spare farther from its nominal with its sign. The worse-of-two is run
 with unequal errors in both orders, so a bench that always printed A (or B) fails.
 """
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,8 @@ from tensyn import bench, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tests/bias_bench"
 FIGS = ["tail_error_pct", "spare_a_error_pct", "spare_b_error_pct", "spare_error_pct"]
-TAIL_NOM_UA, SPARE_NOM_UA = 17.0, 2.2
+SPEC = tomllib.loads((ROOT / "designs/ota5t/spec.toml").read_text())
+TAIL_NOM_UA, SPARE_NOM_UA = SPEC["tail_nominal_ua"], SPEC["spare_nominal_ua"]
 
 
 def standin(path, tail_ua, a_ua, b_ua):

@@ -6,7 +6,8 @@ import pytest
 from tensyn import design
 
 ROOT = Path(__file__).resolve().parent.parent
-REAL = (ROOT / "designs/ota5t/design.toml").read_text()
+# a fixed copy of a record that `tensyn size` wrote, so the broken cases below hold whatever the sizing writes next
+REAL = (ROOT / "tests/cases/ota5t_design.toml").read_text()
 
 
 def write(tmp_path, text):
@@ -26,12 +27,12 @@ def test_real_record_loads():
 
 
 @pytest.mark.parametrize("old,new,says", [
-    ('nf = 32', 'nf = "many"', "whole number"),
+    ('nf = 52', 'nf = "many"', "whole number"),
     ('l_um = 0.5', 'l_um = 0.55', "not on the L grid"),
     ('model = "sky130_fd_pr__pfet_01v8"', 'model = "nokit_pfet"', "not one of the kit devices"),
     ('pins = {d = "vout", g = "vinn", s = "tail", b = "vss"}', 'pins = {d = "vout", g = "vinn", s = "tail"}', "needs pins"),
     ('segments = 8', 'segments = 0', "segments >= 1"),
-    ('l_um = 8.5', 'l_um = 0.5', "drawable"),
+    ('l_um = 8.73', 'l_um = 0.5', "drawable"),
 ])
 def test_broken_record_fails(tmp_path, old, new, says):
     assert old in REAL

@@ -1,11 +1,12 @@
-"""The hand arithmetic of the ota5t sizing notes against the schematic simulated at tt, 27 C.
+"""The hand check of the ota5t notes against the schematic simulated at tt, 27 C.
 
 Gain by eq. 6.3 of the thesis from the op's gm and gds against the ac bench. Noise by eq. 6.2 with each
-device's thermal factor g taken from the tables' noise fit at its own L and gm/ID (never fitted from the op it
-is checked against), against the thermal part of the simulated noise. The op figures that the sizing notes
-mark (op) are held here to the values printed there.
+device's thermal factor g taken from the tables' noise fit at its own L (read from the design record) and gm/ID
+(never fitted from the op it is checked against), against the thermal part of the simulated noise. The op
+figures that the notes mark (op) are held here to the values printed there.
 """
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,7 +19,8 @@ K_B = 1.380649e-23
 T_K = 300.15
 FIGS = ["gm_m1_us", "gds_m2_us", "gm_m4_us", "gds_m4_us", "id_m1_ua", "vds_m1_v", "vdsat_m1_v",
         "gain_10mhz", "vin_10mhz_nv", "pair_thermal_nv", "load_thermal_nv", "flicker_nv"]
-PAIR_L_UM, LOAD_L_UM = 0.5, 2.0
+_ROLES = {d["role"]: d for d in tomllib.loads((ROOT / "designs/ota5t/design.toml").read_text())["device"]}
+PAIR_L_UM, LOAD_L_UM = _ROLES["pair_a"]["l_um"], _ROLES["load_diode"]["l_um"]
 
 
 @pytest.fixture(scope="module")
@@ -54,9 +56,9 @@ def thermal_factors(op, tt27):
 
 def test_noise_eq_6_2_with_table_factors(op, tt27):
     """Eq. 6.2 with each device's own factor: v^2 = (16/3) kT/gmi (g_i + g_l gml/gmi), against the pair's and
-    the load's simulated thermal noise. At tt 27 C the tables give g_i 1.94 and g_l 1.53 here, and the hand
-    value reads 16.53 against 16.68 nV/rtHz simulated (0.9%). A tolerance of 3% fails a factor of 2 and a
-    dropped (1 + gml/gmi), which reads 14.74 nV/rtHz (-12%)."""
+    the load's simulated thermal noise. At tt 27 C the tables give g_i 1.91 and g_l 1.53 here, and the hand
+    value reads 17.19 against 17.24 nV/rtHz simulated (0.3%). A tolerance of 3% fails a factor of 2 and a
+    dropped (1 + gml/gmi), which reads 15.52 nV/rtHz (-10%)."""
     g_i, g_l = thermal_factors(op, tt27)
     gmi, gml = op["gm_m1_us"] * 1e-6, op["gm_m4_us"] * 1e-6
     pair_v2 = 16 / 3 * K_B * T_K / gmi * g_i                 # V^2/Hz
@@ -74,9 +76,9 @@ def test_pair_in_saturation_at_vcm(op):
     assert op["vds_m1_v"] > op["vdsat_m1_v"] + 0.05
 
 
-# The figures that the sizing notes mark (op), as printed there, from tests/cases/op_noise.sp at tt, 27 C.
-NOTES_OP = {"gm_m1_us": 197.6, "id_m1_ua": 8.59, "gm_m4_us": 64.8, "gds_m2_us": 1.52, "gds_m4_us": 0.13,
-            "flicker_nv": 4.9}
+# The figures that the notes mark (op), as printed there, from tests/cases/op_noise.sp at tt, 27 C.
+NOTES_OP = {"gm_m1_us": 174.95, "id_m1_ua": 7.36, "gm_m4_us": 49.40, "gds_m2_us": 1.35, "gds_m4_us": 0.154,
+            "flicker_nv": 3.88}
 
 
 @pytest.mark.parametrize("name", sorted(NOTES_OP))
@@ -88,7 +90,7 @@ def test_notes_op_figures(op, name):
 
 
 def test_notes_op_ratios(op):
-    """gm/ID of the pair 23.0 /V, gm_l/gm_i 0.33, Ad 120 by eq. 6.3: the notes' (op) ratios."""
-    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(23.0, abs=0.05)
-    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.33, abs=0.005)
-    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(120, abs=0.5)
+    """gm/ID of the pair 23.8 /V, gm_l/gm_i 0.28, Ad 116 by eq. 6.3: the notes' (op) ratios."""
+    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(23.8, abs=0.05)
+    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.28, abs=0.005)
+    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(116, abs=0.5)

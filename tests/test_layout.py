@@ -84,10 +84,10 @@ def test_build_ota5t(tmp_path):
 
 
 def test_build_is_parametric(tmp_path):
-    """Pair nf 16 at L 0.5, load nf 8 at L 2, tail nf 12 at L 4, 10 resistor segments."""
+    """Pair nf 16 at L 0.5, load nf 8 at L 2, tail nf 12 at L 4, 10 resistor segments of 8.5 um."""
     rec_path = variant(tmp_path, {"M1": {"nf": 16, "l_um": 0.5}, "M2": {"nf": 16, "l_um": 0.5},
                                   "M3": {"nf": 8, "l_um": 2.0}, "M4": {"nf": 8, "l_um": 2.0},
-                                  "M5": {"nf": 12, "l_um": 4.0}, "R1": {"segments": 10}})
+                                  "M5": {"nf": 12, "l_um": 4.0}, "R1": {"segments": 10, "l_um": 8.5}})
     gds = tmp_path / "ota5t.gds"
     plan = top.build(rec_path, gds, layout_dir=tmp_path / "layout")
     rec = design.load(rec_path)

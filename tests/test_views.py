@@ -136,9 +136,9 @@ def test_netlist_solves_with_the_kit(built, tmp_path):
                       f"X1 {PORTS} ota5t",
                       ".control", "op", "let i_stage_ua = -i(Vds)*1e6", "print i_stage_ua", ".endc", ".end", ""])
     got = ngspice.run(deck, tmp_path / "op", ["i_stage_ua"])
-    # the hand value of the sizing notes: 8 x 2.22 uA of the stand-in reference less the mirror's VDS error,
-    # the 17 uA tail that spec.toml names as tail_nominal_ua
-    assert got["i_stage_ua"] == pytest.approx(17.0, rel=0.10)
+    # the tail that spec.toml names as tail_nominal_ua (the sized tail lies within 5% of it), within 10%
+    nominal = tomllib.loads((ROOT / "designs/ota5t/spec.toml").read_text())["tail_nominal_ua"]
+    assert got["i_stage_ua"] == pytest.approx(nominal, rel=0.10)
 
 
 def fails(capsys, design_dir, out, says):
