@@ -6,7 +6,8 @@ PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
 
-.PHONY: setup tables tables-all plots size commit-design sizing-plot views commit-views layout picture signoff test demo clean
+.PHONY: setup tables tables-all plots size commit-design sizing-plot grid grid-doc views commit-views layout picture signoff \
+	test demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -36,6 +37,14 @@ sizing-plot: tables-all
 	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/plot/design.toml \
 		--plot docs/$(CELL)-sizing.png
 
+# Use case 1: the grid of 40 specifications sized, simulated, refusals confirmed (tensyn verify); fails when a
+# miss or a share under 90% is not on signoff/pending. grid-doc writes docs/grid40.md from a full run.
+grid: tables-all
+	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2
+
+grid-doc: tables-all
+	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2 --doc docs/grid40.md
+
 views:
 	$(PYTHON) -m tensyn views $(DESIGN) --out build/views
 
@@ -56,6 +65,7 @@ signoff: views layout
 
 test: tables-all size views layout
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2
 	signoff run signoff/$(CELL).toml
 
 demo: size views layout

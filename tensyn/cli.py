@@ -1,10 +1,14 @@
-"""Command line of tensyn: `tensyn size`, `tensyn bound`, `tensyn views`, `tensyn layout`, `tensyn tables`."""
+"""Command line of tensyn: `tensyn size`, `tensyn bound`, `tensyn verify`, `tensyn views`, `tensyn layout`,
+`tensyn tables`."""
 import argparse
 import sys
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "verify":
+        from tensyn import verify
+        return verify.main(argv[1:])
     if argv and argv[0] in ("size", "bound"):
         from tensyn import size
         return size.main_size(argv[1:]) if argv[0] == "size" else size.main_bound(argv[1:])
@@ -12,6 +16,7 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("size", help="size the stage from a specification (tensyn size --help)")
     sub.add_parser("bound", help="the loaded Ad*UGB bound of a specification")
+    sub.add_parser("verify", help="size and simulate a file of specifications (tensyn verify --help)")
     v = sub.add_parser("views", help="schematic, symbol, netlist and bench parameters of a design into build/")
     v.add_argument("design_dir", nargs="?", default="designs/ota5t")
     v.add_argument("--out", default="build/views")

@@ -26,7 +26,8 @@ def sections(res, s, root=tables.ROOT):
     d, nom = res["design"], res["nominal"]
     pred = {"where": "tt 27 C table set at the benches' fixture (vout = vcm)" if (s["corner"], s["temp_c"]) == ("tt", 27)
             else f"{s['corner']} {s['temp_c']} C table set",
-            "ad": _f(nom["ad"]), "ugb_mhz": _f(nom["ugb_hz"], 1e-6), "ugb_eq_6_1_mhz": _f(nom["ugb_61_hz"], 1e-6),
+            "ad": _f(nom["ad"]), "ad_eq_6_3": _f(nom["ad_eq_6_3"]), "ugb_mhz": _f(nom["ugb_hz"], 1e-6),
+            "ugb_eq_6_1_mhz": _f(nom["ugb_61_hz"], 1e-6),
             "noise_nv": _f(nom["irn_v"], 1e9), "power_uw": _f(nom["power_w"], 1e6),
             "tail_ua": _f(nom["i_tail"], 1e6), "gm_i_us": _f(nom["gm_i"], 1e6), "gm_l_us": _f(nom["gm_l"], 1e6),
             "gm_id_pair": _f(nom["gm_id_i"]), "gm_id_load": _f(nom["gm_id_l"]), "vs_v": _f(nom["vs"]),

@@ -9,8 +9,10 @@ The procedure at one tail current I (each pair device I/2) and one pair of lengt
   - load: nf_l fingers at the load's gm/ID (LOAD_GM_ID), even, at least 2;
   - the constant-power line of Fig. 6.1: Iref = I frozen, Wi = nf_i x 2 um with nf_i = 4, 8, 12 ... (the layout
     draws the pair as four units a device); every point is solved for its own operating point;
-  - point A: the narrowest Wi whose Ad (eq. 6.3) meets the gain; then right for UGB (eq. 6.1 into the output
-    node's CL + drain junctions + gate-drain capacitances, which grow with Wi); then right for noise, where gmi
+  - point A: the narrowest Wi whose Ad meets the gain (eq. 6.3, read on the stage's network, `tensyn/ac.py`, so
+    that M1's gds and the mirror's gm3 count); then right for UGB (eq. 6.1 into the output node's CL + drain
+    junctions + gate-drain capacitances, which grow with Wi, with the mirror's pole-zero pair of the network);
+    then right for noise, where gmi
     must reach the positive root of eq. 6.9 on the thermal budget that flicker leaves (IRN^2 - F_in), both
     recomputed at each Wi;
   - every device in saturation at vcm (VDS >= VDsat + 50 mV).
@@ -233,7 +235,7 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         "nf_i": nf_i, "i_tail": i_tail, "i1": i1, "i4": i4, "vs": vs, "vsg_l": vsg, "vgs1": vgs1, "vgs2": vgs2,
         "vds1": vds1, "vds2": vds2, "gm_i": gm_i, "gm_l": gm_l, "gds_i": gds2, "gds_l": gds4,
         "gm_id_i": gmid_i, "gm_id_l": gmid_l, "c_di": c_di, "c_dl": c_dl, "c_out": c_out, "c_nd": e["c_nd"],
-        "ad": thesis.ad(gm_i, gds2, gds4), "ugb_61_hz": ugb_61,
+        "ad_eq_6_3": thesis.ad(gm_i, gds2, gds4), "ugb_61_hz": ugb_61,
         "sat_m1": vds1 - q1["vdsat_v"] - SAT_MARGIN_V, "sat_m2": vds2 - q2["vdsat_v"] - SAT_MARGIN_V,
         "sat_m4": vsd4 - q4["vdsat_v"] - SAT_MARGIN_V, "sat_m5": vs - q5["vdsat_v"] - SAT_MARGIN_V,
     }
@@ -242,6 +244,12 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     if good.any():
         ugb[good] = ac.ugb_hz({k: (v[good] if np.ndim(v) else v) for k, v in e.items()}, ugb_61[good])
     out["ugb_hz"] = ugb
+    ad_net = np.full(nf_i.shape, np.nan)
+    if good.any():
+        ad_net[good] = np.abs(ac.gain({k: (v[good] if np.ndim(v) else v) for k, v in e.items()}, 1.0))
+    # the gain the procedure holds and predicts: the network's at 1 Hz, which keeps what eq. 6.3 leaves out (M1's
+    # gds and the mirror's gm3 and gds3 at short L: on the grid's L 0.15 um stages eq. 6.3 read 7% high)
+    out["ad"] = ad_net
     m.flag(good & ~np.isfinite(ugb), "the gain's unity crossing lies outside a twentieth to five times eq. 6.1's")
     nan = np.full(nf_i.shape, np.nan)
     out.update(g_i=nan, g_l=nan, thermal_v2=nan, flicker_v2=nan, tail_bias_v2=nan, other_v2=nan, irn_v=nan,
@@ -452,7 +460,8 @@ def ad_ugb_bound(env, i_tail):
                     "kn": float(kn[k]), "dxd_n": float(dxd_n[k]), "dxd_p": float(dxd_p[k]),
                     "c_di": float(r["c_di"][k]), "c_dl": float(r["c_dl"][k]),
                     "f_load": float(thesis.load_factor(r["c_di"][k], r["c_dl"][k], env.cl)),
-                    "ad": float(r["ad"][k]), "ugb_hz": float(r["ugb_hz"][k])}
+                    "ad": float(r["ad_eq_6_3"][k]), "ugb_hz": float(r["ugb_61_hz"][k]),
+                    "ad_net": float(r["ad"][k]), "ugb_net_hz": float(r["ugb_hz"][k])}
     return best
 
 

@@ -58,11 +58,11 @@ def test_bound_is_ad_times_ugb_at_its_point(first):
     assert not m.bad[0]
     # eq. 6.12 with kn = gm^2 L / (W Io) and dxd = 2 L gd / Io is gm^2 / (2 pi C (gdi + gdl)) = Ad (eq. 6.3)
     # times UGB (eq. 6.1) at that point
-    assert b["ad_ugb_hz"] == hand(r["ad"][0] * r["ugb_61_hz"][0], 1e-9)
+    assert b["ad_ugb_hz"] == hand(r["ad_eq_6_3"][0] * r["ugb_61_hz"][0], 1e-9)
     gm, c, gd = r["gm_i"][0], r["c_out"][0], r["gds_i"][0] + r["gds_l"][0]
     assert b["ad_ugb_hz"] == hand(gm ** 2 / (2 * math.pi * c * gd), 1e-9)
     # the network's UGB (mirror doublet) at that point is under eq. 6.1's, so Ad times it is under the bound
-    assert b["ad"] * b["ugb_hz"] < b["ad_ugb_hz"]
+    assert b["ad_net"] * b["ugb_net_hz"] < b["ad_ugb_hz"]
 
 
 def test_f_load_is_eq_6_38_from_the_printed_caps(first):

@@ -12,13 +12,10 @@ ota5t operating point and noise at 10 MHz, device by device: the figures of the 
 Vstage vdd_stage 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 {vcm}
-Vp vinp vcm dc 0 ac 1
 Va ispare_a 0 {vspare}
 Vb ispare_b 0 {vspare}
-Lfb vout vinn 1T
-Cfb vinn vcm 1
-Cl vout 0 {cload}
+* the open-loop fixture, shared with the grid's benches
+.include $ROOT/benches/fixture.spice
 
 * --- DUT ---
 Xdut vinp vinn vout vdd_stage vdd_bias vss ispare_a ispare_b ota5t

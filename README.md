@@ -6,10 +6,12 @@ draws its layout, and proves it by simulation before and after extraction. The m
 the Optimal Synthesis of Input Stage Differential Amplifier", chapter 6, section 6.2, with gm/ID tables swept
 from the kit's models in ngspice in place of the thesis's square-law models.
 
-State: steps 1 to 3 of the plan, less the grid of 40. `tensyn size SPEC.toml` sizes the stage from a
+State: steps 1 to 3 of the plan. `tensyn size SPEC.toml` sizes the stage from a
 specification (`docs/sizing.md`): the constant-power line, point A for gain, right for UGB, right for noise by
 the positive root of eq. 6.9, every grid L before a refusal; `--least-power`; `--corners all` holds each row
 where the limits file judges it. `tensyn bound SPEC.toml` prints the loaded Ad*UGB bound of section 6.5.
+`tensyn verify FILE.csv` sizes a file of specifications, simulates each sized stage in the sign-off's fixture
+and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`docs/grid40.md`).
 The block `ota5t` is sized by the tool (`designs/ota5t/README.md`), still with a resistor-fed stand-in for the
 beta-multiplier reference; its views come from `tensyn views`, its layout from `tensyn layout`. `tensyn tables`
 sweeps the gm/ID tables per corner and temperature (`docs/tables.md`). What is not built or not met yet is
@@ -19,7 +21,7 @@ listed, a row each, in `signoff/pending`.
 
     make demo    # sizes ota5t from designs/ota5t/spec.toml, writes its views and layout, and prints predicted
                  # against simulated (extracted) Ad, UGB, noise, power and area at tt 27 C
-    make test    # all 15 table sets, the sizing, the unit tests, then the sign-off run of ota5t
+    make test    # all 15 table sets, the sizing, the unit tests, the grid of 40, then the sign-off run of ota5t
 
 `make tables-all` builds all 15 table sets (about 5 minutes on 2 cores); `make size` writes
 `build/size/design.toml` and `make commit-design` copies it to `designs/ota5t/design.toml`.
@@ -45,9 +47,9 @@ with the resistor-fed stand-in bias) reads `SIGNOFF PASS` in `signoff run signof
 
 | path | holds |
 |---|---|
-| `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode, the stand-in bias, the design record), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
+| `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode, the stand-in bias, the design record), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `verify.py` (the grid: sizing, simulation, refusals confirmed), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
 | `designs/ota5t/` | `spec.toml` (targets, margins and bench intent), generated `design.toml` (`tensyn size`), `ota5t.sch`, `ota5t.sym`, `ota5t.spice` |
-| `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias`, `offset`; generated `ota5t_params.spice` |
+| `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias`, `offset`; the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
 | `signoff/` | `ota5t.toml` (cells, benches, goal, rebuilt views, faults), the locked `ota5t.limits.toml`, `pending` |
 | `tests/` | pytest; `cases/` decks and inputs written here, `faults/` deliberate test bugs |
 | `docs/` | the review table, the sizing and its benchmark, what the tables hold, plots of the tables and of the sizing, a picture of the layout |
