@@ -89,9 +89,10 @@ def gain(e, f):
     return v[:, OUT]
 
 
-def ugb_hz(e, f_guess, steps=48):
-    """The frequency where |gain| falls to 1, by bisection on log f over f_guess / 20 to f_guess * 5 (at most
-    `steps` halvings). Points where the bracket does not hold the crossing are NaN."""
+def ugb_hz(e, f_guess, steps=30):
+    """The frequency where |gain| falls to 1, by bisection on log f over f_guess / 20 to f_guess * 5, always
+    `steps` halvings (30 leave the bracket's ratio within 5e-9 of 1), so a point's answer does not depend on
+    the other points of the batch. Points where the bracket does not hold the crossing are NaN."""
     f_guess = np.asarray(f_guess, float)
     lo, hi = f_guess / 20, f_guess * 5
     ok = (np.abs(gain(e, lo)) > 1) & (np.abs(gain(e, hi)) < 1)
@@ -100,8 +101,6 @@ def ugb_hz(e, f_guess, steps=48):
         above = np.abs(gain(e, mid)) > 1
         lo = np.where(above, mid, lo)
         hi = np.where(above, hi, mid)
-        if np.all(hi / lo < 1 + 1e-6):
-            break
     return np.where(ok, np.sqrt(lo * hi), np.nan)
 
 

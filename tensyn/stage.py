@@ -336,8 +336,8 @@ def try_lengths(env, tg, l_i, l_l, i_tail):
         nf_l = load_fingers(env, l_l, i_half)
     except tables.Uncharacterised as err:
         raise Refused("tables", f"load at Ll = {l_l:g} um: {err}") from None
-    nf = np.arange(PAIR_STEP, NF_PAIR_MAX + 1, PAIR_STEP)
     try:
+        nf = pair_line(env, l_i, i_tail)
         tail = planned_tail(env, i_tail)
         r, m = solve(env, l_i, nf, l_l, nf_l, i_tail, tail)
     except tables.Uncharacterised as err:
@@ -390,6 +390,15 @@ def try_lengths(env, tg, l_i, l_l, i_tail):
     trace["line"] = line
     pick["trace"] = trace
     return pick
+
+
+def pair_line(env, l_i, i_tail):
+    """The pair's widths on the constant-power line: nf_i = 4, 8, ... up to NF_PAIR_MAX, and no wider than the
+    width at which a finger's current falls 10% under the least current of the noise sub-grid at Li (every
+    point past it is refused by the noise fit anyway, so the answer is the same and the line is shorter)."""
+    least = float(env.n.noise_branch(l_i)["id_a"][0])
+    top = min(NF_PAIR_MAX, int(1.1 * i_tail / 2 / least) + PAIR_STEP)
+    return np.arange(PAIR_STEP, max(top, PAIR_STEP) + 1, PAIR_STEP)
 
 
 def length_pairs():

@@ -164,6 +164,15 @@ def test_ugb_batch_keeps_each_point():
     assert np.isnan(u[1])
 
 
+def test_ugb_of_a_point_does_not_depend_on_its_batch():
+    """A point's UGB is the same alone and beside others (the bisection runs a fixed count of steps): the
+    sizing's trace must not move when the line of widths is shortened."""
+    one = ac.ugb_hz(stage(c_nd=0.2e-12), np.array([UGB_61_HZ]))
+    e = {k: np.array([v, v * 2]) for k, v in stage(c_nd=0.2e-12).items()}
+    both = ac.ugb_hz(e, np.array([UGB_61_HZ, 2 * UGB_61_HZ]))
+    assert both[0] == one[0]
+
+
 # ---------------------------------------------------------------- drain_noise
 
 def test_drain_noise_hand_value():
