@@ -197,6 +197,11 @@ def main_size(argv=None):
     if a.plot:
         plot_plane(res, s, a.plot, Path(a.root))
     nom = res["nominal"]
+    target = res["targets"]["irn_v"]
+    if nom["irn_v"] > target:
+        print(f"tensyn size: note: the stage's network reads noise_nv = {nom['irn_v'] * 1e9:.4g}, "
+              f"{100 * (nom['irn_v'] / target - 1):.2f}% above the target {target * 1e9:.4g}: the noise step holds "
+              f"eq. 6.9's root on eq. 6.2's thermal noise (a listed miss, tensyn:noise_step_network)")
     print(f"tensyn size: {a.out}: Li {res['design']['l_i']:g} um, Wi {2 * res['design']['nf_i']} um, "
           f"Ll {res['design']['l_l']:g} um, tail {res['i_tail'] * 1e6:.4g} uA; predicted ad = {nom['ad']:.4g}, "
           f"ugb_mhz = {nom['ugb_hz'] / 1e6:.4g}, noise_nv = {nom['irn_v'] * 1e9:.4g}, "
