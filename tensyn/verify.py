@@ -421,7 +421,8 @@ def main(argv=None):
     if a.doc:
         command = f"tensyn verify {a.csv} --jobs {a.jobs}"
         doc = Path(a.doc)
-        doc.write_text("\n".join(doc_head(command, summ, elapsed, a.jobs) + markdown(results, summ, command)) + "\n")
+        doc.write_text("\n".join(doc_head(command, summ, elapsed, a.jobs, doc) + markdown(results, summ, command))
+                       + "\n")
     missing = unlisted(summ, keys)
     if missing:
         print(f"tensyn verify: not listed in {a.pending}: {', '.join(missing)}", file=sys.stderr)
@@ -429,11 +430,15 @@ def main(argv=None):
     return 0
 
 
-def doc_head(command, summ, elapsed, jobs):
+def doc_head(command, summ, elapsed, jobs, doc=None):
+    """The document's first lines: the command, date, commit (and whether files other than the document itself
+    were changed against it), time and machine."""
     import datetime
     import subprocess
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, cwd=ROOT).stdout
+    own = str(Path(doc).resolve().relative_to(ROOT)) if doc and Path(doc).resolve().is_relative_to(ROOT) else None
+    dirty = [ln for ln in status.splitlines() if ln.strip() and ln[3:].strip() != own]
     when = datetime.date.today().isoformat()
     return [f"# The grid of 40 (use case 1)", "",
             f"Written by `{command} --doc docs/grid40.md`, {when}, at {rev or 'an unknown commit'}"
