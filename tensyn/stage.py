@@ -116,26 +116,17 @@ def _at(dev, mask, l_um, vgs, vds, vsb, what):
 
 
 def noise_fit(dev, mask, l_um, gm_id, id_a, what):
-    """Thermal factor g (at the gm/ID), flicker alpha (at the gm/ID) and flicker K (at the finger's current
-    id_a, log-log), arrays, as tables.noise_fit reads them on the falling branch of the noise sub-grid; a
-    gm/ID or a current outside it is flagged (the lookup itself refuses it)."""
+    """tables.noise_fit over arrays of points, with a gm/ID or a current outside the noise sub-grid flagged in
+    mask (and held at the sub-grid's end, so the points that stay read the lookup itself)."""
     nz = dev.noise_branch(l_um)
-    g = nz["gm_id"]
+    g, ids = nz["gm_id"], nz["id_a"]
     x = np.asarray(gm_id, float)
     i = np.broadcast_to(np.asarray(id_a, float), x.shape)
     lo, hi = float(g[-1]), float(g[0])
     mask.flag((x < lo) | (x > hi), f"{what}: gm/ID outside the noise sub-grid ({lo:.4g} to {hi:.4g} /V)")
-    ids = nz["id_a"]
     mask.flag((i < ids[0]) | (i > ids[-1]), f"{what}: current a finger outside the noise sub-grid "
                                             f"({ids[0]:.3g} to {ids[-1]:.3g} A)")
-    x = np.clip(x, lo, hi)
-    i = np.clip(i, ids[0], ids[-1])
-    out = {key: np.interp(-x, -g, nz[key]) for key in ("thermal_g", "flicker_alpha")}
-    out["flicker_k"] = np.exp(np.interp(np.log(i), np.log(ids), np.log(nz["flicker_k"])))
-    # the lookup's own refusals hold at both ends of the range
-    dev.noise_fit(l_um, float(np.max(x)), float(np.max(i)))
-    dev.noise_fit(l_um, float(np.min(x)), float(np.min(i)))
-    return out
+    return dev.noise_fit(l_um, np.clip(x, lo, hi), np.clip(i, ids[0], ids[-1]))
 
 
 def junction_cap(env, device, l_um, nf, v_rev):
@@ -299,11 +290,11 @@ def thesis_root(fi, fl, gm_l, env, off_v2):
     return out
 
 
-def load_fingers(env, l_l, i_half):
-    """Load fingers at LOAD_GM_ID: even, at least 2 (M3 M4 M4 M3)."""
+def load_fingers(env, l_l, i_half, gm_id=LOAD_GM_ID):
+    """Load fingers at gm_id (LOAD_GM_ID for the procedure): even, at least 2 (M3 M4 M4 M3)."""
     p = env.p
     vsd = env.vdd - env.vcm
-    vsg = p.vgs_for_gm_id(l_l, LOAD_GM_ID, vsd, 0.0)
+    vsg = p.vgs_for_gm_id(l_l, gm_id, vsd, 0.0)
     per_finger = float(p.at(l_l, vsg, vsd, 0.0)["id_a"])
     return max(2, 2 * int(round(i_half / per_finger / 2)))
 
@@ -497,11 +488,7 @@ def standin_bias(env, i_tail, vs, spare_nom_a):
     own VDS = VS, carries i_tail; R1 = (VDD - VGS6) / Iref in segments of at most RES_SEGMENT_MAX_UM, each
     length in 10 nm steps (the layout halves it on the 5 nm grid)."""
     n_tail = max(1, int(round(i_tail / spare_nom_a)))
-    iref = i_tail / n_tail
-    for _ in range(30):
-        vgs6 = float(diode_vgs(env, iref))
-        it = n_tail * float(env.n.at(TAIL_L_UM, vgs6, vs, 0.0)["id_a"])
-        iref *= i_tail / it
+    iref = ibias_for(env, i_tail, n_tail, vs)
     vgs6 = float(diode_vgs(env, iref))
     r_total = (env.vdd - vgs6) / iref
     rsh, rhead = env.ts.resistor(BIAS_RES_W_UM)
@@ -618,8 +605,8 @@ def finisher(env, s, area_max_um2=None):
 
 
 def ibias_for(env, i_tail, n_tail, vs):
-    """The current into the `ibias` diode M6 (one finger) that makes the tail of n_tail fingers, at its own
-    VDS = VS, carry i_tail (a stage without its bias)."""
+    """The current into the diode M6 (one finger) that makes the tail of n_tail fingers, at its own VDS = VS,
+    carry i_tail: the `ibias` input of a stage without its bias, and the stand-in's reference current."""
     iref = i_tail / n_tail
     for _ in range(30):
         vgs6 = float(diode_vgs(env, iref))

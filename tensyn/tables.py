@@ -582,39 +582,40 @@ class DeviceTables:
         gm/ID, and flicker_k (A^2 Hz^alpha-1 per finger). Flicker follows the finger's current, not its gm/ID
         (the sub-grid's K grows about as ID^1.9, and a body bias moves the current at one gm/ID): with id_a (A
         a finger) it is log-log in ID between the two sub-grid points whose currents bracket id_a; without, at
-        the sub-grid's own current for that gm/ID (log-linear in gm/ID). A gm/ID or a current outside the
-        branch's range at that L is refused (nothing extrapolates), as is a branch whose gm/ID does not fall
-        (or whose current does not rise) strictly as VGS rises.
+        the sub-grid's own current for that gm/ID (log-linear in gm/ID). Arguments broadcast; scalars give
+        floats. A gm/ID or a current outside the branch's range at that L is refused (nothing extrapolates), as
+        is a branch whose gm/ID does not fall (or whose current does not rise) strictly as VGS rises.
         """
         nz = self.noise_branch(l_um)
-        x = float(gm_id)
+        x = np.asarray(gm_id, float)
         g = nz["gm_id"]
         lo, hi = float(g[-1]), float(g[0])
-        if not (lo <= x <= hi):
-            near = hi if x > hi else lo
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: gm/ID = {x:.6g} /V is outside the noise "
+        bad = ~((x >= lo) & (x <= hi))
+        if bad.any():
+            v = float(x[bad].flat[0])
+            near = hi if v > hi else lo
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: gm/ID = {v:.6g} /V is outside the noise "
                                   f"sub-grid ({lo:.6g} to {hi:.6g} /V); nearest characterised gm/ID = {near:.6g} /V")
-        k = min(int(np.searchsorted(-g, -x, side="right")), g.size - 1)     # g[k-1] >= x >= g[k]
-        k = max(k, 1)
-        w = (g[k - 1] - x) / (g[k - 1] - g[k])
-        lin = lambda a: float((1 - w) * a[k - 1] + w * a[k])
-        out = {"thermal_g": lin(nz["thermal_g"]), "flicker_alpha": lin(nz["flicker_alpha"]),
-               "flicker_k": float(np.exp(lin(np.log(nz["flicker_k"])))), "gm_id": x}
+        out = {"thermal_g": np.interp(-x, -g, nz["thermal_g"]),
+               "flicker_alpha": np.interp(-x, -g, nz["flicker_alpha"]),
+               "flicker_k": np.exp(np.interp(-x, -g, np.log(nz["flicker_k"]))), "gm_id": x}
         if id_a is not None:
-            out["flicker_k"] = self._flicker_at_id(nz, float(id_a), l_um)
-        return out
+            out["flicker_k"] = self._flicker_at_id(nz, np.broadcast_to(np.asarray(id_a, float), x.shape), l_um)
+        return {k: (float(v) if np.ndim(v) == 0 else v) for k, v in out.items()}
 
     def _flicker_at_id(self, nz, i, l_um):
         ids = nz["id_a"]
         if not np.all(np.diff(ids) > 0):
             raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's current does not rise "
                                   f"strictly with VGS in {self.path}")
-        if not (ids[0] <= i <= ids[-1]):
-            near = ids[0] if i < ids[0] else ids[-1]
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: ID = {i:.6g} A a finger is outside the noise "
+        bad = ~((i >= ids[0]) & (i <= ids[-1]))
+        if bad.any():
+            v = float(i[bad].flat[0])
+            near = ids[0] if v < ids[0] else ids[-1]
+            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: ID = {v:.6g} A a finger is outside the noise "
                                   f"sub-grid ({ids[0]:.6g} to {ids[-1]:.6g} A); nearest characterised ID = "
                                   f"{near:.6g} A")
-        return float(np.exp(np.interp(np.log(i), np.log(ids), np.log(nz["flicker_k"]))))
+        return np.exp(np.interp(np.log(i), np.log(ids), np.log(nz["flicker_k"])))
 
     def noise_branch(self, l_um):
         """The noise sub-grid at one L from its point of greatest gm/ID up in VGS, checked to fall strictly."""

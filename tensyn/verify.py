@@ -204,14 +204,6 @@ def meets(sim, s):
 
 # ---------------------------------------------------------------- confirming a refusal (second review, S2)
 
-def load_fingers_at(env, l_l, i_half, gm_id):
-    p = env.p
-    vsd = env.vdd - env.vcm
-    vsg = p.vgs_for_gm_id(l_l, gm_id, vsd, 0.0)
-    per = float(p.at(l_l, vsg, vsd, 0.0)["id_a"])
-    return max(2, 2 * int(round(i_half / per / 2)))
-
-
 def nearest(env, s, i_tail, count=MAX_CANDIDATES):
     """The designs at the full tail current nearest to meeting Ad, UGB and noise by the tables, over every
     (Li, Ll) of the grid, the pair's width on the constant-power line and the load at LOAD_SEARCH_GM_ID:
@@ -226,7 +218,7 @@ def nearest(env, s, i_tail, count=MAX_CANDIDATES):
     for l_i, l_l in stage.length_pairs():
         for gm_id in LOAD_SEARCH_GM_ID:
             try:
-                nf_l = load_fingers_at(env, l_l, i_tail / 2, gm_id)
+                nf_l = stage.load_fingers(env, l_l, i_tail / 2, gm_id)
                 r, m = stage.solve(env, l_i, nf, l_l, nf_l, i_tail, tail)
             except tables.Uncharacterised:
                 continue
