@@ -6,8 +6,8 @@ PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
 
-.PHONY: setup tables tables-all plots size commit-design sizing-plot grid grid-doc views commit-views layout picture signoff \
-	test demo clean
+.PHONY: setup tables tables-all plots size commit-design sizing-plot bias grid grid-doc views commit-views layout picture \
+	signoff test demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -28,6 +28,11 @@ plots: tables
 # committed record, so a fault that patches the record survives their build. [[rebuilt]] holds the two equal.
 size: tables-all
 	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/design.toml
+
+# The reference's 15 points from the tables, flat and with the card's resistor coefficient, beside the pure
+# beta multiplier's (tensyn bias, the reference as the sizing draws it for the specification's nominals).
+bias: tables-all
+	$(PYTHON) -m tensyn bias $(DESIGN)/spec.toml
 
 commit-design: size
 	cp build/size/design.toml $(DESIGN)/design.toml

@@ -1,20 +1,31 @@
-ota5t bias: tail and spare currents against their nominals, read at the end of a supply ramp
-* Design review DR3: the currents are read at the end of a transient from a 0 V supply, never from .op,
-* whose source stepping can start a reference that would stay dead from power-up. The tail current is
-* the stage's supply current, I(vdd_stage); the nominals are the specification's (designs/ota5t/spec.toml).
-* Each spare prints its own error (spare_a_error_pct, spare_b_error_pct, a binding row each) and
-* spare_error_pct, the worse of the two, for the locked stretch row.
+ota5t bias: tail, spare and loop currents, after a supply ramp and after a release from zero current
+* Design review DR3, second review S1: the currents are read at the end of transients, never from .op,
+* whose source stepping can start a reference that would stay dead from power-up. Two copies of the block:
+* Xdut sees both supplies ramp from 0 V in 1 us; Xrel sits at full supply with each self-biased loop held at
+* zero current (.ic on the loops' gate nets n1, p1 of the core and xv, pv of the VGS/R branch, labelled in
+* the top cell) and let go at t = 0 (no uic, so that an extracted net's other pieces take the .ic too).
+* The tail current is the stage's supply current, I(vdd_stage); the nominals are the specification's.
+* tail_error_pct, spare_a_error_pct and spare_b_error_pct are the worse (farther from 0) of the two copies;
+* spare_error_pct is the worse of the two spares. Each loop's current is read as the drop across its own
+* resistor (core: v(rs) over R1, VGS/R: v(yv) over R2), printed for both copies under one name each.
 
 * --- Include ---
 .include $ROOT/benches/ota5t_params.spice
 
 * --- Parameters ---
+* Gear integration: with the trapezoidal rule a spurious current of about 1.5 uA (5% of the tail) stayed in
+* the ramped copy's vinp source for tens of us at sf -40 C while every node voltage equalled the released
+* copy's; with gear both copies read the same.
+.options method=gear
 .param vspare = 0.9
 .param tramp = 1u
-.param tend = 19.9u
-* the transient runs to 20 us (the .control line below); the currents are read at tend
+.param tend = 199u
+* the transient runs to 200 us (the .control line below); the currents are read at tend. A core released from
+* zero current at ss -40 C takes about 14 us (schematic) to 30 us (extracted) to reach its running current;
+* core_release_us prints the time the released core's v(rs) first crosses half its value at tend
 
 * --- Force ---
+* the ramped copy
 Vstage vdd_stage 0 pwl(0 0 {tramp} {vdd})
 Vbias vdd_bias 0 pwl(0 0 {tramp} {vdd})
 Vss vss 0 0
@@ -24,9 +35,20 @@ Va ispare_a 0 pwl(0 0 {tramp} {vspare})
 Vb ispare_b 0 pwl(0 0 {tramp} {vspare})
 Rfb vout vinn 1
 Cl vout 0 {cload}
+* the released copy
+Vstage_r vdd_stage_r 0 {vdd}
+Vbias_r vdd_bias_r 0 {vdd}
+Vcm_r vcm_r 0 {vcm}
+Vp_r vinp_r vcm_r dc 0
+Va_r ispare_a_r 0 {vspare}
+Vb_r ispare_b_r 0 {vspare}
+Rfb_r vout_r vinn_r 1
+Cl_r vout_r 0 {cload}
+.ic v(xrel.n1)=0 v(xrel.p1)={vdd} v(xrel.xv)=0 v(xrel.pv)={vdd}
 
 * --- DUT ---
 Xdut vinp vinn vout vdd_stage vdd_bias vss ispare_a ispare_b ota5t
+Xrel vinp_r vinn_r vout_r vdd_stage_r vdd_bias_r vss ispare_a_r ispare_b_r ota5t
 
 * --- Measures ---
 * .csparam hands the nominals and the read time to the control language
@@ -36,25 +58,53 @@ Xdut vinp vinn vout vdd_stage vdd_bias vss ispare_a ispare_b ota5t
 
 * --- Control ---
 .control
-tran 10n 20u uic
+tran 10n 200u
 meas tran itail find i(Vstage) at=$&t_read
 meas tran ia find i(Va) at=$&t_read
 meas tran ib find i(Vb) at=$&t_read
+meas tran vrs find v(xdut.rs) at=$&t_read
+meas tran vyv find v(xdut.yv) at=$&t_read
+meas tran itail_r find i(Vstage_r) at=$&t_read
+meas tran ia_r find i(Va_r) at=$&t_read
+meas tran ib_r find i(Vb_r) at=$&t_read
+meas tran vrs_r find v(xrel.rs) at=$&t_read
+meas tran vyv_r find v(xrel.yv) at=$&t_read
 let tail_ua = -itail*1e6
-let spare_a_ua = -ia*1e6
-let spare_b_ua = -ib*1e6
-let tail_error_pct = 100*(tail_ua/tail_nom_ua - 1)
-let spare_a_error_pct = 100*(spare_a_ua/spare_nom_ua - 1)
-let spare_b_error_pct = 100*(spare_b_ua/spare_nom_ua - 1)
-* the worse spare: the one farther from its nominal, with its sign (A where both are as far)
-let a_worse = abs(spare_a_error_pct) >= abs(spare_b_error_pct)
-let spare_error_pct = a_worse*spare_a_error_pct + (1 - a_worse)*spare_b_error_pct
+let tail_release_ua = -itail_r*1e6
+let tail_ramp_error_pct = 100*(tail_ua/tail_nom_ua - 1)
+let tail_release_error_pct = 100*(tail_release_ua/tail_nom_ua - 1)
+let ea = 100*(-ia*1e6/spare_nom_ua - 1)
+let ea_r = 100*(-ia_r*1e6/spare_nom_ua - 1)
+let eb = 100*(-ib*1e6/spare_nom_ua - 1)
+let eb_r = 100*(-ib_r*1e6/spare_nom_ua - 1)
+* the worse of two: the one farther from 0, with its sign (the ramped copy's where both are as far)
+let w = abs(tail_ramp_error_pct) >= abs(tail_release_error_pct)
+let tail_error_pct = w*tail_ramp_error_pct + (1 - w)*tail_release_error_pct
+let w = abs(ea) >= abs(ea_r)
+let spare_a_error_pct = w*ea + (1 - w)*ea_r
+let w = abs(eb) >= abs(eb_r)
+let spare_b_error_pct = w*eb + (1 - w)*eb_r
+let w = abs(spare_a_error_pct) >= abs(spare_b_error_pct)
+let spare_error_pct = w*spare_a_error_pct + (1 - w)*spare_b_error_pct
+let half_rs = vrs_r/2
+meas tran t_rel when v(xrel.rs)=half_rs rise=1
+let core_release_us = t_rel*1e6
+let core_res_mv = vrs*1e3
+let core_res_release_mv = vrs_r*1e3
+let vgsr_res_mv = vyv*1e3
+let vgsr_res_release_mv = vyv_r*1e3
 echo "tail_ua = $&tail_ua"
-echo "spare_a_ua = $&spare_a_ua"
-echo "spare_b_ua = $&spare_b_ua"
+echo "tail_release_ua = $&tail_release_ua"
+echo "tail_ramp_error_pct = $&tail_ramp_error_pct"
+echo "tail_release_error_pct = $&tail_release_error_pct"
 echo "tail_error_pct = $&tail_error_pct"
 echo "spare_a_error_pct = $&spare_a_error_pct"
 echo "spare_b_error_pct = $&spare_b_error_pct"
 echo "spare_error_pct = $&spare_error_pct"
+echo "core_release_us = $&core_release_us"
+echo "core_res_mv = $&core_res_mv"
+echo "core_res_mv = $&core_res_release_mv"
+echo "vgsr_res_mv = $&vgsr_res_mv"
+echo "vgsr_res_mv = $&vgsr_res_release_mv"
 .endc
 .end

@@ -9,6 +9,9 @@ def main(argv=None):
     if argv and argv[0] == "verify":
         from tensyn import verify
         return verify.main(argv[1:])
+    if argv and argv[0] == "bias":
+        from tensyn import bias
+        return bias.main(argv[1:])
     if argv and argv[0] in ("size", "bound"):
         from tensyn import size
         return size.main_size(argv[1:]) if argv[0] == "size" else size.main_bound(argv[1:])
@@ -17,6 +20,7 @@ def main(argv=None):
     sub.add_parser("size", help="size the stage from a specification (tensyn size --help)")
     sub.add_parser("bound", help="the loaded Ad*UGB bound of a specification")
     sub.add_parser("verify", help="size and simulate a file of specifications (tensyn verify --help)")
+    sub.add_parser("bias", help="the reference's 15 points from the tables, flat and card (tensyn bias --help)")
     v = sub.add_parser("views", help="schematic, symbol, netlist and bench parameters of a design into build/")
     v.add_argument("design_dir", nargs="?", default="designs/ota5t")
     v.add_argument("--out", default="build/views")

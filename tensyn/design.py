@@ -5,11 +5,13 @@ SI units are not used here: the record keeps the kit's own units (um), as the ne
 import tomllib
 from pathlib import Path
 
-MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 RES_MODELS = ("sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69",
               "sky130_fd_pr__res_xhigh_po_1p41")
 RES_WIDTH_UM = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35, "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
                 "sky130_fd_pr__res_xhigh_po_1p41": 1.41}
+LVT_PFET = "sky130_fd_pr__pfet_01v8_lvt"
+LVT_L_MIN_UM = 0.35      # the kit's lvt pfet model bins start at lmin = 0.35 um
 L_GRID_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 MOS_PINS = ("d", "g", "s", "b")
 RES_PINS = ("p", "n", "b")
@@ -64,6 +66,9 @@ def check(rec, where="design"):
                 raise DesignError(f"{where}: {name} l_um={dev.get('l_um')} is not on the L grid {L_GRID_UM}")
             if int(dev.get("nf", 0)) < 1:
                 raise DesignError(f"{where}: {name} needs nf >= 1")
+            if model == LVT_PFET and float(dev["l_um"]) < LVT_L_MIN_UM:
+                raise DesignError(f"{where}: {name} l_um={dev['l_um']}: the kit's {model} is binned from "
+                                  f"L {LVT_L_MIN_UM} um")
         elif model in RES_MODELS:
             if tuple(sorted(pins)) != tuple(sorted(RES_PINS)):
                 raise DesignError(f"{where}: {name} needs pins p n b")

@@ -34,7 +34,7 @@ def curves(dev):
 
 
 def plot(tset, png, title):
-    fig, axes = plt.subplots(2, 2, figsize=(10, 7), dpi=80)
+    fig, axes = plt.subplots(len(tables.DEVICES), 2, figsize=(10, 3.5 * len(tables.DEVICES)), dpi=80)
     for row, dev in enumerate(tables.DEVICES):
         for l_um, idw, gmid, gain in curves(tset.device(dev)):
             axes[row, 0].semilogx(idw, gmid, label=f"L={l_um:g}")

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tensyn import ac, junction, tables, thesis
+from tensyn import ac, bias, junction, tables, thesis
 from tensyn.design import L_GRID_UM
 
 FINGER_W_UM = 2.0
@@ -39,6 +39,7 @@ BIAS_RES = "sky130_fd_pr__res_xhigh_po_0p35"
 BIAS_RES_W_UM = 0.35
 RES_SEGMENT_MAX_UM = 9.0     # longest resistor segment drawn
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
+AREA_WALK_STEPS = 12         # least_current: 15% steps down from the power limit where only the area refuses
 ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "noise": 3, "flicker floor": 3, "saturation": 4, "area": 5,
          "bound": 6}
 
@@ -61,6 +62,7 @@ class Env:
         self.cl = s["cl_pf"] * 1e-12
         self.f_noise = s["noise_freq_mhz"] * 1e6
         self.spare_nom = s["spare_nominal_ua"] * 1e-6 if s["bias"] else None
+        self.reference = None          # the sized reference (tensyn/bias.py) where the stage has one
         self.n = ts.device("nfet_01v8")
         self.p = ts.device("pfet_01v8")
         self._cards = {}
@@ -200,13 +202,14 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     c_out = env.cl + c_di + c_dl
     nd_v = vdd - vsg
     r_ohm = tail.get("r_ohm")
-    n_spares = 2 if r_ohm else 0
+    nf6 = tail.get("nf6", 1)
+    n_spares = 2 if (r_ohm or tail.get("spares")) else 0
     e = {
         "gm1": gm1, "gmb1": nf_i * q1["gmb_s"], "gds1": nf_i * q1["gds_s"],
         "gm2": gm2, "gmb2": nf_i * q2["gmb_s"], "gds2": gds2,
         "gm3": nf_l * q3["gm_s"], "gds3": nf_l * q3["gds_s"], "gm4": nf_l * q4["gm_s"], "gds4": gds4,
         "gm5": nf_t * q5["gm_s"], "gds5": nf_t * q5["gds_s"],
-        "g_nb": q6["gm_s"] + q6["gds_s"] + (1.0 / r_ohm if r_ohm else 0.0),
+        "g_nb": nf6 * (q6["gm_s"] + q6["gds_s"]) + (1.0 / r_ohm if r_ohm else 0.0),
         "cgd1": nf_i * q1["cgd_f"], "cgs1": nf_i * q1["cgs_f"], "cgd4": nf_l * q4["cgd_f"],
         "cgd5": nf_t * q5["cgd_f"],
         "c_nd": (junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(nd_v)))
@@ -215,8 +218,8 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         "c_out": c_out,
         "c_tail": (2 * junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(vs)))
                    + junction_cap(env, "nfet_01v8", TAIL_L_UM, nf_t, float(np.mean(vs))) + nf_i * q2["cgs_f"]),
-        "c_nb": (nf_t * (q5["cgg_f"] - q5["cgd_f"]) + (q6["cgg_f"] - q6["cgd_f"])
-                 + junction_cap(env, "nfet_01v8", TAIL_L_UM, 1, float(np.mean(vgs6)))
+        "c_nb": (nf_t * (q5["cgg_f"] - q5["cgd_f"]) + nf6 * (q6["cgg_f"] - q6["cgd_f"])
+                 + junction_cap(env, "nfet_01v8", TAIL_L_UM, nf6, float(np.mean(vgs6)))
                  + n_spares * q6["cgg_f"]),
     }
     gmid_i = 0.5 * (q1["gm_id"] + q2["gm_id"])
@@ -256,7 +259,8 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         e["s_m3"] = ac.drain_noise(fl["thermal_g"], e["gm3"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
         e["s_m4"] = ac.drain_noise(fl["thermal_g"], e["gm4"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
         e["s_m5"] = ac.drain_noise(f5["thermal_g"], e["gm5"], nf_t, f5["flicker_k"], f5["flicker_alpha"], f, t_k)
-        e["s_bias"] = (ac.drain_noise(f6["thermal_g"], q6["gm_s"], 1, f6["flicker_k"], f6["flicker_alpha"], f, t_k)
+        e["s_bias"] = (ac.drain_noise(f6["thermal_g"], nf6 * q6["gm_s"], nf6, f6["flicker_k"], f6["flicker_alpha"],
+                                      f, t_k)
                        + (4 * thesis.K_B * t_k / r_ohm if r_ohm else 0.0))
         good = ~m.bad
         irn = np.full(nf_i.shape, np.nan)
@@ -304,6 +308,8 @@ def planned_tail(env, i_tail):
     (rounded) and R1 = (VDD - VGS6) / Iref; without it, TAIL_GM_ID fingers and a diode fed by an ideal current."""
     if env.spare_nom:
         nf_t = max(1, int(round(i_tail / env.spare_nom)))
+        if env.reference is not None:
+            return {"nf_t": nf_t, "r_ohm": None, "nf6": env.reference["nf6"], "spares": True}
         iref = i_tail / nf_t
         return {"nf_t": nf_t, "r_ohm": (env.vdd - float(diode_vgs(env, iref))) / iref}
     return {"nf_t": tail_fingers(env, i_tail), "r_ohm": None}
@@ -521,7 +527,21 @@ def bias_at(env, b):
 def predict(env, d, tail_ratio=1.0, noise=True):
     """Figures of a sized design at env: the stage at the tail current its bias gives there (the stand-in's,
     or the sized current for a stage without its bias). tail_ratio scales the tail mirror (0.5: halved)."""
-    if d.get("bias"):
+    if d.get("bias") and "devices" in d["bias"]:
+        b = d["bias"]
+        devs = reference_devices(b["devices"], b["n_tail"])
+        vs = env.vcm - 0.6
+        tail = {"nf_t": b["n_tail"] * tail_ratio, "r_ohm": None, "nf6": b["nf6"], "spares": True}
+        for _ in range(4):
+            q = bias.predict(devs, env.ts, env.temp_c, tail_vds_v=max(vs, float(env.n.vds_v[0])))
+            i_tail = q["i_tail"] * tail_ratio
+            env.irn_target = None
+            r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=False)
+            vs = float(r["vs"][0])
+        spare = q["i_spare"]
+        iref = reference_supply(q)
+        power = env.vdd * (i_tail + iref + 2 * spare)
+    elif d.get("bias"):
         b = d["bias"]
         iref, vgs6 = bias_at(env, b)
         n_tail = b["n_tail"] * tail_ratio
@@ -550,17 +570,61 @@ def predict(env, d, tail_ratio=1.0, noise=True):
 
 # ---------------------------------------------------------------- the whole sizing
 
-def tail_current_max(s):
-    """Tail current at the power limit: (P - P_bias) / VDD, with the stand-in bias at its spare nominal."""
+def reference_devices(devices, n_tail):
+    """The reference's device list with the tail M5 at n_tail fingers."""
+    out = []
+    for dev in devices:
+        dev = {**dev, "pins": dict(dev["pins"])}
+        if dev.get("role") == "tail":
+            dev["nf"] = int(n_tail)
+        out.append(dev)
+    return out
+
+
+def reference_tail_unit(ref):
+    """A tail finger's current at the centre of the sized reference's 30 points (flat and card), A."""
+    nf5 = int(next(dev["nf"] for dev in ref["devices"] if dev["role"] == "tail"))
+    return bias.centre([q["i_tail"] for q in ref["points"]]) / nf5
+
+
+def reference_supply(q):
+    """Current that the reference draws from vdd_bias, from bias.predict's figures: each loop's two branches and
+    the two outputs into the diode."""
+    return 2 * q["i_core"] + q["i_core_out"] + 2 * q["i_vgsr"] + q["i_vgsr_out"]
+
+
+def tail_current_max(s, env=None):
+    """Tail current at the power limit: (P - P_bias) / VDD, with the bias at its spare nominal (the reference's
+    own supply current, predicted at env, where the stage has one)."""
     p_bias = s["vdd_v"] * 3 * s["spare_nominal_ua"] * 1e-6 if s["bias"] else 0.0
+    if s["bias"] and env is not None and env.reference is not None:
+        q = bias.predict(env.reference["devices"], env.ts, env.temp_c)
+        p_bias = s["vdd_v"] * (reference_supply(q) + 2 * q["i_spare"])
     return (s["power_uw"] * 1e-6 - p_bias) / s["vdd_v"]
 
 
 def least_current(env, tg, i_max, accept=None, steps=40):
     """The least tail current at which the procedure meets everything (bisection on a log scale, at most
-    `steps` halvings, to 0.2%); raises the refusal at i_max when even that fails."""
-    d_hi = size_at(env, tg, i_max, accept)
-    lo, hi = i_max / 1000, i_max
+    `steps` halvings, to 0.2%); raises the refusal at i_max when even that fails (where only the area refuses
+    i_max, from the first current below it that passes, in at most AREA_WALK_STEPS steps of 15%)."""
+    hi = i_max
+    try:
+        d_hi = size_at(env, tg, i_max, accept)
+    except Refused as err:
+        # the drawn area grows with the current (the tail's fingers, the pair's width): where the area alone
+        # refuses the power limit, walk down in 15% steps to the first current that the procedure meets
+        if err.binding != "area":
+            raise
+        for k in range(1, AREA_WALK_STEPS + 1):
+            hi = i_max * 0.85 ** k
+            try:
+                d_hi = size_at(env, tg, hi, accept)
+                break
+            except Refused:
+                continue
+        else:
+            raise err
+    lo = i_max / 1000
     for _ in range(steps):
         if hi / lo < 1.002:
             break
@@ -582,7 +646,15 @@ def finisher(env, s, area_max_um2=None):
         d = dict(d)
         d["i_tail"] = i_tail
         vs = d["vs"]
-        if s["bias"]:
+        if s["bias"] and env.reference is not None:
+            # the tail's fingers: enough that the reference's unit finger at this set, at the tail's VDS,
+            # gives at least i_tail here
+            devs = env.reference["devices"]
+            nf5 = int(next(dev["nf"] for dev in devs if dev["role"] == "tail"))
+            unit = bias.predict(devs, env.ts, env.temp_c, tail_vds_v=max(vs, float(env.n.vds_v[0])))["i_tail"] / nf5
+            n_tail = max(1, math.ceil(i_tail / unit * (1 - 1e-9)))
+            d["bias"] = {"devices": env.reference["devices"], "n_tail": n_tail, "nf6": env.reference["nf6"]}
+        elif s["bias"]:
             d["bias"] = standin_bias(env, i_tail, vs, s["spare_nominal_ua"] * 1e-6)
         else:
             d["bias"] = None
@@ -635,7 +707,10 @@ def record(d, cell="ota5t"):
         _mos("M4", "load_out", pfet, d["l_l"], d["nf_l"], "vout", "nd", vdd, vdd),
         _mos("M5", "tail", nfet, TAIL_L_UM, d["nf_t"], "tail", nb, "vss", "vss"),
     ]
-    if b:
+    if b and "devices" in b:
+        devs += [dev for dev in reference_devices(b["devices"], d["nf_t"]) if dev["role"] != "tail"]
+        ports = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
+    elif b:
         devs.append({"name": "R1", "role": "bias_res", "model": BIAS_RES, "w_um": BIAS_RES_W_UM,
                      "l_um": b["l_um"], "segments": b["n_seg"], "pins": {"p": "vdd_bias", "n": nb, "b": "vss"}})
         devs.append(_mos("M6", "bias_diode", nfet, TAIL_L_UM, 1, nb, nb, "vss", "vss"))
@@ -732,7 +807,7 @@ def beyond(env, s, i_tail):
                                f"Wi {2 * b['nf_i']} um, f_load {b['f_load']:.3g})")
 
 
-def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
+def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, reference=True):
     """Size a checked specification. Returns a result dict: the design, its record, the figures predicted at
     the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
     worst-corner UGB with the tail halved. Raises Refused naming the binding constraint. `sets`: a dict
@@ -750,6 +825,11 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
         return envs[(corner, temp_c)]
 
     env0 = env_of(s["corner"], s["temp_c"])
+    if s["bias"] and reference:
+        ref = bias.size_reference(s["tail_nominal_ua"] * 1e-6, s["spare_nominal_ua"] * 1e-6, root)
+        for pt in [(c, t) for c in tables.CORNERS for t in tables.TEMPS_C]:
+            env_of(*pt).reference = ref
+        env0.reference = ref
     rows = judged_points(limits_path) if limits_path else None
     area_max = tg["area_um2"]
     if rows and "area" in rows and "max" in rows["area"][0]:
@@ -758,7 +838,7 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
     accept = finisher(env0, s, area_max)
     reruns = []
     for attempt in range(ROBUST_RERUNS + 1):
-        i_max = tail_current_max(s)
+        i_max = tail_current_max(s, env0)
         if i_max <= 0:
             raise Refused("power", f"power_uw = {s['power_uw']:g} leaves no current for the stage")
         try:
@@ -820,10 +900,15 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
            "i_tail": i_tail, "sets": sorted(envs)}
     if s["bias"]:
         nom = s["tail_nominal_ua"] * 1e-6
-        if abs(i_tail / nom - 1) > TAIL_NOMINAL_TOL:
-            raise Refused("tail nominal", f"the sized tail is {i_tail * 1e6:.4g} uA, more than 5% from "
+        # with the reference, the tail's nominal is the centre of the reference's spread of the tail (15 points,
+        # flat and card): its fingers times a finger's current there; the least-power tail at the nominal set
+        # lies under it
+        held = d["nf_t"] * reference_tail_unit(env0.reference) if env0.reference is not None else i_tail
+        what = "the reference's centre tail" if env0.reference is not None else "the sized tail"
+        if abs(held / nom - 1) > TAIL_NOMINAL_TOL:
+            raise Refused("tail nominal", f"{what} is {held * 1e6:.4g} uA, more than 5% from "
                                           f"tail_nominal_ua = {s['tail_nominal_ua']:g} in the specification; "
-                                          f"write tail_nominal_ua = {i_tail * 1e6:.3g} there if that is the intent")
+                                          f"write tail_nominal_ua = {held * 1e6:.3g} there if that is the intent")
     if rows is not None:
         res["at"] = at
         res["rows"] = rows

@@ -2,26 +2,33 @@
 
 ## Runs
 
-One ngspice process per (corner, temperature, device), in its own folder `build/runs/tables/<set>/<device>/`,
-one thread, the kit's combined library loaded once (`tensyn.ngspice.run_raw`). The device is one finger,
-nf = 1, W = FINGER_W_UM, AD = AS = PD = PS = 0 (the kit subcircuit's defaults: the tables keep intrinsic
-quantities; junction capacitance is computed elsewhere for the drawn geometry). Its `.control` section, for
-each L of the grid: `alterparam lx=L`, `reset`, `save` of the device parameters again (after `reset` a saved
-device parameter holds one point only), then for each VSB an `alter` of the bulk source and one DC double
-sweep (VGS inner, VDS outer) appended to one raw file with `write`; then the noise points of that L. Python
-reads the raw file with spicelib's RawRead, checks the swept voltages against the axes, and deletes it.
-res_xhigh_po has a third process of its own a set (`res_deck`).
+One ngspice process per (corner, temperature, device), devices nfet_01v8, pfet_01v8 and pfet_01v8_lvt, in
+its own folder `build/runs/tables/<set>/<device>/`, one thread, the kit's combined library loaded once
+(`tensyn.ngspice.run_raw`); `python -m tensyn.sweep --all --jobs 4` builds all 15 sets, four at a time.
+The device is one finger, nf = 1, W = FINGER_W_UM, AD = AS = PD = PS = 0 (the kit subcircuit's defaults: the
+tables keep intrinsic quantities; junction capacitance is computed elsewhere for the drawn geometry). Its
+`.control` section, for each L of the device's axis (`tables.l_axis`: the whole grid, but 0.35 um up for
+pfet_01v8_lvt, whose kit bins start there): `alterparam lx=L`, `reset`, `save` of the device parameters
+again (after `reset` a saved device parameter holds one point only), then for each VSB an `alter` of the bulk
+source and one DC double sweep (VGS inner, VDS outer) appended to one raw file with `write`; then the noise
+points of that L. Python reads the raw file with spicelib's RawRead, checks the swept voltages against the
+axes, and deletes it. res_xhigh_po has a process of its own a set (`res_deck`).
 
 Stored values are float32 rounded to MANTISSA_BITS = 14 mantissa bits (relative error at most 3.1e-5, under
-ngspice's reltol of 1e-3): it makes the compressed files 40% smaller (18 MB a set instead of 29 MB).
+ngspice's reltol of 1e-3): it makes the compressed files 40% smaller (18 MB a set of two devices instead of
+29 MB; 24 MB a set of the three).
 
-Bias of the nfet: source 0, gate +VGS, drain +VDS, bulk -VSB. Of the pfet: source 0, gate -VSG, drain -VSD,
-bulk +VBS. Every axis and quantity is stored as a magnitude.
+Bias of the nfet: source 0, gate +VGS, drain +VDS, bulk -VSB. Of the pfets: source 0, gate -VSG, drain -VSD,
+bulk +VBS. Every axis and quantity is stored as a magnitude. pfet_01v8_lvt is swept as pfet_01v8 is (same
+axes, same noise sub-grid), at its own L axis.
 
 ## What ngspice-45 gives (BSIM4v5; signs counted in every set's manifest, `python -m tensyn.sweep --signs`)
 
-- `id`, `gm`, `gds`, `gmbs`, `vdsat`, `vth` are never negative for either device over the whole sweep in
-  all 15 sets (the pfet is reported in the n-type-equivalent sense); they are stored as |value|.
+- `id`, `gm`, `gds`, `gmbs`, `vdsat` are never negative for any device over the whole sweep in all 15 sets
+  (the pfets are reported in the n-type-equivalent sense); they are stored as |value|. `vth` is stored as
+  reported, in that sense: positive for nfet_01v8 and pfet_01v8 everywhere, and for pfet_01v8_lvt but at
+  ff 125 C (L 0.35 um, about -0.034 V) and fs 125 C (L 0.35 and 0.5 um, about -0.10 and -0.012 V), where the
+  kit's lvt pfet conducts at VSG = 0 (a magnitude would fold it; counts in the manifest's signs).
 - `cgg`, `cgs`, `cgd` are intrinsic only and signed as derivatives of the gate charge: cgs = dQg/dVs
   (negative), cgd = dQg/dVd (about zero in saturation, negative in triode). The overlaps are separate
   (`cgso`, `cgdo`, bias dependent; `cgbo`). Stored: cgg_f = cgg + cgso + cgdo + cgbo, cgs_f = cgso - cgs,
@@ -41,10 +48,14 @@ bulk +VBS. Every axis and quantity is stored as a magnitude.
 ## Noise
 
 At VDS = NOISE_VDS_V, VSB = 0, for each L: VGS = vth(L) + NOISE_VTH_OFFSETS_V (vth as BSIM4 reports it at
-that VDS and VSB, clipped to VGS_V's ends), weak to strong inversion. At each point an `op` (ID, gm) and one
-`.noise` (`dec 1` from 10 Hz to 10 MHz, read at NOISE_F_HZ; one analysis a frequency if they were not
-decades): the output is a CCVS of 1 ohm on the current of the drain source, so
-onoise is the short-circuit drain-current noise in A/rtHz and no resistor adds noise. Each point is fitted to
+that VDS and VSB, signed), weak to strong inversion, clipped to VGS_V's ends so that the k-th of the nN points
+stays at least k * NOISE_EDGE_STEP_V (25 mV) above the axis's start and (nN - 1 - k) steps below its end: the
+points stay apart where vth is near an end or below 0. That happens for pfet_01v8_lvt only (at VSD 0.9 V its
+vth is -34 mV at ff 125 C, L 0.35 um, -100 and -12 mV at fs 125 C, L 0.35 and 0.5 um, 83 mV at tt 125 C,
+L 0.35 um; a plain clip to 0 V merged points there); nfet_01v8 and pfet_01v8 never come within 25 mV of either
+end. At each point an `op` (ID, gm) and one `.noise` (`dec 1` from 10 Hz to 10 MHz, read at NOISE_F_HZ; one
+analysis a frequency if they were not decades): the output is a CCVS of 1 ohm on the current of the drain
+source, so onoise is the short-circuit drain-current noise in A/rtHz and no resistor adds noise. Each point is fitted to
 S_id(f) = (8/3) k T g gm + K / f**alpha (fit_noise: alpha on a grid with non-negative least squares in g and
 K on relative errors, then a bounded least-squares polish on log S).
 
@@ -59,10 +70,20 @@ In ngspice-45 the body has no temperature coefficient: its `r=` expression depen
 resistor ignores its model's tc1/tc2 (the card's resbody has tc1 = -2.47e-3/K). Only the heads (reshead,
 tc1 = -4.3e-4/K) move: 100 um of res_xhigh_po_0p35 reads 737.37, 737.38 and 737.34 kohm at -40, 27 and
 125 C. The tables hold what ngspice simulates: rsh is the same at every temperature, rhead moves.
+
+Beside it each set holds the card's body coefficients, read from the model files the manifest hashes
+(`card_res_tc`): `.model resbody` inside `.subckt sky130_fd_pr__res_xhigh_po`, its tc1, tc2 and tnom evaluated
+with the corner's `.param`s (the corner's section of the library, then the files it loads). The evaluator
+(`card_value`) takes numbers (SPICE scale suffixes too), + - * /, parentheses, braces and named params; the
+kit's Monte Carlo draws GAUSS()/AGAUSS() only where a factor of exactly 0 multiplies them (MC_PR_SWITCH = 0 at
+the five corners). Anything else, a name no file defines, a name defined twice differently, or a missing
+subckt, model or coefficient raises CardError naming the file and line. At all five corners: tc1 =
+-1.47e-3 - 5e-7 * 2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2, tnom = 25 C.
 """
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import time
@@ -77,6 +98,7 @@ from tensyn import ngspice, tables
 K_B = 1.380649e-23
 NOISE_VDS_V = 0.9
 NOISE_VTH_OFFSETS_V = (-0.15, -0.075, 0.0, 0.075, 0.15, 0.3, 0.5)
+NOISE_EDGE_STEP_V = 0.025      # least spacing of the noise points that the clip to the VGS axis's ends moves
 RES_LENGTHS_UM = (2.0, 6.0, 18.0)
 RES_V = 0.1
 RUNS = Path("build/runs/tables")
@@ -89,6 +111,10 @@ ALPHA_GRID = np.round(np.arange(0.3, 2.0001, 0.02), 6)    # start of the fit; po
 
 class SweepError(RuntimeError):
     """A sweep whose output is not what was asked (axes, counts, values)."""
+
+
+class CardError(SweepError):
+    """A kit model card that cannot be read as asked: names the file and line."""
 
 
 # --- decks ---------------------------------------------------------------------------------------------------
@@ -178,8 +204,12 @@ def mos_deck(device, corner, temp_c):
     inst = instance(device)
     g0, g1, gs = _step(tables.VGS_V, "vgs_v")
     d0, d1, ds = _step(tables.VDS_V, "vds_v")
-    l_grid = [float(x) for x in tables.L_GRID_UM]
+    l_grid = list(tables.l_axis(device))
     vgs_lo, vgs_hi = float(tables.VGS_V[0]), float(tables.VGS_V[-1])
+    offs, n_n, step = np.asarray(NOISE_VTH_OFFSETS_V, float), len(NOISE_VTH_OFFSETS_V), NOISE_EDGE_STEP_V
+    if np.any(np.diff(offs) < step - 1e-12) or (n_n - 1) * step > vgs_hi - vgs_lo:
+        raise SweepError(f"noise offsets {offs.tolist()} V must rise by at least {step:g} V a point and fit the "
+                         f"VGS axis {vgs_lo:g} to {vgs_hi:g} V")
     lines = [f"tensyn table sweep: {model}, one finger W = {tables.FINGER_W_UM:g} um, {corner}, {temp_c:g} C",
              "* Include", *ngspice.header(corner, temp_c),
              "* Parameters", f".param lx={l_grid[0]:g}",
@@ -201,11 +231,12 @@ def mos_deck(device, corner, temp_c):
                       f"write {RAW} " + " ".join(vecs), "destroy all"]
         lines += [f"* noise at L = {l_um:g} um: VDS = {NOISE_VDS_V:g} V, VSB = 0, VGS = vth + offsets",
                   "delete all", "alter vb dc=0", f"alter vd dc={s * NOISE_VDS_V:g}", f"alter vg dc={s * 0.6:g}", "op",
-                  f"let vt = abs(@{inst}[vth])", 'set vtl = "$&vt"', "destroy all"]
+                  f"let vt = @{inst}[vth]", 'set vtl = "$&vt"', "destroy all"]      # signed, n-type sense
         for k, off in enumerate(NOISE_VTH_OFFSETS_V):
+            floor, ceil = round(vgs_lo + k * step, 9), round(vgs_hi - (n_n - 1 - k) * step, 9)
             lines += [f"let vgm = $vtl {'-' if off < 0 else '+'} {abs(off):g}",
-                      f"if vgm > {vgs_hi:g}", f"let vgm = {vgs_hi:g}", "end",
-                      f"if vgm < {vgs_lo:g}", f"let vgm = {vgs_lo:g}", "end",
+                      f"if vgm > {ceil:g}", f"let vgm = {ceil:g}", "end",
+                      f"if vgm < {floor:g}", f"let vgm = {floor:g}", "end",
                       f"let vgn = {s:g} * vgm", "alter vg dc=$&vgn", "op",
                       f"let vgq = abs(v(g))", f"let idq = abs(@{inst}[id])", f"let gmq = abs(@{inst}[gm])",
                       f'echo "nz_l{i}_p{k}_vgs_v = $&vgq"', f'echo "nz_l{i}_p{k}_id_a = $&idq"',
@@ -233,14 +264,15 @@ def read_dc(plots, device):
     """The DC plots of one device run as the stored arrays, shape (nL, nVSB, nVDS, nVGS), checked on the axes."""
     s = _sign(device)
     inst = instance(device)
-    n_l, n_b = len(tables.L_GRID_UM), len(tables.VSB_V)
+    l_grid = tables.l_axis(device)
+    n_l, n_b = len(l_grid), len(tables.VSB_V)
     n_d, n_g = len(tables.VDS_V), len(tables.VGS_V)
     if len(plots) != n_l * n_b:
         raise SweepError(f"{device}: {len(plots)} DC plots in {RAW}, expected {n_l} L x {n_b} VSB = {n_l * n_b}")
     raw = {p: np.empty((n_l, n_b, n_d, n_g)) for p in PARAMS}
     for k, plot in enumerate(plots):
         il, ib = divmod(k, n_b)
-        where = f"{device} L = {tables.L_GRID_UM[il]} um, VSB = {tables.VSB_V[ib]} V"
+        where = f"{device} L = {l_grid[il]} um, VSB = {tables.VSB_V[ib]} V"
         for name in ("v(g)", "v(d)", "v(b)", *(f"@{inst}[{p}]" for p in PARAMS)):
             if name not in plot:
                 raise SweepError(f"{where}: vector {name} missing from {RAW}")
@@ -256,13 +288,13 @@ def read_dc(plots, device):
             raise SweepError(f"{where}: bulk voltage is not -VSB")
         for p in PARAMS:
             raw[p][il, ib] = plot[f"@{inst}[{p}]"].reshape(n_d, n_g)
-    out = {"l_um": np.array(tables.L_GRID_UM, float), "vsb_v": np.asarray(tables.VSB_V, float),
+    out = {"l_um": np.array(l_grid, float), "vsb_v": np.asarray(tables.VSB_V, float),
            "vds_v": np.asarray(tables.VDS_V, float), "vgs_v": np.asarray(tables.VGS_V, float),
            "id_a": np.abs(raw["id"]), "gm_s": np.abs(raw["gm"]), "gds_s": np.abs(raw["gds"]),
            "gmb_s": np.abs(raw["gmbs"]),
            "cgg_f": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
            "cgs_f": raw["cgso"] - raw["cgs"], "cgd_f": raw["cgdo"] - raw["cgd"],
-           "vth_v": np.abs(raw["vth"]), "vdsat_v": np.abs(raw["vdsat"])}
+           "vth_v": raw["vth"], "vdsat_v": np.abs(raw["vdsat"])}          # vth signed: see the docstring
     clipped = {}
     for key in ("cgg_f", "cgs_f", "cgd_f"):
         neg = out[key] < 0
@@ -286,8 +318,8 @@ def round_mantissa(a, bits=MANTISSA_BITS):
     """float32 copy of `a` rounded to `bits` mantissa bits (to nearest, ties away from zero).
 
     The dropped bits are below ngspice's own accuracy (reltol 1e-3) and only cost space: at 14 bits a set of
-    both devices takes 18 MB instead of 29 MB of compressed npz, so 15 sets stay well under the 500 MB budget
-    of the build folder.
+    two devices takes 18 MB instead of 29 MB of compressed npz (three: 24 MB), so 15 sets (355 MB) stay under the
+    500 MB budget of the build folder.
     """
     out = np.array(a, dtype=np.float32)
     if not np.isfinite(out).all():
@@ -334,8 +366,11 @@ def fit_noise(f_hz, sid_a2hz, gm_s, temp_c):
     return g, k, a, float(np.max(np.abs(model / s - 1)))
 
 
-def read_noise(figs, temp_c):
-    n_l, n_n, n_f = len(tables.L_GRID_UM), len(NOISE_VTH_OFFSETS_V), len(tables.NOISE_F_HZ)
+def read_noise(figs, temp_c, l_grid=None):
+    """The noise sub-grid from the echoed figures of one run, fitted; l_grid is the run's L axis (default the
+    whole grid). Returns (arrays, worst relative error of the fits)."""
+    l_grid = tuple(tables.L_GRID_UM) if l_grid is None else tuple(l_grid)
+    n_l, n_n, n_f = len(l_grid), len(NOISE_VTH_OFFSETS_V), len(tables.NOISE_F_HZ)
     out = {k: np.empty((n_l, n_n)) for k in ("noise_vgs_v", "noise_id_a", "noise_gm_s", "thermal_g",
                                               "flicker_k", "flicker_alpha")}
     out["noise_sid_a2hz"] = np.empty((n_l, n_n, n_f))
@@ -355,7 +390,7 @@ def read_noise(figs, temp_c):
             out["thermal_g"][i, k], out["flicker_k"][i, k], out["flicker_alpha"][i, k] = g, kf, a
             worst = max(worst, err)
         if len(set(np.round(out["noise_vgs_v"][i], 4))) != n_n:
-            raise SweepError(f"noise sub-grid at L = {tables.L_GRID_UM[i]} um collapsed at a VGS end: "
+            raise SweepError(f"noise sub-grid at L = {l_grid[i]} um collapsed at a VGS end: "
                              f"{out['noise_vgs_v'][i].tolist()}")
     out["noise_f_hz"] = np.array(tables.NOISE_F_HZ, float)
     out["noise_vds_v"] = np.array(NOISE_VDS_V)
@@ -385,7 +420,7 @@ def run_device(device, corner, temp_c, folder):
     found, raws = ngspice.run_raw(deck, folder, figs, [RAW], name="sweep")
     seconds = time.perf_counter() - t0
     arrays, signs = read_dc(raws[RAW], device)
-    noise, worst = read_noise(found, temp_c)
+    noise, worst = read_noise(found, temp_c, tables.l_axis(device))
     arrays.update(noise)
     return {"arrays": arrays, "signs": signs, "seconds": seconds, "noise_fit_worst": worst}
 
@@ -408,9 +443,293 @@ def library_sha256(corner):
     return h.hexdigest(), len(files)
 
 
+# --- the card's body tc of res_xhigh_po, read from the hashed model files ---------------------------------------
+
+RES_SUBCKT = "sky130_fd_pr__res_xhigh_po"
+RES_BODY_MODEL = "resbody"
+CARD_TC = {"tc1": "tc1_per_k", "tc2": "tc2_per_k2", "tnom": "tnom_c"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+MC_DRAWS = ("gauss", "agauss")
+_TOKEN = re.compile(r"\s*(?:(?P<num>(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?P<scale>meg|mil|[tgkmunpf])?"
+                    r"(?![A-Za-z0-9_.])|(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[-+*/(){},]))", re.I)
+_ASSIGN = re.compile(r"(?:(?<=\s)|^)([A-Za-z_][A-Za-z0-9_]*)\s*=(?!=)")
+
+
+class _Draw:
+    """A Monte Carlo draw (GAUSS, AGAUSS): its value is unknown, but times exactly 0 it is 0."""
+
+
+DRAW = _Draw()
+
+
+def _tokens(text, where):
+    out, i, text = [], 0, text.rstrip()
+    while i < len(text):
+        m = _TOKEN.match(text, i)
+        if not m:
+            raise CardError(f"{where}: cannot read {text[i:].strip()[:40]!r} in {text.strip()!r}; the evaluator "
+                            "takes numbers, + - * /, parentheses and named params")
+        if m.group("num"):
+            out.append(("num", float(m.group("num")) * SCALE.get((m.group("scale") or "").lower(), 1.0)))
+        elif m.group("name"):
+            out.append(("name", m.group("name").lower()))
+        else:
+            out.append(("op", m.group("op")))
+        i = m.end()
+    return out
+
+
+def card_value(text, lookup, where):
+    """The value of one card expression: numbers (SPICE scale suffixes too), + - * /, parentheses and braces,
+    named params (`lookup(name)` gives a float), and GAUSS()/AGAUSS() only under a factor of exactly 0.
+
+    Anything else (another function, **, a comparison, a name lookup refuses, a draw left in the result,
+    a division by zero) raises CardError naming `where` (file:line).
+    """
+    toks = _tokens(text, where)
+    pos = [0]
+
+    def fail(what):
+        raise CardError(f"{where}: {what} in {text.strip()!r}")
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else ("end", None)
+
+    def take_op(*ops):
+        kind, val = peek()
+        if kind == "op" and val in ops:
+            pos[0] += 1
+            return val
+        return None
+
+    def expect(op):
+        if take_op(op) is None:
+            kind, val = peek()
+            fail(f"expected {op!r}, found {'the end' if kind == 'end' else repr(val)}")
+
+    def expr():
+        v = term()
+        while (op := take_op("+", "-")) is not None:
+            w = term()
+            v = DRAW if DRAW in (v, w) else (v + w if op == "+" else v - w)
+        return v
+
+    def term():
+        v = unary()
+        while (op := take_op("*", "/")) is not None:
+            w = unary()
+            if op == "*":
+                if v is DRAW or w is DRAW:
+                    other = w if v is DRAW else v
+                    v = 0.0 if (other is not DRAW and other == 0.0) else DRAW
+                else:
+                    v = v * w
+            elif DRAW in (v, w):
+                v = DRAW
+            elif w == 0.0:
+                fail("division by zero")
+            else:
+                v = v / w
+        return v
+
+    def unary():
+        op = take_op("+", "-")
+        if op is None:
+            return atom()
+        v = unary()
+        return v if v is DRAW or op == "+" else -v
+
+    def atom():
+        kind, val = peek()
+        pos[0] += 1
+        if kind == "num":
+            return val
+        if kind == "name":
+            if take_op("(") is None:
+                return lookup(val)
+            if val not in MC_DRAWS:
+                fail(f"function {val}() is not taken by the evaluator")
+            args = [expr()]
+            while take_op(",") is not None:
+                args.append(expr())
+            expect(")")
+            if any(a is DRAW for a in args):
+                fail(f"{val}() of a draw")
+            return DRAW
+        if kind == "op" and val in "({":
+            v = expr()
+            expect(")" if val == "(" else "}")
+            return v
+        fail(f"unexpected {'end' if kind == 'end' else repr(val)}")
+
+    out = expr()
+    if pos[0] != len(toks):
+        fail(f"unexpected {peek()[1]!r}")
+    if out is DRAW:
+        fail("the value depends on a Monte Carlo draw that no factor of exactly 0 removes")
+    return float(out)
+
+
+def _assignments(text, where):
+    """[(name, value text)] of `a = x b = {y + z} ...` (.param and .model lines); CardError when not so."""
+    depth, top = 0, []
+    starts = {m.start(): m for m in _ASSIGN.finditer(text)}
+    for i, ch in enumerate(text):
+        if i in starts and depth == 0:
+            top.append(starts[i])
+        depth += (ch in "({[") - (ch in ")}]")
+    if not top or text[:top[0].start()].strip():
+        raise CardError(f"{where}: not a list of name = value: {text.strip()!r}")
+    out = []
+    for k, m in enumerate(top):
+        value = text[m.end():top[k + 1].start() if k + 1 < len(top) else len(text)].strip()
+        if not value:
+            raise CardError(f"{where}: {m.group(1)} has no value: {text.strip()!r}")
+        out.append((m.group(1).lower(), value))
+    return out
+
+
+def _logical_lines(lines, first_no):
+    """(line number, text) of each dot line of a SPICE file with its '+' lines joined, comment lines ('*') skipped
+    and ';' and ' $ ' comments cut. Element lines are not returned."""
+    out = []
+    for n, raw in enumerate(lines, first_no):
+        line = re.split(r";|\s\$(?:\s|$)", raw, maxsplit=1)[0].rstrip()
+        body = line.lstrip()
+        if not body or body.startswith("*"):
+            continue
+        if body.startswith("+"):
+            if out and out[-1] is not None:
+                out[-1][1] += " " + body[1:]
+            continue
+        out.append([n, body] if body.startswith(".") else None)
+    return [(n, t) for n, t in (x for x in out if x is not None)]
+
+
+def _card_scope(corner, files):
+    """The global .params of the files one corner loads (the library at the corner's section, then every other
+    file whole), the .params and models of the res_xhigh_po subckt, and the .param lines that did not split."""
+    params, unread, subckts = {}, [], []
+    for k, path in enumerate(files):
+        path = Path(path)
+        lines = path.read_text(errors="replace").splitlines()
+        first = 1
+        if k == 0:                              # the library: the corner's `.lib` section only
+            start = [i for i, ln in enumerate(lines) if re.match(rf"^\s*\.lib\s+{re.escape(corner)}\s*$", ln, re.I)]
+            end = [i for i, ln in enumerate(lines) if re.match(rf"^\s*\.endl\s+{re.escape(corner)}\s*$", ln, re.I)]
+            if len(start) != 1 or not any(e > start[0] for e in end):
+                raise CardError(f"{path}: no single section `.lib {corner}` ... `.endl {corner}`")
+            lines = lines[start[0] + 1:min(e for e in end if e > start[0])]
+            first = start[0] + 2
+        depth, inside = 0, None
+        for n, text in _logical_lines(lines, first):
+            where = f"{path}:{n}"
+            low = text.lower()
+            if re.match(r"\.subckt\s", low):
+                depth += 1
+                if depth == 1 and low.split()[1] == RES_SUBCKT:
+                    inside = {"where": where, "params": {}, "models": []}
+                    subckts.append(inside)
+                continue
+            if re.match(r"\.ends\b", low):
+                depth = max(depth - 1, 0)
+                inside = None if depth == 0 else inside
+                continue
+            is_param = re.match(r"\.param\s", low)
+            if inside is not None and depth == 1:
+                if is_param:
+                    for name, value in _assignments(text[6:], where):
+                        inside["params"].setdefault(name, []).append((value, where))
+                elif re.match(r"\.model\s", low):
+                    inside["models"].append((text, where))
+            elif depth == 0 and is_param:
+                try:
+                    pairs = _assignments(text[6:], where)
+                except CardError as err:
+                    unread.append((text, str(err)))
+                    continue
+                for name, value in pairs:
+                    params.setdefault(name, []).append((value, where))
+    return params, subckts, unread
+
+
+def card_res_tc(corner, files=None):
+    """The card's body coefficients of res_xhigh_po at one corner, from the files a deck of that corner loads.
+
+    files: those files, the library first (default `ngspice.library_files(corner)`, the files the manifest's
+    sha256 covers). Reads `.model resbody` inside `.subckt sky130_fd_pr__res_xhigh_po` and evaluates its tc1,
+    tc2 and tnom with the subckt's own .params, then the global ones. Returns {tc1_per_k, tc2_per_k2, tnom_c,
+    file, line}. A missing or garbled subckt, model line, coefficient or param raises CardError; nothing
+    defaults.
+    """
+    files = [Path(f) for f in (ngspice.library_files(corner) if files is None else files)]
+    if not files:
+        raise CardError(f"no model files for corner {corner}")
+    params, subckts, unread = _card_scope(corner, files)
+    if len(subckts) != 1:
+        raise CardError(f"{len(subckts)} definitions of .subckt {RES_SUBCKT} in the {len(files)} files corner "
+                        f"{corner} loads" + (f" ({', '.join(s['where'] for s in subckts)})" if subckts else "")
+                        + "; expected one")
+    sub = subckts[0]
+    models = [(t, w) for t, w in sub["models"] if t.split()[1].lower() == RES_BODY_MODEL]
+    if len(models) != 1:
+        raise CardError(f"{sub['where']}: .subckt {RES_SUBCKT} has {len(models)} `.model {RES_BODY_MODEL}` lines "
+                        f"(at {', '.join(w for _, w in models) or 'none'}); expected one")
+    text, where = models[0]
+    head = text.split(None, 3)
+    if len(head) < 4 or head[2].lower() not in ("r", "res"):
+        raise CardError(f"{where}: not a resistor model with parameters: {text!r}")
+    rest = head[3].strip()
+    if rest.startswith("(") and rest.endswith(")"):
+        rest = rest[1:-1]
+    card = {}
+    for name, value in _assignments(rest, where):
+        if name in card:
+            raise CardError(f"{where}: {name} given twice")
+        card[name] = value
+    missing = [k for k in CARD_TC if k not in card]
+    if missing:
+        raise CardError(f"{where}: .model {RES_BODY_MODEL} has no {', '.join(missing)}: {text!r}")
+    busy = []
+
+    def lookup(name):
+        for scope in (sub["params"], params):
+            if name not in scope:
+                continue
+            defs = scope[name]
+            if len({v for v, _ in defs}) > 1:
+                raise CardError(f"{name} is defined differently at {', '.join(w for _, w in defs)}")
+            value, at = defs[0]
+            if name in busy:
+                raise CardError(f"{at}: {name} is defined through itself ({' -> '.join(busy + [name])})")
+            busy.append(name)
+            try:
+                return card_value(value, lookup, f"{at}: {name}")
+            finally:
+                busy.pop()
+        bad = [err for t, err in unread if re.search(rf"(?i)(?:^|\s){re.escape(name)}\s*=", t)]
+        raise CardError(f"{bad[0]}" if bad else f"{name} is a .param of none of the {len(files)} files corner "
+                        f"{corner} loads (nor of .subckt {RES_SUBCKT})")
+
+    out = {}
+    for key, field in CARD_TC.items():
+        try:
+            out[field] = card_value(card[key], lookup, f"{where}: {key}")
+        except CardError as err:
+            msg = str(err)
+            raise CardError(msg if msg.startswith(where) else f"{where}: {key}: {msg}") from None
+    path, line = where.rsplit(":", 1)
+    return {**out, "file": path, "line": int(line)}
+
+
 def facts(corner):
     """What a set is built from, beside the request: compared with a built set's before it is reused."""
     sha, n_files = library_sha256(corner)
+    card = card_res_tc(corner)
+    kit = ngspice.kit_library().parents[3]
+    path = Path(card.pop("file"))
+    card["source"] = f"{path.relative_to(kit) if path.is_relative_to(kit) else path}:{card.pop('line')}"
     return {
         "model_lib": str(ngspice.kit_library()),
         "model_sha256": sha,
@@ -418,12 +737,16 @@ def facts(corner):
         "ngspice": ngspice.version(),
         "noise_vds_v": NOISE_VDS_V,
         "noise_vsb_v": 0.0,
-        "noise_vgs": "vth(L, VDS, VSB = 0) + offsets, clipped to the VGS axis",
+        "vth_stored": "signed as BSIM4 reports it, n-type sense (negative where the device conducts at VGS = 0)",
+        "noise_vgs": "vth(L, VDS, VSB = 0, signed) + offsets, the k-th of nN clipped to the VGS axis's start + k steps "
+                     "and its end - (nN - 1 - k) steps",
+        "noise_edge_step_v": NOISE_EDGE_STEP_V,
         "noise_vth_offsets_v": list(NOISE_VTH_OFFSETS_V),
         "noise_fit": "S_id = (8/3) k T g gm + K / f**alpha",
         "res_lengths_um": list(RES_LENGTHS_UM),
         "res_v": RES_V,
         "res_fit": "R = rsh * L/W + 2 * rhead, drawn L and W",
+        "res_card_tc": card,
         "device_instance": "one finger, nf = 1, AD = AS = PD = PS = 0",
         "stored_mantissa_bits": MANTISSA_BITS,
         "cap_neg_tol": CAP_NEG_TOL,
@@ -469,12 +792,12 @@ def build_set(corner, temp_c, root=tables.ROOT, runs=RUNS, log=print):
             built["seconds"][device] = round(res["seconds"], 2)
             built["noise_fit_worst_rel"][device] = round(res["noise_fit_worst"], 6)
             built["signs_neg_pos"][device] = res["signs"]
-            log(f"{name} {device}: {len(tables.L_GRID_UM)} L x {len(tables.VSB_V)} VSB x {len(tables.VDS_V)} VDS "
+            log(f"{name} {device}: {len(tables.l_axis(device))} L x {len(tables.VSB_V)} VSB x {len(tables.VDS_V)} VDS "
                 f"x {len(tables.VGS_V)} VGS, noise at {len(NOISE_VTH_OFFSETS_V)} VGS a L, "
                 f"ngspice {res['seconds']:.1f} s")
         t1 = time.perf_counter()
         tables.save_resistor(tmp, *characterise_res(corner, temp_c, Path(runs) / name / "res_xhigh_po"),
-                             tables.request(corner, temp_c))
+                             the_facts["res_card_tc"], req=tables.request(corner, temp_c))
         built["seconds"]["res_xhigh_po"] = round(time.perf_counter() - t1, 2)
         log(f"{name} res_xhigh_po: {len(tables.RES_WIDTHS_UM)} widths x {len(RES_LENGTHS_UM)} lengths, "
             f"ngspice {built['seconds']['res_xhigh_po']:.1f} s")
@@ -570,13 +893,35 @@ def load_seconds(folder=RUNS / "load"):
 
 
 if __name__ == "__main__":
-    ap = argparse.ArgumentParser(prog="python -m tensyn.sweep")
+    ap = argparse.ArgumentParser(prog="python -m tensyn.sweep", description="gm/ID table sets swept in ngspice "
+                                 "into build/tables/ (as `tensyn tables`), and checks of the kit's runs")
+    ap.add_argument("--corner", choices=tables.CORNERS)
+    ap.add_argument("--temp", type=float, help="-40, 27 or 125 (C)")
+    ap.add_argument("--all", action="store_true", help="all 15 sets (5 corners x 3 temperatures)")
+    ap.add_argument("--jobs", type=int, default=1, help="sets built at once, one ngspice thread each")
+    ap.add_argument("--force", action="store_true", help="rebuild even a set whose manifest is current")
+    ap.add_argument("--root", default=str(tables.ROOT))
     ap.add_argument("--load-time", action="store_true", help="time a deck that only loads the kit")
     ap.add_argument("--signs", action="store_true", help="print the signs counted in the tt 27 set's manifest")
+    ap.add_argument("--card-tc", action="store_true", help="print res_xhigh_po's body tc as the card gives it at "
+                                                           "each corner, read from the model files")
     a = ap.parse_args()
+    rc = 0
+    if a.all or a.corner is not None or a.temp is not None:
+        try:
+            rc = main(a.corner, a.temp, a.all, a.force, a.root, a.jobs)
+        except (SweepError, ngspice.NgspiceError) as err:
+            print(f"python -m tensyn.sweep: {err}", file=sys.stderr)
+            rc = 2
     if a.load_time:
         print(f"kit_load_s = {load_seconds():.2f}")
     if a.signs:
         man = tables.read_manifest(tables.set_dir("tt", 27))
         print(json.dumps(man["facts"]["built"]["signs_neg_pos"], indent=1))
-    sys.exit(0)
+    if a.card_tc:
+        for c in tables.CORNERS:
+            card = card_res_tc(c)
+            print(f"* {c}: {card['file']}:{card['line']}")
+            print(f"{c}_tc1_per_k = {card['tc1_per_k']:.6g}\n{c}_tc2_per_k2 = {card['tc2_per_k2']:.6g}\n"
+                  f"{c}_tnom_c = {card['tnom_c']:.6g}")
+    sys.exit(rc)

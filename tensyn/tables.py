@@ -5,33 +5,46 @@ this module holds the stored format, reading and writing a set, and the lookup.
 
 ## A set: build/tables/<corner>_<temp>/ (temp written as an integer, e.g. tt_27, ss_-40)
 
-`<device>.npz`, device in DEVICES, one finger of `finger_w_um` (manifest), arrays float32 unless said:
+`<device>.npz`, device in DEVICES (nfet_01v8, pfet_01v8, pfet_01v8_lvt; the kit subcircuits of MODEL_OF), one
+finger of `finger_w_um` (manifest), arrays float32 unless said:
   l_um (nL,)  vgs_v (nVGS,)  vds_v (nVDS,)  vsb_v (nVSB,)            axes (float64)
   id_a, gm_s, gds_s, gmb_s, cgg_f, cgs_f, cgd_f, vth_v, vdsat_v     shape (nL, nVSB, nVDS, nVGS)
-For the pfet every axis and quantity is a magnitude (VSG, VSD, VBS; |ID|, |cgs| ...), so both devices read
-alike. Capacitances are stored positive.
+The L axis is the device's, `l_axis(device)`: the L grid of tensyn.design from L_MIN_UM up. nfet_01v8 and
+pfet_01v8 have the whole grid (0.15 to 4 um); pfet_01v8_lvt has 0.35 to 4 um, as the kit's lvt pfet bins start
+at lmin = 0.35 um. For the pfets every axis and quantity is a magnitude (VSG, VSD, VBS; |ID|, |cgs| ...), so
+all devices read alike; vth_v is BSIM4's in the n-type sense, positive but for pfet_01v8_lvt at ff and fs
+125 C at L 0.35 (and 0.5) um, where it is negative: the device conducts at VSG = 0 there. Capacitances are
+stored positive.
 Noise on a sub-grid at vds = noise_vds_v, vsb = 0:
   noise_f_hz (nF,) float64, noise_vgs_v (nL, nN), noise_sid_a2hz (nL, nN, nF) drain-current noise,
   noise_gm_s (nL, nN), noise_id_a (nL, nN), and the fit S_id(f) = (8/3) k T g gm + K / f**alpha:
   thermal_g (nL, nN) (1 gives the thesis's 2/3 factor), flicker_k (nL, nN), flicker_alpha (nL, nN).
 
 `res_xhigh_po.npz`: w_um (nW,), rsh_ohm (nW,) body ohms per square (of drawn width), rhead_ohm (nW,) ohms
-of each end, at the set's temperature (float64; rhead is an end correction and may be negative, rsh may not).
+of each end, at the set's temperature as ngspice simulates it (float64; rhead is an end correction and may be
+negative, rsh may not). And the card's body temperature coefficients, which ngspice-45 drops (see
+tensyn/sweep.py): tc1_per_k, tc2_per_k2, tnom_c (float64 scalars), read from `.model resbody` of
+`.subckt sky130_fd_pr__res_xhigh_po` in the model files the manifest hashes (`sweep.card_res_tc`).
 
-`manifest.json`: the request (corner, temp_c, finger_w_um, axes, devices, res widths, noise frequencies and
-sub-grid) and the facts (model library path and sha256, ngspice version, format). A set whose manifest
-differs from the request is rebuilt, never reused. As JSON: {"request": request(corner, temp_c), "facts": {...}},
-written last (`write_manifest`), so a set without a manifest is unfinished.
+`manifest.json`: the request (format, corner, temp_c, finger_w_um, axes with `l_um` a list per device, devices,
+res widths, noise frequencies and sub-grid) and the facts (model library path and sha256, ngspice version, the
+card's body tc and the file and line it came from). A set whose manifest differs from the request is rebuilt,
+never reused (a set of format 1, two devices on one L list, is rebuilt). As JSON: {"request": request(corner,
+temp_c), "facts": {...}}, written last (`write_manifest`), so a set without a manifest is unfinished.
 
 ## Writing a set
 
-`save_device(folder, device, arrays)` and `save_resistor(folder, w_um, rsh_ohm, rhead_ohm)` check what they are
-given as the reader does, cast to the stored dtypes and write through a temporary name; `write_manifest` closes
-the set. The sweep calls them; the tests write small synthetic sets with them.
+`save_device(folder, device, arrays)` and `save_resistor(folder, w_um, rsh_ohm, rhead_ohm, card_tc)` check what
+they are given as the reader does, cast to the stored dtypes and write through a temporary name; `write_manifest`
+closes the set. The sweep calls them; the tests write small synthetic sets with them.
 
 ## The lookup
 
-`load(corner, temp_c, root)` -> TableSet; `TableSet.device(name)` -> DeviceTables; `TableSet.resistor(w_um)`.
+`load(corner, temp_c, root)` -> TableSet; `TableSet.device(name)` -> DeviceTables; `TableSet.resistor(w_um)` ->
+ResXhighPo, which unpacks as (rsh_ohm, rhead_ohm) and carries w_um, temp_c, tc1_per_k, tc2_per_k2, tnom_c and
+`card_factor(temp_c)` = 1 + tc1 (T - tnom) + tc2 (T - tnom)^2, the card's body at T over its value at tnom
+(0.7800 at 125 C, 1.1720 at -40 C). The simulated body (rsh) is flat in temperature, so silicon's body at T
+is about rsh * card_factor(T); `card_factor(temp_c, tc1_per_k, tc2_per_k2, tnom_c)` is the same over arrays.
 `DeviceTables.at(l_um, vgs_v, vds_v, vsb_v)` interpolates, at one L of the grid (never between two L), along
 VGS, VDS and VSB (trilinear, over the eight nodes around the point) on log(ID), on the ratios gm/ID, gds/ID,
 gmb/ID, cgg/ID, cgs/ID, cgd/ID, and on vth and vdsat directly; it returns per-finger ID, gm, gds, gmb, caps,
@@ -45,7 +58,8 @@ nfet the peak sits at VGS 0 to 20 mV and the branch falls but for float32 ripple
 plateau, where the answer (the lowest VGS) is ill-conditioned: gm/ID there is flat over a hundred mV.
 
 Anything not swept raises Uncharacterised, naming the region asked for and the nearest characterised one:
-a corner or temperature not built, an L off the grid, a voltage past either end of an axis (a tolerance of
+a corner or temperature not built, an L off the grid or below the device's L axis (pfet_01v8_lvt at 0.15,
+0.18 and 0.25 um: nearest 0.35 um), a voltage past either end of an axis (a tolerance of
 AXIS_TOL_V only absorbs rounding), a gm/ID not reached, another device, an unswept resistor width, and a
 missing, truncated or garbled file. Nothing extrapolates.
 """
@@ -59,9 +73,11 @@ import numpy as np
 
 from tensyn.design import L_GRID_UM
 
-FORMAT = 1
-DEVICES = ("nfet_01v8", "pfet_01v8")
-MODEL_OF = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+FORMAT = 2                 # 2: an L axis per device, pfet_01v8_lvt, the card's body tc in res_xhigh_po.npz
+DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+MODEL_OF = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+            "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
+L_MIN_UM = {"pfet_01v8_lvt": 0.35}     # the kit's lvt pfet model bins start at lmin = 0.35 um
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 125)
 FINGER_W_UM = 2.0
@@ -80,6 +96,7 @@ RATIO_OF = {"gm_s": "gm_id", "gds_s": "gds_id", "gmb_s": "gmb_id", "cgg_f": "cgg
             "cgd_f": "cgd_id"}
 COL = {name: i for i, name in enumerate(("log_id", *RATIO_OF.values(), "vth_v", "vdsat_v"))}
 RES_FILE = "res_xhigh_po.npz"
+RES_CARD_KEYS = ("tc1_per_k", "tc2_per_k2", "tnom_c")
 AXIS_TOL_V = 1e-9          # absorbs rounding of a caller's voltage only; 1 uV past an end is refused
 CHUNK = 1 << 15            # lookup points per gather (memory, not speed)
 
@@ -96,6 +113,21 @@ def set_dir(corner, temp_c, root=ROOT):
     return Path(root) / set_name(corner, temp_c)
 
 
+def l_axis(device):
+    """The L axis (um) of one device: the points of the L grid at or above its L_MIN_UM."""
+    if device not in DEVICES:
+        raise Uncharacterised(f"device {device!r} is not characterised; characterised devices: {', '.join(DEVICES)}")
+    lo = L_MIN_UM.get(device, 0.0)
+    return tuple(float(x) for x in L_GRID_UM if x >= lo - 1e-9)
+
+
+def card_factor(temp_c, tc1_per_k, tc2_per_k2, tnom_c):
+    """The card's resistance at temp_c over its value at tnom_c: 1 + tc1 dT + tc2 dT^2 (arrays broadcast)."""
+    dt = np.asarray(temp_c, float) - tnom_c
+    out = 1.0 + tc1_per_k * dt + tc2_per_k2 * dt * dt
+    return float(out) if np.ndim(out) == 0 else out
+
+
 def request(corner, temp_c):
     """The manifest's request part for one set: what a built set must match to be reused."""
     return {
@@ -103,7 +135,7 @@ def request(corner, temp_c):
         "corner": corner,
         "temp_c": int(round(temp_c)),
         "finger_w_um": FINGER_W_UM,
-        "l_um": list(L_GRID_UM),
+        "l_um": {d: list(l_axis(d)) for d in DEVICES},
         "vgs_v": [float(VGS_V[0]), float(VGS_V[-1]), len(VGS_V)],
         "vds_v": [float(VDS_V[0]), float(VDS_V[-1]), len(VDS_V)],
         "vsb_v": [float(v) for v in VSB_V],
@@ -148,20 +180,27 @@ def save_device(folder, device, arrays, req=None):
            for key in AXES + QUANTITIES + NOISE_KEYS if key in arrays}
     where = Path(folder) / f"{device}.npz"
     try:
-        _check_device(out, req, where)
+        _check_device(out, req, where, device)
         if any(k in out for k in NOISE_KEYS):       # noise is optional to write, checked whole when present
-            _check_noise(out, req, where)
+            _check_noise(out, req, where, device)
     except Uncharacterised as err:
         raise ValueError(f"not written: {err}") from None
     _atomic_savez(where, out)
     return where
 
 
-def save_resistor(folder, w_um, rsh_ohm, rhead_ohm, req=None):
-    """Write `res_xhigh_po.npz` in `folder` (checked as the reader checks)."""
+def save_resistor(folder, w_um, rsh_ohm, rhead_ohm, card_tc, req=None):
+    """Write `res_xhigh_po.npz` in `folder` (checked as the reader checks).
+
+    card_tc: the card's body coefficients {tc1_per_k, tc2_per_k2, tnom_c}, as `sweep.card_res_tc` reads them.
+    """
     req = req or request("tt", 27)
+    missing = [k for k in RES_CARD_KEYS if k not in card_tc]
+    if missing:
+        raise ValueError(f"not written: card_tc has no {', '.join(missing)}")
     out = {"w_um": np.asarray(w_um, dtype=np.float64), "rsh_ohm": np.asarray(rsh_ohm, dtype=np.float64),
-           "rhead_ohm": np.asarray(rhead_ohm, dtype=np.float64)}
+           "rhead_ohm": np.asarray(rhead_ohm, dtype=np.float64),
+           **{k: np.asarray(card_tc[k], dtype=np.float64) for k in RES_CARD_KEYS}}
     where = Path(folder) / RES_FILE
     try:
         _check_resistor(out, req, where)
@@ -198,20 +237,28 @@ def _read_npz(path):
         raise _rebuild(path, f"truncated or garbled table file ({type(err).__name__}: {err})") from None
 
 
-def _axes_of(req):
+def _l_of(req, device, where):
+    """The L axis of one device in a request (a list per device)."""
+    ls = req.get("l_um")
+    if not isinstance(ls, dict) or device not in ls:
+        raise _rebuild(where, f"manifest has no L axis for {device}")
+    return np.array(ls[device], float)
+
+
+def _axes_of(req, device, where=""):
     lo, hi, n = req["vgs_v"]
     vgs = np.linspace(lo, hi, int(n))
     lo, hi, n = req["vds_v"]
     vds = np.linspace(lo, hi, int(n))
-    return {"l_um": np.array(req["l_um"], float), "vsb_v": np.array(req["vsb_v"], float), "vds_v": vds,
+    return {"l_um": _l_of(req, device, where), "vsb_v": np.array(req["vsb_v"], float), "vds_v": vds,
             "vgs_v": vgs}
 
 
-def _check_device(arr, req, where):
+def _check_device(arr, req, where, device):
     for key in AXES + QUANTITIES:
         if key not in arr:
             raise _rebuild(where, f"garbled table file: no array {key}")
-    want = _axes_of(req)
+    want = _axes_of(req, device, where)
     for key in AXES:
         a = np.asarray(arr[key], float)
         if a.shape != want[key].shape or not np.allclose(a, want[key], rtol=0, atol=AXIS_TOL_V):
@@ -235,11 +282,11 @@ def _check_device(arr, req, where):
                                   "the format stores capacitances positive")
 
 
-def _check_noise(arr, req, where):
+def _check_noise(arr, req, where, device):
     for key in NOISE_KEYS:
         if key not in arr:
             raise _rebuild(where, f"garbled table file: no noise array {key}")
-    n_l = len(req["l_um"])
+    n_l = _l_of(req, device, where).size
     f = np.asarray(arr["noise_f_hz"], float)
     if f.shape != (len(req["noise_f_hz"]),) or not np.allclose(f, req["noise_f_hz"], rtol=1e-12, atol=0):
         raise _rebuild(where, f"garbled table file: noise_f_hz {f.tolist()} is not the manifest's "
@@ -260,9 +307,13 @@ def _check_noise(arr, req, where):
 
 
 def _check_resistor(arr, req, where):
-    for key in ("w_um", "rsh_ohm", "rhead_ohm"):
+    for key in ("w_um", "rsh_ohm", "rhead_ohm") + RES_CARD_KEYS:
         if key not in arr:
             raise _rebuild(where, f"garbled table file: no array {key}")
+    for key in RES_CARD_KEYS:
+        a = np.asarray(arr[key])
+        if a.shape != () or not np.isfinite(a):
+            raise _rebuild(where, f"garbled table file: {key} is not one finite number")
     w = np.asarray(arr["w_um"], float)
     want = np.array(req["res_widths_um"], float)
     if w.shape != want.shape or not np.allclose(w, want, rtol=0, atol=1e-9):
@@ -342,7 +393,7 @@ class TableSet:
         self._res = None
 
     def device(self, name):
-        """DeviceTables of `name` (nfet_01v8 or pfet_01v8, or the kit's full model name)."""
+        """DeviceTables of `name` (one of DEVICES, or the kit's full model name)."""
         short = {m: d for d, m in MODEL_OF.items()}.get(name, name)
         if short not in DEVICES:
             raise Uncharacterised(f"device {name!r} is not characterised in {self.folder}; "
@@ -350,12 +401,13 @@ class TableSet:
         if short not in self._devices:
             path = self.folder / f"{short}.npz"
             arr = _read_npz(path)
-            _check_device(arr, self.request, path)
+            _check_device(arr, self.request, path, short)
             self._devices[short] = DeviceTables(short, arr, self.request, path)
         return self._devices[short]
 
     def resistor(self, w_um):
-        """(rsh_ohm, rhead_ohm) of res_xhigh_po at a swept width, at this set's corner and temperature."""
+        """res_xhigh_po at a swept width, at this set's corner and temperature: a ResXhighPo, which unpacks as
+        (rsh_ohm, rhead_ohm) and carries the card's body tc and card_factor(temp_c)."""
         if self._res is None:
             path = self.folder / RES_FILE
             arr = _read_npz(path)
@@ -367,7 +419,35 @@ class TableSet:
             raise Uncharacterised(f"res_xhigh_po width {w_um} um is not swept in {self.folder}; nearest swept: "
                                   f"{_nearest(w, float(w_um)):g} um (of {', '.join(f'{x:g}' for x in w)} um)")
         k = int(np.argmax(hit))
-        return float(self._res["rsh_ohm"][k]), float(self._res["rhead_ohm"][k])
+        card = {key: float(self._res[key]) for key in RES_CARD_KEYS}
+        return ResXhighPo(float(self._res["rsh_ohm"][k]), float(self._res["rhead_ohm"][k]), w_um=float(w[k]),
+                          temp_c=self.temp_c, **card)
+
+
+class ResXhighPo(tuple):
+    """res_xhigh_po at one swept width of one set: unpacks as (rsh_ohm, rhead_ohm), as ngspice simulates them.
+
+    Also w_um, temp_c (the set's), and the card's body coefficients tc1_per_k, tc2_per_k2, tnom_c, which
+    ngspice-45 does not apply (the simulated body is flat in temperature; silicon follows the card).
+    """
+
+    def __new__(cls, rsh_ohm, rhead_ohm, *, w_um, temp_c, tc1_per_k, tc2_per_k2, tnom_c):
+        self = super().__new__(cls, (rsh_ohm, rhead_ohm))
+        self.w_um, self.temp_c = w_um, temp_c
+        self.tc1_per_k, self.tc2_per_k2, self.tnom_c = tc1_per_k, tc2_per_k2, tnom_c
+        return self
+
+    @property
+    def rsh_ohm(self):
+        return self[0]
+
+    @property
+    def rhead_ohm(self):
+        return self[1]
+
+    def card_factor(self, temp_c):
+        """The card's body at temp_c (C) over its value at tnom: 1 + tc1 (T - tnom) + tc2 (T - tnom)^2."""
+        return card_factor(temp_c, self.tc1_per_k, self.tc2_per_k2, self.tnom_c)
 
 
 class DeviceTables:
@@ -402,8 +482,13 @@ class DeviceTables:
         if not ok.all():
             bad = float(l_um[~ok].flat[0])
             grid = ", ".join(f"{x:g}" for x in self.l_um)
+            near = _nearest(self.l_um, bad)
+            if min(abs(bad - x) for x in L_GRID_UM) <= 1e-9:      # on the project's grid, not on this device's
+                raise Uncharacterised(f"{self.name}: L = {bad:g} um is not characterised for this device (its L "
+                                      f"axis starts at {self.l_um[0]:g} um, where its model bins start); nearest "
+                                      f"characterised L = {near:g} um (grid {grid} um)")
             raise Uncharacterised(f"{self.name}: L = {bad:g} um is off the L grid; nearest characterised "
-                                  f"L = {_nearest(self.l_um, bad):g} um (grid {grid} um)")
+                                  f"L = {near:g} um (grid {grid} um)")
         return k
 
     def _locate(self, axis, x, label):
@@ -638,7 +723,7 @@ class DeviceTables:
         """
         li = int(self._l_index(float(l_um)))
         if not self._noise_checked:
-            _check_noise(self._arr, self.request, self.path)
+            _check_noise(self._arr, self.request, self.path, self.name)
             self._noise_checked = True
         a = self._arr
         return {"f_hz": np.asarray(a["noise_f_hz"], float), "vds_v": float(np.asarray(a["noise_vds_v"]).ravel()[0]),

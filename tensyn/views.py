@@ -30,6 +30,7 @@ XSCHEM_HEADER = "xschem version=3.4.7 file_version=1.2"  # the v record's tokens
 SYMBOL_OF_MODEL = {
     "sky130_fd_pr__nfet_01v8": "sky130_fd_pr/nfet_01v8.sym",
     "sky130_fd_pr__pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
+    "sky130_fd_pr__pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym",
     "sky130_fd_pr__res_xhigh_po_0p35": "sky130_fd_pr/res_xhigh_po_0p35.sym",
     "sky130_fd_pr__res_xhigh_po_0p69": "sky130_fd_pr/res_xhigh_po_0p69.sym",
     "sky130_fd_pr__res_xhigh_po_1p41": "sky130_fd_pr/res_xhigh_po_1p41.sym",
@@ -138,7 +139,8 @@ def num(v):
 
 
 def section(el, role):
-    """Row and block of an element: stage rows (load, pair, tail) on the left, bias to the right."""
+    """Row and block of an element: stage rows (load, pair, tail) on the left; the reference to the right
+    (its pfets, its resistors, its nfets and start-up, the diode and spare sinks)."""
     is_res = el["model"] in design.RES_MODELS
     if not is_res and role.startswith("load"):
         return 0, 0
@@ -146,11 +148,18 @@ def section(el, role):
         return 1, 0
     if not is_res and role.startswith("tail"):
         return 2, 0
-    return (1, 1) if is_res else (2, 1)
+    if is_res:
+        return 1, 1
+    if "pfet" in el["model"]:
+        return 0, 1
+    if role.startswith(("core", "vgsr", "startup")):
+        return 2, 1
+    return 3, 1
 
 
 def place(elems, roles):
-    """Origin (x, y) of each element's symbol, in a grid: rows at y = -300, -100, 100; pitch 320 (MOS), 200 (R)."""
+    """Origin (x, y) of each element's symbol, in a grid: rows at y = -300, -100, 100, 300; pitch 320 (MOS),
+    200 (R)."""
     rows = {}
     for el in elems:
         rows.setdefault(section(el, roles[el["device"]]), []).append(el)
@@ -174,7 +183,9 @@ def schematic_text(rec, elems, roles, symbols, note):
     out = [f"v {{{XSCHEM_HEADER} {note}", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     out.append(f"T {{{cell}: drawn by tensyn from its design record; L and W in um, W is the total width}} "
                f"-420 -520 0 0 0.4 0.4 {{}}")
-    captions = [("load", 0, -300), ("pair", 0, -100), ("tail", 0, 100), ("bias", 1, -100)]
+    captions = [("load", 0, -300), ("pair", 0, -100), ("tail", 0, 100), ("reference pfets", 1, -300),
+                ("reference resistors", 1, -100), ("reference nfets and start-up", 1, 100),
+                ("diode and spare sinks", 1, 300)]
     for text, blk, y in captions:
         if block_w[blk]:
             out.append(f"T {{{text}}} {num(x0[blk])} {num(y - 110)} 0 0 0.3 0.3 {{layer=8}}")

@@ -3,11 +3,13 @@
 The card's body resistance is an expression of the voltage across it (its voltage coefficient); ngspice then
 drops the model's tc1/tc2 (tc1 = -1.47e-3 - 5e-7 * 2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2, tnom 25 C), so every
 simulation here, the tables and the sign-off benches included, sees a body flat in temperature. These tests
-record that fact, and judge the stand-in bias with the card's coefficient put back by hand (the body scaled
-through each segment's length: R_body is proportional to L - 0.0592 um). That case fails at 125 C: it is the
-listed miss `tensyn:res_xhigh_po_tc` of signoff/pending, kept in as an expected failure.
+record that fact, and judge ota5t's reference with the card's coefficient put back (the body scaled through
+each segment's length: R_body is proportional to L - 0.0592 um) at all 15 points, through the bias bench:
+the project's own figure beside the binding row that signoff judges on the flat resistor (architecture,
+section 7). The tables carry the same coefficients read from the model file (tests/test_res_card.py).
 """
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -18,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs/ota5t/ota5t.spice"
 RUNS = ROOT / "build/tests/res_tc"
 TC1, TC2, TNOM_C, DL_UM = -1.47e-3 - 5e-7 * 2000.0, 2.7e-6, 25.0, 0.0592
+POINTS = [(c, t) for c in ngspice.CORNERS for t in (-40, 27, 125)]
 
 
 def body_factor(temp_c):
@@ -54,16 +57,27 @@ def with_card_tc(netlist_text, temp_c):
     return out
 
 
-MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
-                         reason="listed miss tensyn:res_xhigh_po_tc: the stand-in bias leaves +/-25% at 125 C once "
-                                "the card's body coefficient is applied")
+def test_scaling_finds_every_segment():
+    text = NETLIST.read_text()
+    n = len(re.findall(r"sky130_fd_pr__res_xhigh_po_", text))
+    assert n >= 2
+    assert with_card_tc(text, 125) != text
+    with pytest.raises(AssertionError, match="no res_xhigh_po"):
+        with_card_tc("XM1 a b c d sky130_fd_pr__nfet_01v8 L=1\n", 125)
 
 
-@pytest.mark.parametrize("temp_c", [-40, pytest.param(125, marks=MISS)])
-def test_tail_with_card_tc(tmp_path, temp_c):
-    net = tmp_path / "ota5t_tc.spice"
-    net.write_text(with_card_tc(NETLIST.read_text(), temp_c))
-    got = ngspice.run(bench.instance(ROOT / "benches/bias.sp", net, "tt", temp_c), RUNS / f"bias_{temp_c}",
-                      ["tail_error_pct"])
-    print(f"tail_error_pct = {got['tail_error_pct']} at tt {temp_c} C with the card's body tc")
-    assert -25 <= got["tail_error_pct"] <= 25
+def test_tail_with_card_tc_at_fifteen_points(tmp_path):
+    def one(pt):
+        net = tmp_path / f"ota5t_tc_{pt[0]}_{pt[1]}.spice"
+        net.write_text(with_card_tc(NETLIST.read_text(), pt[1]))
+        return pt, ngspice.run(bench.instance(ROOT / "benches/bias.sp", net, *pt), RUNS / f"bias_{pt[0]}_{pt[1]}",
+                               ["tail_error_pct", "tail_ua"])
+    with ThreadPoolExecutor(4) as ex:
+        got = dict(ex.map(one, POINTS))
+    for pt, f in got.items():
+        print(f"card {pt[0]} {pt[1]} C: tail_ua = {f['tail_ua']:.4g} tail_error_pct = {f['tail_error_pct']:.3g}")
+    lo = min(got, key=lambda p: got[p]["tail_error_pct"])
+    hi = max(got, key=lambda p: got[p]["tail_error_pct"])
+    print(f"card tail_error_pct = {got[lo]['tail_error_pct']:.3g} at {lo} to {got[hi]['tail_error_pct']:.3g} at {hi}")
+    for pt, f in got.items():
+        assert -25 <= f["tail_error_pct"] <= 25, f"{pt}: {f['tail_error_pct']:.3g}% with the card's coefficient"

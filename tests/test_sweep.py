@@ -1,5 +1,6 @@
 """The table sweep: reuse and rebuild by manifest, failed runs, garbled sweep output, the resistor (DR4), stored
-points of the real tt 27 C set against direct ngspice runs, and the noise fit.
+points of the real tt 27 C set against direct ngspice runs, and the noise fit. Three devices a set:
+pfet_01v8_lvt on its own L axis (0.35 um up).
 
 The manifest tests run on a tiny grid with the ngspice runs replaced by synthetic arrays (seconds); the real
 tt 27 C set is built by the sweep into build/tables when it is not there (a session fixture, about 40 s).
@@ -32,10 +33,11 @@ def synthetic_run(calls):
     """A stand-in for run_device that records its calls and returns arrays in the stored format."""
     def run_device(device, corner, temp_c, folder):
         calls.append((device, corner, temp_c))
-        shape = (len(tables.L_GRID_UM), len(tables.VSB_V), len(tables.VDS_V), len(tables.VGS_V))
+        l_um = tables.l_axis(device)
+        shape = (len(l_um), len(tables.VSB_V), len(tables.VDS_V), len(tables.VGS_V))
         g = tables.VGS_V[None, None, None, :]
         i_d = np.broadcast_to(1e-9 * np.exp(10 * g), shape)
-        arr = {"l_um": np.array(tables.L_GRID_UM), "vsb_v": tables.VSB_V, "vds_v": tables.VDS_V,
+        arr = {"l_um": np.array(l_um), "vsb_v": tables.VSB_V, "vds_v": tables.VDS_V,
                "vgs_v": tables.VGS_V}
         arr.update({q: i_d for q in tables.QUANTITIES})
         n_l, n_n, n_f = shape[0], len(sweep.NOISE_VTH_OFFSETS_V), len(tables.NOISE_F_HZ)
@@ -57,24 +59,36 @@ def fake(monkeypatch):
     return calls
 
 
+RUNS_A_SET = len(tables.DEVICES) + 1        # one run a device and one of the resistor
+
+
 def test_equal_manifest_is_reused_changed_one_rebuilt(tiny, fake, tmp_path, monkeypatch):
+    n = RUNS_A_SET
     folder = sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    assert len(fake) == 3 and sweep.is_current(folder, "tt", 27)
+    assert len(fake) == n == 4 and sweep.is_current(folder, "tt", 27)
+    assert [c[0] for c in fake] == ["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "res"]
     sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    assert len(fake) == 3, "an equal manifest was not reused"
+    assert len(fake) == n, "an equal manifest was not reused"
 
     man = json.loads((folder / "manifest.json").read_text())
     man["request"]["corner"] = "ss"
     (folder / "manifest.json").write_text(json.dumps(man))
     sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    assert len(fake) == 6, "a manifest of another corner was reused"
+    assert len(fake) == 2 * n, "a manifest of another corner was reused"
     assert tables.read_manifest(folder)["request"]["corner"] == "tt"
 
     monkeypatch.setattr(tables, "VSB_V", np.array([0.0, 0.2]))
     assert not sweep.is_current(folder, "tt", 27)
     sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    assert len(fake) == 9, "a manifest of another VSB axis was reused"
+    assert len(fake) == 3 * n, "a manifest of another VSB axis was reused"
     assert tables.read_manifest(folder)["request"]["vsb_v"] == [0.0, 0.2]
+
+    monkeypatch.setattr(tables, "L_GRID_UM", (0.25, 0.5, 2.0))      # a new L reaches two devices, not the lvt
+    assert not sweep.is_current(folder, "tt", 27)
+    sweep.ensure_set("tt", 27, tmp_path, RUNS)
+    assert len(fake) == 4 * n
+    assert tables.read_manifest(folder)["request"]["l_um"] == {
+        "nfet_01v8": [0.25, 0.5, 2.0], "pfet_01v8": [0.25, 0.5, 2.0], "pfet_01v8_lvt": [0.5, 2.0]}
 
 
 def test_changed_kit_or_noise_rule_rebuilt(tiny, fake, tmp_path, monkeypatch):
@@ -84,20 +98,20 @@ def test_changed_kit_or_noise_rule_rebuilt(tiny, fake, tmp_path, monkeypatch):
     (folder / "manifest.json").write_text(json.dumps(man))
     assert not sweep.is_current(folder, "tt", 27)
     sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    assert len(fake) == 6
+    assert len(fake) == 2 * RUNS_A_SET
     monkeypatch.setattr(sweep, "NOISE_VTH_OFFSETS_V", (-0.1, 0.0, 0.1))
     assert not sweep.is_current(folder, "tt", 27)
 
 
 def test_unfinished_or_garbled_set_rebuilt(tiny, fake, tmp_path):
     folder = sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    (folder / "pfet_01v8.npz").unlink()
+    (folder / "pfet_01v8_lvt.npz").unlink()
     assert not sweep.is_current(folder, "tt", 27)
     sweep.ensure_set("tt", 27, tmp_path, RUNS)
     (folder / "manifest.json").write_text("{garbled")
     assert not sweep.is_current(folder, "tt", 27)
     sweep.ensure_set("tt", 27, tmp_path, RUNS)
-    assert len(fake) == 9 and sweep.is_current(folder, "tt", 27)
+    assert len(fake) == 3 * RUNS_A_SET and sweep.is_current(folder, "tt", 27)
 
 
 def test_bad_requests_refused(tmp_path):
@@ -147,7 +161,7 @@ def synthetic_plots(device, swap=False, cgd_share=0.0):
     if swap:
         vg, vd = vd, vg
     plots = []
-    for _ in tables.L_GRID_UM:
+    for _ in tables.l_axis(device):
         for vsb in tables.VSB_V:
             p = {"v(g)": s * vg.ravel(), "v(d)": s * vd.ravel(), "v(b)": -s * vsb + 0 * vg.ravel()}
             for q in sweep.PARAMS:
@@ -172,6 +186,57 @@ def test_read_dc_checks_axes_counts_and_vectors(tiny):
     del plots[1]["@m.x1.msky130_fd_pr__nfet_01v8[gds]"]
     with pytest.raises(sweep.SweepError, match="missing"):
         sweep.read_dc(plots, "nfet_01v8")
+
+
+def test_lvt_swept_from_035(monkeypatch):
+    """The lvt pfet's deck steps only its own L (0.35 um up), its reader expects that many plots, and its noise
+    figures are named for that axis."""
+    monkeypatch.setattr(tables, "L_GRID_UM", (0.25, 0.35, 2.0))
+    monkeypatch.setattr(tables, "VSB_V", np.array([0.0, 0.3]))
+    monkeypatch.setattr(tables, "VGS_V", np.round(np.arange(0, 19) * 0.1, 6))
+    monkeypatch.setattr(tables, "VDS_V", np.round(0.1 + np.arange(0, 5) * 0.4, 6))
+    assert tables.l_axis("pfet_01v8_lvt") == (0.35, 2.0) and tables.l_axis("pfet_01v8") == (0.25, 0.35, 2.0)
+    deck, figs = sweep.mos_deck("pfet_01v8_lvt", "tt", 27)
+    _, std_figs = sweep.mos_deck("pfet_01v8", "tt", 27)
+    assert [ln for ln in deck.splitlines() if ln.startswith("alterparam")] == ["alterparam lx=0.35", "alterparam lx=2"]
+    assert "sky130_fd_pr__pfet_01v8_lvt l={lx}" in deck and ".param lx=0.35" in deck
+    assert "@m.x1.msky130_fd_pr__pfet_01v8_lvt[gm]" in deck
+    assert len(figs) == 2 * len(std_figs) // 3
+    arr, _ = sweep.read_dc(synthetic_plots("pfet_01v8_lvt"), "pfet_01v8_lvt")
+    assert arr["l_um"].tolist() == [0.35, 2.0] and arr["id_a"].shape == (2, 2, 5, 19)
+    with pytest.raises(sweep.SweepError, match=r"pfet_01v8_lvt: 6 DC plots.*expected 2 L x 2 VSB = 4"):
+        sweep.read_dc(synthetic_plots("pfet_01v8"), "pfet_01v8_lvt")
+
+
+def test_vth_stored_signed(tiny):
+    """vth is kept as BSIM4 reports it (n-type sense): a negative one (the lvt pfet at ff and fs 125 C) is not
+    folded into a magnitude, while ID keeps its magnitude."""
+    plots = synthetic_plots("pfet_01v8_lvt")
+    inst = sweep.instance("pfet_01v8_lvt")
+    plots[0][f"@{inst}[vth]"] = -0.034 + 0 * plots[0][f"@{inst}[vth]"]
+    arr, signs = sweep.read_dc(plots, "pfet_01v8_lvt")
+    assert arr["vth_v"][0, 0].max() == pytest.approx(-0.034, rel=1e-4) and arr["vth_v"][1, 1].min() > 0
+    assert signs["vth"][0] == plots[0]["v(g)"].size
+    deck, _ = sweep.mos_deck("pfet_01v8_lvt", "fs", 125)
+    assert f"let vt = @{inst}[vth]" in deck and "abs(@" + inst + "[vth])" not in deck
+
+
+def test_noise_points_kept_apart_at_the_axis_ends(monkeypatch):
+    """The k-th noise point is clipped to 0 V + k * 25 mV and 1.8 V - (6 - k) * 25 mV: the lvt pfet's |vth| of
+    34 mV (ff 125 C, L 0.35 um) no longer puts two points at 0 V. Offsets closer than the step are refused."""
+    deck, _ = sweep.mos_deck("pfet_01v8_lvt", "ff", 125)
+    lines = deck.splitlines()
+    n = len(sweep.NOISE_VTH_OFFSETS_V)
+    floors = [float(ln.split("<")[1]) for ln in lines if ln.startswith("if vgm <")][:n]
+    ceils = [float(ln.split(">")[1]) for ln in lines if ln.startswith("if vgm >")][:n]
+    assert floors == pytest.approx([0.025 * k for k in range(n)], abs=1e-12)
+    assert ceils == pytest.approx([1.8 - 0.025 * (n - 1 - k) for k in range(n)], abs=1e-12)
+    vth = 0.034
+    got = [min(max(vth + off, lo), hi) for off, lo, hi in zip(sweep.NOISE_VTH_OFFSETS_V, floors, ceils)]
+    assert got == pytest.approx([0.0, 0.025, 0.05, 0.109, 0.184, 0.334, 0.534]) and len(set(got)) == n
+    monkeypatch.setattr(sweep, "NOISE_VTH_OFFSETS_V", (-0.15, -0.14, 0.0))
+    with pytest.raises(sweep.SweepError, match="rise by at least 0.025 V"):
+        sweep.mos_deck("nfet_01v8", "tt", 27)
 
 
 def test_negative_cap_just_inside_clipped_just_past_refused(tiny):
@@ -220,7 +285,16 @@ def real():
     """The real tt 27 C set, built by the sweep when absent; a failure to build fails, never skips."""
     folder = sweep.ensure_set("tt", 27, REAL_ROOT, REAL_RUNS)
     return {dev: dict(np.load(folder / f"{dev}.npz")) for dev in tables.DEVICES} | {
-        "res": dict(np.load(folder / tables.RES_FILE))}
+        "res": dict(np.load(folder / tables.RES_FILE)), "manifest": tables.read_manifest(folder)}
+
+
+def test_real_set_holds_the_lvt_on_its_axis_and_the_card(real):
+    assert real["pfet_01v8_lvt"]["l_um"].tolist() == [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+    assert real["pfet_01v8"]["l_um"].tolist() == list(tables.L_GRID_UM)
+    card = real["manifest"]["facts"]["res_card_tc"]
+    assert card["source"].endswith("continuous/models_resistors.spice:195")
+    for key in tables.RES_CARD_KEYS:
+        assert float(real["res"][key]) == card[key]
 
 
 def res_direct(temp_c, folder):
@@ -249,20 +323,20 @@ POINTS = [(0.5, 0.6, 0.9, 0.0), (1.0, 0.75, 1.2, 0.3)]
 
 
 def direct_op(folder):
-    """Terminal drain current, gm and gds of each POINT for both devices, from one ngspice op."""
+    """Terminal drain current, gm and gds of each POINT for every device, from one ngspice op."""
     lines = ["direct ops of the table points", "* Include", *ngspice.header("tt", 27), "* Force and DUT"]
     figs = []
-    for dev in tables.DEVICES:
+    for k, dev in enumerate(tables.DEVICES):
         s = sweep._sign(dev)
         for n, (l_um, vgs, vds, vsb) in enumerate(POINTS):
-            tag = f"{dev[0]}{n}"
+            tag = f"d{k}p{n}"
             lines += [f"vg{tag} g{tag} 0 {s * vgs:g}", f"vd{tag} d{tag} 0 {s * vds:g}",
                       f"vb{tag} b{tag} 0 {-s * vsb:g}",
                       f"x{tag} d{tag} g{tag} 0 b{tag} {tables.MODEL_OF[dev]} l={l_um:g} w={tables.FINGER_W_UM:g} nf=1"]
     lines += ["* Control", ".control", "op"]
-    for dev in tables.DEVICES:
+    for k, dev in enumerate(tables.DEVICES):
         for n in range(len(POINTS)):
-            tag = f"{dev[0]}{n}"
+            tag = f"d{k}p{n}"
             inst = f"m.x{tag}.m{tables.MODEL_OF[dev]}"
             lines += [f"let id_{tag} = abs(i(vd{tag}))", f"let gm_{tag} = @{inst}[gm]",
                       f"let gds_{tag} = @{inst}[gds]"]
@@ -276,14 +350,14 @@ def direct_op(folder):
 def test_stored_points_against_direct_op(real):
     """ID (terminal current), gm and gds of stored points within 0.5%: catches a swapped or shifted axis."""
     got = direct_op(RUNS / "points")
-    for dev in tables.DEVICES:
+    for k, dev in enumerate(tables.DEVICES):
         arr = real[dev]
         for n, (l_um, vgs, vds, vsb) in enumerate(POINTS):
             ix = (int(np.argmin(np.abs(arr["l_um"] - l_um))), int(np.argmin(np.abs(arr["vsb_v"] - vsb))),
                   int(np.argmin(np.abs(arr["vds_v"] - vds))), int(np.argmin(np.abs(arr["vgs_v"] - vgs))))
             assert (arr["l_um"][ix[0]], arr["vsb_v"][ix[1]], arr["vds_v"][ix[2]], arr["vgs_v"][ix[3]]) == \
                 pytest.approx((l_um, vsb, vds, vgs), abs=1e-9)
-            tag = f"{dev[0]}{n}"
+            tag = f"d{k}p{n}"
             for q, key in (("id", "id_a"), ("gm", "gm_s"), ("gds", "gds_s")):
                 assert float(arr[key][ix]) == pytest.approx(got[f"{q}_{tag}"], rel=0.005), (dev, n, q)
 
@@ -296,7 +370,7 @@ def test_noise_fit_reproduces_the_simulated_densities(real):
         th = 8 / 3 * sweep.K_B * (27 + 273.15) * arr["noise_gm_s"].astype(float)
         fit = (th * arr["thermal_g"])[..., None] + arr["flicker_k"][..., None] * f ** -arr["flicker_alpha"][..., None]
         assert np.max(np.abs(fit / arr["noise_sid_a2hz"] - 1)) < 0.10, dev
-        assert arr["noise_vgs_v"].shape == (len(tables.L_GRID_UM), len(sweep.NOISE_VTH_OFFSETS_V))
+        assert arr["noise_vgs_v"].shape == (len(tables.l_axis(dev)), len(sweep.NOISE_VTH_OFFSETS_V))
 
 
 def test_stored_noise_against_direct_noise_run(real):

@@ -1,5 +1,7 @@
 """The gm/ID lookup: hand arithmetic on a synthetic set, every refusal, and the real tt 27 C set against ngspice.
 
+The sets hold three devices; pfet_01v8_lvt only from L = 0.35 um (its kit bins start there).
+
 The synthetic set has the real axes (the manifest must match request()) and values in which VGS, VDS, VSB and
 L each move every quantity differently, so a swapped axis, edge or weight gives another number. It is written
 with tables.save_device/save_resistor/write_manifest, once a session, under pytest's tmp folder.
@@ -20,9 +22,13 @@ REAL_ROOT = ROOT / "build/tables"
 
 # --- the synthetic set ---------------------------------------------------------------------------------------
 
-def synthetic_device(sign):
-    """Arrays of one device on the real axes; `sign` (+1 nfet, -1 pfet) only changes the numbers a little."""
-    l_um = np.array(tables.L_GRID_UM, float)
+CARD_TC = {"tc1_per_k": -2.47e-3, "tc2_per_k2": 2.7e-6, "tnom_c": 25.0}
+
+
+def synthetic_device(sign, device="nfet_01v8"):
+    """Arrays of one device on the real axes (its own L axis); `sign` (+1 nfet, -1 pfet) only changes the numbers
+    a little."""
+    l_um = np.array(tables.l_axis(device), float)
     a = np.arange(l_um.size)[:, None, None, None]
     b = tables.VSB_V[None, :, None, None]
     d = tables.VDS_V[None, None, :, None]
@@ -58,9 +64,9 @@ def synthetic_device(sign):
 
 def write_synthetic(root, corner="tt", temp_c=27):
     folder = tables.set_dir(corner, temp_c, root)
-    for dev, sign in (("nfet_01v8", 1), ("pfet_01v8", -1)):
-        tables.save_device(folder, dev, synthetic_device(sign))
-    tables.save_resistor(folder, tables.RES_WIDTHS_UM, [2000.0, 1990.0, 1980.0], [80.0, 40.0, 20.0])
+    for dev, sign in (("nfet_01v8", 1), ("pfet_01v8", -1), ("pfet_01v8_lvt", -1)):
+        tables.save_device(folder, dev, synthetic_device(sign, dev))
+    tables.save_resistor(folder, tables.RES_WIDTHS_UM, [2000.0, 1990.0, 1980.0], [80.0, 40.0, 20.0], CARD_TC)
     tables.write_manifest(folder, corner, temp_c, {"model_lib": "synthetic", "model_sha256": "none",
                                                     "ngspice": "none"})
     return folder
@@ -232,6 +238,13 @@ def test_vgs_for_gm_id_by_hand(syn, stored):
 def test_resistor_and_noise_getters(syn):
     assert syn.resistor(0.69) == (1990.0, 40.0)
     assert syn.resistor(1.41) == (1980.0, 20.0)
+    rsh, rhead = syn.resistor(0.35)
+    res = syn.resistor(0.35)
+    assert (rsh, rhead) == (res.rsh_ohm, res.rhead_ohm) == (2000.0, 80.0) and res.w_um == 0.35
+    assert (res.tc1_per_k, res.tc2_per_k2, res.tnom_c) == (-2.47e-3, 2.7e-6, 25.0)
+    assert res.card_factor(25.0) == 1.0
+    assert res.card_factor(125) == pytest.approx(1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2, rel=1e-12)
+    assert res.card_factor(np.array([-40.0, 125.0])) == pytest.approx([1.1719575, 0.7800], abs=1e-9)
     nz = syn.device("nfet_01v8").noise(1.5)
     assert nz["flicker_alpha"] == pytest.approx([0.87] * 3)
     assert nz["gm_id"] == pytest.approx([1e-5 * 1.7 / 1e-6, 2e-5 * 1.7 / 2e-6, 3e-5 * 1.7 / 5e-6])
@@ -266,6 +279,32 @@ def test_one_point_past_in_an_array_refuses_all(syn):
 def test_l_off_the_grid(syn):
     with pytest.raises(tables.Uncharacterised, match=r"L = 0.2 um is off the L grid; nearest characterised L = 0.18"):
         syn.device("nfet_01v8").at(0.2, 0.5, 0.9, 0.1)
+
+
+def test_lvt_axis_starts_at_035(syn):
+    """pfet_01v8_lvt holds 0.35 to 4 um; the other two the whole grid."""
+    assert tuple(syn.device("pfet_01v8_lvt").l_um) == (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+    assert tuple(syn.device("pfet_01v8").l_um) == tables.L_GRID_UM == tuple(syn.device("nfet_01v8").l_um)
+    assert syn.request["l_um"]["pfet_01v8_lvt"] == [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+    assert syn.device("sky130_fd_pr__pfet_01v8_lvt") is syn.device("pfet_01v8_lvt")
+
+
+def test_lvt_at_035_is_its_first_node(syn):
+    with np.load(syn.folder / "pfet_01v8_lvt.npz") as npz:
+        want = float(npz["id_a"][0, 2, 11, 50])
+    assert float(syn.device("pfet_01v8_lvt").at(0.35, 0.5, 0.6, 0.1)["id_a"]) == pytest.approx(want, rel=1e-12)
+
+
+@pytest.mark.parametrize("l_um", [0.15, 0.18, 0.25])
+def test_lvt_below_its_bins_refused(syn, l_um):
+    dev = syn.device("pfet_01v8_lvt")
+    with pytest.raises(tables.Uncharacterised, match=rf"pfet_01v8_lvt: L = {l_um:g} um is not characterised.*"
+                                                     r"nearest characterised L = 0.35 um"):
+        dev.at(l_um, 0.8, 0.9, 0.0)
+    with pytest.raises(tables.Uncharacterised, match="nearest characterised L = 0.35 um"):
+        dev.vgs_for_gm_id(l_um, 10.0, 0.9, 0.0)
+    with pytest.raises(tables.Uncharacterised, match="nearest characterised L = 0.35 um"):
+        dev.noise(l_um)
 
 
 def test_gm_id_above_the_peak(syn):
@@ -338,10 +377,40 @@ def test_damaged_device_file(syn_root, tmp_path, damage, match):
         tables.load("tt", 27, tmp_path).device("nfet_01v8")
 
 
+def test_resistor_file_without_the_card(syn_root, tmp_path):
+    folder = damaged_copy(syn_root, tmp_path)
+    with np.load(folder / tables.RES_FILE) as npz:
+        arr = {k: npz[k] for k in npz.files if k != "tnom_c"}
+    np.savez_compressed(folder / tables.RES_FILE, **arr)            # written around the checking writer
+    with pytest.raises(tables.Uncharacterised, match="res_xhigh_po.npz: garbled table file: no array tnom_c"):
+        tables.load("tt", 27, tmp_path).resistor(0.35)
+
+
+def test_writer_refuses_a_resistor_without_the_card(tmp_path):
+    with pytest.raises(ValueError, match="not written: card_tc has no tnom_c"):
+        tables.save_resistor(tmp_path, tables.RES_WIDTHS_UM, [1.0, 1.0, 1.0], [0.0, 0.0, 0.0],
+                             {"tc1_per_k": -2.47e-3, "tc2_per_k2": 2.7e-6})
+    assert not (tmp_path / tables.RES_FILE).exists()
+
+
 def test_missing_resistor_file(syn_root, tmp_path):
     (damaged_copy(syn_root, tmp_path) / tables.RES_FILE).unlink()
     with pytest.raises(tables.Uncharacterised, match="res_xhigh_po.npz: missing table file"):
         tables.load("tt", 27, tmp_path)
+
+
+def test_missing_lvt_file(syn_root, tmp_path):
+    (damaged_copy(syn_root, tmp_path) / "pfet_01v8_lvt.npz").unlink()
+    with pytest.raises(tables.Uncharacterised, match="pfet_01v8_lvt.npz: missing table file"):
+        tables.load("tt", 27, tmp_path)
+
+
+def test_lvt_file_on_the_whole_grid_refused(syn_root, tmp_path):
+    """An lvt file swept at all eleven L (its manifest says eight) is garbled, not read."""
+    folder = damaged_copy(syn_root, tmp_path)
+    np.savez_compressed(folder / "pfet_01v8_lvt.npz", **synthetic_device(-1, "pfet_01v8"))
+    with pytest.raises(tables.Uncharacterised, match="pfet_01v8_lvt.npz: garbled table file: axis l_um"):
+        tables.load("tt", 27, tmp_path).device("pfet_01v8_lvt")
 
 
 def test_not_numbers_in_a_table(syn_root, tmp_path):
@@ -385,6 +454,16 @@ def test_damaged_manifest(syn_root, tmp_path, damage, match):
     else:
         path.write_bytes(b"\x89\xff garbage \x00")
     with pytest.raises(tables.Uncharacterised, match=f"manifest.json: {match}.*rebuild the set"):
+        tables.load("tt", 27, tmp_path)
+
+
+def test_manifest_of_two_devices_refused(syn_root, tmp_path):
+    """A set of the format before the lvt pfet (one L list for two devices) is rebuilt, never read."""
+    path = damaged_copy(syn_root, tmp_path) / "manifest.json"
+    man = json.loads(path.read_text())
+    man["request"].update({"format": 1, "l_um": list(tables.L_GRID_UM), "devices": ["nfet_01v8", "pfet_01v8"]})
+    path.write_text(json.dumps(man))
+    with pytest.raises(tables.Uncharacterised, match=r"another request \(differs in devices, format, l_um\)"):
         tables.load("tt", 27, tmp_path)
 
 
@@ -458,6 +537,41 @@ def test_off_grid_against_ngspice(real, device):
                 worst = (err, f"{q} at {p}")
     print(f"{device} largest error_pct = {100 * worst[0]:.3f} ({worst[1]})")
     assert abs(worst[0]) <= LIMIT_REL, f"{device}: {100 * worst[0]:.2f}% on {worst[1]}"
+
+
+def test_real_lvt_lookup_and_refusal(real):
+    dev = real.device("pfet_01v8_lvt")
+    got = dev.at(0.35, 0.6, 0.9, 0.0)
+    assert float(got["id_a"]) > 0 and float(got["gm_id"]) > 0
+    with pytest.raises(tables.Uncharacterised, match="L = 0.25 um is not characterised.*nearest characterised "
+                                                     "L = 0.35 um"):
+        dev.at(0.25, 0.6, 0.9, 0.0)
+
+
+def test_lvt_threshold_below_the_standard_pfet(real):
+    """A check of the model name: at L = 2 um, tt 27 C, VSD 0.9 V, VBS 0, |vth| of the lvt pfet is the lower."""
+    lvt = float(real.device("pfet_01v8_lvt").at(2.0, 0.6, 0.9, 0.0)["vth_v"])
+    std = float(real.device("pfet_01v8").at(2.0, 0.6, 0.9, 0.0)["vth_v"])
+    print(f"pfet_01v8_lvt_vth_v = {lvt:.4f}\npfet_01v8_vth_v = {std:.4f}")
+    assert 0.2 < lvt < std - 0.05
+
+
+def test_lvt_negative_vth_at_fs_125(tmp_path):
+    """At fs 125 C the kit's lvt pfet has vth below 0 (n-type sense) at L 0.35 um: the table keeps the sign, and
+    matches a direct operating point within 1 mV (the fs 125 C set is built by the sweep when absent)."""
+    from tensyn import sweep
+    sweep.ensure_set("fs", 125, REAL_ROOT, runs=RUNS / "sweep")
+    dev = tables.load("fs", 125, REAL_ROOT).device("pfet_01v8_lvt")
+    got = float(dev.at(0.35, 0.6, 0.9, 0.0)["vth_v"])
+    model = tables.MODEL_OF["pfet_01v8_lvt"]
+    deck = "\n".join(["pfet_01v8_lvt vth at fs 125 C", "* Include", *ngspice.header("fs", 125),
+                      "* Force", "vg g 0 -0.6", "vd d 0 -0.9", "vb b 0 0",
+                      "* DUT", f"x1 d g 0 b {model} l=0.35 w={tables.FINGER_W_UM:g} nf=1",
+                      "* Control", ".control", "op", f"let v = @m.x1.m{model}[vth]", 'echo "vth_v = $&v"',
+                      ".endc", ".end", ""])
+    sim = ngspice.run(deck, RUNS / "lvt_vth_fs125", ["vth_v"])["vth_v"]
+    print(f"table_vth_v = {got:.5f}\nngspice_vth_v = {sim:.5f}")
+    assert got < -0.05 and got == pytest.approx(sim, abs=1e-3)
 
 
 # --- the noise fit at a gm/ID (thermal factor g, flicker K and alpha) -----------------------------------------

@@ -27,7 +27,7 @@ from tensyn import design
 # ---- the kit generator's device geometry (sky130A.tcl ruleset), nm ----
 SD_HALF = 145            # S/D contact column centre to diffusion edge (contact 85 + diffusion surround 60)
 GATE_TO_SD = 145         # gate edge to S/D contact centre (gate_to_diffcont)
-GTP = {"nfet": 275, "pfet": 320}   # diffusion edge to poly contact centre (gate_to_polycont)
+GTP = {"nfet": 275, "pfet": 320, "pfet_lvt": 320}   # diffusion edge to poly contact centre (gate_to_polycont)
 POLY_HEAD = 165          # poly contact centre to poly head end
 NPC_OVER = 185           # poly contact centre to npc end
 GATE_EXT = 130           # poly past diffusion on the side without contacts
@@ -60,7 +60,12 @@ NWELL_OVER = 300         # n-well past the n+ ring tap
 RES_MARGIN = 600         # resistor keep-out (urpm) to the wall's tap edge (its psdm 0.38 um clear of the wall's)
 RES_VIA = 1500           # body end to the via on a resistor head
 
-MAX_TAIL_ROWS = 6
+RES_SPACE_CELLS = 850    # urpm to urpm between the two resistor cells (urpm.2: 0.84 um)
+RES_VIA_CLEAR = 600      # a line rising into the resistors' compartment: clear of its left wall
+JOG_PITCH = 700          # met3 runs of the channel (0.33 um via2 landings, 0.3 um spacing)
+JOG_FIRST = 700          # frame's outer edge to the first met3 run
+JOG_LAST = 700           # last met3 run to the reference ring's outer edge
+MET2_CLEAR = 480         # met2 lines of two nets in the channel: centre to centre at least
 
 
 class LayoutError(ValueError):
@@ -90,7 +95,8 @@ def half(v):
 # ---------------------------------------------------------------- device geometry
 
 def mos_kind(model):
-    return {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}[model]
+    return {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet",
+            "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt"}[model]
 
 
 def mos_geom(kind, nf, l, w):
@@ -137,6 +143,15 @@ def res_geom(l, w, n):
 
 # ---------------------------------------------------------------- the design, by role
 
+NFET, PFET, LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
+STAGE = ("pair_a", "pair_b", "load_diode", "load_out", "tail")
+MIRROR = ("bias_diode", "spare_a", "spare_b")
+REF_N = ("core_diode", "core_wide", "vgsr_follower", "vgsr_sense", "startup_core_a", "startup_core_b", "startup_vgsr")
+REF_P = ("core_pdiode", "core_pmirror", "core_out", "vgsr_pdiode", "vgsr_pmirror", "vgsr_out")
+REF_R = ("core_res", "vgsr_res")
+ROLES = STAGE + MIRROR + REF_N + REF_P + REF_R
+
+
 def _devices(rec):
     """The devices of the design by role, with the nets this floorplan relies on checked."""
     by = {}
@@ -145,36 +160,45 @@ def _devices(rec):
         if role in by:
             raise LayoutError(f"layout draws one device a role; {by[role]['name']} and {d['name']} are both {role!r}")
         by[role] = d
-    need = ("pair_a", "pair_b", "load_diode", "load_out", "tail", "bias_res", "bias_diode", "spare_a", "spare_b")
-    missing = [r for r in need if r not in by]
-    extra = [r for r in by if r not in need]
+    missing = [r for r in ROLES if r not in by]
+    extra = [r for r in by if r not in ROLES]
     if missing or extra:
-        raise LayoutError(f"layout draws roles {need}; missing {missing}, not drawn {extra}")
+        raise LayoutError(f"layout draws roles {ROLES}; missing {missing}, not drawn {extra}")
     a, b, m3, m4, m5 = by["pair_a"], by["pair_b"], by["load_diode"], by["load_out"], by["tail"]
-    m6, m7, m8, r1 = by["bias_diode"], by["spare_a"], by["spare_b"], by["bias_res"]
+    m6, m7, m8 = by["bias_diode"], by["spare_a"], by["spare_b"]
     gnd = a["pins"]["b"]
+    nb = m6["pins"]["d"]
+    vb = by["core_pdiode"]["pins"]["s"]
+    pin = lambda role, p: by[role]["pins"][p]
     rules = [
-        (a["model"] == b["model"] == "sky130_fd_pr__nfet_01v8", "pair devices are one nfet model"),
+        (a["model"] == b["model"] == NFET, "pair devices are one nfet model"),
         (a["l_um"] == b["l_um"] and a["nf"] == b["nf"], "pair devices have equal L and nf"),
         (int(a["nf"]) % 4 == 0, f"pair nf a multiple of 4 (4 units of nf/4), not {a['nf']}"),
         (a["pins"]["s"] == b["pins"]["s"] == m5["pins"]["d"], "pair sources meet the tail drain"),
-        (m3["model"] == m4["model"] == "sky130_fd_pr__pfet_01v8", "load devices are pfets"),
+        (m3["model"] == m4["model"] == PFET, "load devices are pfets"),
         (m3["pins"]["d"] == m3["pins"]["g"] == m4["pins"]["g"] == a["pins"]["d"], "M3 is the diode on M1's drain"),
         (m4["pins"]["d"] == b["pins"]["d"], "M4 drives M2's drain"),
         (m3["pins"]["s"] == m4["pins"]["s"] == m3["pins"]["b"] == m4["pins"]["b"], "load sources and n-well on one supply"),
         (m3["l_um"] == m4["l_um"], "load devices have equal L"),
-        (all(d["model"] == "sky130_fd_pr__nfet_01v8" for d in (m5, m6, m7, m8)), "tail and bias devices are nfets"),
-        (all(d["pins"]["b"] == gnd and d["pins"]["s"] == gnd for d in (m5, m6, m7, m8)), "sinks on the ground"),
-        (b["pins"]["b"] == gnd and r1["pins"]["b"] == gnd, "pair and resistor body on the ground"),
-        (m6["pins"]["d"] == m6["pins"]["g"] == m5["pins"]["g"] == m7["pins"]["g"] == m8["pins"]["g"]
-         == r1["pins"]["n"], "M6 is the diode that feeds the tail and spare gates, fed by R1"),
+        (b["pins"]["b"] == gnd, "pair body on the ground"),
+        (all(by[r]["model"] == NFET for r in ("tail",) + MIRROR + REF_N), "tail, mirror and reference nmos are nfets"),
+        (all(by[r]["pins"]["b"] == gnd for r in ("tail",) + MIRROR + REF_N + REF_R), "nmos bodies and resistor bodies on the ground"),
+        (all(by[r]["pins"]["s"] == gnd for r in ("tail",) + MIRROR), "tail and mirror sinks on the ground"),
+        (len({float(by[r]["l_um"]) for r in ("tail",) + MIRROR}) == 1, "tail, diode and spares share one L (unit fingers)"),
+        (m6["pins"]["g"] == nb and all(by[r]["pins"]["g"] == nb for r in ("tail", "spare_a", "spare_b")),
+         "the diode M6 feeds the tail and spare gates"),
+        (all(by[r]["model"] == LVT for r in REF_P), "reference pmos are lvt pfets"),
+        (all(by[r]["pins"]["s"] == by[r]["pins"]["b"] == vb for r in REF_P), "reference pmos sources and well on one supply"),
+        (pin("core_out", "d") == pin("vgsr_out", "d") == nb, "the reference outputs sum into the diode"),
+        (all(by[r]["pins"]["n"] == gnd for r in REF_R), "reference resistors return to the ground"),
     ]
     for ok, what in rules:
         if not ok:
             raise LayoutError(f"layout expects: {what}")
-    if nm(r1["l_um"]) - 160 < 350:
-        raise LayoutError(f"{r1['name']} l_um={r1['l_um']}: the kit generator draws a body of l - 0.16 um, under "
-                          f"the 0.35 um minimum of res_xhigh_po (Magic's P+ poly.1a); l_um >= 0.51 is drawable")
+    for r in REF_R:
+        if nm(by[r]["l_um"]) - 160 < 350:
+            raise LayoutError(f"{by[r]['name']} l_um={by[r]['l_um']}: the kit generator draws a body of l - 0.16 um, "
+                              f"under the 0.35 um minimum of res_xhigh_po (Magic's P+ poly.1a); l_um >= 0.51 is drawable")
     return by
 
 
@@ -308,7 +332,7 @@ def pair_block(by, fw, cell):
     tail = a["pins"]["s"]
     rows = [{"flip": False, "slots": [dm, ua, ub, ub, ua, dm], "tracks": [na, nb_, tail], "buses": [ga, gb]},
             {"flip": True, "slots": [dm, ub, ua, ua, ub, dm], "tracks": [nb_, na, tail], "buses": [gb, ga]}]
-    return mos_block("pair", rows, left=[ga, na], right=[gb, nb_, tail], exits=("top",))
+    return mos_block("pair", rows, left=[ga, na], right=[gb, nb_, tail], exits=("top", "bottom"))
 
 
 def load_block(by, fw, cell, arrangement):
@@ -344,80 +368,151 @@ def load_arrangements(by):
     return (["ABBA"] if even else []) + ["AB"] + (["ABBA/BAAB"] if four else []) + (["AB/BA"] if even else [])
 
 
-def tail_block(by, fw, cell, nrows):
-    m5 = by["tail"]
-    nf, l = int(m5["nf"]), nm(m5["l_um"])
-    d, g, s = m5["pins"]["d"], m5["pins"]["g"], m5["pins"]["s"]
-    split = [nf // nrows + (1 if i < nf % nrows else 0) for i in range(nrows)]
-    spec = [{"flip": i % 2 == 1, "slots": [_unit(f"{cell}_tail_nf{k}", "nfet", k, l, fw, s, d, g)],
-             "tracks": [d, s], "buses": [g]} for i, k in enumerate(split)]
-    blk = mos_block("tail", spec, left=[g, d], right=[], ties={s: "right"}, exits=("bottom",))
-    blk["rows"] = nrows
-    return blk
+def _mos_unit(cell, dev, fw, nf, net=None):
+    """A unit of nf fingers of dev (its own nets)."""
+    p = dev["pins"]
+    kind = mos_kind(dev["model"])
+    l = nm(dev["l_um"])
+    return _unit(f"{cell}_{kind}_nf{nf}_l{l}", kind, nf, l, fw, p["s"], p["d"], p["g"])
 
 
-def bias_block(by, fw, cell):
-    m6, m7, m8 = by["bias_diode"], by["spare_a"], by["spare_b"]
-    gnd, nb = m6["pins"]["s"], m6["pins"]["d"]
-    slots = [_unit(f"{cell}_bias_nf{int(d['nf'])}_l{nm(d['l_um'])}", "nfet", int(d["nf"]), nm(d["l_um"]), fw,
-                   gnd, d["pins"]["d"], nb) for d in (m7, m6, m8)]
-    tracks = [nb, m7["pins"]["d"], m8["pins"]["d"], gnd]
-    return mos_block("bias", [{"flip": False, "slots": slots, "tracks": tracks, "buses": [nb]}],
-                     left=[], right=[nb], ties={gnd: "left"})
+def _split(dev, fw, cell, size):
+    """dev as units of `size` fingers (the rest in one smaller unit)."""
+    n = int(dev["nf"])
+    out = []
+    while n > 0:
+        k = min(size, n)
+        out.append(_mos_unit(cell, dev, fw, k))
+        n -= k
+    return out
 
 
-def res_block(by, cell, orient):
-    """The resistor's compartment: the kit cell of n bodies ("h": turned to lie across, "v": upright),
-    joined in series by met1 bridges over their heads. The chain's n end is the head nearest the
-    compartment's top-left corner (facing the tail above and the bias sinks on the left); its p end is
-    the free head of the last body."""
-    r1 = by["bias_res"]
-    n, l, w = int(r1["segments"]), nm(r1["l_um"]), nm(r1["w_um"])
+def mirror_block(by, fw, cell):
+    """The tail M5, its diode M6 and the spare sinks M7, M8 as identical unit fingers in two rows, the diode
+    and the spares in the middle, the tail's fingers to both sides, a dummy at each row end."""
+    m5, m6, m7, m8 = by["tail"], by["bias_diode"], by["spare_a"], by["spare_b"]
+    l, gnd, nb, tail = nm(m5["l_um"]), m5["pins"]["s"], m6["pins"]["d"], m5["pins"]["d"]
+    unit = lambda dev: _unit(f"{cell}_mirror_unit", "nfet", 1, l, fw, gnd, dev["pins"]["d"], nb)
+    dm = _unit(f"{cell}_mirror_dummy", "nfet", 1, l, fw, gnd, gnd, gnd, dummy=True)
+    n5, n6 = int(m5["nf"]), int(m6["nf"])
+    rows = []
+    for n5r, n6r, spare, first in (((n5 + 1) // 2, (n6 + 1) // 2, m7, True), (n5 // 2, n6 // 2, m8, False)):
+        mid = [unit(m6)] * n6r
+        mid = ([unit(spare)] + mid) if first else (mid + [unit(spare)])
+        left = n5r // 2
+        slots = [dm] + [unit(m5)] * left + mid + [unit(m5)] * (n5r - left) + [dm]
+        rows.append({"flip": not first, "slots": slots, "tracks": [tail, nb, spare["pins"]["d"], gnd], "buses": [nb]})
+    return mos_block("mirror", rows, left=[], right=[tail, nb], ties={gnd: "left"}, exits=("top", "bottom"))
+
+
+def refn_block(by, fw, cell):
+    """The reference's nfets: the VGS/R pair, the core pair and the three start-up diodes, a row each."""
+    d = {r: by[r] for r in REF_N}
+    gnd = by["pair_a"]["pins"]["b"]
+    net = lambda r, p: d[r]["pins"][p]
+    p1, n1, rs = net("core_wide", "d"), net("core_diode", "d"), net("core_wide", "s")
+    pv, xv, yv = net("vgsr_follower", "d"), net("vgsr_follower", "g"), net("vgsr_follower", "s")
+    su = net("startup_core_a", "s")
+    rows = [
+        {"flip": False, "slots": [_mos_unit(cell, d["vgsr_follower"], fw, int(d["vgsr_follower"]["nf"])),
+                                  _mos_unit(cell, d["vgsr_sense"], fw, int(d["vgsr_sense"]["nf"]))],
+         "tracks": [pv, xv, yv, gnd], "buses": [xv, yv]},
+        {"flip": True, "slots": [_mos_unit(cell, d["core_diode"], fw, int(d["core_diode"]["nf"])),
+                                 _mos_unit(cell, d["core_wide"], fw, int(d["core_wide"]["nf"]))],
+         "tracks": [n1, p1, rs, gnd], "buses": [n1]},
+        {"flip": False, "slots": [_mos_unit(cell, d[r], fw, int(d[r]["nf"]))
+                                  for r in ("startup_core_a", "startup_core_b", "startup_vgsr")],
+         "tracks": [p1, su, n1, pv, xv], "buses": [p1, su, pv]},
+    ]
+    return mos_block("refn", rows, left=[xv, pv, n1, p1], right=[su, rs, yv], ties={gnd: "left"},
+                     exits=("top", "bottom"))
+
+
+def refp_block(by, fw, cell):
+    """The reference's lvt pfets in their n-well: the core mirror row and the VGS/R mirror row."""
+    d = {r: by[r] for r in REF_P}
+    vb = d["core_pdiode"]["pins"]["s"]
+    p1, n1, pv, xv = (d["core_pdiode"]["pins"]["d"], d["core_pmirror"]["pins"]["d"], d["vgsr_pdiode"]["pins"]["d"],
+                      d["vgsr_pmirror"]["pins"]["d"])
+    nb = d["core_out"]["pins"]["d"]
+
+    def abba(a, b, c):
+        ua, ub = _split(a, fw, cell, max(1, int(a["nf"]) // 2)), _split(b, fw, cell, max(1, int(b["nf"]) // 2))
+        uc = _split(c, fw, cell, int(c["nf"]))
+        if len(ua) == 2 and len(ub) == 2:
+            return [ub[0], ua[0]] + uc + [ua[1], ub[1]]
+        return ua + ub + uc
+    rows = [
+        {"flip": True, "slots": abba(d["core_pdiode"], d["core_pmirror"], d["core_out"]),
+         "tracks": [p1, n1, nb, vb], "buses": [p1]},
+        {"flip": False, "slots": abba(d["vgsr_pdiode"], d["vgsr_pmirror"], d["vgsr_out"]),
+         "tracks": [pv, xv, nb, vb], "buses": [pv]},
+    ]
+    return mos_block("refp", rows, left=[nb, xv], right=[p1, n1, pv], ties={vb: "both"}, exits=("top",))
+
+
+def _res_cell(dev, cell_name):
+    """The kit's res_xhigh_po cell of dev's segments turned to lie across (bodies along x), joined in series
+    by met1 bridges over the heads, in the cell's own frame (centre at 0, 0). The chain starts at the left
+    head of the top body (the p end) and ends at the free head of the bottom body (the n end)."""
+    n, l, w = int(dev["segments"]), nm(dev["l_um"]), nm(dev["w_um"])
     g = res_geom(l, w, n)
 
-    def tr(x, y):                                  # cell frame -> compartment frame before the shift
-        return (-y, x) if orient == "h" else (x, y)
-
+    def tr(x, y):                                  # cell frame -> across frame
+        return (-y, x)
     k = g["keep"]
     c = [tr(k[0], k[1]), tr(k[2], k[3])]
-    kx0, kx1 = sorted(p[0] for p in c)
-    ky0, ky1 = sorted(p[1] for p in c)
-    dx, dy = RES_MARGIN - kx0, RES_MARGIN - ky0
-    blk = {"name": "res", "w": kx1 - kx0 + 2 * RES_MARGIN, "h": ky1 - ky0 + 2 * RES_MARGIN, "units": [],
-           "tracks": [], "buses": [], "strips": [], "lines": [], "li_ties": [], "exits": ["top"],
-           "orient": orient}
-    blk["res_cell"] = {"cell": f"{cell}_res", "x": dx, "y": dy, "rot": 90 if orient == "h" else 0, "geo": g,
-                       "model": r1["model"], "n": n, "l": l, "w": w}
-    # bodies in chain order from the n end; the chain starts at each body's cell +y head, which is the
-    # compartment's left ("h", x = -y) or top ("v")
+    keep = (min(p[0] for p in c), min(p[1] for p in c), max(p[0] for p in c), max(p[1] for p in c))
     hw = g["head_half_w"]
     h0, h1 = g["head"]
-    order = list(range(n - 1, -1, -1)) if orient == "h" else list(range(n))   # top body / leftmost body first
-    bridges = []
-    # walk the chain: body i enters at e_in and leaves at -e_in; the next body enters at the same end
+    order = list(range(n - 1, -1, -1))             # top body first
     e_in = +1
-    terms = {}
-    xb0 = g["xs"][order[0]]
-    yv = e_in * (half(l) + RES_VIA)
-    terms["n"] = tr(xb0, yv)
+    first = tr(g["xs"][order[0]], e_in * (half(l) + RES_VIA))
+    bridges = []
     for i in range(n - 1):
         e_out = -e_in
         xa, xb = g["xs"][order[i]], g["xs"][order[i + 1]]
         lo, hi = sorted((xa, xb))
         ys = sorted((e_out * h0, e_out * h1))
-        bridges.append((lo - hw, ys[0], hi + hw, ys[1]))
+        p, q = tr(lo - hw, ys[0]), tr(hi + hw, ys[1])
+        bridges.append((min(p[0], q[0]), min(p[1], q[1]), max(p[0], q[0]), max(p[1], q[1])))
         e_in = e_out
     e_last = -e_in
-    terms["p"] = tr(g["xs"][order[-1]], e_last * (half(l) + RES_VIA))
-    blk["res_cell"]["bridges"] = []
-    for b in bridges:
-        p, q = tr(b[0], b[1]), tr(b[2], b[3])
-        blk["res_cell"]["bridges"].append((min(p[0], q[0]) + dx, min(p[1], q[1]) + dy,
-                                           max(p[0], q[0]) + dx, max(p[1], q[1]) + dy))
-    blk["res_cell"]["terms"] = {r1["pins"]["n"]: (terms["n"][0] + dx, terms["n"][1] + dy),
-                                r1["pins"]["p"]: (terms["p"][0] + dx, terms["p"][1] + dy)}
-    blk["res_cell"]["nb"] = r1["pins"]["n"]
-    return blk
+    last = tr(g["xs"][order[-1]], e_last * (half(l) + RES_VIA))
+    # the n end's head, whole: from the body end outwards (for the strap to the frame)
+    yb = g["xs"][order[-1]]
+    hx = sorted((-e_last * h0, -e_last * h1))
+    return {"cell": cell_name, "geo": g, "model": dev["model"], "n": n, "l": l, "w": w, "rot": 90, "keep": keep,
+            "bridges": bridges, "p_at": first, "n_at": last, "n_side": "left" if e_last > 0 else "right",
+            "n_head": (hx[0], yb - hw, hx[1], yb + hw), "p_net": dev["pins"]["p"],
+            "n_net": dev["pins"]["n"], "x": 0, "y": 0}
+
+
+def res_block(by, cell):
+    """Both reference resistors in one compartment, the VGS/R resistor above the core's, each lying across."""
+    cells = [_res_cell(by["vgsr_res"], f"{cell}_res_vgsr"), _res_cell(by["core_res"], f"{cell}_res_core")]
+    w = max(rc["keep"][2] - rc["keep"][0] for rc in cells) + 2 * RES_MARGIN
+    y = RES_MARGIN
+    for rc in reversed(cells):                     # bottom first
+        k = rc["keep"]
+        rc["dx"], rc["dy"] = RES_MARGIN - k[0] + snap((w - 2 * RES_MARGIN - (k[2] - k[0])) / 2), y - k[1]
+        y += k[3] - k[1] + RES_SPACE_CELLS
+    h = y - RES_SPACE_CELLS + RES_MARGIN
+    for rc in cells:
+        _move_res(rc, rc["dx"], rc["dy"])
+    return {"name": "res", "w": w, "h": h, "units": [], "tracks": [], "buses": [], "strips": [], "lines": [],
+            "li_ties": [], "exits": ["bottom"], "res_cells": cells}
+
+
+def _move_res(rc, dx, dy):
+    rc["x"] += dx
+    rc["y"] += dy
+    mv = lambda b: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
+    rc["bridges"] = [mv(b) for b in rc["bridges"]]
+    rc["keep"] = mv(rc["keep"])
+    rc["n_head"] = mv(rc["n_head"])
+    rc["p_at"] = (rc["p_at"][0] + dx, rc["p_at"][1] + dy)
+    rc["n_at"] = (rc["n_at"][0] + dx, rc["n_at"][1] + dy)
 
 
 # ---------------------------------------------------------------- arrangement
@@ -453,12 +548,8 @@ def _shift(blk, dx, dy):
     if "array" in blk:
         a = blk["array"]
         blk["array"] = (a[0] + dx, a[1] + dy, a[2] + dx, a[3] + dy)
-    if "res_cell" in blk:
-        rc = blk["res_cell"]
-        rc["x"] += dx
-        rc["y"] += dy
-        rc["bridges"] = [(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in rc["bridges"]]
-        rc["terms"] = {k: (v[0] + dx, v[1] + dy) for k, v in rc["terms"].items()}
+    for rc in blk.get("res_cells", []):
+        _move_res(rc, dx, dy)
 
 
 def _put(blk, box):
@@ -487,26 +578,62 @@ def _through_wall(net, start, line, wall_x):
     return {"net": net, "pts": pts, "vias": []}
 
 
-def arrange(rec, tail_rows, load_arr, res_orient):
-    """Every coordinate of one floorplan option."""
+def _channel(nets, y_top, pitch=JOG_PITCH, clear=MET2_CLEAR):
+    """Jog heights of nets crossing a channel below y_top: each net a met2 line down from (a, ya) to its jog,
+    a met3 run across to b, and a met2 line down to (b, yb). Levels go down from y_top by pitch; an order is
+    taken in which no net's upper met2 line passes within `clear` of another's lower line."""
+    import itertools
+    n = len(nets)
+    for order in itertools.permutations(range(n)):
+        y = {i: y_top - k * pitch for k, i in enumerate(order)}
+        ok = True
+        for i in range(n):
+            for j in range(n):
+                if i != j and abs(nets[i]["a"] - nets[j]["b"]) < clear and y[i] < y[j]:
+                    ok = False
+        if ok:
+            return [y[i] for i in range(n)]
+    raise LayoutError("the nets between the frame and the reference's n-well cannot be jogged without a short")
+
+
+def arrange(rec, load_arr):
+    """Every coordinate of one floorplan option.
+
+        [load n-well over the pair]
+        +-------------------------+------------------+
+        | pair                    | resistors        |   p+ tap frame (vss), every compartment ringed
+        +-------------+-----------+------------------+
+        | mirror      | reference nfets              |
+        +-------------+------------------------------+
+          channel (met3 jogs)
+        [reference lvt pfets in their n-well (vdd_bias)]
+    """
     cell = rec["cell"]["name"]
     fw = nm(rec["cell"]["finger_w_um"])
     by = _devices(rec)
     P = pair_block(by, fw, cell)
-    T = tail_block(by, fw, cell, tail_rows)
-    B = bias_block(by, fw, cell)
-    R = res_block(by, cell, res_orient)
     L = load_block(by, fw, cell, load_arr)
+    M = mirror_block(by, fw, cell)
+    N = refn_block(by, fw, cell)
+    Q = refp_block(by, fw, cell)
+    R = res_block(by, cell)
 
-    c0, c1 = max(P["w"], B["w"]), max(T["w"], R["w"])
-    hb, ht = max(B["h"], R["h"]), max(P["h"], T["h"])
-    xw = [0, TAP + c0, 2 * TAP + c0 + c1]          # left edges of the vertical walls
-    yw = [0, TAP + hb, 2 * TAP + hb + ht]          # bottom edges of the horizontal walls
-    fx1, fy1 = xw[2] + TAP, yw[2] + TAP
-    _put(B, (TAP, TAP, TAP + c0, TAP + hb))
-    _put(R, (xw[1] + TAP, TAP, xw[1] + TAP + c1, TAP + hb))
-    _put(P, (TAP, yw[1] + TAP, TAP + c0, yw[1] + TAP + ht))
-    _put(T, (xw[1] + TAP, yw[1] + TAP, xw[1] + TAP + c1, yw[1] + TAP + ht))
+    top_h = max(P["h"], R["h"])
+    bot_h = max(M["h"], N["h"])
+    inner_w = max(P["w"] + TAP + R["w"], M["w"] + TAP + N["w"])
+    fx1 = 2 * TAP + inner_w
+    yw = [0, TAP + bot_h, 2 * TAP + bot_h + top_h]
+    fy1 = yw[2] + TAP
+    xa = TAP + P["w"]                              # wall between pair and resistors
+    xb = TAP + M["w"]                              # wall between mirror and reference nfets
+    _put(P, (TAP, yw[1] + TAP, xa, yw[1] + TAP + top_h))
+    _put(R, (xa + TAP, yw[1] + TAP, fx1 - TAP, yw[1] + TAP + top_h))
+    _put(M, (TAP, TAP, xb, TAP + bot_h))
+    nbox = (xb + TAP, TAP, fx1 - TAP, TAP + bot_h)
+    N["box"] = nbox                                # the reference nfets sit to the right, under the resistors
+    _shift(N, nbox[2] - N["w"], snap((bot_h - N["h"]) / 2) + TAP)
+    walls = {"h": [(0, y, fx1, y + TAP) for y in yw],
+             "v": [(0, 0, TAP, fy1), (fx1 - TAP, 0, fx1, fy1), (xa, yw[1], xa + TAP, fy1), (xb, 0, xb + TAP, yw[1] + TAP)]}
 
     # the load's n+ ring sits above the frame, centred over the pair
     nw_y0 = fy1 + NWELL_GAP
@@ -518,10 +645,9 @@ def arrange(rec, tail_rows, load_arr, res_orient):
     ring = (lbox[0] - TAP, lbox[1] - TAP, lbox[2] + TAP, lbox[3] + TAP)
     nwell = (ring[0] - NWELL_OVER, ring[1] - NWELL_OVER, ring[2] + NWELL_OVER, ring[3] + NWELL_OVER)
 
-    walls = {"h": [(0, y, fx1, y + TAP) for y in yw], "v": [(x, 0, x + TAP, fy1) for x in xw]}
     jumpers = []     # met2 paths: list of points; vias at the ends that land on met1
+    jogs = []        # met2-met3-met2 paths through the channel
 
-    # wall ties of tracks (vss in tail and bias, supply in the load)
     def tie(blk, wall_left, wall_right):
         for t in blk["tracks"]:
             if not t["tie"]:
@@ -534,11 +660,13 @@ def arrange(rec, tail_rows, load_arr, res_orient):
                 t["wall_vias"].append(xc)
                 t["x0"] = min(t["x0"], xc - VIA_REACH)
                 t["x1"] = max(t["x1"], xc + VIA_REACH)
-    tie(T, xw[1], xw[2])
-    tie(B, xw[0], xw[1])
+    tie(M, 0, xb)
+    tie(N, xb, fx1 - TAP)
     tie(L, ring[0], ring[2] - TAP)
     for t in P["li_ties"]:
-        t["wall_x"] = snap((xw[0] if t["side"] == "left" else xw[1]) + TAP / 2)
+        t["wall_x"] = snap((0 if t["side"] == "left" else xa) + TAP / 2)
+    for t in M["li_ties"]:
+        t["wall_x"] = snap((0 if t["side"] == "left" else xb) + TAP / 2)
 
     # pair -> load: drains of the pair go up to the load's lines
     top_exit_p = P["box"][3] - EXIT_VIA
@@ -555,28 +683,68 @@ def arrange(rec, tail_rows, load_arr, res_orient):
     if spans[0][1] + WIRE + 140 > spans[1][0] and spans[1][1] + WIRE + 140 > spans[0][0]:
         raise LayoutError("pair-to-load jumpers overlap; the load is too far off the pair's centre")
 
-    # pair -> tail: the pair's first-row tail track runs on through the wall, along the wall to the height
-    # of a via already on the tail's line, and on to it
+    # pair -> mirror: the tail line leaves the pair downwards, runs along the wall between the rows and
+    # enters the mirror from the top
     tail_net = by["pair_a"]["pins"]["s"]
-    lp, lt = _line(P, tail_net, "right"), _line(T, tail_net, "left")
-    ty = [t for t in P["tracks"] if t["net"] == tail_net][0]["y"]
-    jumpers.append(_through_wall(tail_net, (lp["x"], ty), lt, snap(xw[1] + TAP / 2)))
+    lp, lm = _line(P, tail_net, "right"), _line(M, tail_net, "right")
+    bot_exit_p = P["box"][1] + EXIT_VIA
+    top_exit_m = M["box"][3] - EXIT_VIA
+    lp["vias"].append(bot_exit_p)
+    lm["vias"].append(top_exit_m)
+    jw = snap(yw[1] + TAP / 2)
+    jumpers.append({"net": tail_net, "pts": [(lp["x"], bot_exit_p), (lp["x"], jw), (lm["x"], jw),
+                                             (lm["x"], top_exit_m)], "vias": [0, 3]})
 
-    # tail gate (nb) -> resistor's nb head -> bias line
-    nb = by["bias_diode"]["pins"]["d"]
-    lt = _line(T, nb, "left")
-    bot_exit_t = T["box"][1] + EXIT_VIA
-    lt["vias"].append(bot_exit_t)
-    hx, hy = R["res_cell"]["terms"][nb]
-    jy = snap(yw[1] + TAP / 2)
-    jumpers.append({"net": nb, "pts": [(lt["x"], bot_exit_t), (lt["x"], jy), (hx, jy), (hx, hy)], "vias": [0, 3]})
-    jumpers.append(_through_wall(nb, (hx, hy), _line(B, nb, "right"), snap(xw[1] + TAP / 2)))
+    # reference nfets -> resistors: up through the wall to the height of the p head, across to it
+    top_exit_n = N["box"][3] - EXIT_VIA
+    for rc in R["res_cells"]:
+        ln = _line(N, rc["p_net"], "right")
+        if ln["x"] < R["box"][0] + RES_VIA_CLEAR:
+            raise LayoutError(f"line {rc['p_net']} at x {ln['x']} is not under the resistors' compartment")
+        ln["vias"].append(top_exit_n)
+        hx, hy = rc["p_at"]
+        jumpers.append({"net": rc["p_net"], "pts": [(ln["x"], top_exit_n), (ln["x"], hy), (hx, hy)],
+                        "vias": [0], "head_via": (hx, hy)})
+    # each resistor's n end strapped on met1 to the nearer side wall
+    straps = []
+    for rc in R["res_cells"]:
+        h = rc["n_head"]
+        wx = xa if rc["n_side"] == "left" else fx1 - TAP
+        straps.append((min(h[0], wx + TAP // 2), h[1], max(h[2], wx + TAP // 2), h[3]))
 
-    x0, y0 = -IMPLANT, -IMPLANT
-    x1, y1 = fx1 + IMPLANT, fy1 + IMPLANT
-    bnd = (min(x0, nwell[0]), y0, max(x1, nwell[2]), max(y1, nwell[3]))
+    # frame -> reference pfets: mirror's nb and the reference's loop nets leave the frame downwards
+    bot_exit = {}
+    starts = [(_line(M, by["bias_diode"]["pins"]["d"], "right"), M)]
+    for net in (by["core_wide"]["pins"]["d"], by["core_diode"]["pins"]["d"], by["vgsr_follower"]["pins"]["d"],
+                by["vgsr_follower"]["pins"]["g"]):
+        starts.append((_line(N, net, "left"), N))
+    qh = Q["h"]
+    n_nets = len(starts)
+    jog_top = -JOG_FIRST
+    ring_top = min(jog_top - (n_nets - 1) * JOG_PITCH - JOG_LAST, -(NWELL_GAP + NWELL_OVER))
+    xs = [ln["x"] for ln, _ in starts]
+    qx0 = snap((min(xs) + max(xs)) / 2 - Q["w"] / 2)
+    qbox = (qx0, ring_top - TAP - qh, qx0 + Q["w"], ring_top - TAP)
+    _put(Q, qbox)
+    qring = (qbox[0] - TAP, qbox[1] - TAP, qbox[2] + TAP, qbox[3] + TAP)
+    qwell = (qring[0] - NWELL_OVER, qring[1] - NWELL_OVER, qring[2] + NWELL_OVER, qring[3] + NWELL_OVER)
+    tie(Q, qring[0], qring[2] - TAP)
+    top_exit_q = Q["box"][3] - EXIT_VIA
+    nets = []
+    for ln, blk in starts:
+        ya = blk["box"][1] + EXIT_VIA
+        ln["vias"].append(ya)
+        lq = _line(Q, ln["net"])
+        lq["vias"].append(top_exit_q)
+        nets.append({"net": ln["net"], "a": ln["x"], "ya": ya, "b": lq["x"], "yb": top_exit_q})
+    for nt, y in zip(nets, _channel(nets, jog_top)):
+        jogs.append(dict(nt, y=y))
 
-    # port labels: (net, layer, x, y)
+    x0 = min(-IMPLANT, nwell[0], qwell[0])
+    x1 = max(fx1 + IMPLANT, nwell[2], qwell[2])
+    bnd = (x0, qwell[1], x1, max(fy1 + IMPLANT, nwell[3]))
+
+    # port labels: (net, layer, x, y); the loops' gate nets get a label too (for the bias bench's release)
     labels = []
     pa, pb = by["pair_a"], by["pair_b"]
     for g in (pa["pins"]["g"], pb["pins"]["g"]):
@@ -586,31 +754,37 @@ def arrange(rec, tail_rows, load_arr, res_orient):
     labels.append((pb["pins"]["d"], "met2", jv["pts"][1][0], snap((jv["pts"][0][1] + jv["pts"][1][1]) / 2)))
     labels.append((by["load_diode"]["pins"]["s"], "met1", snap((ring[0] + ring[2]) / 2), ring[3] - TAP // 2))
     labels.append((pa["pins"]["b"], "met1", snap(TAP / 2), snap(fy1 / 2)))
-    labels.append((by["bias_res"]["pins"]["p"], "met1") + R["res_cell"]["terms"][by["bias_res"]["pins"]["p"]])
+    labels.append((by["core_pdiode"]["pins"]["s"], "met1", snap((qring[0] + qring[2]) / 2), qring[1] + TAP // 2))
     for dev in (by["spare_a"], by["spare_b"]):
-        t = [t for t in B["tracks"] if t["net"] == dev["pins"]["d"]][0]
+        t = [t for t in M["tracks"] if t["net"] == dev["pins"]["d"]][0]
         labels.append((dev["pins"]["d"], "met2", t["vias"][0], t["y"]))
+    inner = []
+    for net in (by["core_diode"]["pins"]["d"], by["core_wide"]["pins"]["d"], by["vgsr_follower"]["pins"]["d"],
+                by["vgsr_follower"]["pins"]["g"]):
+        ln = _line(N, net, "left")
+        inner.append((net, "met1", ln["x"], sorted(ln["vias"])[len(ln["vias"]) // 2]))
+    for rc in R["res_cells"]:                      # the resistors' top nets, read by the bias bench
+        ln = _line(N, rc["p_net"], "right")
+        inner.append((rc["p_net"], "met1", ln["x"], sorted(ln["vias"])[len(ln["vias"]) // 2]))
 
-    return {"cell": cell, "blocks": {"pair": P, "tail": T, "bias": B, "res": R, "load": L},
-            "frame": walls, "frame_box": (0, 0, fx1, fy1), "nring": ring, "nwell": nwell,
-            "jumpers": jumpers, "labels": labels, "boundary": bnd,
-            "area_um2": (bnd[2] - bnd[0]) * (bnd[3] - bnd[1]) / 1e6,
-            "options": {"tail_rows": tail_rows, "load": load_arr, "res": res_orient},
+    return {"cell": cell, "blocks": {"pair": P, "mirror": M, "refn": N, "refp": Q, "res": R, "load": L},
+            "frame": walls, "frame_box": (0, 0, fx1, fy1), "nrings": [ring, qring], "nwells": [nwell, qwell],
+            "nring": ring, "nwell": nwell,
+            "jumpers": jumpers, "jogs": jogs, "straps": straps, "labels": labels, "inner_labels": inner,
+            "boundary": bnd, "area_um2": (bnd[2] - bnd[0]) * (bnd[3] - bnd[1]) / 1e6,
+            "options": {"load": load_arr},
             "ground": pa["pins"]["b"], "supply": by["load_diode"]["pins"]["s"]}
 
 
 def options(rec):
     by = _devices(rec)
-    nf = int(by["tail"]["nf"])
-    for r in range(1, min(nf, MAX_TAIL_ROWS) + 1):
-        for la in load_arrangements(by):
-            for ro in ("h", "v"):
-                yield r, la, ro
+    for la in load_arrangements(by):
+        yield (la,)
 
 
 def plan(rec, choice=None):
-    """The floorplan of least drawn area over the options (tail rows, load arrangement, resistor
-    orientation); ties go to the squarer outline, then to the first in order. `choice` forces one."""
+    """The floorplan of least drawn area over the options (load arrangement); ties go to the squarer
+    outline, then to the first in order. `choice` forces one."""
     design.check(rec)
     _devices(rec)                                  # a design this floorplan cannot draw fails here, once
     if choice is not None:
@@ -638,17 +812,19 @@ def area_um2(rec):
     return plan(rec)["area_um2"]
 
 
+GENCELL = {"nfet": NFET, "pfet": PFET, "pfet_lvt": LVT}
+
+
 def cells(p):
     """The device cells that Magic draws for a plan: name -> (gencell, parameters in um)."""
     out = {}
     for blk in p["blocks"].values():
         for u in blk["units"]:
-            gen = f"sky130_fd_pr__{u['kind']}_01v8"
+            gen = GENCELL[u["kind"]]
             par = {"w": u["w"] / 1000, "l": u["l"] / 1000, "nf": u["nf"]}
-            if u["cell"] in out and out[u["cell"]][1] != par:
+            if u["cell"] in out and out[u["cell"]] != (gen, par):
                 raise LayoutError(f"cell {u['cell']} drawn with two sizes")
             out[u["cell"]] = (gen, par)
-        if "res_cell" in blk:
-            rc = blk["res_cell"]
+        for rc in blk.get("res_cells", []):
             out[rc["cell"]] = (rc["model"], {"w": rc["w"] / 1000, "l": rc["l"] / 1000, "nx": rc["n"]})
     return out

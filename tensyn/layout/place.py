@@ -12,7 +12,7 @@ L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li
      "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
      "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "urpm": (79, 20), "polyres": (66, 13),
      "li1.label": (67, 5), "met1.label": (68, 5), "met1.pin": (68, 16), "met2.label": (69, 5),
-     "met2.pin": (69, 16), "prBoundary": (235, 4)}
+     "met2.pin": (69, 16), "prBoundary": (235, 4), "lvtn": (125, 44), "via2": (69, 44), "met3": (70, 20)}
 
 
 def layer(ly, name):
@@ -87,6 +87,7 @@ def place(ly, top, plan, cells):
     """Insert every unit and the resistor; draw each row's implant as one piece (so that units of a row
     never leave implant slivers between them)."""
     checked = {}
+    lvt_rows = []
     for blk in plan["blocks"].values():
         rows = {}
         for u in blk["units"]:
@@ -108,10 +109,18 @@ def place(ly, top, plan, cells):
             y1 = max(u["diff"][3] for u in us) + IMPLANT
             imp = "nsdm" if us[0]["kind"] == "nfet" else "psdm"
             top.shapes(layer(ly, imp)).insert(db.Box(x0, y0, x1, y1))
-        if "res_cell" in blk:
-            rc = blk["res_cell"]
+            if us[0]["kind"] == "pfet_lvt":
+                lvt_rows.append(db.Box(x0, y0, x1, y1))
+        for rc in blk.get("res_cells", []):
             c = cells[rc["cell"]]
             ctr = check_res(ly, c, rc)
             rot = db.Trans.R90 if rc["rot"] == 90 else db.Trans.R0
             moved = db.Trans(rot, 0, 0) * ctr
             top.insert(db.CellInstArray(c.cell_index(), db.Trans(rot, rc["x"] - moved.x, rc["y"] - moved.y)))
+    # one lvtn piece over each lvt row, reaching as far as the cells' own lvtn (no slivers between units)
+    lv = db.Region(top.begin_shapes_rec(layer(ly, "lvtn")))
+    for row in lvt_rows:
+        b = lv.interacting(db.Region(row)).bbox()
+        if b.empty():
+            raise LayoutError("the lvt cells hold no lvtn")
+        top.shapes(layer(ly, "lvtn")).insert(b)

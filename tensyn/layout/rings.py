@@ -79,12 +79,13 @@ def frame_walls(plan):
     return [tuple(w) for w in plan["frame"]["h"] + plan["frame"]["v"]]
 
 
-def nring_walls(plan):
-    x0, y0, x1, y1 = plan["nring"]
+def nring_walls(ring):
+    x0, y0, x1, y1 = ring
     return [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1), (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)]
 
 
 def draw(ly, top, plan):
     draw_walls(ly, top, frame_walls(plan), "psdm")
-    draw_walls(ly, top, nring_walls(plan), "nsdm")
-    _rect(top, ly, "nwell", plan["nwell"])
+    for ring, well in zip(plan["nrings"], plan["nwells"]):
+        draw_walls(ly, top, nring_walls(ring), "nsdm")
+        _rect(top, ly, "nwell", well)

@@ -82,12 +82,10 @@ def block(top, ly, blk):
         rect(top, ly, "li1", t["x"], t["y"] - LI_TIE // 2, t["wall_x"], t["y"] + LI_TIE // 2)
 
 
-def resistor(top, ly, rc, orient):
-    """Series bridges on met1 over the heads, and a via on the head that the nb net leaves from."""
+def resistor(top, ly, rc):
+    """Series bridges on met1 over the heads of a resistor lying across."""
     for b in rc["bridges"]:
         rect(top, ly, "met1", *b)
-    x, y = rc["terms"][rc["nb"]]
-    via1(top, ly, x, y, (2 * VIA_REACH, WIRE) if orient == "h" else (WIRE, 2 * VIA_REACH))
 
 
 def jumpers(top, ly, plan):
@@ -95,21 +93,58 @@ def jumpers(top, ly, plan):
         path(top, ly, "met2", j["pts"])
         for i in j["vias"]:
             x, y = j["pts"][i]
-            if (x, y) != plan["blocks"]["res"]["res_cell"]["terms"].get(j["net"]):
-                via1(top, ly, x, y)
+            via1(top, ly, x, y)
+        if "head_via" in j:                     # onto a resistor head lying across: a met1 patch along it
+            x, y = j["head_via"]
+            via1(top, ly, x, y, (2 * VIA_REACH, WIRE))
+
+
+VIA2_HALF = 100
+M2_AT_VIA2 = (280, 370)      # met2 around a via2: 0.04 um on all sides, 0.085 um along the wire
+M3_AT_VIA2 = 330             # met3 around a via2: 0.065 um on all sides
+M3_WIDTH = 300
+
+
+def via2(top, ly, x, y):
+    rect(top, ly, "via2", x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF)
+    w, h = M2_AT_VIA2
+    rect(top, ly, "met2", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    h3 = M3_AT_VIA2 // 2
+    rect(top, ly, "met3", x - h3, y - h3, x + h3, y + h3)
+
+
+def jogs(top, ly, plan):
+    """Each net through the channel: met2 down from its line's via, via2, met3 across, via2, met2 down."""
+    for j in plan["jogs"]:
+        a, b, y = j["a"], j["b"], j["y"]
+        path(top, ly, "met2", [(a, j["ya"]), (a, y)])
+        path(top, ly, "met2", [(b, y), (b, j["yb"])])
+        via1(top, ly, a, j["ya"])
+        via1(top, ly, b, j["yb"])
+        via2(top, ly, a, y)
+        via2(top, ly, b, y)
+        if a != b:
+            h3 = M3_AT_VIA2 // 2
+            rect(top, ly, "met3", min(a, b) - h3, y - M3_WIDTH // 2, max(a, b) + h3, y + M3_WIDTH // 2)
 
 
 def labels(top, ly, plan):
-    """Each port: text on the metal's label layer and a pin square on its pin layer, over the metal."""
+    """Each port: text on the metal's label layer and a pin square on its pin layer, over the metal. The
+    loops' gate nets: text only (named nets, not ports)."""
     for net, metal, x, y in plan["labels"]:
         rect(top, ly, f"{metal}.pin", x - 70, y - 70, x + 70, y + 70)
+        top.shapes(layer(ly, f"{metal}.label")).insert(db.Text(net, db.Trans(x, y)))
+    for net, metal, x, y in plan.get("inner_labels", []):
         top.shapes(layer(ly, f"{metal}.label")).insert(db.Text(net, db.Trans(x, y)))
 
 
 def route(ly, top, plan):
     for blk in plan["blocks"].values():
         block(top, ly, blk)
-    rc = plan["blocks"]["res"]["res_cell"]
-    resistor(top, ly, rc, plan["blocks"]["res"]["orient"])
+        for rc in blk.get("res_cells", []):
+            resistor(top, ly, rc)
+    for s in plan.get("straps", []):
+        rect(top, ly, "met1", *s)
     jumpers(top, ly, plan)
+    jogs(top, ly, plan)
     labels(top, ly, plan)

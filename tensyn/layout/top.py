@@ -52,8 +52,7 @@ def summary(plan):
     b = plan["boundary"]
     w, h = (b[2] - b[0]) / 1000, (b[3] - b[1]) / 1000
     o = plan["options"]
-    return (f"prBoundary {w:.3f} x {h:.3f} um = {w * h:.1f} um^2; tail in {o['tail_rows']} rows, "
-            f"load {o['load']}, resistor {'across' if o['res'] == 'h' else 'upright'}")
+    return f"prBoundary {w:.3f} x {h:.3f} um = {w * h:.1f} um^2; load {o['load']}"
 
 
 def main(design_toml, out_gds, layout_dir="build/layout"):
