@@ -21,8 +21,7 @@ ota5t bias: tail, spare and loop currents, after a supply ramp and after a relea
 .param tramp = 1u
 .param tend = 199u
 * the transient runs to 200 us (the .control line below); the currents are read at tend. A core released from
-* zero current at ss -40 C takes about 14 us (schematic) to 30 us (extracted) to reach its running current;
-* core_release_us prints the time the released core's v(rs) first crosses half its value at tend
+* zero current at ss -40 C took 14 us on the schematic and 23 us extracted to reach its running current
 
 * --- Force ---
 * the ramped copy
@@ -86,9 +85,6 @@ let w = abs(eb) >= abs(eb_r)
 let spare_b_error_pct = w*eb + (1 - w)*eb_r
 let w = abs(spare_a_error_pct) >= abs(spare_b_error_pct)
 let spare_error_pct = w*spare_a_error_pct + (1 - w)*spare_b_error_pct
-let half_rs = vrs_r/2
-meas tran t_rel when v(xrel.rs)=half_rs rise=1
-let core_release_us = t_rel*1e6
 let core_res_mv = vrs*1e3
 let core_res_release_mv = vrs_r*1e3
 let vgsr_res_mv = vyv*1e3
@@ -101,7 +97,6 @@ echo "tail_error_pct = $&tail_error_pct"
 echo "spare_a_error_pct = $&spare_a_error_pct"
 echo "spare_b_error_pct = $&spare_b_error_pct"
 echo "spare_error_pct = $&spare_error_pct"
-echo "core_release_us = $&core_release_us"
 echo "core_res_mv = $&core_res_mv"
 echo "core_res_mv = $&core_res_release_mv"
 echo "vgsr_res_mv = $&vgsr_res_mv"

@@ -20,10 +20,21 @@ def test_real_record_loads():
     rec = design.load(ROOT / "designs/ota5t/design.toml")
     names = [e["name"] for e in design.elements(rec)]
     assert names[:5] == ["M1", "M2", "M3", "M4", "M5"]
-    r1 = design.by_role(rec, "bias_res")
-    segs = [e for e in design.elements(rec) if e["device"] == "R1"]
-    assert len(segs) == r1["segments"]
-    assert segs[0]["pins"]["p"] == "vdd_bias" and segs[-1]["pins"]["n"] == "nb"
+    r2 = design.by_role(rec, "vgsr_res")
+    segs = [e for e in design.elements(rec) if e["device"] == r2["name"]]
+    assert len(segs) == r2["segments"]
+    assert segs[0]["pins"]["p"] == "yv" and segs[-1]["pins"]["n"] == "vss"
+
+
+def test_lvt_pfet_under_its_shortest_bin_fails(tmp_path):
+    text = (ROOT / "designs/ota5t/design.toml").read_text()
+    i = text.index('model = "sky130_fd_pr__pfet_01v8_lvt"')
+    j = text.index("l_um = ", i)
+    k = text.index("\n", j)
+    bad = text[:j] + "l_um = 0.25" + text[k:]
+    with pytest.raises(design.DesignError, match="binned from L 0.35"):
+        design.load(write(tmp_path, bad))
+    design.load(write(tmp_path, text[:j] + "l_um = 0.35" + text[k:]))
 
 
 @pytest.mark.parametrize("old,new,says", [

@@ -132,11 +132,12 @@ def _without_walls(gds, walls, out):
 
 
 def test_outer_frame_is_not_the_pairs_ring(tmp_path):
-    """With the frame's inner walls gone (the horizontal one under the pair, the vertical one between pair and
-    tail), the pair shares the frame's one hole with the tail, bias and resistor: that hole is no guard ring."""
+    """With the pair's inner walls gone (the horizontal one under the pair, the vertical one between the pair and
+    the resistors), the pair shares the frame's hole with the mirror and the resistors: that hole is no guard
+    ring."""
     gds = tmp_path / "ota5t.gds"
     plan = top.build(DESIGN, gds, layout_dir=tmp_path / "layout")
-    inner = [plan["frame"]["h"][1], plan["frame"]["v"][1]]
+    inner = [plan["frame"]["h"][1], plan["frame"]["v"][2]]
     code, out = run(_without_walls(gds, inner, tmp_path / "no_inner.gds"))
     assert code == 1 and "guard ring open" in out and "other devices" in out
 

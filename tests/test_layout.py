@@ -14,6 +14,9 @@ from tensyn.layout.floorplan import LayoutError
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "ota5t" / "design.toml"
 PORTS = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
+INNER = ["n1", "p1", "pv", "xv", "rs", "yv"]      # the loops' gate nets and the resistors' tops: named, not ports
+BLOCK = {"pair_a": "pair", "pair_b": "pair", "load_diode": "load", "load_out": "load", "tail": "mirror",
+         "bias_diode": "mirror", "spare_a": "mirror", "spare_b": "mirror"}
 
 
 def variant(tmp_path, changes):
@@ -74,38 +77,61 @@ def test_build_ota5t(tmp_path):
     assert bnd == [db.Box(*plan["boundary"])]
     assert bnd[0].contains(t.bbox().p1) and bnd[0].contains(t.bbox().p2)
     assert plan["area_um2"] <= 3000
-    assert sorted(_labels(ly, t)) == sorted(PORTS)
-    # A B B A over B A A B: 8 units and 4 dummies of the pair
+    labels = _labels(ly, t)
+    assert sorted(labels) == sorted(PORTS + INNER)
+    pin_of = {(68, 5): (68, 16), (69, 5): (69, 16)}
+    for s in [s for ld in pin_of for s in t.shapes(ly.find_layer(*ld)).each() if s.is_text()]:
+        name, at = s.text.string, s.text.trans.disp
+        ld = labels[name]
+        pins = db.Region(t.shapes(ly.find_layer(*pin_of[ld])))
+        # a port has a pin shape under its text; an inner net has its text only
+        assert pins.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))).is_empty() == \
+            (name in INNER), name
+    # A B B A over B A A B: 8 units and 4 dummies of the pair; the mirror's unit fingers with a dummy at
+    # each row end; the lvt rows under lvtn
     counts = {}
     for inst in t.each_inst():
         counts[inst.cell.name] = counts.get(inst.cell.name, 0) + 1
     assert counts["ota5t_pair_unit"] == 8 and counts["ota5t_pair_dummy"] == 4
+    rec = design.load(DESIGN)
+    n_mirror = sum(int(d["nf"]) for d in rec["device"] if BLOCK.get(d["role"]) == "mirror")
+    assert counts["ota5t_mirror_unit"] == n_mirror and counts["ota5t_mirror_dummy"] == 4
+    lvtn = db.Region(t.begin_shapes_rec(ly.find_layer(125, 44)))
+    lvt_gates = db.Region()
+    for inst in t.each_inst():
+        if "pfet_lvt" in inst.cell.name:
+            c = inst.cell
+            gate = db.Region(c.begin_shapes_rec(ly.find_layer(65, 20))) & db.Region(c.begin_shapes_rec(ly.find_layer(66, 20)))
+            lvt_gates += gate.transformed(inst.trans)
+    assert not lvt_gates.is_empty() and (lvt_gates - lvtn).is_empty()
     assert guard_check.check(gds)[0]
 
 
 def test_build_is_parametric(tmp_path):
-    """Pair nf 16 at L 0.5, load nf 8 at L 2, tail nf 12 at L 4, 10 resistor segments of 8.5 um."""
+    """Pair nf 16 at L 0.5, load nf 8 at L 2, tail nf 12, spare A nf 2, the VGS/R resistor in 10 segments of
+    8.5 um: every device's fingers drawn in its compartment."""
     rec_path = variant(tmp_path, {"M1": {"nf": 16, "l_um": 0.5}, "M2": {"nf": 16, "l_um": 0.5},
                                   "M3": {"nf": 8, "l_um": 2.0}, "M4": {"nf": 8, "l_um": 2.0},
-                                  "M5": {"nf": 12, "l_um": 4.0}, "R1": {"segments": 10, "l_um": 8.5}})
+                                  "M5": {"nf": 12}, "M7": {"nf": 2}, "R2": {"segments": 10, "l_um": 8.5}})
     gds = tmp_path / "ota5t.gds"
     plan = top.build(rec_path, gds, layout_dir=tmp_path / "layout")
     rec = design.load(rec_path)
-    fingers = {}
+    fingers, want = {}, {}
     for blk in plan["blocks"].values():
         for u in blk["units"]:
             if not u["dummy"]:
                 fingers[(blk["name"], u["d"])] = fingers.get((blk["name"], u["d"]), 0) + u["nf"]
     for d in rec["device"]:
         if "nf" in d:
-            blk = {"pair_a": "pair", "pair_b": "pair", "load_diode": "load", "load_out": "load",
-                   "tail": "tail"}.get(d["role"], "bias")
-            assert fingers[(blk, d["pins"]["d"])] == d["nf"], d["name"]
+            blk = BLOCK.get(d["role"], "refp" if "pfet" in d["model"] else "refn")
+            want[(blk, d["pins"]["d"])] = want.get((blk, d["pins"]["d"]), 0) + d["nf"]
+    assert fingers == want
     ly = db.Layout()
     ly.read(str(gds))
     bodies = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(66, 13)))
-    assert bodies.count() == 10 and {b.bbox().height() if plan["options"]["res"] == "v" else b.bbox().width()
-                                     for b in bodies.each()} == {8500}
+    r1 = design.by_role(rec, "core_res")
+    lengths = sorted(b.bbox().width() for b in bodies.each())      # the bodies lie across
+    assert lengths == sorted([8500] * 10 + [round(r1["l_um"] * 1000)] * r1["segments"])
     assert guard_check.check(gds)[0]
 
 
@@ -118,7 +144,7 @@ def test_refuses_a_pair_not_in_fours(tmp_path):
 def test_refuses_a_resistor_the_generator_draws_too_short(tmp_path):
     # the record is edited after loading, so that plan() itself must refuse it (through design.check or its own)
     rec = design.load(variant(tmp_path, {"R1": {"l_um": 0.51}}))
-    design.by_role(rec, "bias_res")["l_um"] = 0.5
+    design.by_role(rec, "core_res")["l_um"] = 0.5
     with pytest.raises((LayoutError, design.DesignError), match="0.51"):
         floorplan.plan(rec)
     floorplan.plan(design.load(variant(tmp_path, {"R1": {"l_um": 0.51}})))

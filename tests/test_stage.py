@@ -47,18 +47,24 @@ def sim_tt27():
     return got
 
 
+UGB_TOL = 0.04
+
+
 def test_predicted_against_the_schematic_at_tt27(sim_tt27):
     """The committed record's [predicted] figures (tt 27 C, the fixture's point) against the schematic in the
-    sign-off benches: Ad within 5%, UGB within 8%, noise within 5%, power within 3% (a factor of 2, a dropped
-    mirror pole (eq. 6.1 alone read 24% high on the hand-sized stage) or a dropped load factor would not pass)."""
+    sign-off benches: Ad within 5%, UGB within 4%, noise within 5%, power within 3% (a factor of 2, a dropped
+    mirror pole or a dropped load factor would not pass: eq. 6.1 alone read 24% high on the hand-sized stage,
+    and reads 6.5% high on this one, whose load is at L 0.75 um; the last line holds the UGB tolerance under
+    what eq. 6.1 alone reads)."""
     pred = tomllib.loads(RECORD.read_text())["predicted"]
     print(f"ad {pred['ad']} / {sim_tt27['ad']}, ugb_mhz {pred['ugb_mhz']} / {sim_tt27['ugb_mhz']}, noise_nv "
           f"{pred['noise_nv']} / {sim_tt27['vin_10mhz_nv']}, power_uw {pred['power_uw']} / {sim_tt27['total_uw']}")
     assert pred["ad"] == pytest.approx(sim_tt27["ad"], rel=0.05)
-    assert pred["ugb_mhz"] == pytest.approx(sim_tt27["ugb_mhz"], rel=0.08)
+    assert pred["ugb_mhz"] == pytest.approx(sim_tt27["ugb_mhz"], rel=UGB_TOL)
     assert pred["noise_nv"] == pytest.approx(sim_tt27["vin_10mhz_nv"], rel=0.05)
     assert pred["power_uw"] == pytest.approx(sim_tt27["total_uw"], rel=0.03)
-    assert pred["ugb_eq_6_1_mhz"] > 1.1 * sim_tt27["ugb_mhz"], "eq. 6.1 alone no longer reads high: recheck"
+    assert pred["ugb_eq_6_1_mhz"] > (1 + UGB_TOL) * sim_tt27["ugb_mhz"], \
+        "eq. 6.1 alone would pass the UGB tolerance: a dropped mirror pole would not be caught; recheck"
 
 
 # ---------------------------------------------------------------- refusals with their numbers

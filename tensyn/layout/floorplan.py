@@ -398,7 +398,8 @@ def mirror_block(by, fw, cell):
     rows = []
     for n5r, n6r, spare, first in (((n5 + 1) // 2, (n6 + 1) // 2, m7, True), (n5 // 2, n6 // 2, m8, False)):
         mid = [unit(m6)] * n6r
-        mid = ([unit(spare)] + mid) if first else (mid + [unit(spare)])
+        sp = [unit(spare)] * int(spare["nf"])
+        mid = (sp + mid) if first else (mid + sp)
         left = n5r // 2
         slots = [dm] + [unit(m5)] * left + mid + [unit(m5)] * (n5r - left) + [dm]
         rows.append({"flip": not first, "slots": slots, "tracks": [tail, nb, spare["pins"]["d"], gnd], "buses": [nb]})
