@@ -18,12 +18,9 @@ The prediction at one table set (`predict`), every current solved on its own VDS
   - sum: M13 and M18 at VSD = VDD - V(nb) into M6, V(nb) = VGS6 at the sum; tail and spares at VGS = V(nb)
     and their own VDS.
 Each loop is bracketed on log current and narrowed a fixed number of times (no time limit); every lookup
-refuses what the tables do not hold, and the refusal propagates. One exception, named in the result: M14's
-source sits at V(yv), which reaches 0.65 V at -40 C past the tables' VSB axis (0 to 0.6 V); there VGS14 is
-taken at the axis end plus the body-effect step gmb/gm (read at the axis end) times the VSB past it, at most
-VSB_STEP_MAX_V (`m14_vsb_past_axis`, 0 where the tables hold the point). VGS14 moves only V(xv), so M15's VDS
-and M17's VSD; the same step taken from 0.45 to 0.6 V, where the tables hold both ends, lands within 1 mV of
-the table's VGS (tt 27 and -40 C, ss -40 C).
+refuses what the tables do not hold, and the refusal propagates. M14's source sits at V(yv), which reaches
+0.65 V at -40 C; the tables' VSB axis runs to 0.75 V for it, and VSB_STEP_MAX_V = 0 leaves no step past the
+axis (`m14_vsb_past_axis` stays 0; a VSB past 0.75 V is refused).
 The resistor: the set's rsh and rhead (flat in temperature, as ngspice simulates the kit's model), or that
 times the card's body factor card_factor(T) (`card=True`, as silicon follows the card).
 
@@ -52,7 +49,7 @@ CORE_SHARE = 0.07            # the core's output over the sum, at tt 27 C flat
 SEG_MIN_UM = 0.51            # the drawable resistor segment (tensyn/design.py)
 SEG_MAX_UM = 9.0             # the longest segment drawn (tensyn/stage.py RES_SEGMENT_MAX_UM)
 SEG_GRID_UM = 0.01
-VSB_STEP_MAX_V = 0.1         # M14's body-effect step past the tables' VSB axis, at most
+VSB_STEP_MAX_V = 0.0         # M14's body-effect step past the tables' VSB axis: none (the axis reaches 0.75 V)
 NARROW_STEPS = 7             # bracket narrowings (each to 1/(NARROW_POINTS - 1) of the bracket)
 NARROW_POINTS = 17
 BRACKET_SPAN = 20.0          # a loop is bracketed from its top / BRACKET_SPAN (above the lvt diodes' 125 C leakage)

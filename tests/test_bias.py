@@ -244,25 +244,23 @@ def test_segments_limits():
             bias.segments(bad)
 
 
-def test_follower_step_limit(tt27):
+def test_follower_reads_the_table_to_the_axis_end_and_refuses_past_it(tt27):
+    """No step past the VSB axis: M14 at the axis end (0.75 V) is read from the table, 1 uV past it refused."""
     n = tt27.device("nfet_01v8")
     top = float(n.vsb_v[-1])
+    assert top == pytest.approx(0.75)
     at_top, past0 = bias.follower_vgs(n, 2.0, 0.5e-6, 0.4, top)
     assert float(past0) == 0.0
-    v, past = bias.follower_vgs(n, 2.0, 0.5e-6, 0.4, top + bias.VSB_STEP_MAX_V)
-    assert float(past) == pytest.approx(bias.VSB_STEP_MAX_V)
-    assert 0.005 < float(v - at_top) < 0.05               # the body effect raises VGS, by gmb/gm x 0.1 V
+    assert float(at_top) == pytest.approx(float(n.vgs_for_id(2.0, 0.5e-6, 0.4, top)), abs=1e-9)
     with pytest.raises(tables.Uncharacterised, match="past the swept"):
-        bias.follower_vgs(n, 2.0, 0.5e-6, 0.4, top + bias.VSB_STEP_MAX_V + 1e-6)
+        bias.follower_vgs(n, 2.0, 0.5e-6, 0.4, top + 1e-6)
 
 
-def test_follower_step_against_the_tables(tt27):
-    """The step from 0.45 to 0.6 V, where the tables hold both ends, lands within 2 mV of the table."""
-    n = tt27.device("nfet_01v8")
-    v45 = float(n.vgs_for_id(2.0, 0.5e-6, 0.4, 0.45))
-    q = n.at(2.0, v45, 0.4, 0.45)
-    stepped = v45 + float(q["gmb_s"] / q["gm_s"]) * 0.15
-    assert stepped == pytest.approx(float(n.vgs_for_id(2.0, 0.5e-6, 0.4, 0.6)), abs=0.002)
+def test_follower_sources_stay_on_the_axis():
+    """At every point of the hand reference, flat and card, M14's VSB lies on the tables' axis."""
+    for card in (False, True):
+        for r in bias.points(bias.HAND, card):
+            assert r["m14_vsb_past_axis"] == 0.0 and r["v_yv"] <= 0.75
 
 
 def test_narrow_refuses_no_sign_change():

@@ -256,14 +256,14 @@ def test_resistor_and_noise_getters(syn):
 @pytest.mark.parametrize("vgs,vds,vsb,axis,near", [
     (-1e-6, 0.9, 0.1, "VGS", "0 V"), (1.8 + 1e-6, 0.9, 0.1, "VGS", "1.8 V"),
     (0.5, 0.05 - 1e-6, 0.1, "VDS", "0.05 V"), (0.5, 1.8 + 1e-6, 0.1, "VDS", "1.8 V"),
-    (0.5, 0.9, -1e-6, "VSB", "0 V"), (0.5, 0.9, 0.6 + 1e-6, "VSB", "0.6 V"),
+    (0.5, 0.9, -1e-6, "VSB", "0 V"), (0.5, 0.9, 0.75 + 1e-6, "VSB", "0.75 V"),
 ])
 def test_just_past_each_axis_end(syn, vgs, vds, vsb, axis, near):
     dev = syn.device("nfet_01v8")
     with pytest.raises(tables.Uncharacterised, match=f"{axis} = .* past the swept {axis} axis.*nearest "
                                                      f"characterised {axis} = {near}"):
         dev.at(1.0, vgs, vds, vsb)
-    dev.at(1.0, min(max(vgs, 0), 1.8), min(max(vds, 0.05), 1.8), min(max(vsb, 0), 0.6))    # the end itself is kept
+    dev.at(1.0, min(max(vgs, 0), 1.8), min(max(vds, 0.05), 1.8), min(max(vsb, 0), 0.75))   # the end itself is kept
 
 
 def test_pfet_refuses_signed_voltages(syn):

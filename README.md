@@ -6,15 +6,19 @@ draws its layout, and proves it by simulation before and after extraction. The m
 the Optimal Synthesis of Input Stage Differential Amplifier", chapter 6, section 6.2, with gm/ID tables swept
 from the kit's models in ngspice in place of the thesis's square-law models.
 
-State: steps 1 to 3 of the plan. `tensyn size SPEC.toml` sizes the stage from a
+State: steps 1 to 4 of the plan. `tensyn size SPEC.toml` sizes the stage from a
 specification (`docs/sizing.md`): the constant-power line, point A for gain, right for UGB, right for noise by
 the positive root of eq. 6.9, every grid L before a refusal; `--least-power`; `--corners all` holds each row
 where the limits file judges it. `tensyn bound SPEC.toml` prints the loaded Ad*UGB bound of section 6.5.
 `tensyn verify FILE.csv` sizes a file of specifications, simulates each sized stage in the sign-off's fixture
 and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`docs/grid40.md`).
-The block `ota5t` is sized by the tool (`designs/ota5t/README.md`), still with a resistor-fed stand-in for the
-beta-multiplier reference; its views come from `tensyn views`, its layout from `tensyn layout`. `tensyn tables`
-sweeps the gm/ID tables per corner and temperature (`docs/tables.md`). What is not built or not met yet is
+`tensyn bias SPEC.toml` sizes the stage's reference (a beta-multiplier core and a self-biased VGS/R branch
+summed into one diode, each loop with its own start-up path) and predicts the tail and spare currents at the
+15 points from the tables, with the resistor flat as ngspice simulates it and with the card's temperature
+coefficient. The block `ota5t` is sized by the tool with that reference (`designs/ota5t/README.md`); its views
+come from `tensyn views`, its layout from `tensyn layout`. `tensyn tables` sweeps the gm/ID tables per corner
+and temperature (`docs/tables.md`): nfet_01v8, pfet_01v8, pfet_01v8_lvt and res_xhigh_po with its card
+coefficients. What is not built or not met yet is
 listed, a row each, in `signoff/pending`.
 
 ## On a fresh machine
@@ -23,8 +27,10 @@ listed, a row each, in `signoff/pending`.
                  # against simulated (extracted) Ad, UGB, noise, power and area at tt 27 C
     make test    # all 15 table sets, the sizing, the unit tests, the grid of 40, then the sign-off run of ota5t
 
-`make tables-all` builds all 15 table sets (about 5 minutes on 2 cores); `make size` writes
-`build/size/design.toml` and `make commit-design` copies it to `designs/ota5t/design.toml`.
+`make tables-all` builds all 15 table sets (166 s with 4 jobs on this 8-core machine; not timed on 2 cores);
+`make size` writes `build/size/design.toml` (about 3 minutes: the reference is sized over 30 points, then the
+stage over 15) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make bias` prints the
+reference's 15-point table.
 
 `make setup` installs the Python package with its pinned dependencies; `bash .ci/run` does the whole CI job
 (installs, `make test`, prints the pending list, checks that the build left `designs/` and `benches/` as
@@ -39,17 +45,16 @@ The sign-off is the machine's `signoff` command (`signoff run signoff/ota5t.toml
 deck and Magic, LVS with netgen, extraction, and every row of the binding table re-simulated on the extracted
 netlist at every corner and temperature it names. Only its last line `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`. ota5t (sized by `tensyn size`,
-with the resistor-fed stand-in bias) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -v` at 2026-12-25
-(10 of 10 spec rows, 12 of 12 faults caught); the items of the specification not built yet stay in
+with its reference) reads SIGNOFF_LINE; the items of the specification not built yet stay in
 `signoff/pending`.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode, the stand-in bias, the design record), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `verify.py` (the grid: sizing, simulation, refusals confirmed), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
+| `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode, the reference's tail at each point, the design record), `bias.py` (the reference: prediction from the tables and sizing), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `verify.py` (the grid: sizing, simulation, refusals confirmed), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
 | `designs/ota5t/` | `spec.toml` (targets, margins and bench intent), generated `design.toml` (`tensyn size`), `ota5t.sch`, `ota5t.sym`, `ota5t.spice` |
-| `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias`, `offset`; the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
+| `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias` (a ramped copy and a copy released from zero current), `offset`, `startup`; the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
 | `signoff/` | `ota5t.toml` (cells, benches, goal, rebuilt views, faults), the locked `ota5t.limits.toml`, `pending` |
 | `tests/` | pytest; `cases/` decks and inputs written here, `faults/` deliberate test bugs |
 | `docs/` | the review table, the sizing and its benchmark, what the tables hold, plots of the tables and of the sizing, a picture of the layout |

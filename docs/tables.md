@@ -6,14 +6,14 @@ nothing else; the lookup (`tensyn/tables.py`) refuses any query outside them (de
 
 | what | swept |
 |---|---|
-| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`: one finger, W = 2 um, nf = 1, no junction area (junctions come from the model card, `tensyn/junction.py`) |
-| L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um (only these are drawn) |
+| devices | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__pfet_01v8_lvt` (the reference's mirrors): one finger, W = 2 um, nf = 1, no junction area (junctions come from the model card, `tensyn/junction.py`) |
+| L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um (only these are drawn); the lvt pfet from 0.35 um, where the kit's bins start |
 | VGS | 0 to 1.8 V by 10 mV (181) |
 | VDS | 0.05 to 1.8 V by 50 mV (36) |
-| VSB | 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6 V |
-| stored per point | ID, gm, gds, gmb, cgg, cgs, cgd (with overlaps, positive), vth, vdsat; float32 rounded to 14 mantissa bits (3e-5 relative); the pfet as magnitudes |
+| VSB | 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75 V (0.75: the reference's follower M14 sits at up to 0.65 V) |
+| stored per point | ID, gm, gds, gmb, cgg, cgs, cgd (with overlaps, positive), vth (signed), vdsat; float32 rounded to 14 mantissa bits (3e-5 relative); the pfets as magnitudes |
 | noise | 7 gate voltages per L (vth + -0.15 ... +0.5 V), VDS = 0.9 V, VSB = 0, at 10 Hz, 1 kHz, 100 kHz, 10 MHz; fit S_id = (8/3) k T g gm + K/f^alpha |
-| `res_xhigh_po` | widths 0.35, 0.69, 1.41 um, lengths 2, 6, 18 um; body ohms per square and head ohms per end |
+| `res_xhigh_po` | widths 0.35, 0.69, 1.41 um, lengths 2, 6, 18 um; body ohms per square and head ohms per end; the card's body tc1, tc2 and tnom read from the hashed model file (`card_factor(T)`) |
 | manifest | the request (axes, corner, temperature, finger) and the facts (library path, sha256 over its 119 files, ngspice version, noise sub-grid); a set whose manifest differs is rebuilt |
 
 Runs: one ngspice process per (corner, temperature, device) loads the kit once and loops L (`alterparam`,
@@ -21,6 +21,10 @@ Runs: one ngspice process per (corner, temperature, device) loads the kit once a
 each, a folder each under `build/runs/tables/`; raw files are deleted once read.
 
 ## Figures
+
+The three-device sets with the card's coefficients and the VSB axis to 0.75 V: `python -m tensyn.sweep --all
+--jobs 6`, 2026-12-25, 15 sets in 115 s; `du -sh build/tables` 405 MB (27 MB a set). The rows below are of the
+earlier two-device sets and were not run again.
 
 From `tensyn tables --corner tt --temp 27 --force` and `tensyn tables --all --jobs 2 --force` (and `--jobs 4`),
 2026-12-25, on this 8-core machine shared with other runs:
@@ -46,8 +50,11 @@ The plot (`make plots`, `python -m tensyn.plots`) is at VDS = 0.9 V, VSB = 0.
   `res_xhigh_po` as an expression of its own voltage (the voltage coefficient), and ngspice then drops the
   card's tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K^2: the body reads 2581.6 ohm per square (0.35 um) at -40, 27
   and 125 C alike; only the heads move. The sets record what ngspice simulates, which is also what sign-off
-  judges. With the card's coefficient put back by hand the stand-in bias of ota5t leaves the +/-25% tail row
-  at 125 C (+33%; `tests/test_res_tc.py`, an expected failure listed as `tensyn:res_xhigh_po_tc`).
+  judges, and carry the card's coefficients beside it, so `tensyn bias` predicts both; ota5t's reference
+  meets the tail row both ways (`designs/ota5t/README.md`).
+- The lvt pfet reports a negative vth (in ngspice's n-type sense) at ff and fs 125 C at L 0.35 and 0.5 um
+  (about -0.04 and -0.10 V): vth is stored signed. There, at short L, it is already in moderate inversion at
+  VSG = 0, so weak inversion is not in its tables.
 - The thermal factor g is far from the thesis's 1 (the card uses tnoimod = 1): nfet 1.5 to 3.6, pfet 0.6 to
   3.4 over the sub-grid.
 - Quantities are BSIM4's at the internal nodes, behind the kit's source and drain resistances; the axes are
