@@ -6,8 +6,8 @@ PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
 
-.PHONY: setup tables tables-all plots size commit-design sizing-plot bias grid grid-doc views commit-views layout picture \
-	signoff test demo clean
+.PHONY: setup tables tables-all plots size commit-design sizing-plot bias area-curve area-views commit-area-views \
+	area-layouts area-check area-signoff grid grid-doc views commit-views layout picture signoff test demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -18,6 +18,33 @@ tables:
 
 tables-all:
 	$(PYTHON) -m tensyn tables --all --jobs 2
+
+# Least area (use case 2): the curve over 12 powers (docs/area-power.csv and .png) and three laid-out instances
+# of it (designs/ota5t_area_*, signoff/ota5t_area_*.toml), each with its views, layout, area check and sign-off.
+AREA_INSTANCES := $(sort $(notdir $(wildcard designs/ota5t_area_*)))
+
+area-curve: tables
+	$(PYTHON) -m tensyn area $(DESIGN)/spec.toml --design $(DESIGN)/design.toml --powers 12 \
+		--csv docs/area-power.csv --png docs/area-power.png --instances
+
+area-views:
+	for i in $(AREA_INSTANCES); do $(PYTHON) -m tensyn views designs/$$i --out build/views/$$i || exit 1; done
+
+commit-area-views: area-views
+	for i in $(AREA_INSTANCES); do cp build/views/$$i/$(CELL).spice designs/$$i/ || exit 1; done
+
+area-layouts:
+	for i in $(AREA_INSTANCES); do $(PYTHON) -m tensyn layout designs/$$i/design.toml --out build/gds/$$i/$(CELL).gds \
+		|| exit 1; done
+
+# The floorplan's predicted area against the drawn prBoundary, within 20% (use case 2), for ota5t and each instance.
+area-check: layout area-layouts
+	$(PYTHON) -m tensyn.layout.area_check $(DESIGN)/design.toml build/gds/$(CELL).gds
+	for i in $(AREA_INSTANCES); do $(PYTHON) -m tensyn.layout.area_check designs/$$i/design.toml \
+		build/gds/$$i/$(CELL).gds || exit 1; done
+
+area-signoff: area-views area-layouts
+	status=0; for i in $(AREA_INSTANCES); do signoff run signoff/$$i.toml || status=1; done; exit $$status
 
 # The committed plot of the tt, 27 C set, docs/gmid-tt27.png.
 plots: tables
@@ -68,10 +95,11 @@ picture: layout
 signoff: views layout
 	signoff run signoff/$(CELL).toml
 
-test: tables-all size views layout
+test: tables-all size views layout area-views area-layouts
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2
-	signoff run signoff/$(CELL).toml
+	$(MAKE) area-check
+	status=0; signoff run signoff/$(CELL).toml || status=1; $(MAKE) area-signoff || status=1; exit $$status
 
 demo: size views layout
 	$(PYTHON) -m tensyn.compare --design build/size/design.toml --signoff signoff/$(CELL).toml

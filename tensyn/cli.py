@@ -9,6 +9,9 @@ def main(argv=None):
     if argv and argv[0] == "verify":
         from tensyn import verify
         return verify.main(argv[1:])
+    if argv and argv[0] == "area":
+        from tensyn import area
+        return area.main(argv[1:])
     if argv and argv[0] == "bias":
         from tensyn import bias
         return bias.main(argv[1:])
@@ -20,6 +23,7 @@ def main(argv=None):
     sub.add_parser("size", help="size the stage from a specification (tensyn size --help)")
     sub.add_parser("bound", help="the loaded Ad*UGB bound of a specification")
     sub.add_parser("verify", help="size and simulate a file of specifications (tensyn verify --help)")
+    sub.add_parser("area", help="least area over (L, gm/ID) and the area-against-power curve (tensyn area --help)")
     sub.add_parser("bias", help="the reference's 15 points from the tables, flat and card (tensyn bias --help)")
     v = sub.add_parser("views", help="schematic, symbol, netlist and bench parameters of a design into build/")
     v.add_argument("design_dir", nargs="?", default="designs/ota5t")

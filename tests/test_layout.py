@@ -93,6 +93,8 @@ def test_build_ota5t(tmp_path):
     for inst in t.each_inst():
         counts[inst.cell.name] = counts.get(inst.cell.name, 0) + 1
     assert counts["ota5t_pair_unit"] == 8 and counts["ota5t_pair_dummy"] == 4
+    load_rows = len({u["y"] for u in plan["blocks"]["load"]["units"]})
+    assert counts["ota5t_load_dummy"] == 2 * load_rows          # a dummy at each end of every load row
     rec = design.load(DESIGN)
     n_mirror = sum(int(d["nf"]) for d in rec["device"] if BLOCK.get(d["role"]) == "mirror")
     assert counts["ota5t_mirror_unit"] == n_mirror and counts["ota5t_mirror_dummy"] == 4

@@ -330,8 +330,9 @@ def pair_block(by, fw, cell):
     na, nb_ = a["pins"]["d"], b["pins"]["d"]
     ga, gb = a["pins"]["g"], b["pins"]["g"]
     tail = a["pins"]["s"]
-    rows = [{"flip": False, "slots": [dm, ua, ub, ub, ua, dm], "tracks": [na, nb_, tail], "buses": [ga, gb]},
-            {"flip": True, "slots": [dm, ub, ua, ua, ub, dm], "tracks": [nb_, na, tail], "buses": [gb, ga]}]
+    # the tail track runs between the two drains' tracks, so that nd and vout do not face each other
+    rows = [{"flip": False, "slots": [dm, ua, ub, ub, ua, dm], "tracks": [na, tail, nb_], "buses": [ga, gb]},
+            {"flip": True, "slots": [dm, ub, ua, ua, ub, dm], "tracks": [nb_, tail, na], "buses": [gb, ga]}]
     return mos_block("pair", rows, left=[ga, na], right=[gb, nb_, tail], exits=("top", "bottom"))
 
 
@@ -343,6 +344,7 @@ def load_block(by, fw, cell, arrangement):
 
     def u(dev, nf):
         return _unit(f"{cell}_load_nf{nf}", "pfet", nf, l, fw, s, dev["pins"]["d"], nd)
+    dm = _unit(f"{cell}_load_dummy", "pfet", 1, l, fw, s, s, s, dummy=True)
     if arrangement == "ABBA":
         rows = [[u(m3, n3 // 2), u(m4, n4 // 2), u(m4, n4 // 2), u(m3, n3 // 2)]]
     elif arrangement == "AB":
@@ -354,7 +356,9 @@ def load_block(by, fw, cell, arrangement):
         rows = [[a, b, b, a], [b, a, a, b]]
     else:
         raise LayoutError(f"load arrangement {arrangement}")
-    spec = [{"flip": i % 2 == 1, "slots": r, "tracks": [nd, out, s], "buses": [nd]} for i, r in enumerate(rows)]
+    # a dummy at each row end, so that every unit of M3 and M4 has a neighbour and the well's edge as far
+    spec = [{"flip": i % 2 == 1, "slots": [dm] + r + [dm], "tracks": [nd, out, s], "buses": [nd]}
+            for i, r in enumerate(rows)]
     blk = mos_block("load", spec, left=[nd], right=[out], ties={s: "both"}, exits=("bottom",))
     blk["arrangement"] = arrangement
     return blk
@@ -668,6 +672,8 @@ def arrange(rec, load_arr):
         t["wall_x"] = snap((0 if t["side"] == "left" else xa) + TAP / 2)
     for t in M["li_ties"]:
         t["wall_x"] = snap((0 if t["side"] == "left" else xb) + TAP / 2)
+    for t in L["li_ties"]:
+        t["wall_x"] = snap((ring[0] if t["side"] == "left" else ring[2] - TAP) + TAP / 2)
 
     # pair -> load: drains of the pair go up to the load's lines
     top_exit_p = P["box"][3] - EXIT_VIA

@@ -6,12 +6,15 @@ draws its layout, and proves it by simulation before and after extraction. The m
 the Optimal Synthesis of Input Stage Differential Amplifier", chapter 6, section 6.2, with gm/ID tables swept
 from the kit's models in ngspice in place of the thesis's square-law models.
 
-State: steps 1 to 4 of the plan. `tensyn size SPEC.toml` sizes the stage from a
+State: steps 1 to 5 of the plan. `tensyn size SPEC.toml` sizes the stage from a
 specification (`docs/sizing.md`): the constant-power line, point A for gain, right for UGB, right for noise by
 the positive root of eq. 6.9, every grid L before a refusal; `--least-power`; `--corners all` holds each row
 where the limits file judges it. `tensyn bound SPEC.toml` prints the loaded Ad*UGB bound of section 6.5.
 `tensyn verify FILE.csv` sizes a file of specifications, simulates each sized stage in the sign-off's fixture
 and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`docs/grid40.md`).
+`tensyn area SPEC.toml` searches the pair and the load jointly over (L, gm/ID) for the least gate-plus-resistor
+area at each of 12 powers and prints the curve with the predicted layout area beside it (`docs/area.md`,
+`docs/area-power.png`); three of its designs are laid out and signed off as instances (`designs/ota5t_area_*`).
 `tensyn bias SPEC.toml` sizes the stage's reference (a beta-multiplier core and a self-biased VGS/R branch
 summed into one diode, each loop with its own start-up path) and predicts the tail and spare currents at the
 15 points from the tables, with the resistor flat as ngspice simulates it and with the card's temperature

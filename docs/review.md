@@ -16,7 +16,7 @@ that will cover it and the row of `signoff/pending` that holds it meanwhile.
 | DR6 | one ngspice process per set, not per sweep | one process per (corner, temperature, device) looping L and VSB (`tensyn/sweep.py`); timed in the gm/ID tables' notes: one set 36 s against 4.2 to 4.9 s of kit loading, all 15 in 5 min 14 s with 2 jobs | covered (step 2) |
 | DR7 | CI budget in 2-core minutes | CI time in each closing note | covered for step 1 by the closing note's CI time |
 | DR8 | least-power sizing, so the halved tail breaks UGB | `tensyn size --least-power --corners all` writes ota5t with the reference (`designs/ota5t/README.md`: least-power tail 14.97 uA, halved-tail UGB predicted 18.1 MHz at sf 125 C); fault `tail_mirror_halved_ugb` caught on the tool-sized design (16.7 MHz extracted, sf 125 C) | covered (step 4) |
-| DR9 | least-area search memory | `tensyn area` peak memory | open: step 5 (`tensyn:least_area`) |
+| DR9 | least-area search memory | `tensyn area`: pair and load jointly over the L grid and 30 gm/ID values each, tail alone, one power at a time; peak resident memory 243 MB for one power (`tests/test_area.py`), 230 MB for the 12-power curve (`docs/area.md`) | covered (step 5) |
 | DR10 | float32 tables, build under 500 MB | float32 npz rounded to 14 mantissa bits, raw files deleted once read; `du -sh build/tables` = 262 MB for all 15 sets (the gm/ID tables' notes) | covered (step 2) |
 | DR11 | VSB grid and log(ID) interpolation | VSB grid 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6 V; `tests/test_tables.py`: off-grid VGS and VSB lookups against direct ngspice ops, nfet and pfet, within 2% (largest 0.47%; 5.8% with linear ID) | covered (step 2) |
 | DR12 | views built under build/, committed copies compared, no absolute path | `[[rebuilt]]` pairs in `signoff/ota5t.toml`; `tests/test_views.py` (two checkouts give equal files); `.ci/run` fails if `designs/` or `benches/` change | covered (step 1); fault `stale_view` (a record changed without commit-views) must fail the rebuilt check |

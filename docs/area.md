@@ -1,0 +1,73 @@
+# Least area: the curve, the predicted layout area and three laid-out instances
+
+Use case 2 of the specification; "A CAD Tool for the Optimal Synthesis of Input Stage Differential Amplifier",
+section 6.3.2 (Fig. 6.8). `tensyn area designs/ota5t/spec.toml --design designs/ota5t/design.toml --powers 12
+--csv docs/area-power.csv --png docs/area-power.png --instances` (`make area-curve`), 2026-12-25: at each power
+the pair and the load are searched jointly over the L grid and 30 gm/ID values each (the pair's widths
+vectorised), the tail is fixed by its current, the reference is ota5t's; the objective is gate area plus
+resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by
+the tables. The reference and the spare sinks take 25.85 uW, so the least feasible power is 51.65 uW.
+
+![least area against power](area-power.png)
+
+| power (uW) | gate + resistor (um^2) | predicted layout (um^2) | Li (um) | pair fingers | Ll (um) | load fingers | tail fingers |
+|---|---|---|---|---|---|---|---|
+| 51.65 | 314.9 | 2714.6 | 0.5 | 60 | 1.5 | 2 | 7 |
+| 56.04 | 224.9 | 2264.8 | 0.25 | 32 | 0.75 | 2 | 8 |
+| 60.44 | 214.9 | 2378.5 | 0.25 | 16 | 1 | 2 | 9 |
+| 64.83 | 212.9 | 2378.5 | 0.25 | 16 | 0.25 | 2 | 10 |
+| 69.23 | 212.9 | 2492.3 | 0.25 | 12 | 0.25 | 2 | 11 |
+| 73.63 | 216.9 | 2492.3 | 0.25 | 12 | 0.25 | 2 | 12 |
+| 78.02 | 220.9 | 2606.1 | 0.25 | 12 | 0.25 | 2 | 13 |
+| 82.42 | 221.7 | 2606.1 | 0.25 | 8 | 0.35 | 2 | 14 |
+| 86.81 | 224.9 | 2719.9 | 0.25 | 8 | 0.25 | 2 | 15 |
+| 91.21 | 232.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 17 |
+| 95.60 | 236.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 18 |
+| 100.00 | 240.9 | 2947.5 | 0.25 | 8 | 0.25 | 2 | 19 |
+
+The gate area falls from the least power to about 65 uW (the pair shrinks as its current grows) and rises
+after (the tail's fingers grow with the current); the reference's devices (but the tail) and its resistors are a fixed
+154.9 um^2 of it (138.0 of gates, 16.9 of resistor bodies). The predicted layout area is ten times the gate area: rings, wells, wiring and the reference's
+compartments. Peak resident memory: 230 MB for the whole run of 12 powers and its bisection, 243 MB for one
+power in a process of its own (`tests/test_area.py`; design review DR9, under 1 GB). Not run: the curve at other
+corners, or with the stage's own margins at zero.
+
+## Predicted against drawn area
+
+`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-25:
+
+| instance | power row (uW) | predicted (um^2) | drawn prBoundary (um^2) | error | sign-off |
+|---|---|---|---|---|---|
+| ota5t | 100 | 2473.2 | 2473.2 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
+| ota5t_area_52uw (least feasible) | 52 | 2714.6 | 2714.6 | 0.00% | `signoff run signoff/ota5t_area_52uw.toml`: SIGNOFF PASS |
+| ota5t_area_79uw (middle) | 79 | 2606.1 | 2606.1 | 0.00% | `signoff run signoff/ota5t_area_79uw.toml`: SIGNOFF PASS |
+| ota5t_area_100uw | 100 | 2947.5 | 2947.5 | 0.00% | `signoff run signoff/ota5t_area_100uw.toml`: SIGNOFF PASS |
+
+The prediction is exact because it is the generator's own pitch arithmetic and `place.py` stops the build when
+Magic's cells sit elsewhere; the 20% row therefore tests that the arithmetic is run on the design's record and
+that the GDS's prBoundary is read (`tests/test_area_check.py`: a case just past 20% either side fails, a
+missing GDS or prBoundary fails). The instances' rows, all at tt 27 C (their own limits files, beside the
+locked table): 52 uW instance 50.8 uW, Ad 114.7, UGB 35.8 MHz, noise 18.74 nV/rtHz; 79 uW instance 71.7 uW,
+Ad 36.0, UGB 80.2 MHz, noise 17.87; 100 uW instance 92.5 uW, Ad 36.9, UGB 110.2 MHz, noise 17.58 (extracted).
+The measured power lies under the curve's: the tail's fingers carry the reference's unit current at tt 27 C,
+about 10% under the spare nominal that the search plans with.
+
+## Layout matching (issue of the layout review)
+
+Measured with klayout.db on ota5t's GDS before (main at the reference's landing) and after this change, and the
+extracted figures of `signoff run signoff/ota5t.toml --only spec` (sf and fs at 125 C):
+
+| figure | before | after |
+|---|---|---|
+| load | M3 M4 M4 M3, no dummies | a dummy at each row end, tied to vdd_stage: both M3 units have a neighbour |
+| pair's tracks | nd, vout, tail | nd, tail, vout (the tail track between the drains) |
+| prBoundary | 2473.2 um^2 | 2473.2 um^2 |
+| wiring capacitance, all | 282.7 fF | 287.8 fF |
+| nd to vout / tail to vout / all on vout | 7.49 / 16.86 / 39.5 fF | 3.65 / 19.99 / 39.0 fF |
+| UGB at fs 125 C / at sf 125 C (worst) | 35.44 / 31.58 MHz | 35.72 / 31.85 MHz |
+| share of the block at least 0.5 um from any shape | 34.6% | 34.0% |
+
+The tail mirror and its diode are unit fingers with dummies in the mirror's compartment, the spares beside the
+diode (drawn with the reference). Not closed: the empty space beside the two n-wells (the load's above the
+frame, the reference's below it) is most of the 34%; a floorplan that moves the reference's lvt pfets into the
+frame was not tried.
