@@ -54,10 +54,10 @@ def test_just_inside_and_past_twenty_percent(tmp_path, predicted, error, passes)
 
 
 @pytest.mark.parametrize("make,says", [
-    (lambda p: p, "no such GDS"),
+    (lambda p: p, "no such layout file"),
     (lambda p: boundary_gds(p, 1000.0, boxes=0), "0 prBoundary"),
     (lambda p: boundary_gds(p, 1000.0, boxes=2), "2 prBoundary"),
-    (lambda p: boundary_gds(p, 1000.0, tops=2), "2 top cells"),
+    (lambda p: boundary_gds(p, 1000.0, tops=2), "expected one top cell, found 2"),
 ])
 def test_missing_or_garbled_fails(tmp_path, capsys, make, says):
     gds = make(tmp_path / "x.gds")

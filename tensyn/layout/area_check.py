@@ -13,35 +13,22 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from tensyn import design
-from tensyn.layout import floorplan
+from tensyn.layout import floorplan, guard_check
 
 PR_BOUNDARY = (235, 4)
 TOL = 0.20
 
 
-class InputError(Exception):
-    """What the check cannot judge."""
+InputError = guard_check.InputError        # what the check cannot judge (the same reading of a GDS)
 
 
 def drawn_um2(gds):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise InputError(f"{gds}: no such GDS")
-    ly = db.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as err:
-        raise InputError(f"{gds}: unreadable GDS: {err}") from None
-    tops = ly.top_cells()
-    if len(tops) != 1:
-        raise InputError(f"{gds}: {len(tops)} top cells, expected one")
+    ly, top = guard_check.read(gds)
     li = ly.find_layer(*PR_BOUNDARY)
-    boxes = [] if li is None else [s.bbox() for s in tops[0].shapes(li).each() if not s.is_text()]
+    boxes = [] if li is None else [s.bbox() for s in top.shapes(li).each() if not s.is_text()]
     if len(boxes) != 1:
-        raise InputError(f"{gds}: {len(boxes)} prBoundary (235/4) boxes in {tops[0].name}, expected one")
+        raise InputError(f"{gds}: {len(boxes)} prBoundary (235/4) boxes in {top.name}, expected one")
     return boxes[0].area() * ly.dbu * ly.dbu
 
 
