@@ -59,7 +59,7 @@ extracted figures of `signoff run signoff/ota5t.toml --only spec` (sf and fs at 
 
 | figure | before | after |
 |---|---|---|
-| load | M3 M4 M4 M3, no dummies | a dummy at each row end, tied to vdd_stage: both M3 units have a neighbour |
+| load | M3 M4 M4 M3, no dummies; M3's units 1.52 um from the n-well's side edge, M4's 3.25 um | a dummy at each row end, tied to vdd_stage: M3 at 3.25 um, M4 at 4.98 um, each unit between two others |
 | pair's tracks | nd, vout, tail | nd, tail, vout (the tail track between the drains) |
 | prBoundary | 2473.2 um^2 | 2473.2 um^2 |
 | wiring capacitance, all | 282.7 fF | 287.8 fF |
