@@ -59,7 +59,7 @@ def _y(e, f):
     # M5: leaves tail gm5 v_nb + gds5 v_tail
     vccs(TAIL, None, NB, None, e["gm5"])
     g(TAIL, None, e["gds5"])
-    # bias node: the diode M6 and, with the stand-in, R1 to vdd_bias
+    # bias node: the diode M6 (its fingers' gm and gds; g_nb)
     g(NB, None, e["g_nb"])
     # capacitances
     g(ND, None, w * e["c_nd"])

@@ -47,7 +47,7 @@ SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
 SAT_MARGIN_V = 0.05          # VDS >= VDSAT + 50 mV, as the stage holds
 CORE_SHARE = 0.07            # the core's output over the sum, at tt 27 C flat
 SEG_MIN_UM = 0.51            # the drawable resistor segment (tensyn/design.py)
-SEG_MAX_UM = 9.0             # the longest segment drawn (tensyn/stage.py RES_SEGMENT_MAX_UM)
+SEG_MAX_UM = 9.0             # the longest segment drawn
 SEG_GRID_UM = 0.01
 VSB_STEP_MAX_V = 0.0         # M14's body-effect step past the tables' VSB axis: none (the axis reaches 0.75 V)
 NARROW_STEPS = 7             # bracket narrowings (each to 1/(NARROW_POINTS - 1) of the bracket)

@@ -5,7 +5,7 @@ Required: power_uw (uW, the most power), ad (V/V, the least gain), ugb_mhz (MHz,
 Optional, with their defaults: noise_freq_mhz 10, vcm_v 0.95, vdd_v 1.8, corner "tt", temp_c 27 (the table set
 that nominal sizing reads). A block with its bias gives tail_nominal_ua and spare_nominal_ua together (the
 specification's intent for the tail and each spare branch, design review DR13); then the sizing draws the
-resistor-fed stand-in bias too, and the power counts the bias; area_um2 (um^2, the most drawn area) is then
+reference too (tensyn/bias.py), and the power counts it; area_um2 (um^2, the most drawn area) is then
 held on the floorplan's arithmetic. [margins] ad, ugb, noise, area are fractions that the sizing holds beyond
 the limits (0 if absent).
 

@@ -35,9 +35,6 @@ NF_PAIR_MAX = 1200
 LOAD_GM_ID = 8.0             # 1/V: the load in strong inversion keeps gml/gmi and the load's noise share small
 TAIL_GM_ID = 10.0            # 1/V: the tail of a stage without its bias (the grid's), at TAIL_L_UM
 TAIL_L_UM = 2.0              # tail, bias diode and spare sinks
-BIAS_RES = "sky130_fd_pr__res_xhigh_po_0p35"
-BIAS_RES_W_UM = 0.35
-RES_SEGMENT_MAX_UM = 9.0     # longest resistor segment drawn
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
 AREA_WALK_STEPS = 12         # least_current: 15% steps down from the power limit where only the area refuses
 ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "noise": 3, "flicker floor": 3, "saturation": 4, "area": 5,
@@ -145,8 +142,9 @@ def junction_cap(env, device, l_um, nf, v_rev):
 
 def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     """Operating point and figures of the stage at env for arrays of nf_i (and of i_tail), at the fixture's
-    point (vout = vcm). `tail`: {"nf_t": tail fingers, "r_ohm": the stand-in's resistor or None (a diode fed by
-    an ideal current)}; the bias diode M6 is one finger at the tail's current over nf_t. Returns a dict of
+    point (vout = vcm). `tail`: {"nf_t": tail fingers, "nf6": the diode M6's fingers (1 if absent), "spares":
+    True where the two spare sinks hang on nb}; each finger of M6 carries the tail's current over nf_t (the
+    reference's outputs into nb are current sources, left out of g_nb). Returns a dict of
     arrays and the mask of points that left the tables. noise=False leaves the noise figures out (NaN): where no
     row judges noise, its sub-grid is not asked."""
     nf_i = np.atleast_1d(np.asarray(nf_i, float))
@@ -201,15 +199,14 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     c_dl = junction_cap(env, "pfet_01v8", l_l, nf_l, vdd - vcm) + nf_l * q4["cgd_f"]
     c_out = env.cl + c_di + c_dl
     nd_v = vdd - vsg
-    r_ohm = tail.get("r_ohm")
     nf6 = tail.get("nf6", 1)
-    n_spares = 2 if (r_ohm or tail.get("spares")) else 0
+    n_spares = 2 if tail.get("spares") else 0
     e = {
         "gm1": gm1, "gmb1": nf_i * q1["gmb_s"], "gds1": nf_i * q1["gds_s"],
         "gm2": gm2, "gmb2": nf_i * q2["gmb_s"], "gds2": gds2,
         "gm3": nf_l * q3["gm_s"], "gds3": nf_l * q3["gds_s"], "gm4": nf_l * q4["gm_s"], "gds4": gds4,
         "gm5": nf_t * q5["gm_s"], "gds5": nf_t * q5["gds_s"],
-        "g_nb": nf6 * (q6["gm_s"] + q6["gds_s"]) + (1.0 / r_ohm if r_ohm else 0.0),
+        "g_nb": nf6 * (q6["gm_s"] + q6["gds_s"]),
         "cgd1": nf_i * q1["cgd_f"], "cgs1": nf_i * q1["cgs_f"], "cgd4": nf_l * q4["cgd_f"],
         "cgd5": nf_t * q5["cgd_f"],
         "c_nd": (junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(nd_v)))
@@ -259,9 +256,8 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         e["s_m3"] = ac.drain_noise(fl["thermal_g"], e["gm3"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
         e["s_m4"] = ac.drain_noise(fl["thermal_g"], e["gm4"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
         e["s_m5"] = ac.drain_noise(f5["thermal_g"], e["gm5"], nf_t, f5["flicker_k"], f5["flicker_alpha"], f, t_k)
-        e["s_bias"] = (ac.drain_noise(f6["thermal_g"], nf6 * q6["gm_s"], nf6, f6["flicker_k"], f6["flicker_alpha"],
-                                      f, t_k)
-                       + (4 * thesis.K_B * t_k / r_ohm if r_ohm else 0.0))
+        e["s_bias"] = ac.drain_noise(f6["thermal_g"], nf6 * q6["gm_s"], nf6, f6["flicker_k"], f6["flicker_alpha"],
+                                     f, t_k)
         good = ~m.bad
         irn = np.full(nf_i.shape, np.nan)
         tail_bias = np.full(nf_i.shape, np.nan)
@@ -304,15 +300,15 @@ def load_fingers(env, l_l, i_half, gm_id=LOAD_GM_ID):
 
 
 def planned_tail(env, i_tail):
-    """The tail as the sizing scan sees it at i_tail: with the stand-in bias, N = i_tail over the spare nominal
-    (rounded) and R1 = (VDD - VGS6) / Iref; without it, TAIL_GM_ID fingers and a diode fed by an ideal current."""
+    """The tail as the sizing scan sees it at i_tail: with the reference, N = i_tail over the spare nominal
+    (rounded) and the reference's diode of nf6 fingers with the two spare sinks on nb; without it, TAIL_GM_ID
+    fingers and a one-finger diode fed by an ideal current."""
     if env.spare_nom:
+        if env.reference is None:
+            raise ValueError("a stage with its bias is planned on its reference: size() sizes it first")
         nf_t = max(1, int(round(i_tail / env.spare_nom)))
-        if env.reference is not None:
-            return {"nf_t": nf_t, "r_ohm": None, "nf6": env.reference["nf6"], "spares": True}
-        iref = i_tail / nf_t
-        return {"nf_t": nf_t, "r_ohm": (env.vdd - float(diode_vgs(env, iref))) / iref}
-    return {"nf_t": tail_fingers(env, i_tail), "r_ohm": None}
+        return {"nf_t": nf_t, "nf6": env.reference["nf6"], "spares": True}
+    return {"nf_t": tail_fingers(env, i_tail)}
 
 
 def tail_fingers(env, i_tail):
@@ -472,7 +468,7 @@ def ad_ugb_bound(env, i_tail):
 
 
 
-# ---------------------------------------------------------------- the stand-in bias (until the reference step)
+# ---------------------------------------------------------------- the tail diode of a stage without its bias
 
 def diode_vgs(env, i_a, l_um=TAIL_L_UM):
     """VGS of a one-finger nfet diode at i_a (VDS = VGS)."""
@@ -482,56 +478,18 @@ def diode_vgs(env, i_a, l_um=TAIL_L_UM):
     return v
 
 
-def res_ohm(env, n_seg, l_um):
-    rsh, rhead = env.ts.resistor(BIAS_RES_W_UM)
-    return n_seg * (rsh * l_um / BIAS_RES_W_UM + 2 * rhead)
-
-
-def standin_bias(env, i_tail, vs, spare_nom_a):
-    """R1 into the diode M6 (one finger), mirrored N:1 into the tail M5 and 1:1 into the spare sinks M7, M8.
-
-    N = the tail over the spare nominal, rounded; the reference current is solved so that the tail, at its
-    own VDS = VS, carries i_tail; R1 = (VDD - VGS6) / Iref in segments of at most RES_SEGMENT_MAX_UM, each
-    length in 10 nm steps (the layout halves it on the 5 nm grid)."""
-    n_tail = max(1, int(round(i_tail / spare_nom_a)))
-    iref = ibias_for(env, i_tail, n_tail, vs)
-    vgs6 = float(diode_vgs(env, iref))
-    r_total = (env.vdd - vgs6) / iref
-    rsh, rhead = env.ts.resistor(BIAS_RES_W_UM)
-    body_um = r_total * BIAS_RES_W_UM / rsh
-    n_seg = max(1, math.ceil(body_um / RES_SEGMENT_MAX_UM))
-    l_um = (r_total / n_seg - 2 * rhead) * BIAS_RES_W_UM / rsh
-    l_um = round(l_um * 100) / 100         # 10 nm steps: the layout halves the body on the 5 nm grid
-    if l_um < 0.51:
-        raise Refused("tables", f"stand-in bias: a resistor segment of {l_um} um is under the drawable 0.51 um")
-    return {"n_tail": n_tail, "iref": iref, "vgs6": vgs6, "r_ohm": res_ohm(env, n_seg, l_um), "n_seg": n_seg,
-            "l_um": l_um}
-
-
-def bias_at(env, b):
-    """Reference current and diode voltage of a drawn stand-in bias (R1, M6) at env: Iref R + VGS6 = VDD."""
-    r = res_ohm(env, b["n_seg"], b["l_um"])
-    lo, hi = 1e-9, env.vdd / r
-    for _ in range(60):
-        mid = math.sqrt(lo * hi)
-        if mid * r + float(diode_vgs(env, mid)) > env.vdd:
-            hi = mid
-        else:
-            lo = mid
-    iref = math.sqrt(lo * hi)
-    return iref, float(diode_vgs(env, iref))
-
 
 # ---------------------------------------------------------------- a drawn design at one table set
 
 def predict(env, d, tail_ratio=1.0, noise=True):
-    """Figures of a sized design at env: the stage at the tail current its bias gives there (the stand-in's,
-    or the sized current for a stage without its bias). tail_ratio scales the tail mirror (0.5: halved)."""
+    """Figures of a sized design at env: the stage at the tail current its bias gives there (the reference's,
+    predicted by tensyn/bias.py at the stage's own tail node, or the sized current for a stage without its
+    bias). tail_ratio scales the tail mirror (0.5: halved)."""
     if d.get("bias") and "devices" in d["bias"]:
         b = d["bias"]
         devs = reference_devices(b["devices"], b["n_tail"])
         vs = env.vcm - 0.6
-        tail = {"nf_t": b["n_tail"] * tail_ratio, "r_ohm": None, "nf6": b["nf6"], "spares": True}
+        tail = {"nf_t": b["n_tail"] * tail_ratio, "nf6": b["nf6"], "spares": True}
         for _ in range(4):
             q = bias.predict(devs, env.ts, env.temp_c, tail_vds_v=max(vs, float(env.n.vds_v[0])))
             i_tail = q["i_tail"] * tail_ratio
@@ -541,22 +499,9 @@ def predict(env, d, tail_ratio=1.0, noise=True):
         spare = q["i_spare"]
         iref = reference_supply(q)
         power = env.vdd * (i_tail + iref + 2 * spare)
-    elif d.get("bias"):
-        b = d["bias"]
-        iref, vgs6 = bias_at(env, b)
-        n_tail = b["n_tail"] * tail_ratio
-        tail = {"nf_t": n_tail, "r_ohm": res_ohm(env, b["n_seg"], b["l_um"])}
-        i_tail, vs = n_tail * iref, env.vcm - 0.6
-        env.irn_target = None
-        for _ in range(4):
-            r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=False)
-            vs = float(r["vs"][0])
-            i_tail = n_tail * float(env.n.at(TAIL_L_UM, vgs6, max(vs, env.n.vds_v[0]), 0.0)["id_a"])
-        spare = float(env.n.at(TAIL_L_UM, vgs6, SPARE_VDS_V, 0.0)["id_a"])
-        power = env.vdd * (i_tail + iref + 2 * spare)
     else:
         i_tail = d["i_tail"] * tail_ratio
-        tail = {"nf_t": d["nf_t"] * tail_ratio, "r_ohm": None}
+        tail = {"nf_t": d["nf_t"] * tail_ratio}
         spare, iref = 0.0, d.get("ibias", 0.0) * tail_ratio
         power = env.vdd * i_tail
     env.irn_target = None
@@ -638,15 +583,16 @@ def least_current(env, tg, i_max, accept=None, steps=40):
 
 
 def finisher(env, s, area_max_um2=None):
-    """The accept step of the sizing: the tail (and the stand-in bias where the specification has one), the
-    tail's saturation at vcm, and the drawn area of the floorplan against area_max_um2 (None: not judged)."""
+    """The accept step of the sizing: the tail (its fingers on the reference where the specification has one),
+    the tail's saturation at vcm, and the drawn area of the floorplan against area_max_um2 (None: not
+    judged)."""
     from tensyn.layout import floorplan
 
     def accept(d, i_tail):
         d = dict(d)
         d["i_tail"] = i_tail
         vs = d["vs"]
-        if s["bias"] and env.reference is not None:
+        if s["bias"]:
             # the tail's fingers: enough that the reference's unit finger at this set, at the tail's VDS,
             # gives at least i_tail here
             devs = env.reference["devices"]
@@ -654,8 +600,6 @@ def finisher(env, s, area_max_um2=None):
             unit = bias.predict(devs, env.ts, env.temp_c, tail_vds_v=max(vs, float(env.n.vds_v[0])))["i_tail"] / nf5
             n_tail = max(1, math.ceil(i_tail / unit * (1 - 1e-9)))
             d["bias"] = {"devices": env.reference["devices"], "n_tail": n_tail, "nf6": env.reference["nf6"]}
-        elif s["bias"]:
-            d["bias"] = standin_bias(env, i_tail, vs, s["spare_nominal_ua"] * 1e-6)
         else:
             d["bias"] = None
         n_tail = d["bias"]["n_tail"] if d["bias"] else d["tail_plan"]["nf_t"]
@@ -678,7 +622,7 @@ def finisher(env, s, area_max_um2=None):
 
 def ibias_for(env, i_tail, n_tail, vs):
     """The current into the diode M6 (one finger) that makes the tail of n_tail fingers, at its own VDS = VS,
-    carry i_tail: the `ibias` input of a stage without its bias, and the stand-in's reference current."""
+    carry i_tail: the `ibias` input of a stage without its bias."""
     iref = i_tail / n_tail
     for _ in range(30):
         vgs6 = float(diode_vgs(env, iref))
@@ -694,7 +638,7 @@ def _mos(name, role, model, l_um, nf, d, g, s, b):
 
 
 def record(d, cell="ota5t"):
-    """The design record (design.toml as a dict) of a sized design: the stage, and the stand-in bias where the
+    """The design record (design.toml as a dict) of a sized design: the stage, and the reference where the
     specification gives one, else a diode M6 on an `ibias` port that mirrors into the tail."""
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
     b = d.get("bias")
@@ -709,13 +653,6 @@ def record(d, cell="ota5t"):
     ]
     if b and "devices" in b:
         devs += [dev for dev in reference_devices(b["devices"], d["nf_t"]) if dev["role"] != "tail"]
-        ports = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
-    elif b:
-        devs.append({"name": "R1", "role": "bias_res", "model": BIAS_RES, "w_um": BIAS_RES_W_UM,
-                     "l_um": b["l_um"], "segments": b["n_seg"], "pins": {"p": "vdd_bias", "n": nb, "b": "vss"}})
-        devs.append(_mos("M6", "bias_diode", nfet, TAIL_L_UM, 1, nb, nb, "vss", "vss"))
-        devs.append(_mos("M7", "spare_a", nfet, TAIL_L_UM, 1, "ispare_a", nb, "vss", "vss"))
-        devs.append(_mos("M8", "spare_b", nfet, TAIL_L_UM, 1, "ispare_b", nb, "vss", "vss"))
         ports = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
     else:
         devs.append(_mos("M6", "bias_diode", nfet, TAIL_L_UM, 1, nb, nb, "vss", "vss"))
@@ -807,7 +744,7 @@ def beyond(env, s, i_tail):
                                f"Wi {2 * b['nf_i']} um, f_load {b['f_load']:.3g})")
 
 
-def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, reference=True):
+def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
     """Size a checked specification. Returns a result dict: the design, its record, the figures predicted at
     the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
     worst-corner UGB with the tail halved. Raises Refused naming the binding constraint. `sets`: a dict
@@ -825,7 +762,7 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, re
         return envs[(corner, temp_c)]
 
     env0 = env_of(s["corner"], s["temp_c"])
-    if s["bias"] and reference:
+    if s["bias"]:
         ref = bias.size_reference(s["tail_nominal_ua"] * 1e-6, s["spare_nominal_ua"] * 1e-6, root)
         for pt in [(c, t) for c in tables.CORNERS for t in tables.TEMPS_C]:
             env_of(*pt).reference = ref
@@ -900,11 +837,11 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, re
            "i_tail": i_tail, "sets": sorted(envs)}
     if s["bias"]:
         nom = s["tail_nominal_ua"] * 1e-6
-        # with the reference, the tail's nominal is the centre of the reference's spread of the tail (15 points,
+        # the tail's nominal is the centre of the reference's spread of the tail (15 points,
         # flat and card): its fingers times a finger's current there; the least-power tail at the nominal set
         # lies under it
-        held = d["nf_t"] * reference_tail_unit(env0.reference) if env0.reference is not None else i_tail
-        what = "the reference's centre tail" if env0.reference is not None else "the sized tail"
+        held = d["nf_t"] * reference_tail_unit(env0.reference)
+        what = "the reference's centre tail"
         if abs(held / nom - 1) > TAIL_NOMINAL_TOL:
             raise Refused("tail nominal", f"{what} is {held * 1e6:.4g} uA, more than 5% from "
                                           f"tail_nominal_ua = {s['tail_nominal_ua']:g} in the specification; "

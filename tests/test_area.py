@@ -95,7 +95,7 @@ def test_one_power_under_one_gigabyte():
     out = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     print(out.strip())
     mb = float(out.split("=")[1].split()[0])
-    assert out.strip().endswith("True") and mb < 1024
+    assert out.strip().endswith("True") and mb < 1024, out
 
 
 def test_instances_are_written_from_the_curve(setup, tmp_path):
