@@ -51,6 +51,11 @@ def res_area_um2(devices):
     return sum(int(d["segments"]) * float(d["w_um"]) * float(d["l_um"]) for d in devices if "segments" in d)
 
 
+def stage_area_um2(nf_i, l_i, nf_l, l_l, fw_um):
+    """Gate area of the pair and the load: two devices each of nf fingers of fw_um at their L."""
+    return 2 * nf_i * fw_um * l_i + 2 * nf_l * fw_um * l_l
+
+
 def reference_of(rec):
     """The reference's devices of a design record (every device but the stage's), with its tail diode count."""
     stage_roles = ("pair_a", "pair_b", "load_diode", "load_out")
@@ -109,7 +114,7 @@ def least_at(env, tg, ref, i_tail, fw_um, lengths=L_GRID_UM):
             continue
         for l_l in lengths:
             for nf_l in load_fingers(env, l_l, i_tail / 2, GMID_LOAD):
-                bound = 2 * nf_i[0] * fw_um * l_i + 2 * nf_l * fw_um * l_l + fixed_um2
+                bound = stage_area_um2(nf_i[0], l_i, nf_l, l_l, fw_um) + fixed_um2
                 combos.append((bound, float(l_i), float(l_l), int(nf_l), nf_i))
     combos.sort(key=lambda c: (c[0], c[1], c[2], c[3]))
     best, met, solved = None, 0, 0
@@ -117,7 +122,7 @@ def least_at(env, tg, ref, i_tail, fw_um, lengths=L_GRID_UM):
     for bound, l_i, l_l, nf_l, nf_i in combos:
         if best is not None and bound >= best["gate_res_um2"]:
             break
-        area = 2 * nf_i * fw_um * l_i + 2 * nf_l * fw_um * l_l + fixed_um2
+        area = stage_area_um2(nf_i, l_i, nf_l, l_l, fw_um) + fixed_um2
         keep = area < (best["gate_res_um2"] if best is not None else np.inf)
         r, m = stage.solve(env, l_i, nf_i[keep], l_l, nf_l, i_tail, tail, noise=False)
         solved += int(keep.sum())
@@ -131,7 +136,7 @@ def least_at(env, tg, ref, i_tail, fw_um, lengths=L_GRID_UM):
         if not fine.any():
             continue
         met += int(fine.sum())
-        a = np.where(fine, 2 * cand * fw_um * l_i + 2 * nf_l * fw_um * l_l + fixed_um2, np.inf)
+        a = np.where(fine, stage_area_um2(cand, l_i, nf_l, l_l, fw_um) + fixed_um2, np.inf)
         k = int(np.argmin(a))
         best = {"l_i": l_i, "nf_i": int(cand[k]), "l_l": l_l, "nf_l": nf_l, "nf_t": nf_t, "i_tail": i_tail,
                 "gate_res_um2": float(a[k]), "ad": float(rn["ad"][k]), "ugb_mhz": float(rn["ugb_hz"][k]) / 1e6,
@@ -217,76 +222,37 @@ def plot(rows, png, note):
     plt.close(fig)
 
 
-INSTANCE_ROWS = """# {first}
-# The limits of the laid-out instance {name} (use case 2, architecture section 6): ota5t's specification at
-# {power:g} uW. An analog configuration declares tt and two extreme corners; every row here is judged at tt only.
-kind = "analog"
-kit = "sky130"
+AT_TT = "the least-area search sizes at tt, 27 C; the instance's rows stand at that point only"
+# the instance's rows: (name, figure, bound, spec key, unit, about, reason for tt only or None)
+INSTANCE_SPEC = (
+    ("power", "power.total_uw", "max", "power", "uW",
+     "power of stage plus reference, the instance's point of the area-against-power curve", AT_TT),
+    ("ad", "ac.ad", "min", "ad", "V/V", "differential DC gain, open loop, output loaded with cload", AT_TT),
+    ("ugb", "ac.ugb_mhz", "min", "ugb", "MHz", "unity-gain frequency of the open-loop differential gain with cload",
+     AT_TT),
+    ("noise", "noise.vin_10mhz_nv", "max", "noise", "nV/rtHz", "input-referred noise density at 10 MHz",
+     "the specification sets input noise at tt, 27 C only"),
+    ("area", "ota5t.area_um2", "max", "area", "um^2", "drawn area of the block, stage plus reference", None),
+)
 
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-params = {{cload = {cl:g}e-12}}
 
-[[corner]]
-name = "ss"
-process = "ss"
-vdd = 1.8
-temp = 27
-params = {{cload = {cl:g}e-12}}
-
-[[corner]]
-name = "ff"
-process = "ff"
-vdd = 1.8
-temp = 27
-params = {{cload = {cl:g}e-12}}
-
-[[spec]]
-name = "power"
-figure = "power.total_uw"
-max = {power:g}
-unit = "uW"
-about = "power of stage plus reference, the instance's point of the area-against-power curve"
-corners = ["tt"]
-reason = "the least-area search sizes at tt, 27 C; the instance's rows stand at that point only"
-
-[[spec]]
-name = "ad"
-figure = "ac.ad"
-min = {ad:g}
-unit = "V/V"
-about = "differential DC gain, open loop, output loaded with cload"
-corners = ["tt"]
-reason = "the least-area search sizes at tt, 27 C; the instance's rows stand at that point only"
-
-[[spec]]
-name = "ugb"
-figure = "ac.ugb_mhz"
-min = {ugb:g}
-unit = "MHz"
-about = "unity-gain frequency of the open-loop differential gain with cload"
-corners = ["tt"]
-reason = "the least-area search sizes at tt, 27 C; the instance's rows stand at that point only"
-
-[[spec]]
-name = "noise"
-figure = "noise.vin_10mhz_nv"
-max = {noise:g}
-unit = "nV/rtHz"
-about = "input-referred noise density at 10 MHz"
-corners = ["tt"]
-reason = "the specification sets input noise at tt, 27 C only"
-
-[[spec]]
-name = "area"
-figure = "ota5t.area_um2"
-max = {area:g}
-unit = "um^2"
-about = "drawn area of the block, stage plus reference"
-"""
+def limits_text(first, name, values, cl_pf):
+    """The instance's limits file: tt, ss and ff declared (an analog configuration needs tt and two extremes),
+    every row of INSTANCE_SPEC with values[key] as its bound, at tt only where a reason is given."""
+    out = [f"# {first}",
+           f"# The limits of the laid-out instance {name} (use case 2, architecture section 6): ota5t's specification at",
+           f"# {values['power']:g} uW. An analog configuration declares tt and two extreme corners; every row here is "
+           f"judged at tt only.",
+           'kind = "analog"', 'kit = "sky130"']
+    for c in ("tt", "ss", "ff"):
+        out += ["", "[[corner]]", f'name = "{c}"', f'process = "{c}"', "vdd = 1.8", "temp = 27",
+                f"params = {{cload = {cl_pf:g}e-12}}"]
+    for row, figure, bound, key, unit, about, reason in INSTANCE_SPEC:
+        out += ["", "[[spec]]", f'name = "{row}"', f'figure = "{figure}"', f"{bound} = {values[key]:g}",
+                f'unit = "{unit}"', f'about = "{about}"']
+        if reason:
+            out += ['corners = ["tt"]', f'reason = "{reason}"']
+    return "\n".join(out) + "\n"
 
 
 INSTANCE_CONFIG = """# {first}
@@ -343,9 +309,8 @@ def instances(rows, s, ref, spec_text, cmd, designs="designs", signoff_dir="sign
                 lines.append(line)
         (folder / "spec.toml").write_text("\n".join(lines) + "\n")
         area_max = min(s["area_um2"], 3000.0)
-        Path(signoff_dir, f"{name}.limits.toml").write_text(INSTANCE_ROWS.format(
-            first=first, name=name, power=p, cl=s["cl_pf"], ad=s["ad"], ugb=s["ugb_mhz"], noise=s["noise_nv"],
-            area=area_max))
+        values = {"power": p, "ad": s["ad"], "ugb": s["ugb_mhz"], "noise": s["noise_nv"], "area": area_max}
+        Path(signoff_dir, f"{name}.limits.toml").write_text(limits_text(first, name, values, s["cl_pf"]))
         Path(signoff_dir, f"{name}.toml").write_text(INSTANCE_CONFIG.format(first=first, name=name))
         names.append(name)
     return names

@@ -372,7 +372,7 @@ def load_arrangements(by):
     return (["ABBA"] if even else []) + ["AB"] + (["ABBA/BAAB"] if four else []) + (["AB/BA"] if even else [])
 
 
-def _mos_unit(cell, dev, fw, nf, net=None):
+def _mos_unit(cell, dev, fw, nf):
     """A unit of nf fingers of dev (its own nets)."""
     p = dev["pins"]
     kind = mos_kind(dev["model"])
@@ -570,19 +570,6 @@ def _line(blk, net, side=None):
     return found[0]
 
 
-def _through_wall(net, start, line, wall_x):
-    """A met2 jumper from start (a via already drawn) through the wall at wall_x to the via of line nearest
-    to start's height: along start's height to the wall's centre, along the wall, then across to the line.
-    Landing on a via that the line has anyway keeps new vias off the line."""
-    x, y = start
-    if not line["vias"]:
-        raise LayoutError(f"line {net} has no via to land on")
-    yl = min(line["vias"], key=lambda v: (abs(v - y), v))
-    pts = [(x, y), (wall_x, y), (wall_x, yl), (line["x"], yl)]
-    pts = [p for i, p in enumerate(pts) if i == 0 or p != pts[i - 1]]
-    return {"net": net, "pts": pts, "vias": []}
-
-
 def _channel(nets, y_top, pitch=JOG_PITCH, clear=MET2_CLEAR):
     """Jog heights of nets crossing a channel below y_top: each net a met2 line down from (a, ya) to its jog,
     a met3 run across to b, and a met2 line down to (b, yb). Levels go down from y_top by pitch; an order is
@@ -654,6 +641,9 @@ def arrange(rec, load_arr):
     jogs = []        # met2-met3-met2 paths through the channel
 
     def tie(blk, wall_left, wall_right):
+        """Tracks marked to end on a wall get a via on it; dummies' li1 straps run to the wall on their side."""
+        for t in blk["li_ties"]:
+            t["wall_x"] = snap((wall_left if t["side"] == "left" else wall_right) + TAP / 2)
         for t in blk["tracks"]:
             if not t["tie"]:
                 continue
@@ -665,15 +655,10 @@ def arrange(rec, load_arr):
                 t["wall_vias"].append(xc)
                 t["x0"] = min(t["x0"], xc - VIA_REACH)
                 t["x1"] = max(t["x1"], xc + VIA_REACH)
+    tie(P, 0, xa)
     tie(M, 0, xb)
     tie(N, xb, fx1 - TAP)
     tie(L, ring[0], ring[2] - TAP)
-    for t in P["li_ties"]:
-        t["wall_x"] = snap((0 if t["side"] == "left" else xa) + TAP / 2)
-    for t in M["li_ties"]:
-        t["wall_x"] = snap((0 if t["side"] == "left" else xb) + TAP / 2)
-    for t in L["li_ties"]:
-        t["wall_x"] = snap((ring[0] if t["side"] == "left" else ring[2] - TAP) + TAP / 2)
 
     # pair -> load: drains of the pair go up to the load's lines
     top_exit_p = P["box"][3] - EXIT_VIA
