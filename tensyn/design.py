@@ -15,6 +15,7 @@ LVT_L_MIN_UM = 0.35      # the kit's lvt pfet model bins start at lmin = 0.35 um
 L_GRID_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 MOS_PINS = ("d", "g", "s", "b")
 RES_PINS = ("p", "n", "b")
+POINT_COLUMNS = "ad, ugb_mhz, tail_ua[, noise_nv where judged]"     # the record's [points] rows
 
 
 class DesignError(ValueError):

@@ -1,21 +1,10 @@
-"""Drain and source junction capacitance of an nf-finger device from the kit's model card (DR15).
-
-Geometry: the shared-drain fingers that Magic's sky130 generator draws, with the same AD/AS/PD/PS formula
-that the kit's xschem symbols write into the netlists: each diffusion strip is 0.29 um long beside a finger of
-width W/nf; with nf fingers there are int((nf+1)/2) drain strips and int((nf+2)/2) source strips, and every
-strip's perimeter 2 (W/nf + 0.29) counts both of its gate edges (the model's perMod = 1).
-
-Card: the junction parameters of the model bin at that L (cj, cjsw, cjswg, pb, pbsw, pbswg, mj, mjsw, mjswg,
-their temperature coefficients tcj*, tpb* and tnom), read once per device, corner and L from ngspice's own
-evaluation of the card (`showmod`), since the kit writes them as corner-dependent expressions.
-
-Capacitance at a reverse bias V (BSIM4, as the kit's models use it):
-  C = cj(T) A (1 + V/pb(T))^-mj + cjsw(T) (P - W) (1 + V/pbsw(T))^-mjsw + cjswg(T) W (1 + V/pbswg(T))^-mjswg
-with cj(T) = cj (1 + tcj (T - tnom)) and pb(T) = pb - tpb (T - tnom), A and P the strip area and perimeter,
-W the total gate width (each finger has one drain edge and one source edge).
-"""
+# --------------------------------------------------------------------------------------------------------------
+# junction.py  junction capacitance from the model card
+# --------------------------------------------------------------------------------------------------------------
 import json
+import os
 import re
+import shutil
 from pathlib import Path
 
 from tensyn import ngspice
@@ -58,7 +47,10 @@ def card(device, corner, l_um, folder=None):
     for i, l in enumerate(lengths):
         lines += [f'echo "card {i} begins"', f"showmod m.xm{i}.m{MODELS[device]} : " + " ".join(KEYS)]
     lines += ['echo "cards end"', ".endc", ".end", ""]
-    text = ngspice.run_log("\n".join(lines), root / f"{device}_{corner}_run", name="card")
+    # a run folder and temporary names of this process alone: sizings started together share the cache
+    run_folder = root / f"{device}_{corner}_run_{os.getpid()}"
+    text = ngspice.run_log("\n".join(lines), run_folder, name="card")
+    shutil.rmtree(run_folder, ignore_errors=True)
     parts = re.split(r"^card (\d+) begins\s*$", text.split("cards end")[0], flags=re.M)
     blocks = {int(parts[k]): parts[k + 1] for k in range(1, len(parts) - 1, 2)}
     for i, l in enumerate(lengths):
@@ -75,7 +67,7 @@ def card(device, corner, l_um, folder=None):
                                        f"assumes 1")
         dest = root / f"{device}_{corner}_l{l:g}" / "card.json"
         dest.parent.mkdir(parents=True, exist_ok=True)
-        tmp = dest.with_suffix(".tmp")
+        tmp = dest.with_name(f"card.json.{os.getpid()}.tmp")
         tmp.write_text(json.dumps(out, indent=1))
         tmp.replace(dest)
     return json.loads(cached.read_text())

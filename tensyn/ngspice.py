@@ -1,14 +1,6 @@
-"""The one way tensyn runs ngspice: through spicelib, in a run folder of its own, one thread, the kit's library.
-
-Every run gets `.spiceinit` with `set ngbehavior=hsa` and `set num_threads=1`. A run that fails, prints an
-error, drops a line, a model or a model parameter with a warning, leaves no log, or does not print a requested
-figure raises NgspiceError; nothing reads as zero.
-
-ngspice reads on past a line it cannot use: "Warning: 'r2 b' is not a valid resistor instance line, ignored!",
-"unrecognized parameter (x) - ignored" under "Warning: Model issue on line ...", "warning, can't find model
-'m' from line". The run then simulates another circuit than the deck's, so each of these is an error here.
-Both of ngspice's logs are read: the output log (-o) and the console log that spicelib writes beside the deck.
-"""
+# --------------------------------------------------------------------------------------------------------------
+# ngspice.py  the one ngspice runner
+# --------------------------------------------------------------------------------------------------------------
 import os
 import re
 import shutil
@@ -23,7 +15,8 @@ NGspiceSimulator.set_compatibility_mode("hsa")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal)\b|\bfailed!?\s*$|no such vector|simulation\(s\) aborted", re.M)
-# A warning that drops part of the deck: a line, an element, a model or a model parameter.
+# ngspice runs on past a line, model or model parameter it cannot use, and then simulates another circuit
+# than the deck's, so each of these warnings is an error here.
 DROPPED = re.compile(r"^.*(?:\bignored\b|\bcan'?t find model\b|\bcannot find model\b|\bnot a valid\b).*$",
                      re.M | re.I)
 
@@ -97,14 +90,21 @@ def _run_in(deck_text, folder, name, keep_raw=False):
                 raw.unlink()
 
 
-def _pick(log, figures, deck):
+def _pick(log, figures, deck, lists=()):
+    """{figure: value} for each of `figures`, each printed exactly once, and {figure: [values]} for each of
+    `lists`, the figures a deck prints once a run of its own (the bias bench's loop drops)."""
     found = parse_figures(log)
     out = {}
-    for fig in figures:
+    for fig in (*figures, *lists):
         if fig not in found:
             raise NgspiceError(f"{deck}: figure {fig} was not printed")
         vals = found[fig]
-        out[fig] = vals[0] if len(vals) == 1 else vals
+        if fig in lists:
+            out[fig] = vals
+        elif len(vals) > 1:
+            raise NgspiceError(f"{deck}: figure {fig} was printed {len(vals)} times ({vals}); one value is read")
+        else:
+            out[fig] = vals[0]
     return out
 
 
@@ -113,15 +113,17 @@ def run_log(deck_text, folder, name="deck"):
     return _run_in(deck_text, folder, name)
 
 
-def run(deck_text, folder, figures, name="deck"):
-    """Run one deck in `folder` (emptied first) and return {figure: value} for each name in `figures`.
+def run(deck_text, folder, figures, name="deck", lists=()):
+    """Run one deck in `folder` (emptied first) and return {figure: value} for each name in `figures`, and
+    {figure: [values]} for each name in `lists`.
 
-    Raises NgspiceError when ngspice is missing, exits non-zero, logs an error, or leaves a figure out.
+    Raises NgspiceError when ngspice is missing, exits non-zero, logs an error, leaves a figure out, or prints
+    one of `figures` more than once.
     """
-    return _pick(_run_in(deck_text, folder, name), figures, Path(folder) / f"{name}.sp")
+    return _pick(_run_in(deck_text, folder, name), figures, Path(folder) / f"{name}.sp", lists)
 
 
-# --- added for the table sweep (tensyn/sweep.py) -------------------------------------------------------------
+# --- table sweep runs ----------------------------------------------------------------------------------
 
 KIT_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"?)([^\"\s]+)\2(?:\s+(\S+))?", re.I)
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tensyn import bound, spec as specmod, stage, tables
+from tensyn import bound, design, spec as specmod, stage, tables
 
 
 def _f(x, unit_scale=1.0):
@@ -65,7 +65,7 @@ def sections(res, s, root=tables.ROOT):
             if np.isfinite(a["irn_v"]):
                 vals.append(_f(a["irn_v"], 1e9))
             per[f"{pt[0]}_{pt[1]}".replace("-", "m")] = vals
-        per = {"columns": "ad, ugb_mhz, tail_ua[, noise_nv where judged]", **per}
+        per = {"columns": design.POINT_COLUMNS, **per}
         out.append(("points", per))
     tr = d["trace"]
     line = tr["line"]

@@ -1,22 +1,6 @@
-"""`tensyn verify FILE.csv [--jobs N]`: use case 1 proven on a file of specifications (the grid of 40).
-
-For each row: size it (tt 27 C tables, the thesis's procedure at the specification's power); if it is sized,
-write its netlist and simulate it at tt 27 C in the sign-off's own open-loop fixture (`benches/fixture.spice`,
-which `benches/ac.sp` and `benches/noise.sp` include too), and compare predicted with simulated Ad, UGB and
-noise; if it is refused, print the binding constraint with its numbers and confirm the refusal (second review,
-S2): the sizing has tried every grid L; a search at the full tail current over (Li, Ll), the pair's width and
-the load's width (LOAD_SEARCH_GM_ID) finds the designs nearest to meeting all three figures by the tables, and
-the nearest (at most MAX_CANDIDATES, by count) are simulated; the refusal is confirmed only when none of them
-meets all three figures in simulation.
-
-A row is within when each figure's |predicted / simulated - 1| <= 15%. The share is n_within_15pct /
-(n_feasible + n_refused_unconfirmed); use case 1 holds at 90% or more. A row that cannot be run (a sizing or
-simulation error) is an error and a miss, never a skip. Every miss is printed with its figures; the run exits 1
-when a miss (`tensyn:grid40:ROW`) or a share under 90% (`tensyn:grid40`) is not listed in signoff/pending.
-
-One run folder a row under build/verify/, one ngspice thread a run, one simulation run a row: the row's designs
-are parameters of one netlist (`alterparam`, `reset`), so the kit is loaded once a row.
-"""
+# --------------------------------------------------------------------------------------------------------------
+# verify.py  the grid of specifications, sized and simulated
+# --------------------------------------------------------------------------------------------------------------
 import argparse
 import math
 import os
@@ -157,18 +141,11 @@ def deck(designs, s):
 
 
 def simulate(designs, s, folder):
-    """{K: {ad, ugb_mhz, noise_nv}} for the designs, simulated in one run; a figure not printed is an error."""
+    """{K: {ad, ugb_mhz, noise_nv}} for the designs, simulated in one run; a figure not printed, or printed
+    twice, is an error."""
     names = [f"{f}_{k}" for k in range(1, len(designs) + 1) for f in FIGURES]
     got = ngspice.run(deck(designs, s), folder, names, name="grid")
-    out = {}
-    for k in range(1, len(designs) + 1):
-        out[k] = {}
-        for f in FIGURES:
-            v = got[f"{f}_{k}"]
-            if isinstance(v, list):
-                raise VerifyError(f"{folder}: {f}_{k} printed {len(v)} times")
-            out[k][f] = v
-    return out
+    return {k: {f: got[f"{f}_{k}"] for f in FIGURES} for k in range(1, len(designs) + 1)}
 
 
 # ---------------------------------------------------------------- comparing and judging
@@ -202,7 +179,7 @@ def meets(sim, s):
     return sim["ad"] >= s["ad"] and sim["ugb_mhz"] >= s["ugb_mhz"] and sim["noise_nv"] <= s["noise_nv"]
 
 
-# ---------------------------------------------------------------- confirming a refusal (second review, S2)
+# ---------------------------------------------------------------- confirming a refusal
 
 def nearest(env, s, i_tail, count=MAX_CANDIDATES):
     """The designs at the full tail current nearest to meeting Ad, UGB and noise by the tables, over every
@@ -260,18 +237,22 @@ def run_row(item):
             i_tail = stage.tail_current_max(s)
             if err.binding == "bound":
                 out["bound"] = err.text
+            # no current or no candidate leaves nothing to simulate: unconfirmed, a miss
             if i_tail <= 0:
-                out.update(confirmed=True, candidates=[], n_meet_tables=0)
+                out.update(confirmed=False, candidates=[], n_meet_tables=0,
+                           unconfirmed_why=f"tail current {i_tail * 1e6:.3g} uA at the power limit")
                 return out
             cands, n_meet = nearest(env, s, i_tail)
             out["n_meet_tables"] = n_meet
             out["candidates"] = cands
-            if cands:
-                sims = simulate(cands, s, folder)
-                for k, c in enumerate(cands, start=1):
-                    c["sim"] = sims[k]
-                    c["meets_in_simulation"] = meets(sims[k], s)
-            out["confirmed"] = not any(c.get("meets_in_simulation") for c in cands)
+            if not cands:
+                out.update(confirmed=False, unconfirmed_why="no candidate design in the tables")
+                return out
+            sims = simulate(cands, s, folder)
+            for k, c in enumerate(cands, start=1):
+                c["sim"] = sims[k]
+                c["meets_in_simulation"] = meets(sims[k], s)
+            out["confirmed"] = not any(c["meets_in_simulation"] for c in cands)
             return out
         d, nom = res["design"], res["nominal"]
         dsg = {k: d[k] for k in PARAMS}
@@ -309,6 +290,8 @@ def line(r):
                           + (" MEETS" if c["meets_in_simulation"] else "")
                           for c in r.get("candidates", []) if "sim" in c)
         state = "confirmed" if r["confirmed"] else "UNCONFIRMED"
+        if "unconfirmed_why" in r:
+            state += f" ({r['unconfirmed_why']})"
         return (f"{head}: refused, {r['why']}; {r.get('n_meet_tables', 0)} points meet all three by the tables; "
                 f"nearest simulated: {cands or 'none'}; refusal {state}")
     return f"{head}: ERROR {r['why']}"
@@ -370,7 +353,8 @@ def markdown(results, summ, command):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="tensyn verify", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="tensyn verify", description="size, simulate and judge a file of specifications "
+                                 "(use case 1)")
     ap.add_argument("csv")
     ap.add_argument("--jobs", type=int, default=1, help="rows at once, one ngspice thread each")
     ap.add_argument("--root", default=str(tables.ROOT), help="table sets")
@@ -411,7 +395,7 @@ def main(argv=None):
     elapsed = time.perf_counter() - t0
     print(f"seconds = {elapsed:.1f} with {a.jobs} job(s)")
     if a.doc:
-        command = f"tensyn verify {a.csv} --jobs {a.jobs}"
+        command = f"tensyn verify {a.csv} --jobs {a.jobs} --doc {a.doc}"
         doc = Path(a.doc)
         doc.write_text("\n".join(doc_head(command, summ, elapsed, a.jobs, doc) + markdown(results, summ, command))
                        + "\n")
@@ -433,12 +417,15 @@ def doc_head(command, summ, elapsed, jobs, doc=None):
     dirty = [ln for ln in status.splitlines() if ln.strip() and ln[3:].strip() != own]
     when = datetime.date.today().isoformat()
     return [f"# The grid of 40 (use case 1)", "",
-            f"Written by `{command} --doc docs/grid40.md`, {when}, at {rev or 'an unknown commit'}"
+            f"Written by `{command}`, {when}, at {rev or 'an unknown commit'}"
             f"{' with uncommitted changes' if dirty else ''}, {elapsed:.0f} s with {jobs} job(s) on "
             f"{os.cpu_count()} cores.", "",
             f"n_feasible = {summ['n_feasible']}, n_within_15pct = {summ['n_within_15pct']}, n_refused_confirmed = "
             f"{summ['n_refused_confirmed']}, n_refused_unconfirmed = {summ['n_refused_unconfirmed']}, n_errors = "
-            f"{summ['n_errors']}; share = {100 * summ['share']:.1f}% (use case 1 holds at 90%). Of the sized, "
+            f"{summ['n_errors']}; share = {100 * summ['share']:.1f}% (use case 1 holds at 90%). A refusal is "
+            f"confirmed only when the designs nearest to meeting it by the tables (at most {MAX_CANDIDATES}) are "
+            f"simulated and none meets all three figures; a refusal with nothing to simulate is unconfirmed, and "
+            f"an unconfirmed refusal counts as a miss. Of the sized, "
             f"{summ['n_sized_meeting_spec']} meet their specification in simulation (the grid holds no margins: "
             f"the procedure stops where the tables meet each figure, so a figure predicted a few percent high can "
             f"read under its limit).", ""]

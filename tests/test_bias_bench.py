@@ -19,7 +19,8 @@ from tensyn import bench, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tests/bias_bench"
 FIGS = ["tail_error_pct", "spare_a_error_pct", "spare_b_error_pct", "spare_error_pct", "tail_ramp_error_pct",
-        "tail_release_error_pct", "core_res_mv", "vgsr_res_mv"]
+        "tail_release_error_pct"]
+LOOPS = ["core_res_mv", "vgsr_res_mv"]
 SPEC = tomllib.loads((ROOT / "designs/ota5t/spec.toml").read_text())
 TAIL_NOM_UA, SPARE_NOM_UA = SPEC["tail_nominal_ua"], SPEC["spare_nominal_ua"]
 
@@ -46,7 +47,7 @@ def standin(path, tail_ua, a_ua, b_ua, release_step=0.0):
 def run(tmp_path, name, tail_pct, a_pct, b_pct, release_step=0.0):
     net = standin(tmp_path / f"{name}.spice", TAIL_NOM_UA * (1 + tail_pct / 100),
                   SPARE_NOM_UA * (1 + a_pct / 100), SPARE_NOM_UA * (1 + b_pct / 100), release_step)
-    return ngspice.run(bench.instance(ROOT / "benches/bias.sp", net), RUNS / name, FIGS)
+    return ngspice.run(bench.instance(ROOT / "benches/bias.sp", net), RUNS / name, FIGS, lists=LOOPS)
 
 
 def test_params_file_holds_the_nominals_used_here():
@@ -63,7 +64,7 @@ def test_each_spare_and_the_worse_of_two(tmp_path, a_pct, b_pct, worse):
     assert got["spare_a_error_pct"] == pytest.approx(a_pct, abs=0.01)
     assert got["spare_b_error_pct"] == pytest.approx(b_pct, abs=0.01)
     assert got["spare_error_pct"] == pytest.approx(worse, abs=0.01)
-    for name in FIGS[:6]:
+    for name in FIGS:
         assert not isinstance(got[name], list), f"{name} printed more than once"
     # the loops, after the ramp and after the release: 1.8 V / 18 and 1.8 V / 3
     assert got["core_res_mv"] == pytest.approx([100.0, 100.0], abs=0.01)

@@ -18,7 +18,7 @@ WALL = 290
 
 
 def draw(path, ring=(0, 0, 20000, 8000), gap=0, units=((2000, 3000), (10000, 3000)), implant=(94, 20),
-         unit_name="t_pair_unit", unit_box=(0, 0, 6000, 2000)):
+         unit_name="t_pair_unit", unit_box=(0, 0, 6000, 2000), implant_gap=0):
     """A top cell 't': pair units (one diffusion box each) placed at units, inside a tap ring of 0.29 um
     walls; gap > 0 cuts the bottom wall open by that many nm."""
     ly = db.Layout()
@@ -38,7 +38,10 @@ def draw(path, ring=(0, 0, 20000, 8000), gap=0, units=((2000, 3000), (10000, 300
         walls += [(x0, y0, x1, y0 + WALL)]
     for w in walls:
         t.shapes(ly.layer(65, 44)).insert(db.Box(*w))
-    t.shapes(ly.layer(*implant)).insert(db.Box(x0 - 125, y0 - 125, x1 + 125, y1 + 125))
+    cover = db.Region(db.Box(x0 - 125, y0 - 125, x1 + 125, y1 + 125))
+    if implant_gap:
+        cover -= db.Region(db.Box(mid, y0 - 125, mid + implant_gap, y0 + WALL))
+    t.shapes(ly.layer(*implant)).insert(cover)
     ly.write(str(path))
     return path
 
@@ -70,6 +73,26 @@ def test_pair_one_nm_into_the_ring_fails(tmp_path):
     code, out = run(draw(tmp_path / "touch.gds", units=((2000, 3000), (13711, 3000))))
     assert code == 1 and "guard ring open" in out
     code, out = run(draw(tmp_path / "edge.gds", units=((2000, 3000), (13710, 3000))))
+    assert code == 0 and "guard ring closed" in out
+
+
+def test_ring_with_a_piece_outside_psdm_fails(tmp_path):
+    """psdm misses 0.5 um of the bottom wall, across the wall's whole width: that piece is not p+."""
+    code, out = run(draw(tmp_path / "piece.gds", implant_gap=500))
+    assert code == 1 and "guard ring open" in out and "not p+" in out
+
+
+def test_ring_with_psdm_cut_beside_it_passes(tmp_path):
+    """The same 0.5 um cut stops 1 nm short of the wall: the ring is still all p+."""
+    ly = db.Layout()
+    ly.read(str(draw(tmp_path / "edge.gds")))
+    psdm = ly.layer(94, 20)
+    top_cell = ly.top_cells()[0]
+    region = db.Region(top_cell.shapes(psdm)) - db.Region(db.Box(10000, -125, 10500, -1))
+    top_cell.shapes(psdm).clear()
+    top_cell.shapes(psdm).insert(region)
+    ly.write(str(tmp_path / "edge.gds"))
+    code, out = run(tmp_path / "edge.gds")
     assert code == 0 and "guard ring closed" in out
 
 

@@ -3,6 +3,8 @@
 Both the drain (5 strips) and the source (6 strips) are compared, so a swapped drain and source, or the
 thesis's isolated-finger geometry (about 50% high on a shared drain), cannot pass.
 """
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -65,3 +67,28 @@ def test_isolated_fingers_would_fail():
 def test_unknown_device_fails():
     with pytest.raises(ngspice.NgspiceError, match="nokit"):
         junction.card("nokit_fet", "tt", 0.5)
+
+
+# ---------------------------------------------------------------- two sizings at once, an empty cache
+
+SIZE_IN_CACHE = ("import sys; from pathlib import Path; from tensyn import junction, size; "
+                 "junction.CACHE = Path(sys.argv[1]); sys.exit(size.main_size(sys.argv[2:]))")
+
+
+def test_two_sizings_together_on_an_empty_cache(tmp_path):
+    """Two `tensyn size` processes started together, each reading junction cards into one empty cache: both
+    size the stage, and both records are the same."""
+    spec = tmp_path / "spec.toml"
+    spec.write_text("power_uw = 100.0\nad = 30.0\nugb_mhz = 30.0\nnoise_nv = 20.0\ncl_pf = 0.5\n")
+    cache = tmp_path / "junction"
+    runs = [subprocess.Popen([sys.executable, "-c", SIZE_IN_CACHE, str(cache), str(spec), "--root",
+                              str(ROOT / "build/tables"), "--out", str(tmp_path / f"design_{k}.toml")],
+                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for k in range(2)]
+    outs = [r.communicate(timeout=600)[0] for r in runs]
+    for r, out in zip(runs, outs):
+        assert r.returncode == 0, out
+    assert (tmp_path / "design_0.toml").read_text() == (tmp_path / "design_1.toml").read_text()
+    assert sorted(p.name for p in cache.iterdir() if "_run" in p.name) == []
+    assert not list(cache.rglob("*.tmp"))
+    assert (cache / "nfet_01v8_tt_l0.5" / "card.json").is_file()

@@ -100,3 +100,33 @@ def test_empty_bench_fails(tmp_path):
     deck.write_text("")
     with pytest.raises(ngspice.NgspiceError, match="empty"):
         bench.instance(deck, ROOT / "designs/ota5t/ota5t.spice")
+
+
+# ---------------------------------------------------------------- a figure printed twice
+
+TWICE = DIVIDER.replace('echo "ia_ua = $&ia_ua"\n', 'echo "ia_ua = $&ia_ua"\necho "vb_v = 0.9"\n')
+
+
+def test_figure_printed_twice_fails():
+    """vb_v printed twice (1.2, then 0.9): a caller that reads one value gets an error, never the first or
+    the last."""
+    with pytest.raises(ngspice.NgspiceError, match="figure vb_v was printed 2 times"):
+        ngspice.run(TWICE, RUNS / "twice", ["vb_v", "ia_ua"])
+
+
+def test_figure_printed_twice_as_a_list():
+    got = ngspice.run(TWICE, RUNS / "twice_list", ["ia_ua"], lists=["vb_v"])
+    assert got["vb_v"] == pytest.approx([1.2, 0.9], rel=1e-6)
+    assert got["ia_ua"] == pytest.approx(600.0, rel=1e-6)
+
+
+def test_figure_printed_twice_fails_with_raw_files():
+    deck = TWICE.replace(".endc", "write div.raw v(b)\n.endc")
+    with pytest.raises(ngspice.NgspiceError, match="figure vb_v was printed 2 times"):
+        ngspice.run_raw(deck, RUNS / "twice_raw", ["vb_v"], ["div.raw"])
+    assert not list((RUNS / "twice_raw").glob("*.raw"))
+
+
+def test_list_figure_not_printed_fails():
+    with pytest.raises(ngspice.NgspiceError, match="figure gain_db was not printed"):
+        ngspice.run(DIVIDER, RUNS / "list_missing", ["vb_v"], lists=["gain_db"])

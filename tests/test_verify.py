@@ -162,6 +162,91 @@ def test_run_row_refusal_with_a_meeting_candidate_is_unconfirmed(monkeypatch, tm
     assert summ["n_refused_unconfirmed"] == 1 and summ["share"] == 0.0 and len(summ["misses"]) == 1
 
 
+MEETS_SIM = {"ad": 61.0, "ugb_mhz": 1.3, "noise_nv": 19.0}
+SHORT_SIM = {"ad": 55.0, "ugb_mhz": 1.3, "noise_nv": 19.0}
+
+
+def _refusing_row(monkeypatch, tmp_path, candidates, sims, i_tail=None):
+    """run_row on a refusal with stand-ins for the sizing, the search and the simulation (no ngspice)."""
+    def refuse(s, root, sets):
+        raise stage.Refused("noise", "IRN 21 nV/rtHz against 20")
+
+    def simulate(designs, s, folder):
+        simulated.append(len(designs))
+        return {k: dict(v) for k, v in enumerate(sims, start=1)}
+    simulated = []
+    monkeypatch.setattr(verify, "RUNS", tmp_path)
+    monkeypatch.setattr(stage, "size", refuse)
+    monkeypatch.setattr(stage, "Env", lambda ts, s: None)
+    monkeypatch.setattr(verify, "_SETS", {("tt", 27): None})
+    monkeypatch.setattr(verify, "nearest", lambda env, s, i_tail: ([dict(c) for c in candidates], 0))
+    monkeypatch.setattr(verify, "simulate", simulate)
+    if i_tail is not None:
+        monkeypatch.setattr(stage, "tail_current_max", lambda s: i_tail)
+    out = verify.run_row((1, spec.check(_spec(0)), ROOT / "build/tables"))
+    return out, simulated
+
+
+def _candidate(k):
+    cand = {k2: v for k2, v in _refused(1, True)["candidates"][0].items() if k2 not in ("sim", "meets_in_simulation")}
+    return dict(cand, l_i=0.25 * (k + 1), shortfall=0.01 * (k + 1))
+
+
+@pytest.mark.parametrize("where", [0, 1, 2])
+def test_run_row_one_of_three_candidates_meets(monkeypatch, tmp_path, where):
+    """Three candidates, only one meets in simulation, in each position: the refusal is unconfirmed."""
+    sims = [MEETS_SIM if k == where else SHORT_SIM for k in range(3)]
+    out, simulated = _refusing_row(monkeypatch, tmp_path, [_candidate(k) for k in range(3)], sims)
+    assert simulated == [3]
+    assert [c["meets_in_simulation"] for c in out["candidates"]] == [k == where for k in range(3)]
+    assert out["confirmed"] is False
+    assert verify.summary([out])["n_refused_unconfirmed"] == 1
+
+
+def test_run_row_no_candidate_meets(monkeypatch, tmp_path):
+    out, simulated = _refusing_row(monkeypatch, tmp_path, [_candidate(k) for k in range(3)], [SHORT_SIM] * 3)
+    assert simulated == [3]
+    assert out["confirmed"] is True
+    assert verify.summary([out])["n_refused_confirmed"] == 1
+
+
+def test_run_row_no_candidate_is_unconfirmed(monkeypatch, tmp_path):
+    """No design in the tables to simulate: nothing confirms the refusal, so it is a miss."""
+    out, simulated = _refusing_row(monkeypatch, tmp_path, [], [])
+    assert simulated == []
+    assert out["confirmed"] is False and "no candidate" in verify.line(out)
+    summ = verify.summary([out])
+    assert summ["n_refused_unconfirmed"] == 1 and len(summ["misses"]) == 1
+
+
+@pytest.mark.parametrize("i_tail", [0.0, -1e-6])
+def test_run_row_no_tail_current_is_unconfirmed(monkeypatch, tmp_path, i_tail):
+    out, simulated = _refusing_row(monkeypatch, tmp_path, [_candidate(0)], [MEETS_SIM], i_tail=i_tail)
+    assert simulated == []
+    assert out["confirmed"] is False and "tail current" in verify.line(out)
+    assert verify.summary([out])["n_refused_unconfirmed"] == 1
+
+
+# ---------------------------------------------------------------- meets, a case past each limit
+
+LIMITS = {"ad": 30.0, "ugb_mhz": 10.0, "noise_nv": 8.0}
+
+
+def test_meets_at_each_limit():
+    assert verify.meets(dict(LIMITS), LIMITS) is True
+
+
+@pytest.mark.parametrize("fig, value", [("ad", 29.999), ("ugb_mhz", 9.999), ("noise_nv", 8.001)])
+def test_meets_fails_just_past_one_limit(fig, value):
+    """One figure just past its limit, the other two at theirs."""
+    assert verify.meets(dict(LIMITS, **{fig: value}), LIMITS) is False
+
+
+@pytest.mark.parametrize("fig, value", [("ad", 30.001), ("ugb_mhz", 10.001), ("noise_nv", 7.999)])
+def test_meets_just_inside_one_limit(fig, value):
+    assert verify.meets(dict(LIMITS, **{fig: value}), LIMITS) is True
+
+
 def test_run_row_unprinted_figure_is_an_error_row(monkeypatch, tmp_path):
     """run_row: a simulation that did not print a figure makes the row an error (a miss), not a pass."""
     def unprinted(designs, s, folder):
@@ -173,6 +258,55 @@ def test_run_row_unprinted_figure_is_an_error_row(monkeypatch, tmp_path):
     assert out["status"] == "error"
     assert "noise_nv_1 was not printed" in out["why"]
     assert [r["row"] for r in verify.summary([out])["misses"]] == [22]
+
+
+# ---------------------------------------------------------------- the nearest designs, on the tt 27 C tables
+
+ROW4 = {"power_uw": 50, "ad": 10, "ugb_mhz": 100, "noise_nv": 20, "cl_pf": 0.5}    # grid row 4, refused on UGB
+
+
+@pytest.fixture(scope="module")
+def row4():
+    from tensyn import tables
+    s = spec.check(dict(ROW4))
+    env = stage.Env(tables.load("tt", 27, ROOT / "build/tables"), s)
+    return env, s, stage.tail_current_max(s)
+
+
+@pytest.fixture(scope="module")
+def row4_all(row4):
+    env, s, i_tail = row4
+    return verify.nearest(env, s, i_tail, count=1000)
+
+
+def _shortfall(c, s):
+    return max(s["ad"] / c["ad"] - 1, s["ugb_mhz"] / c["ugb_mhz"] - 1, c["noise_nv"] / s["noise_nv"] - 1)
+
+
+def test_nearest_least_shortfall_first(row4_all, row4):
+    """Every (Li, Ll) of the grid ranked by shortfall, least first; each shortfall is the largest of the
+    three figures' own shortfalls (the row is short of UGB, so UGB sets it)."""
+    _, s, _ = row4
+    ranked, n_meet = row4_all
+    assert n_meet == 0
+    assert len(ranked) == len(stage.length_pairs())
+    short = [c["shortfall"] for c in ranked]
+    assert short == sorted(short) and short[0] < short[-1]
+    for c in ranked:
+        assert c["shortfall"] == pytest.approx(_shortfall(c, s), rel=1e-9)
+    assert ranked[0]["shortfall"] == pytest.approx(s["ugb_mhz"] / ranked[0]["ugb_mhz"] - 1, rel=1e-9)
+    assert ranked[-1]["shortfall"] > 1.0 > 0.2 > ranked[2]["shortfall"]
+
+
+def test_nearest_returns_the_least_three_in_either_order(row4_all, row4, monkeypatch):
+    """The grid's (Li, Ll) pairs searched in reverse give the same three designs, in the same order."""
+    env, s, i_tail = row4
+    pairs = list(stage.length_pairs())
+    monkeypatch.setattr(stage, "length_pairs", lambda: list(reversed(pairs)))
+    three, _ = verify.nearest(env, s, i_tail)
+    key = [(c["l_i"], c["l_l"], c["nf_i"], c["nf_l"]) for c in three]
+    assert key == [(c["l_i"], c["l_l"], c["nf_i"], c["nf_l"]) for c in row4_all[0][:3]]
+    assert len(three) == verify.MAX_CANDIDATES
 
 
 # ---------------------------------------------------------------- the pending list
@@ -282,6 +416,20 @@ def test_simulate_unprinted_figure_raises(monkeypatch, tmp_path):
     assert 'echo "noise_nv_1 = ' not in verify.deck([DESIGN], s)
     with pytest.raises((verify.VerifyError, ngspice.NgspiceError), match="noise_nv_1 was not printed"):
         verify.simulate([DESIGN], s, RUNS / "unprinted")
+
+
+def test_simulate_figure_printed_twice_raises(monkeypatch, tmp_path):
+    """The grid bench with Ad's echo doubled: simulate raises rather than read the first or the last (runs
+    ngspice once)."""
+    text = (ROOT / "benches/stage_grid.sp").read_text()
+    echo = 'echo "ad_K = $&ad_1hz_K"\n'
+    assert text.count(echo) == 1
+    doubled = tmp_path / "stage_grid.sp"
+    doubled.write_text(text.replace(echo, echo + 'echo "ad_K = 1e3"\n'))
+    monkeypatch.setattr(verify, "BENCH", doubled)
+    s = spec.check({"power_uw": 158, "ad": 60, "ugb_mhz": 1, "noise_nv": 20, "cl_pf": 0.5})
+    with pytest.raises(ngspice.NgspiceError, match="figure ad_1 was printed 2 times"):
+        verify.simulate([DESIGN], s, RUNS / "twice")
 
 
 def test_deck_numbers_each_design():
