@@ -1,6 +1,6 @@
 """Plots of the tables that designers read: gm/ID against ID/W, and gm/gds against gm/ID, for each L.
 
-    python -m tensyn.plots [--corner tt] [--temp 27] [--out docs/gmid-tt27.png]
+    python -m tensyn.plots [--corner tt] [--temp 27] [--out doc/gmid-tt27.png]
 
 Reads one set of build/tables through the lookup of tensyn/tables.py at VDS = 0.9 V and VSB = 0, for the nfet and the
 pfet (magnitudes). The PNG carries its generator's command in a text chunk.
@@ -63,7 +63,7 @@ def main(argv=None):
     except tables.Uncharacterised as err:
         print(f"plots: {err}", file=sys.stderr)
         return 2
-    png = a.out or f"docs/gmid-{a.corner}{a.temp}.png"
+    png = a.out or f"doc/gmid-{a.corner}{a.temp}.png"
     plot(tset, png, f"sky130 {a.corner}, {a.temp} C, one 2 um finger, VDS = {VDS_PLOT_V} V, VSB = 0 "
          f"(tensyn tables)")
     print(f"plots: wrote {png}")

@@ -143,7 +143,7 @@ def test_tail_far_from_its_nominal_stops(sets):
                    reason="listed miss tensyn:noise_step_network: the noise step holds eq. 6.9's root on eq. 6.2's "
                           "thermal noise, and the stage's network reads the sized design 1.3% above the limit")
 def test_sized_noise_within_its_limit(sets):
-    """The sizing benchmark's worst case (docs/sizing.md): a design written as met must predict its noise within
+    """The sizing benchmark's worst case (doc/sizing.md): a design written as met must predict its noise within
     the limit."""
     s = stage_spec(power_uw=490.627, ad=10.5979, ugb_mhz=11.5769, noise_nv=5.19214)
     res = stage.size(s, sets=sets)

@@ -1,7 +1,7 @@
 """PNG of a layout, drawn by KLayout's own viewer (klayout.lay.LayoutView) with a fixed set of layers.
 
-python -m tensyn.layout.picture build/gds/ota5t.gds docs/ota5t-layout.png
-Writes docs/ota5t-layout.png (about 1400 px wide, under 200 kB); the implants and the prBoundary fill are left
+python -m tensyn.layout.picture build/gds/ota5t.gds doc/ota5t-layout.png
+Writes doc/ota5t-layout.png (about 1400 px wide, under 200 kB); the implants and the prBoundary fill are left
 out so that diffusion, poly and the metals can be read.
 """
 import sys

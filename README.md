@@ -7,20 +7,20 @@ the Optimal Synthesis of Input Stage Differential Amplifier", chapter 6, section
 from the kit's models in ngspice in place of the thesis's square-law models.
 
 State: steps 1 to 5 of the plan. `tensyn size SPEC.toml` sizes the stage from a
-specification (`docs/sizing.md`): the constant-power line, point A for gain, right for UGB, right for noise by
+specification (`doc/sizing.md`): the constant-power line, point A for gain, right for UGB, right for noise by
 the positive root of eq. 6.9, every grid L before a refusal; `--least-power`; `--corners all` holds each row
 where the limits file judges it. `tensyn bound SPEC.toml` prints the loaded Ad*UGB bound of section 6.5.
 `tensyn verify FILE.csv` sizes a file of specifications, simulates each sized stage in the sign-off's fixture
-and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`docs/grid40.md`).
+and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`doc/grid40.md`).
 `tensyn area SPEC.toml` searches the pair and the load jointly over (L, gm/ID) for the least gate-plus-resistor
-area at each of 12 powers and prints the curve with the predicted layout area beside it (`docs/area.md`,
-`docs/area-power.png`); three of its designs are laid out and signed off as instances (`designs/ota5t_area_*`).
+area at each of 12 powers and prints the curve with the predicted layout area beside it (`doc/area.md`,
+`doc/area-power.png`); three of its designs are laid out and signed off as instances (`designs/ota5t_area_*`).
 `tensyn bias SPEC.toml` sizes the stage's reference (a beta-multiplier core and a self-biased VGS/R branch
 summed into one diode, each loop with its own start-up path) and predicts the tail and spare currents at the
 15 points from the tables, with the resistor flat as ngspice simulates it and with the card's temperature
 coefficient. The block `ota5t` is sized by the tool with that reference (`designs/ota5t/README.md`); its views
 come from `tensyn views`, its layout from `tensyn layout`. `tensyn tables` sweeps the gm/ID tables per corner
-and temperature (`docs/tables.md`): nfet_01v8, pfet_01v8, pfet_01v8_lvt and res_xhigh_po with its card
+and temperature (`doc/tables.md`): nfet_01v8, pfet_01v8, pfet_01v8_lvt and res_xhigh_po with its card
 coefficients. What is not built or not met yet is
 listed, a row each, in `signoff/pending`.
 
@@ -50,7 +50,7 @@ netlist at every corner and temperature it names. Only its last line `SIGNOFF PA
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`. ota5t (sized by `tensyn size`,
 with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -v` at 2026-12-25 (12 of 12 spec
 rows, 14 of 14 faults caught), and each laid-out instance of the area curve reads `SIGNOFF PASS` under its own
-configuration (`docs/area.md`); the items of the specification not built yet stay in
+configuration (`doc/area.md`); the items of the specification not built yet stay in
 `signoff/pending`.
 
 ## Layout of the repository
@@ -62,7 +62,7 @@ configuration (`docs/area.md`); the items of the specification not built yet sta
 | `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias` (a ramped copy and a copy released from zero current), `offset`, `startup`; the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
 | `signoff/` | `ota5t.toml` (cells, benches, goal, rebuilt views, faults), the locked `ota5t.limits.toml`, `pending` |
 | `tests/` | pytest; `cases/` decks and inputs written here, `faults/` deliberate test bugs |
-| `docs/` | the review table, the sizing and its benchmark, what the tables hold, plots of the tables and of the sizing, a picture of the layout |
+| `doc/` | the design review table (`design_review.rst`), the sizing and its benchmark, what the tables hold, plots of the tables and of the sizing, a picture of the layout |
 
 Generated files say so in their first line with the command that made them; `make commit-views` copies the
 committed views from `build/views`, and sign-off's `[[rebuilt]]` holds them equal to a fresh build.

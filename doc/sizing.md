@@ -34,7 +34,7 @@ the machine at the same time (load average about 2).
 | | run C | run B |
 |---|---|---|
 | started (`date`, UTC) | 13:29:41 | 13:09:26 |
-| commit | 91a9c35 with uncommitted changes (this script and docs/grid40.md untracked; tensyn/ as committed) | 718f2bc with uncommitted changes (tensyn/cli.py, new tensyn/verify.py; stage.py, spec.py, size.py, tables.py as committed) |
+| commit | 91a9c35 with uncommitted changes (this script and doc/grid40.md untracked; tensyn/ as committed) | 718f2bc with uncommitted changes (tensyn/cli.py, new tensyn/verify.py; stage.py, spec.py, size.py, tables.py as committed) |
 | CSV | build/bench/sizing_91a9c35.csv | build/bench/sizing.csv |
 | specifications | 2400 | 2400 |
 | seconds_tables_load (before the clock) | 0.384 | 0.397 |
