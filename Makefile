@@ -5,9 +5,13 @@
 PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
+JOBS ?= $(shell nproc)
+# half the cores, for each of the checks that `make test` runs side by side
+HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 .PHONY: setup tables tables-all plots size commit-design sizing-plot bias area-curve area-views commit-area-views \
-	area-layouts area-check area-signoff grid grid-doc views commit-views layout picture signoff test demo clean
+	area-layouts area-check area-signoff grid grid-doc views commit-views layout picture signoff test \
+	unit-tests test-area test-signoff demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -17,15 +21,15 @@ tables:
 	$(PYTHON) -m tensyn tables --corner tt --temp 27
 
 tables-all:
-	$(PYTHON) -m tensyn tables --all --jobs 2
+	$(PYTHON) -m tensyn tables --all --jobs $(JOBS)
 
-# Least area (use case 2): the curve over 12 powers (docs/area-power.csv and .png) and three laid-out instances
+# Least area (use case 2): the curve over 12 powers (doc/area-power.csv and .png) and three laid-out instances
 # of it (designs/ota5t_area_*, signoff/ota5t_area_*.toml), each with its views, layout, area check and sign-off.
 AREA_INSTANCES := $(sort $(notdir $(wildcard designs/ota5t_area_*)))
 
 area-curve: tables
 	$(PYTHON) -m tensyn area $(DESIGN)/spec.toml --design $(DESIGN)/design.toml --powers 12 \
-		--csv docs/area-power.csv --png docs/area-power.png --instances
+		--csv doc/area-power.csv --png doc/area-power.png --instances
 
 area-views:
 	for i in $(AREA_INSTANCES); do $(PYTHON) -m tensyn views designs/$$i --out build/views/$$i || exit 1; done
@@ -44,11 +48,12 @@ area-check: layout area-layouts
 		build/gds/$$i/$(CELL).gds || exit 1; done
 
 area-signoff: area-views area-layouts
-	status=0; for i in $(AREA_INSTANCES); do signoff run signoff/$$i.toml || status=1; done; exit $$status
+	status=0; for i in $(AREA_INSTANCES); do signoff run signoff/$$i.toml -j $(HALF) || status=1; done; \
+		exit $$status
 
-# The committed plot of the tt, 27 C set, docs/gmid-tt27.png.
+# The committed plot of the tt, 27 C set, doc/gmid-tt27.png.
 plots: tables
-	$(PYTHON) -m tensyn.plots --corner tt --temp 27 --out docs/gmid-tt27.png
+	$(PYTHON) -m tensyn.plots --corner tt --temp 27 --out doc/gmid-tt27.png
 
 # Sizing from the specification, robust over the points the limits file judges (all 15 table sets).
 # The record is written under build/size; `make commit-design` copies it, and views and layout read the
@@ -64,18 +69,18 @@ bias: tables-all
 commit-design: size
 	cp build/size/design.toml $(DESIGN)/design.toml
 
-# The committed picture of the sizing in Fig. 6.1's plane, docs/ota5t-sizing.png.
+# The committed picture of the sizing in Fig. 6.1's plane, doc/ota5t-sizing.png.
 sizing-plot: tables-all
 	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/plot/design.toml \
-		--plot docs/$(CELL)-sizing.png
+		--plot doc/$(CELL)-sizing.png
 
 # Use case 1: the grid of 40 specifications sized, simulated, refusals confirmed (tensyn verify); fails when a
-# miss or a share under 90% is not on signoff/pending. grid-doc writes docs/grid40.md from a full run.
+# miss or a share under 90% is not on signoff/pending. grid-doc writes doc/grid40.md from a full run.
 grid: tables-all
 	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2
 
 grid-doc: tables-all
-	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2 --doc docs/grid40.md
+	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2 --doc doc/grid40.md
 
 views:
 	$(PYTHON) -m tensyn views $(DESIGN) --out build/views
@@ -88,18 +93,26 @@ commit-views: views
 layout:
 	$(PYTHON) -m tensyn layout $(DESIGN)/design.toml --out build/gds/$(CELL).gds
 
-# The committed picture of the layout, docs/ota5t-layout.png.
+# The committed picture of the layout, doc/ota5t-layout.png.
 picture: layout
-	$(PYTHON) -m tensyn.layout.picture build/gds/$(CELL).gds docs/$(CELL)-layout.png
+	$(PYTHON) -m tensyn.layout.picture build/gds/$(CELL).gds doc/$(CELL)-layout.png
 
 signoff: views layout
 	signoff run signoff/$(CELL).toml
 
-test: tables-all size views layout area-views area-layouts
-	$(PYTHON) -m pytest -q
-	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2
-	$(MAKE) area-check
-	status=0; signoff run signoff/$(CELL).toml || status=1; $(MAKE) area-signoff || status=1; exit $$status
+# The tables first; then the unit tests, the grid, the area instances and the sizing with ota5t's sign-off
+# side by side, each to the end even when another fails (-k), each one's output kept together (-O).
+test: tables-all
+	$(MAKE) -k -O -j 4 unit-tests grid test-area test-signoff
+
+unit-tests: tables-all
+	$(PYTHON) -m pytest -q -n $(HALF) --dist loadfile
+
+test-area: area-check
+	$(MAKE) area-signoff
+
+test-signoff: size views layout
+	signoff run signoff/$(CELL).toml -j $(JOBS)
 
 demo: size views layout
 	$(PYTHON) -m tensyn.compare --design build/size/design.toml --signoff signoff/$(CELL).toml

@@ -14,7 +14,7 @@ from tensyn import tables
 from test_tables import write_synthetic
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/tests/tables"
+RUNS = ROOT / "build/tests/lookup_inverse"
 REAL_ROOT = ROOT / "build/tables"
 L1 = 6                     # L = 1 um on the grid
 STEP_V = 0.01              # the VGS step of the tables

@@ -28,11 +28,13 @@ listed, a row each, in `signoff/pending`.
 
     make demo    # sizes ota5t from designs/ota5t/spec.toml, writes its views and layout, and prints predicted
                  # against simulated (extracted) Ad, UGB, noise, power and area at tt 27 C
-    make test    # all 15 table sets, the sizing, the unit tests, the grid of 40, then the sign-off run of ota5t
+    make test    # all 15 table sets; then, side by side, the unit tests, the grid of 40, the area instances'
+                 # sign-offs, and the sizing followed by the sign-off run of ota5t
 
-`make tables-all` builds all 15 table sets (166 s with 4 jobs on this 8-core machine; not timed on 2 cores);
-`make size` writes `build/size/design.toml` (about 3 minutes: the reference is sized over 30 points, then the
-stage over 15) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make bias` prints the
+`make test` uses every core that `nproc` gives (`JOBS=N` sets another count): the table sets take one job a
+core, the unit tests and each area instance's sign-off half of them. `make tables-all` builds all 15 table sets
+(166 s with 4 jobs on this 8-core machine; not timed on 2 cores); `make size` writes `build/size/design.toml`
+(about 5 minutes on one core: the reference is sized over 30 points, then the stage over 15) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make bias` prints the
 reference's 15-point table.
 
 `make setup` installs the Python package with its pinned dependencies; `bash .ci/run` does the whole CI job
