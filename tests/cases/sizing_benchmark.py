@@ -59,7 +59,8 @@ def main(argv=None):
     ts = tables.load("tt", 27, ROOT / tables.ROOT)
     for device in ("nfet_01v8", "pfet_01v8"):   # the set reads its devices on first use: read them here
         ts.device(device)
-    ts.resistor(stage.BIAS_RES_W_UM)
+    for w_um in tables.RES_WIDTHS_UM:
+        ts.resistor(w_um)
     sets = {("tt", 27): ts}
     load_s = time.perf_counter() - t0
 
