@@ -403,31 +403,28 @@ def test_committed_grid40_is_the_generators(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- a figure the run did not print
 
-def test_simulate_unprinted_figure_raises(monkeypatch, tmp_path):
-    """The grid bench with the noise figure's echo removed: simulate raises, never reads it as zero (runs
-    ngspice once)."""
+def _grid_bench_edited(monkeypatch, tmp_path, echo, replacement):
+    """The grid bench with one echo line replaced, in place of the project's; the specification of row 22."""
     text = (ROOT / "benches/stage_grid.sp").read_text()
-    echo = 'echo "noise_nv_K = $&noise_nv_K"\n'
     assert text.count(echo) == 1
-    broken = tmp_path / "stage_grid.sp"
-    broken.write_text(text.replace(echo, ""))
-    monkeypatch.setattr(verify, "BENCH", broken)
-    s = spec.check({"power_uw": 158, "ad": 60, "ugb_mhz": 1, "noise_nv": 20, "cl_pf": 0.5})
+    edited = tmp_path / "stage_grid.sp"
+    edited.write_text(text.replace(echo, replacement))
+    monkeypatch.setattr(verify, "BENCH", edited)
+    return spec.check({"power_uw": 158, "ad": 60, "ugb_mhz": 1, "noise_nv": 20, "cl_pf": 0.5})
+
+
+def test_simulate_unprinted_figure_raises(monkeypatch, tmp_path):
+    """The noise figure's echo removed: simulate raises, never reads it as zero (runs ngspice once)."""
+    s = _grid_bench_edited(monkeypatch, tmp_path, 'echo "noise_nv_K = $&noise_nv_K"\n', "")
     assert 'echo "noise_nv_1 = ' not in verify.deck([DESIGN], s)
     with pytest.raises((verify.VerifyError, ngspice.NgspiceError), match="noise_nv_1 was not printed"):
         verify.simulate([DESIGN], s, RUNS / "unprinted")
 
 
 def test_simulate_figure_printed_twice_raises(monkeypatch, tmp_path):
-    """The grid bench with Ad's echo doubled: simulate raises rather than read the first or the last (runs
-    ngspice once)."""
-    text = (ROOT / "benches/stage_grid.sp").read_text()
+    """Ad's echo doubled: simulate raises rather than read the first or the last (runs ngspice once)."""
     echo = 'echo "ad_K = $&ad_1hz_K"\n'
-    assert text.count(echo) == 1
-    doubled = tmp_path / "stage_grid.sp"
-    doubled.write_text(text.replace(echo, echo + 'echo "ad_K = 1e3"\n'))
-    monkeypatch.setattr(verify, "BENCH", doubled)
-    s = spec.check({"power_uw": 158, "ad": 60, "ugb_mhz": 1, "noise_nv": 20, "cl_pf": 0.5})
+    s = _grid_bench_edited(monkeypatch, tmp_path, echo, echo + 'echo "ad_K = 1e3"\n')
     with pytest.raises(ngspice.NgspiceError, match="figure ad_1 was printed 2 times"):
         verify.simulate([DESIGN], s, RUNS / "twice")
 
