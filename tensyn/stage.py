@@ -834,7 +834,7 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
         if "noise" in short:
             tg["irn_v"] *= short["noise"][1] / short["noise"][0]
     res = {"design": d, "record": record(d), "nominal": nominal, "targets": tg, "reruns": reruns,
-           "i_tail": i_tail, "sets": sorted(envs)}
+           "i_tail": i_tail, "sets": sorted(envs), "reference": env0.reference}
     if s["bias"]:
         nom = s["tail_nominal_ua"] * 1e-6
         # the tail's nominal is the centre of the reference's spread of the tail (15 points,
