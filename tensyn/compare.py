@@ -2,6 +2,7 @@
 # compare.py  predicted against simulated figures of a design
 # --------------------------------------------------------------------------------------------------------------
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -37,7 +38,7 @@ def parse_signoff_line(text, bench_name, corner="tt"):
                 value = float(v)
             except ValueError:
                 value = None
-            if not eq or not k.strip() or value is None:
+            if not eq or not k.strip() or value is None or not math.isfinite(value):
                 raise CompareError(f"signoff sim {bench_name}: cannot read {item!r} in {line!r}")
             out[k.strip()] = value
         return out
@@ -73,9 +74,13 @@ def drawn_area_um2(gds):
 
 def pct(pred, sim):
     """Error of the prediction in %, against the simulated figure."""
-    if not sim or sim <= 0:
+    if not _positive(sim):
         raise CompareError(f"simulated figure {sim!r}: not a positive number")
     return 100.0 * (pred / sim - 1.0)
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
 def worst_pct(errs):
@@ -122,8 +127,7 @@ def read_points(rec, where="design"):
         m = re.fullmatch(r"(tt|ss|ff|sf|fs)_(m?)(\d+)", key)
         if not m:
             raise CompareError(f"{where}: [points] key {key!r} is not CORNER_TEMP")
-        if not isinstance(vals, list) or len(vals) not in (3, 4) or \
-                not all(isinstance(v, (int, float)) and v > 0 for v in vals):
+        if not isinstance(vals, list) or len(vals) not in (3, 4) or not all(_positive(v) for v in vals):
             raise CompareError(f"{where}: [points] {key} = {vals!r}: 3 or 4 positive figures wanted")
         temp_c = -int(m.group(3)) if m.group(2) else int(m.group(3))
         out.append((m.group(1), temp_c, dict(zip(names, vals))))

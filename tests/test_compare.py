@@ -24,7 +24,7 @@ def test_pct_swapped():
     assert compare.pct(45.3, 49.6) == pytest.approx(-8.669, abs=0.001)
 
 
-@pytest.mark.parametrize("sim", [0.0, -1.0, None])
+@pytest.mark.parametrize("sim", [0.0, -1.0, None, float("nan"), float("inf"), True])
 def test_pct_without_a_simulated_figure_fails(sim):
     with pytest.raises(compare.CompareError, match="not a positive number"):
         compare.pct(49.6, sim)
@@ -59,6 +59,7 @@ def test_signoff_line_read():
     ("ac tt: ad 104.7, ugb_mhz=45.3\n", "cannot read 'ad 104.7'"),
     ("ac tt: =104.7\n", "cannot read '=104.7'"),
     ("ac tt: ad=\n", "cannot read 'ad='"),
+    ("ac tt: ad=nan, ugb_mhz=45.3\n", "cannot read 'ad=nan'"),
     ("noise tt: vin_10mhz_nv=17.8\n", "no line 'ac tt: ...'"),
     ("", "no line 'ac tt: ...'"),
 ])
@@ -142,6 +143,8 @@ def _points(**change):
     ({"tt_27": [104.7, 49.6, 15.9, 17.5, 1.0]}, "3 or 4 positive figures"),
     ({"tt_27": [104.7, "49.6", 15.9]}, "3 or 4 positive figures"),
     ({"tt_27": [104.7, 0.0, 15.9]}, "3 or 4 positive figures"),
+    ({"tt_27": [104.7, True, 15.9]}, "3 or 4 positive figures"),
+    ({"tt_27": [104.7, float("nan"), 15.9]}, "3 or 4 positive figures"),
     ({"xx_27": [104.7, 49.6, 15.9]}, "not CORNER_TEMP"),
     ({"tt_-40": [104.7, 49.6, 15.9]}, "not CORNER_TEMP"),
 ])
