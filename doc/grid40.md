@@ -1,6 +1,6 @@
 # The grid of 40 (use case 1)
 
-Written by `tensyn verify tests/cases/grid40.csv --jobs 2 --doc doc/grid40.md`, 2026-12-25, at b86fe31, 221 s with 2 job(s) on 8 cores.
+Written by `tensyn verify tests/cases/grid40.csv --jobs 2 --doc doc/grid40.md`, 2026-12-25, at 613b7b7, 214 s with 2 job(s) on 8 cores.
 
 n_feasible = 22, n_within_15pct = 22, n_refused_confirmed = 18, n_refused_unconfirmed = 0, n_errors = 0; share = 100.0% (use case 1 holds at 90%). A refusal is confirmed only when the designs nearest to meeting it by the tables (at most 3) are simulated and none meets all three figures; a refusal with nothing to simulate is unconfirmed, and an unconfirmed refusal counts as a miss. Of the sized, 18 meet their specification in simulation (the grid holds no margins: the procedure stops where the tables meet each figure, so a figure predicted a few percent high can read under its limit).
 
