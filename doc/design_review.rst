@@ -308,8 +308,8 @@ repaired or tested as the table gives, and each named test fails on the mutation
      - this file
    * - 10
      - CI time
-     - the table sets, the tests, the grid and the sign-offs use the machine's cores
-     - ``.ci/run``'s time in the closing note
+     - the table sets take a job a core; after them the unit tests (pytest-xdist, a worker a file), the grid, the area instances' sign-offs and the sizing with ota5t's sign-off run side by side
+     - ``bash .ci/run`` on a clean clone: 2187 s at fd3a2fc, 1166 s at 503b470 (the closing note gives each step)
 
 3. Second review of the plan: cases that held
 ---------------------------------------------
