@@ -27,49 +27,49 @@ margins). It uses full-power mode, the thesis's. The tt 27 C table set is loaded
 before the clock starts. Only `stage.size` is timed (time.perf_counter), one specification at a time, in one
 process.
 
-Runs: `python3 tests/cases/sizing_benchmark.py --count 2400 --seed 20261225 --out <csv>`, 2026-12-25, on a
-machine with 8 cores (`nproc`), one core each. Runs B and C overlapped from 13:29 to 13:43. Other work ran on
-the machine at the same time (load average about 2).
+The runs named here are `python3 tests/cases/sizing_benchmark.py --count 2400 --seed 20261225 --out
+build/bench/sizing_<commit>.csv` in clean clones at 613b7b7 (run E) and 6073dfe (run D), on a machine with 8
+cores (`nproc`), one core each, on 2026-12-25. Between the two commits tensyn/ changed only for the sizing's
+plot (the sizing hands its reference to it) and in compare.py, and the two CSV files are equal row by row in
+result, predicted figures, Li, Ll and Wi. Each ran while `bash .ci/run` used the other cores (load average 3 to
+5), so the times are upper figures. The results are given in the following table.
 
-| | run C | run B |
+| figure | run E | run D |
 |---|---|---|
-| started (`date`, UTC) | 13:29:41 | 13:09:26 |
-| commit | 91a9c35 with uncommitted changes (this script and doc/grid40.md untracked; tensyn/ as committed) | 718f2bc with uncommitted changes (tensyn/cli.py, new tensyn/verify.py; stage.py, spec.py, size.py, tables.py as committed) |
-| CSV | build/bench/sizing_91a9c35.csv | build/bench/sizing.csv |
+| started (UTC) | 22:27:59 | 21:46:15 |
+| commit | 613b7b7 | 6073dfe |
 | specifications | 2400 | 2400 |
-| seconds_tables_load (before the clock) | 0.384 | 0.397 |
-| seconds_total (sum of stage.size) | 2150.61 | 2033.76 |
-| seconds_per_spec (mean) | 0.8961 | 0.8474 |
-| seconds_per_spec_median | 0.6833 | 0.6364 |
-| seconds_per_spec_max | 3.0883 | 3.2233 |
-| median seconds, feasible / refused (noise) | 0.605 / 1.721 | 0.560 / 1.647 |
+| seconds_tables_load (before the clock) | 0.369 | 0.836 |
+| seconds_total (sum of stage.size) | 2045.65 | 2013.43 |
+| seconds_per_spec (mean) | 0.8524 | 0.8389 |
+| seconds_per_spec_median | 0.5620 | 0.5512 |
+| seconds_per_spec_max | 4.1824 (specification 1250) | 9.3896 (the first, which read the junction cards in ngspice) |
+| median seconds, feasible / refused (noise) | 0.510 / 1.756 | 0.502 / 1.716 |
 | feasible | 1729 | 1729 |
 | refused_share | 0.2796 | 0.2796 |
-| refused_noise | 532 | 538 |
-| refused_flicker_floor | 138 | 132 |
+| refused_noise | 532 | 532 |
+| refused_flicker_floor | 138 | 138 |
 | refused_ugb | 1 | 1 |
 | errors (exceptions other than a refusal) | 0 (exit 0) | 0 (exit 0) |
 
 No specification was refused for gain, saturation, tables or the Ad*UGB bound. The one UGB refusal is
-specification 1250: 50.2 uW, Ad 14.7, UGB 94.1 MHz, 17.7 nV/rtHz. Between runs B and C the gain moved from
-eq. 6.3 to the stage's network. The same 1729 are feasible in both, 1133 of them with the same Li, Ll and Wi.
-58 refusals switch between noise and flicker floor; these two rank equal, and the first in L order is named.
-An earlier run on 8f03d33 with uncommitted changes (before 718f2bc was committed) gave the same rows as run B.
-HEAD has since moved to 4039f0f, which changes stage.py: the UGB bisection and the end of the pair's line. There
-the 2400 were not rerun. The first 40 of them (`--count 40`, the same seed) gave 27 feasible, 10 noise and 3
-flicker-floor refusals, as in runs B and C, at 0.652 s a specification.
+specification 1250: 50.2 uW, Ad 14.7, UGB 94.1 MHz, 17.7 nV/rtHz. The counts are those of the earlier run at
+91a9c35 (1729 feasible, 532 noise and 138 flicker-floor refusals). The earlier runs at 718f2bc and 91a9c35 were
+taken with uncommitted changes, and their CSV files are not kept, so no design-by-design comparison with them
+was made.
 
 **Budget.** The plan's budget is under 4 ms a specification and 2,400 specifications under 10 s on one core.
-Both are missed. The mean is 0.896 s a specification, about 224 times the budget. The 2,400 took 2151 s
-(36 min) of sizing, about 215 times the 10 s. Refused specifications cost about three times as much as feasible
-ones (median 1.7 s against 0.6 s), because they try all 66 length pairs.
+Both are missed. The mean is 0.85 s a specification, about 210 times the budget. The 2,400 took 2046 s
+(34 min) of sizing, about 200 times the 10 s. Refused specifications cost about three times as much as feasible
+ones (median 1.8 s against 0.5 s), because they try all 66 length pairs.
 
 ## What the run shows besides the time
 
-In 265 of the 1729 feasible designs of run C (276 in run B), the predicted noise lies above the specification's
-limit. The largest overshoot is 1.3%. `tensyn size` writes such a design as met. The worst case is specification
-1230: power_uw 490.627, ad 10.5979, ugb_mhz 11.5769, noise_nv 5.19214, cl_pf 0.5. `python3 -m tensyn size` on
-it exits 0 at 91a9c35 and at 4039f0f and prints noise_nv = 5.261 (Li 0.15 um, Ll 0.5 um, Wi 264 um). Eq. 6.9's
+In 265 of the 1729 feasible designs, the predicted noise lies above the specification's limit (265 in the
+run at 91a9c35 too). The largest overshoot is 1.32%. `tensyn size` writes such a design as met. The worst case
+is specification 1230: power_uw 490.627, ad 10.5979, ugb_mhz 11.5769, noise_nv 5.19214, cl_pf 0.5, sized at
+Li 0.15 um, Ll 0.5 um, Wi 264 um with noise_nv = 5.261 predicted, as `python3 -m tensyn size` printed at
+91a9c35 and 4039f0f. Eq. 6.9's
 root is met on the budget that flicker and the tail path leave, but the rest of the stage's network noise
 (other_v2, about 2e-18 V^2/Hz here) is not in that budget. No final check compares the predicted IRN with the
 target. Ad and UGB never fell under their limits.
