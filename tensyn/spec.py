@@ -7,7 +7,8 @@ that nominal sizing reads). A block with its bias gives tail_nominal_ua and spar
 specification's intent for the tail and each spare branch, design review DR13); then the sizing draws the
 reference too (tensyn/bias.py), and the power counts it; area_um2 (um^2, the most drawn area) is then
 held on the floorplan's arithmetic. [margins] ad, ugb, noise, area are fractions that the sizing holds beyond
-the limits (0 if absent).
+the limits; area is 0 if absent, and the sizing sets ad, ugb and noise where they are absent (`tensyn size
+--margin`).
 
 A number is a plain TOML number in the unit its name carries; a string such as "100uW" is refused, as are a
 missing field, an unknown field, a value of zero or below, and a corner or temperature that the tables do not
@@ -79,6 +80,7 @@ def check(raw, where="spec"):
         if key not in MARGINS:
             raise SpecError(f"{where}: unknown field margins.{key} (known: {', '.join(MARGINS)})")
     out["margins"] = {}
+    out["margins_given"] = tuple(k for k in MARGINS if k in margins)
     for key in MARGINS:
         m = _number(where, f"margins.{key}", margins.get(key, 0.0), positive=False)
         if not 0 <= m < 1:

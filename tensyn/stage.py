@@ -33,6 +33,7 @@ SAT_MARGIN_V = 0.05          # VDS >= VDsat + 50 mV (architecture, section 4, st
 PAIR_STEP = 4                # pair fingers in fours: A B B A over B A A B
 NF_PAIR_MAX = 1200
 LOAD_GM_ID = 8.0             # 1/V: the load in strong inversion keeps gml/gmi and the load's noise share small
+LOAD_GM_IDS = (LOAD_GM_ID, 6.0, 12.0, 4.0, 16.0)     # the order tried where the first refuses
 TAIL_GM_ID = 10.0            # 1/V: the tail of a stage without its bias (the grid's), at TAIL_L_UM
 TAIL_L_UM = 2.0              # tail, bias diode and spare sinks
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
@@ -42,11 +43,13 @@ ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "noise": 3, "flicker floo
 
 
 class Refused(Exception):
-    """A specification that the procedure cannot meet; `binding` names the constraint, the text its numbers."""
+    """A specification that the procedure cannot meet; `binding` names the constraint, the text its numbers.
+    `best`: the best figure of the binding constraint where the steps before it hold, with the design that
+    reaches it ({"figure", "value", "unit", "goal", "sense": "max" or "min", "design"}), or None."""
 
-    def __init__(self, binding, text):
+    def __init__(self, binding, text, best=None):
         super().__init__(f"{binding}: {text}")
-        self.binding, self.text = binding, text
+        self.binding, self.text, self.best = binding, text, best
 
 
 class Env:
@@ -63,6 +66,8 @@ class Env:
         self.n = ts.device("nfet_01v8")
         self.p = ts.device("pfet_01v8")
         self._cards = {}
+        self.solved = {}             # (Li, Ll, load fingers, tail current, tail plan): solve's figures
+        self.loads = {}              # (Ll, load fingers, tail current): the load's operating point
 
     def card(self, device, l_um):
         key = (device, float(l_um))
@@ -157,14 +162,20 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     # not depend on the pair's width, so one tail current is solved once
     uniform = bool(np.all(i_tail == i_tail[0]))
     it = i_tail[:1] if uniform else i_tail
-    lm = _Mask(it.size)
-    i1 = it / 2
-    vsg = np.full(it.shape, 1.0)
-    for _ in range(3):
+    key = (float(l_l), int(nf_l), float(it[0]), vdd, vcm) if uniform else None
+    if key in env.loads:
+        i1, i4, vsg, lm = env.loads[key]
+    else:
+        lm = _Mask(it.size)
+        i1 = it / 2
+        vsg = np.full(it.shape, 1.0)
         for _ in range(3):
-            vsg = _vgs_for_id(p, lm, l_l, i1 / nf_l, vsg, 0.0, "load M3")
-        i4 = nf_l * _at(p, lm, l_l, vsg, vdd - vcm, 0.0, "load M4")["id_a"]
-        i1 = it - i4
+            for _ in range(3):
+                vsg = _vgs_for_id(p, lm, l_l, i1 / nf_l, vsg, 0.0, "load M3")
+            i4 = nf_l * _at(p, lm, l_l, vsg, vdd - vcm, 0.0, "load M4")["id_a"]
+            i1 = it - i4
+        if key is not None:
+            env.loads[key] = (i1, i4, vsg, lm)
     m.flag(np.broadcast_to(lm.bad, nf_i.shape), lm.why)
     i1, i4, vsg = (np.broadcast_to(x, nf_i.shape) for x in (i1, i4, vsg))
     # pair: M1 at i1 with VS = vcm - VGS1, VSB = VS
@@ -186,10 +197,14 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     nf_t = tail["nf_t"]
     vgs5 = _vgs_for_id(n, m, TAIL_L_UM, i_tail / nf_t, vs, 0.0, "tail M5")
     q5 = _at(n, m, TAIL_L_UM, vgs5, vs, 0.0, "tail M5")
-    vgs6 = np.full(nf_i.shape, 0.7)
+    m6 = _Mask(it.size)
+    vgs6 = np.full(it.shape, 0.7)
     for _ in range(4):
-        vgs6 = _vgs_for_id(n, m, TAIL_L_UM, i_tail / nf_t, vgs6, 0.0, "bias M6")
-    q6 = _at(n, m, TAIL_L_UM, vgs6, vgs6, 0.0, "bias M6")
+        vgs6 = _vgs_for_id(n, m6, TAIL_L_UM, it / nf_t, vgs6, 0.0, "bias M6")
+    q6 = _at(n, m6, TAIL_L_UM, vgs6, vgs6, 0.0, "bias M6")
+    m.flag(np.broadcast_to(m6.bad, nf_i.shape), m6.why)
+    vgs6 = np.broadcast_to(vgs6, nf_i.shape)
+    q6 = {k: np.broadcast_to(v, nf_i.shape) for k, v in q6.items()}
     gm1, gm2 = nf_i * q1["gm_s"], nf_i * q2["gm_s"]
     gm_i = 0.5 * (gm1 + gm2)
     gm_l = 0.5 * nf_l * (q3["gm_s"] + q4["gm_s"])
@@ -321,49 +336,75 @@ def tail_fingers(env, i_tail):
 
 # ---------------------------------------------------------------- one pair of lengths
 
-def try_lengths(env, tg, l_i, l_l, i_tail):
-    """The procedure at one (Li, Ll) and tail current: (design dict) or raises Refused."""
-    env.irn_target = tg["irn_v"]
+def _best(figure, values, sense, unit, goal, pick, nf, l_i, l_l, nf_l, gm_id_l):
+    """The best of `values` over the points `pick` (max or min), with the design there."""
+    k = np.where(pick)[0]
+    j = k[np.argmax(values[k])] if sense == "max" else k[np.argmin(values[k])]
+    return {"figure": figure, "value": float(values[j]), "unit": unit, "goal": float(goal), "sense": sense,
+            "design": {"l_i": l_i, "l_l": l_l, "nf_i": int(nf[j]), "nf_l": int(nf_l), "load_gm_id": gm_id_l}}
+
+
+def try_lengths(env, tg, l_i, l_l, i_tail, load_gm_id=LOAD_GM_ID):
+    """The procedure at one (Li, Ll), load gm/ID and tail current: (design dict) or raises Refused, which
+    carries the best figure of its binding step over the pair's widths."""
     i_half = i_tail / 2
     try:
-        nf_l = load_fingers(env, l_l, i_half)
+        nf_l = load_fingers(env, l_l, i_half, load_gm_id)
     except tables.Uncharacterised as err:
         raise Refused("tables", f"load at Ll = {l_l:g} um: {err}") from None
     try:
         nf = pair_line(env, l_i, i_tail)
         tail = planned_tail(env, i_tail)
-        r, m = solve(env, l_i, nf, l_l, nf_l, i_tail, tail)
+        key = (l_i, l_l, nf_l, i_tail, tail["nf_t"], tail.get("nf6", 1), bool(tail.get("spares")))
+        if key not in env.solved:
+            env.irn_target = None
+            env.solved[key] = solve(env, l_i, nf, l_l, nf_l, i_tail, tail)
+        r, m = env.solved[key]
     except tables.Uncharacterised as err:
         raise Refused("tables", f"Li = {l_i:g} um, Ll = {l_l:g} um: {err}") from None
+    env.irn_target = tg["irn_v"]
+    r = dict(r)
+    r["gm_noise"] = thesis_root({"thermal_g": r["g_i"]}, {"thermal_g": r["g_l"]}, r["gm_l"], env,
+                                r["flicker_v2"] + r["tail_bias_v2"])
     ok = ~m.bad
     if not ok.any():
         raise Refused("tables", f"Li = {l_i:g} um, Ll = {l_l:g} um: every Wi leaves the tables ({m.why})")
     where = f"Li = {l_i:g} um, Ll = {l_l:g} um, I = {i_tail * 1e6:.4g} uA"
-    trace = {"l_i": l_i, "l_l": l_l, "nf_l": nf_l, "nf_t": tail["nf_t"]}
+    if load_gm_id != LOAD_GM_ID:
+        where += f", load at gm/ID {load_gm_id:g}"
+
+    def best(figure, values, sense, unit, goal, pick):
+        return _best(figure, values, sense, unit, goal, pick, nf, l_i, l_l, nf_l, load_gm_id)
+    trace = {"l_i": l_i, "l_l": l_l, "nf_l": nf_l, "nf_t": tail["nf_t"], "load_gm_id": load_gm_id}
     gain = ok & (r["ad"] >= tg["ad"])
     if not gain.any():
         raise Refused("gain", f"{where}: Ad reaches at most {np.max(r['ad'][ok]):.4g} V/V against "
-                              f"{tg['ad']:.4g} (Wi up to {2 * int(nf[ok][-1])} um)")
+                              f"{tg['ad']:.4g} (Wi up to {2 * int(nf[ok][-1])} um)",
+                      best("ad", r["ad"], "max", "V/V", tg["ad"], ok))
     a = int(np.argmax(gain))
     trace["A"] = a
     ugb = gain & (np.arange(nf.size) >= a) & (r["ugb_hz"] >= tg["ugb_hz"])
     if not ugb.any():
-        best = np.max(r["ugb_hz"][gain])
-        raise Refused("ugb", f"{where}: UGB reaches at most {best / 1e6:.4g} MHz where Ad holds, against "
-                             f"{tg['ugb_hz'] / 1e6:.4g} MHz")
+        top = np.max(r["ugb_hz"][gain])
+        raise Refused("ugb", f"{where}: UGB reaches at most {top / 1e6:.4g} MHz where Ad holds, against "
+                             f"{tg['ugb_hz'] / 1e6:.4g} MHz",
+                      best("ugb_mhz", r["ugb_hz"] / 1e6, "max", "MHz", tg["ugb_hz"] / 1e6, gain))
     u = int(np.argmax(ugb))
     trace["U"] = u
     if np.all(r["flicker_v2"][ugb] >= tg["irn_v"] ** 2):
         raise Refused("flicker floor", f"{where}: flicker alone reads at least "
                                        f"{math.sqrt(np.min(r['flicker_v2'][ugb])) * 1e9:.4g} nV/rtHz against "
-                                       f"{tg['irn_v'] * 1e9:.4g} nV/rtHz")
+                                       f"{tg['irn_v'] * 1e9:.4g} nV/rtHz",
+                      best("flicker_nv", np.sqrt(r["flicker_v2"]) * 1e9, "min", "nV/rtHz", tg["irn_v"] * 1e9,
+                           ugb))
     noise = ugb & (np.arange(nf.size) >= u) & (r["gm_i"] >= r["gm_noise"])
     if not noise.any():
         k = np.where(ugb)[0]
-        best = k[np.argmin(r["irn_v"][k])]
-        raise Refused("noise", f"{where}: gmi reaches {r['gm_i'][best] * 1e6:.4g} uS against the root of eq. 6.9 "
-                               f"{r['gm_noise'][best] * 1e6:.4g} uS (IRN at best {r['irn_v'][best] * 1e9:.4g} "
-                               f"nV/rtHz against {tg['irn_v'] * 1e9:.4g}) while Ad and UGB hold")
+        low = k[np.argmin(r["irn_v"][k])]
+        raise Refused("noise", f"{where}: gmi reaches {r['gm_i'][low] * 1e6:.4g} uS against the root of eq. 6.9 "
+                               f"{r['gm_noise'][low] * 1e6:.4g} uS (IRN at best {r['irn_v'][low] * 1e9:.4g} "
+                               f"nV/rtHz against {tg['irn_v'] * 1e9:.4g}) while Ad and UGB hold",
+                      best("noise_nv", r["irn_v"] * 1e9, "min", "nV/rtHz", tg["irn_v"] * 1e9, ugb))
     # every device in saturation at vcm: moving right lowers the pair's VGS, which raises VS (M2 and the
     # tail gain headroom) and lowers M1's VDS, so the first point of the rest that holds all is taken
     devs = ("m1", "m2", "m4", "m5")
@@ -371,13 +412,15 @@ def try_lengths(env, tg, l_i, l_l, i_tail):
     k0 = int(np.argmax(noise))
     if not (noise & sat).any():
         worst = min(devs, key=lambda dev: r[f"sat_{dev}"][k0])
+        least = np.min([r[f"sat_{dev}"] for dev in devs], axis=0) + SAT_MARGIN_V
         raise Refused("saturation", f"{where}, Wi = {2 * int(nf[k0])} um and wider: {worst.upper()} has VDS - "
                                     f"VDsat = {(r[f'sat_{worst}'][k0] + SAT_MARGIN_V) * 1e3:.0f} mV at vcm = "
-                                    f"{env.vcm:g} V, under 50 mV, wherever Ad, UGB and noise hold")
+                                    f"{env.vcm:g} V, under 50 mV, wherever Ad, UGB and noise hold",
+                      best("vds_over_vdsat_mv", least * 1e3, "max", "mV", SAT_MARGIN_V * 1e3, noise))
     k = int(np.argmax(noise & sat))
     trace["N"] = k
     pick = {key: (float(val[k]) if np.ndim(val) else float(val)) for key, val in r.items()}
-    pick.update(l_i=l_i, l_l=l_l, nf_i=int(nf[k]), nf_l=nf_l, tail_plan=tail)
+    pick.update(l_i=l_i, l_l=l_l, nf_i=int(nf[k]), nf_l=nf_l, tail_plan=tail, load_gm_id=load_gm_id)
     line = {key: r[key] for key in ("nf_i", "ad", "ugb_hz", "irn_v", "gm_i", "gm_noise")}
     line["ok"] = ok
     trace["line"] = line
@@ -399,20 +442,21 @@ def length_pairs():
     return [(li, ll) for li in L_GRID_UM for ll in L_GRID_UM if ll >= li]
 
 
-def size_at(env, tg, i_tail, accept=None):
-    """The first (Li, Ll) that meets everything at i_tail (and `accept(design)`, which may raise Refused);
-    raises the refusal that got furthest otherwise."""
+def size_at(env, tg, i_tail, accept=None, loads=LOAD_GM_IDS):
+    """The first (Li, Ll) that meets everything at i_tail (and `accept(design)`, which may raise Refused), the
+    load at each gm/ID of `loads` in turn; raises the refusal that got furthest otherwise."""
     refusals = []
-    for l_i, l_l in length_pairs():
-        try:
-            d = try_lengths(env, tg, l_i, l_l, i_tail)
-            if accept is not None:
-                d = accept(d, i_tail)
-            d["tried"] = len(refusals) + 1
-            d["refusals_before"] = summary(refusals)
-            return d
-        except Refused as err:
-            refusals.append(err)
+    for gm_id_l in loads:
+        for l_i, l_l in length_pairs():
+            try:
+                d = try_lengths(env, tg, l_i, l_l, i_tail, gm_id_l)
+                if accept is not None:
+                    d = accept(d, i_tail)
+                d["tried"] = len(refusals) + 1
+                d["refusals_before"] = summary(refusals)
+                return d
+            except Refused as err:
+                refusals.append(err)
     raise furthest(refusals)
 
 
@@ -424,11 +468,27 @@ def summary(refusals):
 
 
 def furthest(refusals):
-    """The refusal whose procedure got furthest (gain < UGB < noise < saturation), the first such in L order."""
-    best = max(refusals, key=lambda r: ORDER[r.binding])
+    """The refusal whose procedure got furthest (gain < UGB < noise < saturation); among those, the one whose
+    best figure is best (the first in the order tried on a tie or where none carries a figure)."""
+    top = max(ORDER[r.binding] for r in refusals)
+    same = [r for r in refusals if ORDER[r.binding] == top]
+    chosen = same[0]
+    for r in same[1:]:
+        b, c = r.best, chosen.best
+        if b is None or b["figure"] != (c or {}).get("figure", b["figure"]):
+            continue
+        if c is None or (b["value"] > c["value"] if b["sense"] == "max" else b["value"] < c["value"]):
+            chosen = r
     counts = ", ".join(f"{k} {v}" for k, v in sorted(summary(refusals).items()))
-    return Refused(best.binding, f"{best.text} [every grid L tried: {len(refusals)} (Li, Ll) pairs refused: "
-                                 f"{counts}]")
+    text = chosen.text
+    b = chosen.best
+    if b is not None:
+        dsg = b["design"]
+        text = (f"{b['figure']} at best {b['value']:.4g} {b['unit']} against {b['goal']:.4g} over everything "
+                f"tried, at Li {dsg['l_i']:g} um, Ll {dsg['l_l']:g} um, Wi {2 * dsg['nf_i']} um, {dsg['nf_l']} "
+                f"load fingers (gm/ID {dsg['load_gm_id']:g}); there {text}")
+    return Refused(chosen.binding, f"{text} [every grid L and load tried: {len(refusals)} (Li, Ll, load) refused: "
+                                   f"{counts}]", b)
 
 
 # ---------------------------------------------------------------- the loaded Ad*UGB bound (section 6.5)
@@ -563,19 +623,21 @@ def least_current(env, tg, i_max, accept=None, steps=40):
         for k in range(1, AREA_WALK_STEPS + 1):
             hi = i_max * 0.85 ** k
             try:
-                d_hi = size_at(env, tg, hi, accept)
+                d_hi = size_at(env, tg, hi, accept, (LOAD_GM_ID,))
                 break
             except Refused:
                 continue
         else:
             raise err
     lo = i_max / 1000
+    # the bisection keeps the load's gm/ID of the design at the top: a refusal tries one load, not all
+    loads = (d_hi["load_gm_id"],)
     for _ in range(steps):
         if hi / lo < 1.002:
             break
         mid = math.sqrt(lo * hi)
         try:
-            d_hi = size_at(env, tg, mid, accept)
+            d_hi = size_at(env, tg, mid, accept, loads)
             hi = mid
         except Refused:
             lo = mid
@@ -696,6 +758,11 @@ def toml_text(rec, first_line, sections=()):
 FIGURE_KEY = {"ac.ad": "ad", "ac.ugb_mhz": "ugb", "noise.vin_10mhz_nv": "noise", "power.total_uw": "power",
               "bias.tail_error_pct": "tail"}
 ROBUST_RERUNS = 8
+HELD = ("ad", "ugb", "noise")
+DEFAULT_MARGIN = 0.03
+MARGIN_STEPS = 5
+POWER_SPAN = 10.0
+POWER_STEPS = 6
 TAIL_NOMINAL_TOL = 0.05
 
 
@@ -744,14 +811,101 @@ def beyond(env, s, i_tail):
                                f"Wi {2 * b['nf_i']} um, f_load {b['f_load']:.3g})")
 
 
-def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None):
-    """Size a checked specification. Returns a result dict: the design, its record, the figures predicted at
-    the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
+def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, margin=None):
+    """Size a checked specification with its margins on Ad, UGB and noise: those that its [margins] gives, and
+    `margin` (None: DEFAULT_MARGIN) on the others. Where the full margins refuse, the specification's own figures
+    are tried, and a design that meets them is sized at the largest share of the margins that the tables reach
+    (MARGIN_STEPS halvings); the refusal at the specification's own figures is the one raised. The result adds
+    "margins_aimed", "margins" (those held in the sizing) and "held" (the predicted figures' distance from the
+    specification's, nominal or, in robust mode, at the worst judged point)."""
+    aimed = margins_aimed(s, margin)
+    sets = {} if sets is None else sets
+    envs = {}
+
+    def run(scale):
+        return _size(with_margins(s, aimed, scale), root, least_power, limits_path, sets, envs)
+    try:
+        res, scale = run(1.0), 1.0
+    except Refused:
+        if not any(aimed.values()):
+            raise
+        res, lo, hi = run(0.0), 0.0, 1.0
+        for _ in range(MARGIN_STEPS):
+            mid = 0.5 * (lo + hi)
+            try:
+                res, lo = run(mid), mid
+            except Refused:
+                hi = mid
+        scale = lo
+    res["margins_aimed"] = aimed
+    res["margins"] = {k: v * scale for k, v in aimed.items()}
+    res["held"] = held(res, s)
+    return res
+
+
+def least_power_met(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, span=POWER_SPAN,
+                    steps=POWER_STEPS):
+    """The least power_uw, from the specification's up to `span` times it, at which the sizing meets the
+    specification's own figures (no margin on Ad, UGB and noise), by bisection on a log scale in `steps`
+    halvings: (power_uw, result), or (None, None) where `span` times the power is refused too."""
+    own = with_margins(s, {k: 0.0 for k in HELD}, 0.0)
+    sets = {} if sets is None else sets
+    envs = {}
+
+    def run(power_uw):
+        return _size({**own, "power_uw": power_uw}, root, least_power, limits_path, sets, envs)
+    lo, hi = s["power_uw"], s["power_uw"] * span
+    try:
+        res = run(hi)
+    except Refused:
+        return None, None
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        try:
+            res, hi = run(mid), mid
+        except Refused:
+            lo = mid
+    return hi, res
+
+
+def margins_aimed(s, margin=None):
+    """{ad, ugb, noise: the margin aimed at}: the specification's [margins] where it gives one, else `margin`
+    (None: DEFAULT_MARGIN)."""
+    m = DEFAULT_MARGIN if margin is None else float(margin)
+    if not (math.isfinite(m) and 0 <= m < 1):
+        raise ValueError(f"margin {margin!r} must be a fraction in [0, 1)")
+    given = s.get("margins_given", ())
+    return {k: (s["margins"][k] if k in given else m) for k in HELD}
+
+
+def with_margins(s, aimed, scale):
+    out = dict(s)
+    out["margins"] = {**s["margins"], **{k: v * scale for k, v in aimed.items()}}
+    return out
+
+
+def held(res, s):
+    """{ad, ugb, noise: the predicted figure's distance from the specification's, as a fraction (positive:
+    inside)}, at the nominal set or, in robust mode, at the worst judged point of each row."""
+    if "at" in res:
+        pts = res["rows"]
+        ad = min(res["at"][pt]["ad"] for pt in pts["ad"][1])
+        ugb = min(res["at"][pt]["ugb_hz"] for pt in pts["ugb"][1])
+        irn = max(res["at"][pt]["irn_v"] for pt in pts["noise"][1])
+    else:
+        nom = res["nominal"]
+        ad, ugb, irn = nom["ad"], nom["ugb_hz"], nom["irn_v"]
+    return {"ad": ad / s["ad"] - 1, "ugb": ugb / (s["ugb_mhz"] * 1e6) - 1, "noise": 1 - irn / (s["noise_nv"] * 1e-9)}
+
+
+def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, envs=None):
+    """Size a checked specification at its margins as given. Returns a result dict: the design, its record, the
+    figures predicted at the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
     worst-corner UGB with the tail halved. Raises Refused naming the binding constraint. `sets`: a dict
     {(corner, temp_c): TableSet} kept by the caller, so that many specifications load the tables once."""
     from tensyn import spec as specmod
     tg = specmod.targets(s)
-    envs = {}
+    envs = {} if envs is None else envs
     sets = {} if sets is None else sets
 
     def env_of(corner, temp_c):

@@ -179,6 +179,16 @@ def meets(sim, s):
     return sim["ad"] >= s["ad"] and sim["ugb_mhz"] >= s["ugb_mhz"] and sim["noise_nv"] <= s["noise_nv"]
 
 
+def shortfalls(sim, s):
+    """[(figure, simulated, limit)] of the simulated figures that miss the specification."""
+    out = []
+    for f in FIGURES:
+        low = f == "noise_nv"
+        if (sim[f] > s[f]) if low else (sim[f] < s[f]):
+            out.append((f, sim[f], s[f]))
+    return out
+
+
 # ---------------------------------------------------------------- confirming a refusal
 
 def nearest(env, s, i_tail, count=MAX_CANDIDATES):
@@ -242,6 +252,7 @@ def run_row(item):
                 out.update(confirmed=False, candidates=[], n_meet_tables=0,
                            unconfirmed_why=f"tail current {i_tail * 1e6:.3g} uA at the power limit")
                 return out
+            out["least_power_uw"], _ = stage.least_power_met(s, root=root, sets=_SETS)
             cands, n_meet = nearest(env, s, i_tail)
             out["n_meet_tables"] = n_meet
             out["candidates"] = cands
@@ -263,7 +274,8 @@ def run_row(item):
         pred = {"ad": nom["ad"], "ugb_mhz": nom["ugb_hz"] / 1e6, "noise_nv": nom["irn_v"] * 1e9}
         errs = errors(pred, sim)
         out.update(status="sized", design=dsg, pred=pred, sim=sim, errs=errs, within=within(errs),
-                   worst=worst(errs), meets=meets(sim, s))
+                   worst=worst(errs), meets=meets(sim, s), short=shortfalls(sim, s), margins=res["margins"],
+                   held=res["held"])
         return out
     except (VerifyError, ngspice.NgspiceError, tables.Uncharacterised, specmod.SpecError, ValueError) as err:
         out.update(status="error", why=f"{type(err).__name__}: {err}")
@@ -281,8 +293,12 @@ def line(r):
     if r["status"] == "sized":
         p, q, e = r["pred"], r["sim"], r["errs"]
         figs = ", ".join(f"{f} {p[f]:.4g}/{q[f]:.4g} ({100 * e[f]:+.1f}%)" for f in FIGURES)
-        return (f"{head}: sized; predicted/simulated {figs}; {'within' if r['within'] else 'MISS'} 15%; the "
-                f"simulated stage {'meets' if r['meets'] else 'does not meet'} the specification")
+        kept = ", ".join(f"{k} {100 * r['held'][k]:+.2f}%" for k in stage.HELD)
+        sized = max(r["margins"].values())
+        verdict = "meets the specification" if r["meets"] else "MISSES the specification: " + ", ".join(
+            f"{f} {v:.4g} against {lim:g}" for f, v, lim in r["short"])
+        return (f"{head}: sized at margin {100 * sized:.3g}% (held {kept}); predicted/simulated {figs}; "
+                f"{'within' if r['within'] else 'MISS'} 15%; the simulated stage {verdict}")
     if r["status"] == "refused":
         cands = "; ".join(f"Li {c['l_i']:g} Ll {c['l_l']:g} Wi {2 * c['nf_i']} nf_l {c['nf_l']}: tables short "
                           f"{100 * c['shortfall']:.0f}%, simulated ad {c['sim']['ad']:.4g}, ugb_mhz "
@@ -292,7 +308,12 @@ def line(r):
         state = "confirmed" if r["confirmed"] else "UNCONFIRMED"
         if "unconfirmed_why" in r:
             state += f" ({r['unconfirmed_why']})"
-        return (f"{head}: refused, {r['why']}; {r.get('n_meet_tables', 0)} points meet all three by the tables; "
+        power = r.get("least_power_uw")
+        met = (f"met from {power:.4g} uW" if power is not None else
+               f"not met up to {stage.POWER_SPAN * sp['power_uw']:.4g} uW") if "least_power_uw" in r else \
+            "least power not searched"
+        return (f"{head}: refused, {r['why']}; {met}; {r.get('n_meet_tables', 0)} points meet all three by the "
+                f"tables; "
                 f"nearest simulated: {cands or 'none'}; refusal {state}")
     return f"{head}: ERROR {r['why']}"
 
@@ -306,9 +327,10 @@ def summary(results):
     unconfirmed = [r for r in refused if not r["confirmed"]]
     denom = len(feasible) + len(unconfirmed) + len(errors_)
     share = len(within_) / denom if denom else 0.0
-    misses = [r for r in feasible if not r["within"]] + unconfirmed + errors_
+    short = [r for r in feasible if not r["meets"]]
+    misses = [r for r in feasible if not r["within"] or not r["meets"]] + unconfirmed + errors_
     return {"n_rows": len(results), "n_feasible": len(feasible), "n_within_15pct": len(within_),
-            "n_sized_meeting_spec": sum(1 for r in feasible if r["meets"]),
+            "n_sized_meeting_spec": len(feasible) - len(short), "n_sized_missing_spec": len(short),
             "n_refused_confirmed": len(confirmed), "n_refused_unconfirmed": len(unconfirmed),
             "n_errors": len(errors_), "share": share, "misses": sorted(misses, key=lambda r: r["row"])}
 
@@ -327,15 +349,17 @@ def unlisted(summ, keys):
 
 
 def markdown(results, summ, command):
-    rows = ["| row | power (uW) | Ad | UGB (MHz) | noise (nV/rtHz) | outcome | Ad pred/sim | UGB pred/sim | "
-            "noise pred/sim | worst error |", "|---|" + "---|" * 9]
+    rows = ["| row | power (uW) | Ad | UGB (MHz) | noise (nV/rtHz) | outcome | margin (%) | Ad pred/sim | "
+            "UGB pred/sim | noise pred/sim | worst error |", "|---|" + "---|" * 10]
     for r in results:
         sp = r["spec"]
         cells = [str(r["row"]), f"{sp['power_uw']:g}", f"{sp['ad']:g}", f"{sp['ugb_mhz']:g}", f"{sp['noise_nv']:g}"]
         if r["status"] == "sized":
             p, q = r["pred"], r["sim"]
             f, e = r["worst"]
-            cells += ["sized" + ("" if r["within"] else ", MISS") + ("" if r["meets"] else " (sim under spec)"),
+            miss = "; ".join(f"{g} {v:.4g} against {lim:g}" for g, v, lim in r["short"])
+            cells += ["sized" + ("" if r["within"] else ", MISS 15%") + (f", MISSES: {miss}" if miss else ""),
+                      f"{100 * max(r['margins'].values()):.3g}",
                       f"{p['ad']:.4g} / {q['ad']:.4g}",
                       f"{p['ugb_mhz']:.4g} / {q['ugb_mhz']:.4g}", f"{p['noise_nv']:.4g} / {q['noise_nv']:.4g}",
                       f"{f} {100 * e:+.1f}%"]
@@ -344,10 +368,12 @@ def markdown(results, summ, command):
                        key=lambda c: c["shortfall"])
             sim = (f"nearest simulated: Ad {best['sim']['ad']:.3g}, UGB {best['sim']['ugb_mhz']:.3g}, noise "
                    f"{best['sim']['noise_nv']:.3g}") if best else "no candidate in the tables"
-            cells += [f"refused ({r['binding']}), {'confirmed' if r['confirmed'] else 'UNCONFIRMED'}", sim, "", "",
-                      ""]
+            power = r.get("least_power_uw")
+            met = f"met from {power:.4g} uW" if power is not None else "not met up to 10x"
+            cells += [f"refused ({r['binding']}), {'confirmed' if r['confirmed'] else 'UNCONFIRMED'}; {met}", "",
+                      sim, "", "", ""]
         else:
-            cells += ["ERROR: " + r["why"][:80], "", "", "", ""]
+            cells += ["ERROR: " + r["why"][:80], "", "", "", "", ""]
         rows.append("| " + " | ".join(cells) + " |")
     return rows
 
@@ -383,8 +409,8 @@ def main(argv=None):
     for r in results:
         print(line(r))
     summ = summary(results)
-    for k in ("n_rows", "n_feasible", "n_within_15pct", "n_refused_confirmed", "n_refused_unconfirmed", "n_errors",
-              "n_sized_meeting_spec"):
+    for k in ("n_rows", "n_feasible", "n_sized_meeting_spec", "n_sized_missing_spec", "n_within_15pct",
+              "n_refused_confirmed", "n_refused_unconfirmed", "n_errors"):
         print(f"{k} = {summ[k]}")
     print(f"share_pct = {100 * summ['share']:.1f}")
     print(f"use case 1 {'holds' if summ['share'] >= SHARE_MIN else 'does not hold'}: "
@@ -420,15 +446,18 @@ def doc_head(command, summ, elapsed, jobs, doc=None):
             f"Written by `{command}`, {when}, at {rev or 'an unknown commit'}"
             f"{' with uncommitted changes' if dirty else ''}, {elapsed:.0f} s with {jobs} job(s) on "
             f"{os.cpu_count()} cores.", "",
-            f"n_feasible = {summ['n_feasible']}, n_within_15pct = {summ['n_within_15pct']}, n_refused_confirmed = "
+            f"n_feasible = {summ['n_feasible']}, n_sized_meeting_spec = {summ['n_sized_meeting_spec']}, "
+            f"n_sized_missing_spec = {summ['n_sized_missing_spec']}, "
+            f"n_within_15pct = {summ['n_within_15pct']}, n_refused_confirmed = "
             f"{summ['n_refused_confirmed']}, n_refused_unconfirmed = {summ['n_refused_unconfirmed']}, n_errors = "
             f"{summ['n_errors']}; share = {100 * summ['share']:.1f}% (use case 1 holds at 90%). A refusal is "
             f"confirmed only when the designs nearest to meeting it by the tables (at most {MAX_CANDIDATES}) are "
             f"simulated and none meets all three figures; a refusal with nothing to simulate is unconfirmed, and "
-            f"an unconfirmed refusal counts as a miss. Of the sized, "
-            f"{summ['n_sized_meeting_spec']} meet their specification in simulation (the grid holds no margins: "
-            f"the procedure stops where the tables meet each figure, so a figure predicted a few percent high can "
-            f"read under its limit).", ""]
+            f"an unconfirmed refusal counts as a miss. Of the {summ['n_feasible']} sized, "
+            f"{summ['n_sized_meeting_spec']} meet their specification in simulation and "
+            f"{summ['n_sized_missing_spec']} miss it; each is sized at the default margin of "
+            f"{100 * stage.DEFAULT_MARGIN:g}% on Ad, UGB and noise or at the largest share of it that the tables "
+            f"reach (the margin column).", ""]
 
 
 if __name__ == "__main__":

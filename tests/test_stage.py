@@ -72,7 +72,8 @@ def test_predicted_against_the_schematic_at_tt27(sim_tt27):
 def test_gain_beyond_every_l(sets):
     err = refusal(stage_spec(ad=1000.0, ugb_mhz=1.0), sets)
     assert err.binding == "gain"
-    assert "Ad reaches at most" in str(err) and "every grid L tried: 66 (Li, Ll) pairs" in str(err)
+    assert "Ad reaches at most" in str(err) and "every grid L and load tried: 330 (Li, Ll, load)" in str(err)
+    assert err.best["figure"] == "ad" and "ad at best" in str(err)
 
 
 def test_flicker_floor(sets):
@@ -115,11 +116,28 @@ def test_furthest_refusal_in_both_orders():
     assert "first" in str(stage.furthest([first, second]))
 
 
+def _best(figure, value, sense, l_i):
+    return {"figure": figure, "value": value, "unit": "u", "goal": 1.0, "sense": sense,
+            "design": {"l_i": l_i, "l_l": 1.0, "nf_i": 8, "nf_l": 2, "load_gm_id": 8.0}}
+
+
+@pytest.mark.parametrize("figure, sense, worse, better", [("ad", "max", 9.2, 239.7), ("noise_nv", "min", 12.76, 9.37)])
+def test_furthest_takes_the_best_figure_in_both_orders(figure, sense, worse, better):
+    """Of refusals at the same step, the one with the best figure is named, with its design, in either order."""
+    binding = {"ad": "gain", "noise_nv": "noise"}[figure]
+    a = stage.Refused(binding, "at 0.15", _best(figure, worse, sense, 0.15))
+    b = stage.Refused(binding, "at 4", _best(figure, better, sense, 4.0))
+    for order in ([a, b], [b, a]):
+        got = stage.furthest(order)
+        assert got.best["value"] == better and got.best["design"]["l_i"] == 4.0
+        assert f"{figure} at best {better:.4g}" in str(got) and "Li 4 um" in str(got)
+
+
 # ---------------------------------------------------------------- least power and the tail nominal
 
 def test_least_power_edge(sets):
     """The least tail current meets every step (the noise step: gmi at the root of eq. 6.9); 0.5% less does not
-    (the bisection stops within 0.2%). The network's own noise at that point sits within 1% of the target: the
+    at the same load gm/ID (the bisection keeps it, and stops within 0.2%). The network's own noise at that point sits within 1% of the target: the
     step's budget leaves out the mirror's phase at 10 MHz, which robust mode holds with the network model."""
     s = stage_spec(noise_nv=15.0)
     env = stage.Env(tables.load("tt", 27), s)
@@ -128,7 +146,7 @@ def test_least_power_edge(sets):
     assert d["gm_i"] >= d["gm_noise"] and d["ad"] >= tg["ad"] and d["ugb_hz"] >= tg["ugb_hz"]
     assert d["irn_v"] == pytest.approx(tg["irn_v"], rel=0.01)
     with pytest.raises(stage.Refused):
-        stage.size_at(env, tg, i_star / 1.005)
+        stage.size_at(env, tg, i_star / 1.005, loads=(d["load_gm_id"],))
 
 
 def test_tail_far_from_its_nominal_stops(sets):
@@ -146,5 +164,5 @@ def test_sized_noise_within_its_limit(sets):
     """The sizing benchmark's worst case (doc/sizing.md): a design written as met must predict its noise within
     the limit."""
     s = stage_spec(power_uw=490.627, ad=10.5979, ugb_mhz=11.5769, noise_nv=5.19214)
-    res = stage.size(s, sets=sets)
+    res = stage.size(s, sets=sets, margin=0.0)
     assert res["nominal"]["irn_v"] * 1e9 <= s["noise_nv"]

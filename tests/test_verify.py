@@ -74,8 +74,11 @@ def _spec(n):
 def _sized(n, err_ad, meets=True):
     errs = {"ad": err_ad, "ugb_mhz": 0.02, "noise_nv": -0.03}
     pred = {f: SIM[f] * (1 + errs[f]) for f in verify.FIGURES}
+    short = [] if meets else [("ad", SIM["ad"], SIM["ad"] * 1.01)]
     return {"row": n, "spec": _spec(n), "status": "sized", "design": dict(DESIGN), "pred": pred, "sim": dict(SIM),
-            "errs": errs, "within": verify.within(errs), "worst": verify.worst(errs), "meets": meets}
+            "errs": errs, "within": verify.within(errs), "worst": verify.worst(errs), "meets": meets,
+            "short": short, "margins": {"ad": 0.03, "ugb": 0.03, "noise": 0.03},
+            "held": {"ad": 0.031, "ugb": 0.5, "noise": 0.032}}
 
 
 def _refused(n, meets_in_sim):
@@ -101,17 +104,19 @@ def results():
 
 
 def test_summary_by_hand(results):
-    """share = within / (sized + unconfirmed refusals + errors) = 3 / (4 + 1 + 1); misses 4, 6 and 7."""
+    """share = within / (sized + unconfirmed refusals + errors) = 3 / (4 + 1 + 1); misses 3 (under its
+    specification in simulation), 4, 6 and 7."""
     summ = verify.summary(results)
     assert summ["n_rows"] == 7
     assert summ["n_feasible"] == 4
     assert summ["n_within_15pct"] == 3
     assert summ["n_sized_meeting_spec"] == 3
+    assert summ["n_sized_missing_spec"] == 1
     assert summ["n_refused_confirmed"] == 1
     assert summ["n_refused_unconfirmed"] == 1
     assert summ["n_errors"] == 1
     assert summ["share"] == pytest.approx(3 / 6, abs=1e-15)
-    assert [r["row"] for r in summ["misses"]] == [4, 6, 7]
+    assert [r["row"] for r in summ["misses"]] == [3, 4, 6, 7]
 
 
 def test_summary_unconfirmed_refusal_counts(results):
@@ -121,7 +126,7 @@ def test_summary_unconfirmed_refusal_counts(results):
     confirmed = [r for r in results if r["row"] != 6] + [_refused(6, False)]
     summ = verify.summary(confirmed)
     assert summ["share"] == pytest.approx(3 / 5, abs=1e-15)
-    assert [r["row"] for r in summ["misses"]] == [4, 7]
+    assert [r["row"] for r in summ["misses"]] == [3, 4, 7]
 
 
 def test_summary_error_alone_is_a_miss():
@@ -133,6 +138,9 @@ def test_summary_error_alone_is_a_miss():
 def test_lines_name_each_outcome(results):
     text = [verify.line(r) for r in results]
     assert "within 15%" in text[0] and "MISS 15%" in text[3]
+    assert "sized at margin 3%" in text[0] and "held ad +3.10%" in text[0]
+    assert "meets the specification" in text[0]
+    assert "MISSES the specification: ad 60 against 60.6" in text[2]
     assert "refusal confirmed" in text[4]
     assert "MEETS" in text[5] and "refusal UNCONFIRMED" in text[5]
     assert "ERROR" in text[6] and "not printed" in text[6]
@@ -148,6 +156,7 @@ def test_run_row_refusal_with_a_meeting_candidate_is_unconfirmed(monkeypatch, tm
     cand = {k: v for k, v in cand.items() if k not in ("sim", "meets_in_simulation")}
     monkeypatch.setattr(verify, "RUNS", tmp_path)
     monkeypatch.setattr(stage, "size", refuse)
+    monkeypatch.setattr(stage, "least_power_met", lambda s, root, sets: (None, None))
     monkeypatch.setattr(stage, "Env", lambda ts, s: None)
     monkeypatch.setattr(verify, "_SETS", {("tt", 27): None})
     monkeypatch.setattr(verify, "nearest", lambda env, s, i_tail: ([dict(cand)], 0))
@@ -177,6 +186,7 @@ def _refusing_row(monkeypatch, tmp_path, candidates, sims, i_tail=None):
     simulated = []
     monkeypatch.setattr(verify, "RUNS", tmp_path)
     monkeypatch.setattr(stage, "size", refuse)
+    monkeypatch.setattr(stage, "least_power_met", lambda s, root, sets: (None, None))
     monkeypatch.setattr(stage, "Env", lambda ts, s: None)
     monkeypatch.setattr(verify, "_SETS", {("tt", 27): None})
     monkeypatch.setattr(verify, "nearest", lambda env, s, i_tail: ([dict(c) for c in candidates], 0))
@@ -313,11 +323,11 @@ def test_nearest_returns_the_least_three_in_either_order(row4_all, row4, monkeyp
 
 def test_unlisted_miss_and_share(results):
     summ = verify.summary(results)
-    assert verify.unlisted(summ, set()) == ["tensyn:grid40:4", "tensyn:grid40:6", "tensyn:grid40:7",
-                                            "tensyn:grid40"]
-    assert verify.unlisted(summ, {"tensyn:grid40:4", "tensyn:grid40:6", "tensyn:grid40:7"}) == ["tensyn:grid40"]
-    assert verify.unlisted(summ, {"tensyn:grid40"}) == ["tensyn:grid40:4", "tensyn:grid40:6", "tensyn:grid40:7"]
-    assert verify.unlisted(summ, {"tensyn:grid40", "tensyn:grid40:4", "tensyn:grid40:6", "tensyn:grid40:7"}) == []
+    rows = ["tensyn:grid40:3", "tensyn:grid40:4", "tensyn:grid40:6", "tensyn:grid40:7"]
+    assert verify.unlisted(summ, set()) == rows + ["tensyn:grid40"]
+    assert verify.unlisted(summ, set(rows)) == ["tensyn:grid40"]
+    assert verify.unlisted(summ, {"tensyn:grid40"}) == rows
+    assert verify.unlisted(summ, {"tensyn:grid40", *rows}) == []
 
 
 def test_unlisted_share_at_90pct_needs_no_row():
