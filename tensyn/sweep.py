@@ -91,7 +91,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import least_squares
 
 from tensyn import ngspice, tables
 
@@ -345,25 +345,51 @@ def fit_noise(f_hz, sid_a2hz, gm_s, temp_c):
     if not (np.isfinite(s).all() and (s > 0).all()) or not np.isfinite(gm_s) or gm_s <= 0:
         raise SweepError(f"noise fit: densities {s.tolist()} and gm {gm_s} must be positive numbers")
     th = 8.0 / 3.0 * K_B * (temp_c + 273.15) * gm_s
-    best = None
-    for a in ALPHA_GRID:
-        m = np.column_stack([np.full_like(f, th), f ** -a]) / s[:, None]
-        (g, k), _ = nnls(m, np.ones_like(f))
-        err = np.sum(np.log((th * g + k * f ** -a) / s) ** 2) if (g > 0 or k > 0) else np.inf
-        if best is None or err < best[0]:
-            best = (err, g, k, a)
-    _, g, k, a = best
+    g, k = _nnls_pair(th / s, f[None, :] ** -ALPHA_GRID[:, None] / s)
+    with np.errstate(divide="ignore"):
+        err = np.sum(np.log((th * g[:, None] + k[:, None] * f ** -ALPHA_GRID[:, None]) / s) ** 2, axis=1)
+    err[(g <= 0) & (k <= 0)] = np.inf
+    best = int(np.argmin(err))
+    g, k, a = float(g[best]), float(k[best]), float(ALPHA_GRID[best])
     scale = float(np.max(s * f ** a))
+    log_f = np.log(f)
 
     def res(x):
         return np.log((th * x[0] + x[1] * scale * f ** -x[2]) / s)
 
+    def jac(x):
+        flicker = scale * f ** -x[2]
+        model = th * x[0] + x[1] * flicker
+        return np.column_stack([th / model, flicker / model, -x[1] * flicker * log_f / model])
+
     x0 = np.array([max(g, 1e-6), max(k / scale, 1e-12), a])
-    sol = least_squares(res, x0, bounds=([0.0, 0.0, ALPHA_GRID[0]], [np.inf, np.inf, ALPHA_GRID[-1]]),
+    sol = least_squares(res, x0, jac=jac, bounds=([0.0, 0.0, ALPHA_GRID[0]], [np.inf, np.inf, ALPHA_GRID[-1]]),
                         x_scale="jac", xtol=1e-12, ftol=1e-12, max_nfev=200)
     g, k, a = float(sol.x[0]), float(sol.x[1] * scale), float(sol.x[2])
     model = th * g + k * f ** -a
     return g, k, a, float(np.max(np.abs(model / s - 1)))
+
+
+def _nnls_pair(u, v):
+    """Least squares of u g + v k = 1 with g, k >= 0, for one column u (nF,) and each row of v (nA, nF).
+
+    With two unknowns the optimum is the free solution when both are non-negative, else the better of the
+    two one-column solutions: the same answer as scipy's nnls, for every row at once.
+    """
+    uu, uv, vv = u @ u, v @ u, np.sum(v * v, axis=1)
+    u1, v1 = np.sum(u), np.sum(v, axis=1)
+    det = uu * vv - uv * uv
+    with np.errstate(divide="ignore", invalid="ignore"):
+        g = np.where(det > 0, (vv * u1 - uv * v1) / det, -1.0)
+        k = np.where(det > 0, (uu * v1 - uv * u1) / det, -1.0)
+    free = (g >= 0) & (k >= 0)
+    g_only, k_only = max(u1 / uu, 0.0), np.maximum(v1 / vv, 0.0)
+    res_g = np.sum((u * g_only - 1) ** 2)
+    res_k = np.sum((v * k_only[:, None] - 1) ** 2, axis=1)
+    pick_g = res_g <= res_k
+    g = np.where(free, g, np.where(pick_g, g_only, 0.0))
+    k = np.where(free, k, np.where(pick_g, 0.0, k_only))
+    return g, k
 
 
 def read_noise(figs, temp_c, l_grid=None):

@@ -271,6 +271,22 @@ def test_noise_fit_exact_and_refusals():
         sweep.fit_noise(f[:2], s[:2], 1e-4, 27)
 
 
+def test_nnls_pair_is_scipys_nnls():
+    """The two-unknown solver of the noise fit's alpha grid against scipy's nnls, free and on either bound."""
+    from scipy.optimize import nnls
+    rng = np.random.default_rng(3)                  # fixed seed
+    u = rng.uniform(0.1, 2.0, (200, 4))
+    v = rng.uniform(-1.0, 2.0, (200, 3, 4))
+    bounds = 0
+    for n in range(200):
+        g, k = sweep._nnls_pair(u[n], v[n])
+        for r in range(3):
+            (g0, k0), _ = nnls(np.column_stack([u[n], v[n, r]]), np.ones(4))
+            assert (g[r], k[r]) == pytest.approx((g0, k0), rel=1e-9, abs=1e-12)
+            bounds += (g0 == 0) or (k0 == 0)
+    assert 50 < bounds < 550
+
+
 def test_resistor_fit_refuses_a_dead_current():
     figs = {f"res_w{i}_l{j}_a": 1e-6 for i in range(3) for j in range(3)}
     figs["res_w1_l2_a"] = 0.0
