@@ -47,17 +47,28 @@ axes, same noise sub-grid), at its own L axis.
 
 ## Noise
 
-At VDS = NOISE_VDS_V, VSB = 0, for each L: VGS = vth(L) + NOISE_VTH_OFFSETS_V (vth as BSIM4 reports it at
-that VDS and VSB, signed), weak to strong inversion, clipped to VGS_V's ends so that the k-th of the nN points
+At each L, for each VDS of NOISE_VDS_V and each VSB of NOISE_VSB_V (magnitudes for the pfets, as the DC axes):
+VGS = vth(L, VDS, VSB) + NOISE_VTH_OFFSETS_V (vth as BSIM4 reports it, signed, from an op after the drain and
+bulk are set to that bias), weak to strong inversion, clipped to VGS_V's ends so that the k-th of the nN points
 stays at least k * NOISE_EDGE_STEP_V (25 mV) above the axis's start and (nN - 1 - k) steps below its end: the
-points stay apart where vth is near an end or below 0. That happens for pfet_01v8_lvt only (at VSD 0.9 V its
-vth is -34 mV at ff 125 C, L 0.35 um, -100 and -12 mV at fs 125 C, L 0.35 and 0.5 um, 83 mV at tt 125 C,
-L 0.35 um; a plain clip to 0 V merged points there); nfet_01v8 and pfet_01v8 never come within 25 mV of either
-end. At each point an `op` (ID, gm) and one `.noise` (`dec 1` from 10 Hz to 10 MHz, read at NOISE_F_HZ; one
-analysis a frequency if they were not decades): the output is a CCVS of 1 ohm on the current of the drain
-source, so onoise is the short-circuit drain-current noise in A/rtHz and no resistor adds noise. Each point is fitted to
-S_id(f) = (8/3) k T g gm + K / f**alpha (fit_noise: alpha on a grid with non-negative least squares in g and
-K on relative errors, then a bounded least-squares polish on log S).
+points stay apart where vth is near an end or below 0. That happens for pfet_01v8_lvt (at VSD 0.9 V its vth is
+-34 mV at ff 125 C, L 0.35 um, -100 and -12 mV at fs 125 C, L 0.35 and 0.5 um, 83 mV at tt 125 C, L 0.35 um; a
+plain clip to 0 V merged points there) and for pfet_01v8 at L 0.15 um at tt, ff and fs 125 C (vth down to
+0.27 V); nfet_01v8 never comes within 25 mV of either end. At each point an `op` (ID, gm) and one `.noise`
+(`dec 1` from 10 Hz to 10 MHz, read at NOISE_F_HZ; one analysis a frequency if they were not decades): the
+output is a CCVS of 1 ohm on the current of the drain source, so onoise is the short-circuit drain-current noise
+in A/rtHz and no resistor adds noise. Each point is fitted to S_id(f) = (8/3) k T g gm + K / f**alpha (fit_noise:
+alpha on a grid with non-negative least squares in g and K on relative errors, then a bounded least-squares
+polish on log S).
+
+The deepest offset, vth - 0.4 V, brings the sub-grid's greatest gm/ID within 2% of the DC tables' for nfet_01v8 and
+pfet_01v8_lvt. Deeper points do not fit: under about 1 pA a finger the drain noise at 10 MHz is that of the drain
+resistance and the body resistors, rising with frequency, which the two terms of the fit cannot follow (pfet_01v8,
+L 0.5 um, VSG 0.1 V, tt 27 C: 1.7e-33 A^2/Hz, rd 89% of it in ngspice's per-source noise, the channel 4e-7; with
+offsets down to vth - 0.9 V the fits missed by a factor of up to 4700 at tt 27 C). Two consequences: at -40 C the
+point at vth - 0.4 V of the longest L (nfet_01v8 2 um up, pfet_01v8_lvt 3 and 4 um) sits under 1 pA and its fit
+misses by up to 52%; and pfet_01v8, whose weak-inversion gm/ID peaks only under 0.2 nA a finger (under 6 pA from L
+0.25 um up), keeps a sub-grid that tops out 10 to 44% under its DC peak (tt 27 C).
 
 ## RES: res_xhigh_po
 
@@ -96,8 +107,9 @@ from scipy.optimize import least_squares
 from tensyn import ngspice, tables
 
 K_B = 1.380649e-23
-NOISE_VDS_V = 0.9
-NOISE_VTH_OFFSETS_V = (-0.15, -0.075, 0.0, 0.075, 0.15, 0.3, 0.5)
+NOISE_VDS_V = (0.3, 0.6, 0.9, 1.2)
+NOISE_VSB_V = (0.0, 0.2, 0.4)
+NOISE_VTH_OFFSETS_V = (-0.4, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5)
 NOISE_EDGE_STEP_V = 0.025      # least spacing of the noise points that the clip to the VGS axis's ends moves
 RES_LENGTHS_UM = (2.0, 6.0, 18.0)
 RES_V = 0.1
@@ -161,12 +173,20 @@ def res_control():
     return lines
 
 
+def noise_prefix(i, j, b, k):
+    """Figure prefix of noise point k at L index i, VDS index j and VSB index b of the sub-grid."""
+    return f"nz_l{i}_d{j}_b{b}_p{k}"
+
+
 def noise_figures(n_l):
     figs = []
     for i in range(n_l):
-        for k in range(len(NOISE_VTH_OFFSETS_V)):
-            figs += [f"nz_l{i}_p{k}_vgs_v", f"nz_l{i}_p{k}_id_a", f"nz_l{i}_p{k}_gm_s"]
-            figs += [f"nz_l{i}_p{k}_{q}{j}" for j in range(len(tables.NOISE_F_HZ)) for q in ("f", "hz")]
+        for j in range(len(NOISE_VDS_V)):
+            for b in range(len(NOISE_VSB_V)):
+                for k in range(len(NOISE_VTH_OFFSETS_V)):
+                    p = noise_prefix(i, j, b, k)
+                    figs += [f"{p}_vgs_v", f"{p}_id_a", f"{p}_gm_s"]
+                    figs += [f"{p}_{q}{n}" for n in range(len(tables.NOISE_F_HZ)) for q in ("f", "hz")]
     return figs
 
 
@@ -214,7 +234,7 @@ def mos_deck(device, corner, temp_c):
              "* Include", *ngspice.header(corner, temp_c),
              "* Parameters", f".param lx={l_grid[0]:g}",
              "* Force",
-             f"vg g 0 0 ac 1", f"vd d 0 {s * NOISE_VDS_V:g}", "vb b 0 0",
+             f"vg g 0 0 ac 1", f"vd d 0 {s * NOISE_VDS_V[0]:g}", "vb b 0 0",
              "hout nout 0 vd 1",
              "* DUT",
              f"X1 d g 0 b {model} l={{lx}} w={tables.FINGER_W_UM:g} nf=1"]
@@ -229,19 +249,23 @@ def mos_deck(device, corner, temp_c):
             lines += [f"alter vb dc={-s * float(vsb):g}",
                       f"dc vg {s * g0:g} {s * g1:g} {s * gs:g} vd {s * d0:g} {s * d1:g} {s * ds:g}",
                       f"write {RAW} " + " ".join(vecs), "destroy all"]
-        lines += [f"* noise at L = {l_um:g} um: VDS = {NOISE_VDS_V:g} V, VSB = 0, VGS = vth + offsets",
-                  "delete all", "alter vb dc=0", f"alter vd dc={s * NOISE_VDS_V:g}", f"alter vg dc={s * 0.6:g}", "op",
-                  f"let vt = @{inst}[vth]", 'set vtl = "$&vt"', "destroy all"]      # signed, n-type sense
-        for k, off in enumerate(NOISE_VTH_OFFSETS_V):
-            floor, ceil = round(vgs_lo + k * step, 9), round(vgs_hi - (n_n - 1 - k) * step, 9)
-            lines += [f"let vgm = $vtl {'-' if off < 0 else '+'} {abs(off):g}",
-                      f"if vgm > {ceil:g}", f"let vgm = {ceil:g}", "end",
-                      f"if vgm < {floor:g}", f"let vgm = {floor:g}", "end",
-                      f"let vgn = {s:g} * vgm", "alter vg dc=$&vgn", "op",
-                      f"let vgq = abs(v(g))", f"let idq = abs(@{inst}[id])", f"let gmq = abs(@{inst}[gm])",
-                      f'echo "nz_l{i}_p{k}_vgs_v = $&vgq"', f'echo "nz_l{i}_p{k}_id_a = $&idq"',
-                      f'echo "nz_l{i}_p{k}_gm_s = $&gmq"', "destroy all"]
-            lines += noise_control(f"nz_l{i}_p{k}")
+        lines += [f"* noise at L = {l_um:g} um: each VDS and VSB of the sub-grid, VGS = vth + offsets", "delete all"]
+        for j, vds in enumerate(NOISE_VDS_V):
+            for b, vsb in enumerate(NOISE_VSB_V):
+                # vth at this VDS and VSB, signed in the n-type sense
+                lines += [f"alter vb dc={-s * vsb:g}", f"alter vd dc={s * vds:g}", f"alter vg dc={s * 0.6:g}", "op",
+                          f"let vt = @{inst}[vth]", 'set vtl = "$&vt"', "destroy all"]
+                for k, off in enumerate(NOISE_VTH_OFFSETS_V):
+                    p = noise_prefix(i, j, b, k)
+                    floor, ceil = round(vgs_lo + k * step, 9), round(vgs_hi - (n_n - 1 - k) * step, 9)
+                    lines += [f"let vgm = $vtl {'-' if off < 0 else '+'} {abs(off):g}",
+                              f"if vgm > {ceil:g}", f"let vgm = {ceil:g}", "end",
+                              f"if vgm < {floor:g}", f"let vgm = {floor:g}", "end",
+                              f"let vgn = {s:g} * vgm", "alter vg dc=$&vgn", "op",
+                              "let vgq = abs(v(g))", f"let idq = abs(@{inst}[id])", f"let gmq = abs(@{inst}[gm])",
+                              f'echo "{p}_vgs_v = $&vgq"', f'echo "{p}_id_a = $&idq"', f'echo "{p}_gm_s = $&gmq"',
+                              "destroy all"]
+                    lines += noise_control(p)
     figs += noise_figures(len(l_grid))
     lines += [".endc", ".end", ""]
     return "\n".join(lines), figs
@@ -396,30 +420,38 @@ def read_noise(figs, temp_c, l_grid=None):
     """The noise sub-grid from the echoed figures of one run, fitted; l_grid is the run's L axis (default the
     whole grid). Returns (arrays, worst relative error of the fits)."""
     l_grid = tuple(tables.L_GRID_UM) if l_grid is None else tuple(l_grid)
-    n_l, n_n, n_f = len(l_grid), len(NOISE_VTH_OFFSETS_V), len(tables.NOISE_F_HZ)
-    out = {k: np.empty((n_l, n_n)) for k in ("noise_vgs_v", "noise_id_a", "noise_gm_s", "thermal_g",
-                                              "flicker_k", "flicker_alpha")}
-    out["noise_sid_a2hz"] = np.empty((n_l, n_n, n_f))
+    n_l, n_d, n_b = len(l_grid), len(NOISE_VDS_V), len(NOISE_VSB_V)
+    n_n, n_f = len(NOISE_VTH_OFFSETS_V), len(tables.NOISE_F_HZ)
+    out = {k: np.empty((n_l, n_d, n_b, n_n)) for k in ("noise_vgs_v", "noise_id_a", "noise_gm_s", "thermal_g",
+                                                        "flicker_k", "flicker_alpha")}
+    out["noise_sid_a2hz"] = np.empty((n_l, n_d, n_b, n_n, n_f))
     worst = 0.0
     for i in range(n_l):
-        for k in range(n_n):
-            p = f"nz_l{i}_p{k}"
-            out["noise_vgs_v"][i, k] = figs[f"{p}_vgs_v"]
-            out["noise_id_a"][i, k] = figs[f"{p}_id_a"]
-            out["noise_gm_s"][i, k] = figs[f"{p}_gm_s"]
-            hz = np.array([figs[f"{p}_hz{j}"] for j in range(n_f)])
-            if not np.allclose(hz, tables.NOISE_F_HZ, rtol=1e-4, atol=0):
-                raise SweepError(f"{p}: noise was simulated at {hz.tolist()} Hz, not at {list(tables.NOISE_F_HZ)}")
-            out["noise_sid_a2hz"][i, k] = [figs[f"{p}_f{j}"] ** 2 for j in range(n_f)]
-            g, kf, a, err = fit_noise(tables.NOISE_F_HZ, out["noise_sid_a2hz"][i, k], out["noise_gm_s"][i, k],
-                                      temp_c)
-            out["thermal_g"][i, k], out["flicker_k"][i, k], out["flicker_alpha"][i, k] = g, kf, a
-            worst = max(worst, err)
-        if len(set(np.round(out["noise_vgs_v"][i], 4))) != n_n:
-            raise SweepError(f"noise sub-grid at L = {l_grid[i]} um collapsed at a VGS end: "
-                             f"{out['noise_vgs_v'][i].tolist()}")
+        for j in range(n_d):
+            for b in range(n_b):
+                at = (i, j, b)
+                for k in range(n_n):
+                    p = noise_prefix(i, j, b, k)
+                    out["noise_vgs_v"][at + (k,)] = figs[f"{p}_vgs_v"]
+                    out["noise_id_a"][at + (k,)] = figs[f"{p}_id_a"]
+                    out["noise_gm_s"][at + (k,)] = figs[f"{p}_gm_s"]
+                    hz = np.array([figs[f"{p}_hz{n}"] for n in range(n_f)])
+                    if not np.allclose(hz, tables.NOISE_F_HZ, rtol=1e-4, atol=0):
+                        raise SweepError(f"{p}: noise was simulated at {hz.tolist()} Hz, not at "
+                                         f"{list(tables.NOISE_F_HZ)}")
+                    out["noise_sid_a2hz"][at + (k,)] = [figs[f"{p}_f{n}"] ** 2 for n in range(n_f)]
+                    g, kf, a, err = fit_noise(tables.NOISE_F_HZ, out["noise_sid_a2hz"][at + (k,)],
+                                              out["noise_gm_s"][at + (k,)], temp_c)
+                    out["thermal_g"][at + (k,)], out["flicker_k"][at + (k,)] = g, kf
+                    out["flicker_alpha"][at + (k,)] = a
+                    worst = max(worst, err)
+                if len(set(np.round(out["noise_vgs_v"][at], 4))) != n_n:
+                    raise SweepError(f"noise sub-grid at L = {l_grid[i]} um, VDS = {NOISE_VDS_V[j]:g} V, "
+                                     f"VSB = {NOISE_VSB_V[b]:g} V collapsed at a VGS end: "
+                                     f"{out['noise_vgs_v'][at].tolist()}")
     out["noise_f_hz"] = np.array(tables.NOISE_F_HZ, float)
-    out["noise_vds_v"] = np.array(NOISE_VDS_V)
+    out["noise_vds_v"] = np.array(NOISE_VDS_V, float)
+    out["noise_vsb_v"] = np.array(NOISE_VSB_V, float)
     return out, worst
 
 
@@ -761,11 +793,11 @@ def facts(corner):
         "model_sha256": sha,
         "model_files": n_files,
         "ngspice": ngspice.version(),
-        "noise_vds_v": NOISE_VDS_V,
-        "noise_vsb_v": 0.0,
+        "noise_vds_v": list(NOISE_VDS_V),
+        "noise_vsb_v": list(NOISE_VSB_V),
         "vth_stored": "signed as BSIM4 reports it, n-type sense (negative where the device conducts at VGS = 0)",
-        "noise_vgs": "vth(L, VDS, VSB = 0, signed) + offsets, the k-th of nN clipped to the VGS axis's start + k steps "
-                     "and its end - (nN - 1 - k) steps",
+        "noise_vgs": "vth(L, VDS, VSB, signed) + offsets at each VDS and VSB of the sub-grid, the k-th of nN clipped "
+                     "to the VGS axis's start + k steps and its end - (nN - 1 - k) steps",
         "noise_edge_step_v": NOISE_EDGE_STEP_V,
         "noise_vth_offsets_v": list(NOISE_VTH_OFFSETS_V),
         "noise_fit": "S_id = (8/3) k T g gm + K / f**alpha",
@@ -819,7 +851,8 @@ def build_set(corner, temp_c, root=tables.ROOT, runs=RUNS, log=print):
             built["noise_fit_worst_rel"][device] = round(res["noise_fit_worst"], 6)
             built["signs_neg_pos"][device] = res["signs"]
             log(f"{name} {device}: {len(tables.l_axis(device))} L x {len(tables.VSB_V)} VSB x {len(tables.VDS_V)} VDS "
-                f"x {len(tables.VGS_V)} VGS, noise at {len(NOISE_VTH_OFFSETS_V)} VGS a L, "
+                f"x {len(tables.VGS_V)} VGS, noise at {len(NOISE_VDS_V)} VDS x {len(NOISE_VSB_V)} VSB x "
+                f"{len(NOISE_VTH_OFFSETS_V)} VGS a L, "
                 f"ngspice {res['seconds']:.1f} s")
         t1 = time.perf_counter()
         tables.save_resistor(tmp, *characterise_res(corner, temp_c, Path(runs) / name / "res_xhigh_po"),

@@ -15,10 +15,11 @@ at lmin = 0.35 um. For the pfets every axis and quantity is a magnitude (VSG, VS
 all devices read alike; vth_v is BSIM4's in the n-type sense, positive but for pfet_01v8_lvt at ff and fs
 125 C at L 0.35 (and 0.5) um, where it is negative: the device conducts at VSG = 0 there. Capacitances are
 stored positive.
-Noise on a sub-grid at vds = noise_vds_v, vsb = 0:
-  noise_f_hz (nF,) float64, noise_vgs_v (nL, nN), noise_sid_a2hz (nL, nN, nF) drain-current noise,
-  noise_gm_s (nL, nN), noise_id_a (nL, nN), and the fit S_id(f) = (8/3) k T g gm + K / f**alpha:
-  thermal_g (nL, nN) (1 gives the thesis's 2/3 factor), flicker_k (nL, nN), flicker_alpha (nL, nN).
+Noise on a sub-grid of nN gate voltages at each L and each (VDS, VSB) of its own two axes:
+  noise_f_hz (nF,), noise_vds_v (nVDSn,), noise_vsb_v (nVSBn,) float64 (magnitudes for the pfets),
+  noise_vgs_v, noise_gm_s, noise_id_a (nL, nVDSn, nVSBn, nN), noise_sid_a2hz (nL, nVDSn, nVSBn, nN, nF)
+  drain-current noise, and the fit S_id(f) = (8/3) k T g gm + K / f**alpha: thermal_g (1 gives the thesis's
+  2/3 factor), flicker_k, flicker_alpha (nL, nVDSn, nVSBn, nN).
 
 `res_xhigh_po.npz`: w_um (nW,), rsh_ohm (nW,) body ohms per square (of drawn width), rhead_ohm (nW,) ohms
 of each end, at the set's temperature as ngspice simulates it (float64; rhead is an end correction and may be
@@ -56,6 +57,10 @@ it returns the lowest VGS on that branch whose interpolated gm/ID equals the tar
 gives back the target. A gm/ID above the greatest or below the least on the branch is refused. On the tt 27 C
 nfet the peak sits at VGS 0 to 20 mV and the branch falls but for float32 ripples of under 0.002 /V in the
 plateau, where the answer (the lowest VGS) is ill-conditioned: gm/ID there is flat over a hundred mV.
+`DeviceTables.noise(l_um, vds, vsb)` is the noise sub-grid at its bias nearest to (vds, vsb), `noise_branch`
+its part from the greatest gm/ID up, and `noise_fit(l_um, gm_id, id_a, vds, vsb)` the fit read on the branches
+of the four sub-grid biases around the point and blended bilinearly in VDS and VSB. Past the sub-grid's VDS or
+VSB axis the bias is held at the axis's end, the one place the lookup answers outside what was swept.
 
 Anything not swept raises Uncharacterised, naming the region asked for and the nearest characterised one:
 a corner or temperature not built, an L off the grid or below the device's L axis (pfet_01v8_lvt at 0.15,
@@ -73,7 +78,7 @@ import numpy as np
 
 from tensyn.design import L_GRID_UM
 
-FORMAT = 2                 # 2: an L axis per device, pfet_01v8_lvt, the card's body tc in res_xhigh_po.npz
+FORMAT = 3                 # 3: the noise sub-grid over its own VDS and VSB axes
 DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 MODEL_OF = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
             "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
@@ -90,8 +95,9 @@ QUANTITIES = ("id_a", "gm_s", "gds_s", "gmb_s", "cgg_f", "cgs_f", "cgd_f", "vth_
 ROOT = Path("build/tables")
 
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
-NOISE_KEYS = ("noise_f_hz", "noise_vds_v", "noise_vgs_v", "noise_sid_a2hz", "noise_gm_s", "noise_id_a",
-              "thermal_g", "flicker_k", "flicker_alpha")
+NOISE_AXES = ("noise_f_hz", "noise_vds_v", "noise_vsb_v")
+NOISE_KEYS = NOISE_AXES + ("noise_vgs_v", "noise_sid_a2hz", "noise_gm_s", "noise_id_a", "thermal_g", "flicker_k",
+                           "flicker_alpha")
 RATIO_OF = {"gm_s": "gm_id", "gds_s": "gds_id", "gmb_s": "gmb_id", "cgg_f": "cgg_id", "cgs_f": "cgs_id",
             "cgd_f": "cgd_id"}
 COL = {name: i for i, name in enumerate(("log_id", *RATIO_OF.values(), "vth_v", "vdsat_v"))}
@@ -175,7 +181,7 @@ def save_device(folder, device, arrays, req=None):
     if device not in DEVICES:
         raise ValueError(f"device {device!r} is not one of {DEVICES}")
     req = req or request("tt", 27)
-    f64 = AXES + ("noise_f_hz", "noise_vds_v")
+    f64 = AXES + NOISE_AXES
     out = {key: np.asarray(arrays[key], dtype=np.float64 if key in f64 else np.float32)
            for key in AXES + QUANTITIES + NOISE_KEYS if key in arrays}
     where = Path(folder) / f"{device}.npz"
@@ -291,14 +297,18 @@ def _check_noise(arr, req, where, device):
     if f.shape != (len(req["noise_f_hz"]),) or not np.allclose(f, req["noise_f_hz"], rtol=1e-12, atol=0):
         raise _rebuild(where, f"garbled table file: noise_f_hz {f.tolist()} is not the manifest's "
                               f"{req['noise_f_hz']}")
-    if np.asarray(arr["noise_vds_v"]).size != 1:
-        raise _rebuild(where, "garbled table file: noise_vds_v is not one voltage")
+    for key in ("noise_vds_v", "noise_vsb_v"):
+        a = np.asarray(arr[key])
+        if a.ndim != 1 or a.size < 1 or not np.isfinite(a).all() or np.any(np.diff(a) <= 0):
+            raise _rebuild(where, f"garbled table file: {key} is not a rising axis of voltages "
+                                  f"(shape {a.shape})")
     sub = np.asarray(arr["noise_vgs_v"])
-    if sub.ndim != 2 or sub.shape[0] != n_l or sub.shape[1] < 1:
-        raise _rebuild(where, f"garbled table file: noise_vgs_v has shape {sub.shape}, not ({n_l}, nN)")
+    bias = (n_l, np.asarray(arr["noise_vds_v"]).size, np.asarray(arr["noise_vsb_v"]).size)
+    if sub.ndim != 4 or sub.shape[:3] != bias or sub.shape[3] < 1:
+        raise _rebuild(where, f"garbled table file: noise_vgs_v has shape {sub.shape}, not {bias + ('nN',)}")
     for key in NOISE_KEYS:
         a = np.asarray(arr[key])
-        want = {"noise_f_hz": f.shape, "noise_vds_v": a.shape,
+        want = {"noise_f_hz": f.shape, "noise_vds_v": bias[1:2], "noise_vsb_v": bias[2:],
                 "noise_sid_a2hz": sub.shape + f.shape}.get(key, sub.shape)
         if a.shape != want:
             raise _rebuild(where, f"garbled table file: {key} has shape {a.shape}, not {want}")
@@ -472,6 +482,7 @@ class DeviceTables:
         # the names the caller's voltages carry: magnitudes VBS, VSD, VSG for the pfet
         self._vsb, self._vds, self._vgs = ("VSB", "VDS", "VGS") if name.startswith("n") else ("VBS", "VSD", "VSG")
         self._noise_checked = False
+        self._branches = {}
 
     # -- the axes --
 
@@ -659,76 +670,161 @@ class DeviceTables:
 
     # -- noise sub-grid --
 
-    def noise_fit(self, l_um, gm_id, id_a=None):
-        """The noise fit at (L on the grid, gm/ID in 1/V), between the two sub-grid points whose gm/ID bracket it.
-
-        The sub-grid is read on its falling branch: from its point of greatest gm/ID up in VGS (below that point
-        the pfet's leakage lifts gm/ID again at some corners). Returns thermal_g and flicker_alpha linear in
-        gm/ID, and flicker_k (A^2 Hz^alpha-1 per finger). Flicker follows the finger's current, not its gm/ID
-        (the sub-grid's K grows about as ID^1.9, and a body bias moves the current at one gm/ID): with id_a (A
-        a finger) it is log-log in ID between the two sub-grid points whose currents bracket id_a; without, at
-        the sub-grid's own current for that gm/ID (log-linear in gm/ID). Arguments broadcast; scalars give
-        floats. A gm/ID or a current outside the branch's range at that L is refused (nothing extrapolates), as
-        is a branch whose gm/ID does not fall (or whose current does not rise) strictly as VGS rises.
-        """
-        nz = self.noise_branch(l_um)
-        x = np.asarray(gm_id, float)
-        g = nz["gm_id"]
-        lo, hi = float(g[-1]), float(g[0])
-        bad = ~((x >= lo) & (x <= hi))
-        if bad.any():
-            v = float(x[bad].flat[0])
-            near = hi if v > hi else lo
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: gm/ID = {v:.6g} /V is outside the noise "
-                                  f"sub-grid ({lo:.6g} to {hi:.6g} /V); nearest characterised gm/ID = {near:.6g} /V")
-        out = {"thermal_g": np.interp(-x, -g, nz["thermal_g"]),
-               "flicker_alpha": np.interp(-x, -g, nz["flicker_alpha"]),
-               "flicker_k": np.exp(np.interp(-x, -g, np.log(nz["flicker_k"]))), "gm_id": x}
-        if id_a is not None:
-            out["flicker_k"] = self._flicker_at_id(nz, np.broadcast_to(np.asarray(id_a, float), x.shape), l_um)
-        return {k: (float(v) if np.ndim(v) == 0 else v) for k, v in out.items()}
-
-    def _flicker_at_id(self, nz, i, l_um):
-        ids = nz["id_a"]
-        if not np.all(np.diff(ids) > 0):
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's current does not rise "
-                                  f"strictly with VGS in {self.path}")
-        bad = ~((i >= ids[0]) & (i <= ids[-1]))
-        if bad.any():
-            v = float(i[bad].flat[0])
-            near = ids[0] if v < ids[0] else ids[-1]
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: ID = {v:.6g} A a finger is outside the noise "
-                                  f"sub-grid ({ids[0]:.6g} to {ids[-1]:.6g} A); nearest characterised ID = "
-                                  f"{near:.6g} A")
-        return np.exp(np.interp(np.log(i), np.log(ids), np.log(nz["flicker_k"])))
-
-    def noise_branch(self, l_um):
-        """The noise sub-grid at one L from its point of greatest gm/ID up in VGS, checked to fall strictly."""
-        nz = self.noise(l_um)
-        k0 = int(np.argmax(nz["gm_id"]))
-        out = {k: (v[k0:] if isinstance(v, np.ndarray) and v.ndim >= 1 and v.shape[0] == nz["gm_id"].size else v)
-               for k, v in nz.items()}
-        g = out["gm_id"]
-        if g.size < 2 or not np.all(np.diff(g) < 0):
-            raise Uncharacterised(f"{self.name} L = {float(l_um):g} um: the noise sub-grid's gm/ID does not fall "
-                                  f"strictly with VGS ({', '.join(f'{v:.4g}' for v in nz['gm_id'])} /V) in "
-                                  f"{self.path}")
-        return out
-
-    def noise(self, l_um):
-        """The noise sub-grid at one L of the grid (VDS = noise_vds_v, VSB = 0): arrays over its nN points.
-
-        vgs_v, gm_id (1/V), id_a, gm_s, thermal_g, flicker_k, flicker_alpha (nN,); sid_a2hz (nN, nF); f_hz (nF,);
-        vds_v (one voltage). The fit is S_id(f) = (8/3) k T g gm + K / f**alpha.
-        """
-        li = int(self._l_index(float(l_um)))
+    def _noise_arrays(self):
         if not self._noise_checked:
             _check_noise(self._arr, self.request, self.path, self.name)
             self._noise_checked = True
-        a = self._arr
-        return {"f_hz": np.asarray(a["noise_f_hz"], float), "vds_v": float(np.asarray(a["noise_vds_v"]).ravel()[0]),
-                "vgs_v": a["noise_vgs_v"][li].astype(float), "id_a": a["noise_id_a"][li].astype(float),
-                "gm_s": a["noise_gm_s"][li].astype(float),
-                "gm_id": a["noise_gm_s"][li].astype(float) / a["noise_id_a"][li].astype(float),
-                "sid_a2hz": a["noise_sid_a2hz"][li].astype(float), "thermal_g": a["thermal_g"][li].astype(float),
-                "flicker_k": a["flicker_k"][li].astype(float), "flicker_alpha": a["flicker_alpha"][li].astype(float)}
+        return self._arr
+
+    @property
+    def noise_vds_v(self):
+        """The noise sub-grid's VDS axis (V; VSD for the pfets)."""
+        return np.asarray(self._noise_arrays()["noise_vds_v"], float)
+
+    @property
+    def noise_vsb_v(self):
+        """The noise sub-grid's VSB axis (V; VBS for the pfets)."""
+        return np.asarray(self._noise_arrays()["noise_vsb_v"], float)
+
+    def _noise_bias(self, vds, vsb):
+        vds, vsb = float(vds), float(vsb)
+        if not (np.isfinite(vds) and np.isfinite(vsb)):
+            raise Uncharacterised(f"{self.name}: noise asked at {self._vds} = {vds} V, {self._vsb} = {vsb} V")
+        return (int(np.argmin(np.abs(self.noise_vds_v - vds))), int(np.argmin(np.abs(self.noise_vsb_v - vsb))))
+
+    def noise(self, l_um, vds=0.9, vsb=0.0):
+        """The noise sub-grid at one L of the grid and at the sub-grid's VDS and VSB nearest to vds and vsb.
+
+        vgs_v, gm_id (1/V), id_a, gm_s, thermal_g, flicker_k, flicker_alpha (nN,); sid_a2hz (nN, nF); f_hz (nF,);
+        vds_v and vsb_v, the bias read. The fit is S_id(f) = (8/3) k T g gm + K / f**alpha.
+        """
+        li = int(self._l_index(float(l_um)))
+        return self._noise_at(li, *self._noise_bias(vds, vsb))
+
+    def _noise_at(self, li, j, b):
+        a = self._noise_arrays()
+        at = (li, j, b)
+        out = {"f_hz": np.asarray(a["noise_f_hz"], float), "vds_v": float(a["noise_vds_v"][j]),
+               "vsb_v": float(a["noise_vsb_v"][b])}
+        for key, name in (("noise_vgs_v", "vgs_v"), ("noise_id_a", "id_a"), ("noise_gm_s", "gm_s"),
+                          ("noise_sid_a2hz", "sid_a2hz"), ("thermal_g", "thermal_g"), ("flicker_k", "flicker_k"),
+                          ("flicker_alpha", "flicker_alpha")):
+            out[name] = a[key][at].astype(float)
+        out["gm_id"] = out["gm_s"] / out["id_a"]
+        return out
+
+    def noise_branch(self, l_um, vds=0.9, vsb=0.0):
+        """The noise sub-grid at one L and bias (as `noise` picks it) from its point of greatest gm/ID up in VGS,
+        each point under every point before it; fewer than two such points are refused."""
+        li = int(self._l_index(float(l_um)))
+        return self._branch(li, *self._noise_bias(vds, vsb))
+
+    def _branch(self, li, j, b):
+        key = (li, j, b)
+        if key in self._branches:
+            return self._branches[key]
+        nz = self._noise_at(li, j, b)
+        g = nz["gm_id"]
+        k0 = int(np.argmax(g))
+        # the pfets' gm/ID rises again over some tens of mV in moderate inversion (the card's); as vgs_for_gm_id
+        # answers the lowest VGS there, the branch keeps only the points below every point before them
+        before = np.minimum.accumulate(np.concatenate([[np.inf], g[k0:-1]]))
+        keep = k0 + np.flatnonzero(g[k0:] < before)
+        if keep.size < 2:
+            raise Uncharacterised(f"{self.name} L = {self.l_um[li]:g} um, {self._bias_text(nz)}: the noise "
+                                  f"sub-grid's gm/ID does not fall with VGS "
+                                  f"({', '.join(f'{v:.4g}' for v in g)} /V) in {self.path}")
+        out = {k: (v if k in ("f_hz", "vds_v", "vsb_v") else v[keep]) for k, v in nz.items()}
+        self._branches[key] = out
+        return out
+
+    def _bias_text(self, nz):
+        return f"{self._vds} = {nz['vds_v']:g} V, {self._vsb} = {nz['vsb_v']:g} V"
+
+    def noise_fit(self, l_um, gm_id, id_a=None, vds=0.9, vsb=0.0, inside=False):
+        """The noise fit at (L on the grid, gm/ID in 1/V) and a bias, bilinear between the sub-grid's biases.
+
+        At each of the four sub-grid biases around (vds, vsb) the fit is read on that bias's falling branch
+        (`noise_branch`; below its greatest gm/ID the pfet's leakage lifts gm/ID again at some corners):
+        thermal_g and flicker_alpha linear in gm/ID between the two points that bracket it, and
+        flicker_k (A^2 Hz^alpha-1 per finger) log-log in ID between the two points whose currents bracket id_a
+        (A a finger; without it, at the branch's own current for that gm/ID, log-linear in gm/ID). Flicker
+        follows the finger's current, not its gm/ID (K grows about as ID^1.9). The four are then blended
+        bilinearly in VDS and VSB, thermal_g and alpha linear, log(flicker_k) linear. A VDS or VSB past the
+        sub-grid's axis is held at its end and not refused; a gm/ID or a current outside the branch of any bias
+        that carries weight is refused (Uncharacterised), as is a branch of fewer than two points or whose
+        current does not rise strictly as VGS rises.
+
+        Arguments broadcast, each point with its own bias; scalars give floats. inside=True returns
+        (fit, inside) instead of refusing: inside is False where a point leaves a branch, and there the fit is
+        read at the nearest gm/ID and current the branch holds.
+        """
+        li = int(self._l_index(float(l_um)))
+        args = [gm_id, vds, vsb] + ([] if id_a is None else [id_a])
+        arrs = np.broadcast_arrays(*(np.asarray(v, float) for v in args))
+        shape = arrs[0].shape
+        x, vd, vb = (v.ravel() for v in arrs[:3])
+        cur = None if id_a is None else arrs[3].ravel()
+        bad = ~(np.isfinite(vd) & np.isfinite(vb))
+        if bad.any():
+            raise Uncharacterised(f"{self.name}: noise asked at {self._vds} = {float(vd[bad][0])} V, {self._vsb} = "
+                                  f"{float(vb[bad][0])} V")
+        j, u = _bracket(self.noise_vds_v, vd)
+        b, t = _bracket(self.noise_vsb_v, vb)
+        acc = {k: np.zeros(x.size) for k in ("thermal_g", "flicker_alpha", "log_k")}
+        ok = np.ones(x.size, bool)
+        for jj, bb, w in ((j, b, (1 - u) * (1 - t)), (j + 1, b, u * (1 - t)), (j, b + 1, (1 - u) * t),
+                          (j + 1, b + 1, u * t)):
+            use = w > 0
+            for cj, cb in sorted(set(zip(jj[use].tolist(), bb[use].tolist()))):
+                sel = use & (jj == cj) & (bb == cb)
+                part, fine = self._corner(li, cj, cb, x[sel], None if cur is None else cur[sel], inside)
+                ok[sel] &= fine
+                for k in acc:
+                    acc[k][sel] += w[sel] * part[k]
+        out = {"thermal_g": acc["thermal_g"], "flicker_alpha": acc["flicker_alpha"],
+               "flicker_k": np.exp(acc["log_k"]), "gm_id": x}
+        out = {k: (float(v[0]) if shape == () else v.reshape(shape)) for k, v in out.items()}
+        if inside:
+            return out, (bool(ok[0]) if shape == () else ok.reshape(shape))
+        return out
+
+    def _corner(self, li, j, b, x, cur, hold):
+        """The fit on the branch of one sub-grid bias at gm/ID x (and currents cur): values and inside mask."""
+        nz = self._branch(li, j, b)
+        g = nz["gm_id"]
+        lo, hi = float(g[-1]), float(g[0])
+        fine = (x >= lo) & (x <= hi)
+        where = f"{self.name} L = {self.l_um[li]:g} um, {self._bias_text(nz)}"
+        if not hold and not fine.all():
+            v = float(x[~fine][0])
+            near = hi if v > hi else lo
+            raise Uncharacterised(f"{where}: gm/ID = {v:.6g} /V is outside the noise sub-grid ({lo:.6g} to "
+                                  f"{hi:.6g} /V); nearest characterised gm/ID = {near:.6g} /V")
+        x = np.clip(x, lo, hi)
+        out = {"thermal_g": np.interp(-x, -g, nz["thermal_g"]),
+               "flicker_alpha": np.interp(-x, -g, nz["flicker_alpha"]),
+               "log_k": np.interp(-x, -g, np.log(nz["flicker_k"]))}
+        if cur is not None:
+            ids = nz["id_a"]
+            if not np.all(np.diff(ids) > 0):
+                raise Uncharacterised(f"{where}: the noise sub-grid's current does not rise strictly with VGS in "
+                                      f"{self.path}")
+            in_id = (cur >= ids[0]) & (cur <= ids[-1])
+            if not hold and not in_id.all():
+                v = float(cur[~in_id][0])
+                near = ids[0] if v < ids[0] else ids[-1]
+                raise Uncharacterised(f"{where}: ID = {v:.6g} A a finger is outside the noise sub-grid "
+                                      f"({ids[0]:.6g} to {ids[-1]:.6g} A); nearest characterised ID = {near:.6g} A")
+            fine &= in_id
+            out["log_k"] = np.interp(np.log(np.clip(cur, ids[0], ids[-1])), np.log(ids), np.log(nz["flicker_k"]))
+        return out, fine
+
+
+def _bracket(axis, x):
+    """Lower index and upper weight of each x on a rising axis, x held at the axis's ends."""
+    x = np.clip(x, axis[0], axis[-1])
+    if axis.size == 1:
+        return np.zeros(x.size, int), np.zeros(x.size)
+    k = np.clip(np.searchsorted(axis, x, side="right") - 1, 0, axis.size - 2)
+    return k, np.clip((x - axis[k]) / (axis[k + 1] - axis[k]), 0.0, 1.0)

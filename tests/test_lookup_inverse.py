@@ -184,48 +184,55 @@ def test_flicker_k_at_the_ends_of_the_currents(real_tt27):
         dev.noise_fit(0.5, g, float(ids[-1]) * (1 + 1e-6))
 
 
-# tt -40 C pfet at L 1.5 um, read on this machine's set: the sub-grid's gm/ID rises then falls.
-PFET_M40_GM_ID = [20.87, 21.69, 20.98, 16.05, 11.14, 6.20, 3.77]
+# tt -40 C pfet at L 1.5 um, VSD 0.9 V, VBS 0, read on this machine's set: the sub-grid's gm/ID falls, rises
+# again over three points near 21 /V (the card's bump), then falls on.
+PFET_M40_GM_ID = [34.15, 25.04, 22.25, 21.05, 20.87, 21.35, 21.89, 20.98, 17.93, 14.22, 11.14, 8.91, 6.2, 4.7, 3.77]
+BUMP = [5, 6, 7]
 
 
-def test_falling_branch_starts_at_the_greatest_gm_id(real_tt_m40):
+def test_falling_branch_drops_the_bump(real_tt_m40):
     dev = real_tt_m40.device("pfet_01v8")
     nz = dev.noise(1.5)
     assert np.round(nz["gm_id"], 2).tolist() == PFET_M40_GM_ID
     br = dev.noise_branch(1.5)
-    assert np.round(br["gm_id"], 2).tolist() == PFET_M40_GM_ID[1:]
-    assert br["id_a"] == pytest.approx(nz["id_a"][1:], rel=0)
+    keep = [k for k in range(len(PFET_M40_GM_ID)) if k not in BUMP]
+    assert np.round(br["gm_id"], 2).tolist() == [PFET_M40_GM_ID[k] for k in keep]
+    assert br["id_a"] == pytest.approx(nz["id_a"][keep], rel=0)
 
 
 def test_noise_fit_above_the_branch_is_refused(real_tt_m40):
     dev = real_tt_m40.device("pfet_01v8")
-    top = float(dev.noise_branch(1.5)["gm_id"][0])                      # 21.69 /V
+    top = float(dev.noise_branch(1.5)["gm_id"][0])                      # 34.15 /V
     assert dev.noise_fit(1.5, top)["gm_id"] == top
-    refusal = r"outside the noise sub-grid \(3.76.* to 21.68.* /V\); nearest characterised gm/ID = 21.68"
-    for x in (top * (1 + 1e-6), 21.75):
+    refusal = r"outside the noise sub-grid \(3.76.* to 34.15.* /V\); nearest characterised gm/ID = 34.15"
+    for x in (top * (1 + 1e-6), 34.2):
         with pytest.raises(tables.Uncharacterised, match=refusal):
             dev.noise_fit(1.5, x)
 
 
-def test_noise_fit_between_the_peak_and_the_next_point(real_tt_m40):
-    """gm/ID 21.3 /V lies between 20.98 and 21.69 on the falling branch (and between 20.87 and 21.69 on the
-    rising part before it): thermal_g is read linear between the branch's first two points, not the rising pair."""
+def test_noise_fit_across_the_bump(real_tt_m40):
+    """gm/ID 19 /V lies between 20.87 and 17.93 on the falling branch (and between 20.98 and 17.93 past the
+    bump): thermal_g is read linear between the branch's neighbours, not from the bump's last point."""
     dev = real_tt_m40.device("pfet_01v8")
     nz = dev.noise(1.5)
     g, th, ks = nz["gm_id"], nz["thermal_g"], nz["flicker_k"]
-    w = (g[1] - 21.3) / (g[1] - g[2])
-    got = dev.noise_fit(1.5, 21.3)
-    assert got["thermal_g"] == pytest.approx((1 - w) * th[1] + w * th[2], rel=1e-9)
-    assert got["flicker_k"] == pytest.approx(np.exp((1 - w) * np.log(ks[1]) + w * np.log(ks[2])), rel=1e-9)
-    w_rising = (g[1] - 21.3) / (g[1] - g[0])
-    assert got["thermal_g"] != pytest.approx((1 - w_rising) * th[1] + w_rising * th[0], rel=0.01)
+    x = 19.0
+    w = (g[4] - x) / (g[4] - g[8])
+    got = dev.noise_fit(1.5, x)
+    assert got["thermal_g"] == pytest.approx((1 - w) * th[4] + w * th[8], rel=1e-9)
+    assert got["flicker_k"] == pytest.approx(np.exp((1 - w) * np.log(ks[4]) + w * np.log(ks[8])), rel=1e-9, abs=0)
+    w_bump = (g[7] - x) / (g[7] - g[8])
+    assert got["thermal_g"] != pytest.approx((1 - w_bump) * th[7] + w_bump * th[8], rel=0.01)
 
 
-def test_flicker_at_a_current_before_the_peak_is_refused(real_tt_m40):
-    """The sub-grid's first point (5.94 nA a finger, before the peak) is off the branch: a current between it
-    and the branch's least (29.2 nA) is refused."""
+def test_flicker_at_a_current_in_the_bump(real_tt_m40):
+    """A current between the bump's points is read log-log between the branch's neighbours (the sub-grid's fifth
+    and ninth points), not the bump's own K."""
     dev = real_tt_m40.device("pfet_01v8")
     nz = dev.noise(1.5)
-    i_d = float(np.sqrt(nz["id_a"][0] * nz["id_a"][1]))
-    with pytest.raises(tables.Uncharacterised, match=r"outside the noise sub-grid \(2.91.*e-08 to"):
-        dev.noise_fit(1.5, 21.3, i_d)
+    ids, ks = nz["id_a"], nz["flicker_k"]
+    i_d = float(ids[6])
+    w = np.log(i_d / ids[4]) / np.log(ids[8] / ids[4])
+    got = dev.noise_fit(1.5, 19.0, i_d)["flicker_k"]
+    assert got == pytest.approx(np.exp((1 - w) * np.log(ks[4]) + w * np.log(ks[8])), rel=1e-9, abs=0)
+    assert got != pytest.approx(ks[6], rel=0.01, abs=0)

@@ -76,10 +76,11 @@ def test_gain_beyond_every_l(sets):
 
 
 def test_flicker_floor(sets):
-    """2 nV/rtHz at 50 uW: flicker alone reads 9.7 nV/rtHz at the shortest lengths (design review DR2)."""
-    err = refusal(stage_spec(power_uw=50.0, ad=10.0, ugb_mhz=1.0, noise_nv=2.0), sets)
+    """1 nV/rtHz at 50 uW: flicker alone reads 1.7 nV/rtHz at the shortest lengths that meet the gain, with the
+    pair at the weak-inversion end of the noise sub-grid (design review DR2)."""
+    err = refusal(stage_spec(power_uw=50.0, ad=10.0, ugb_mhz=1.0, noise_nv=1.0), sets)
     assert err.binding == "flicker floor"
-    assert "flicker alone reads at least" in str(err) and "against 2 nV/rtHz" in str(err)
+    assert "flicker alone reads at least" in str(err) and "against 1 nV/rtHz" in str(err)
 
 
 def test_past_the_bound_names_the_bound(sets):

@@ -40,12 +40,13 @@ def synthetic_run(calls):
         arr = {"l_um": np.array(l_um), "vsb_v": tables.VSB_V, "vds_v": tables.VDS_V,
                "vgs_v": tables.VGS_V}
         arr.update({q: i_d for q in tables.QUANTITIES})
-        n_l, n_n, n_f = shape[0], len(sweep.NOISE_VTH_OFFSETS_V), len(tables.NOISE_F_HZ)
+        sub = (shape[0], len(sweep.NOISE_VDS_V), len(sweep.NOISE_VSB_V), len(sweep.NOISE_VTH_OFFSETS_V))
         arr.update({"noise_f_hz": np.array(tables.NOISE_F_HZ), "noise_vds_v": np.array(sweep.NOISE_VDS_V),
-                    "noise_vgs_v": np.tile(np.linspace(0.3, 1.2, n_n), (n_l, 1)),
-                    "noise_sid_a2hz": np.full((n_l, n_n, n_f), 1e-22)})
+                    "noise_vsb_v": np.array(sweep.NOISE_VSB_V),
+                    "noise_vgs_v": np.broadcast_to(np.linspace(0.3, 1.2, sub[-1]), sub),
+                    "noise_sid_a2hz": np.full(sub + (len(tables.NOISE_F_HZ),), 1e-22)})
         for key in ("noise_gm_s", "noise_id_a", "thermal_g", "flicker_k", "flicker_alpha"):
-            arr[key] = np.ones((n_l, n_n))
+            arr[key] = np.ones(sub)
         return {"arrays": arr, "signs": {}, "seconds": 0.0, "noise_fit_worst": 0.0}
     return run_device
 
@@ -101,6 +102,9 @@ def test_changed_kit_or_noise_rule_rebuilt(tiny, fake, tmp_path, monkeypatch):
     assert len(fake) == 2 * RUNS_A_SET
     monkeypatch.setattr(sweep, "NOISE_VTH_OFFSETS_V", (-0.1, 0.0, 0.1))
     assert not sweep.is_current(folder, "tt", 27)
+    monkeypatch.undo()
+    monkeypatch.setattr(sweep, "NOISE_VSB_V", (0.0, 0.3))
+    assert not sweep.is_current(folder, "tt", 27)
 
 
 def test_unfinished_or_garbled_set_rebuilt(tiny, fake, tmp_path):
@@ -145,7 +149,7 @@ def test_corrupted_deck_fails_and_removes_stale_set(tiny, fake, tmp_path, monkey
     monkeypatch.setattr(tables, "VGS_V", np.round(np.arange(0, 19) * 0.1, 6))
     monkeypatch.setattr(tables, "VDS_V", np.round(0.1 + np.arange(0, 5) * 0.4, 6))
     monkeypatch.setattr(sweep, "mos_deck", lambda device, corner, temp_c: (
-        "corrupted\nX1 d g\n.control\nop\n.endc\n.end\n", ["nz_l0_p0_vgs_v"]))
+        "corrupted\nX1 d g\n.control\nop\n.endc\n.end\n", ["nz_l0_d0_b0_p0_vgs_v"]))
     with pytest.raises(ngspice.NgspiceError):
         sweep.ensure_set("tt", 27, tmp_path, RUNS)
     assert list(tmp_path.iterdir()) == []
@@ -222,7 +226,7 @@ def test_vth_stored_signed(tiny):
 
 
 def test_noise_points_kept_apart_at_the_axis_ends(monkeypatch):
-    """The k-th noise point is clipped to 0 V + k * 25 mV and 1.8 V - (6 - k) * 25 mV: the lvt pfet's |vth| of
+    """The k-th noise point is clipped to 0 V + k * 25 mV and 1.8 V - (14 - k) * 25 mV: the lvt pfet's |vth| of
     34 mV (ff 125 C, L 0.35 um) no longer puts two points at 0 V. Offsets closer than the step are refused."""
     deck, _ = sweep.mos_deck("pfet_01v8_lvt", "ff", 125)
     lines = deck.splitlines()
@@ -233,10 +237,25 @@ def test_noise_points_kept_apart_at_the_axis_ends(monkeypatch):
     assert ceils == pytest.approx([1.8 - 0.025 * (n - 1 - k) for k in range(n)], abs=1e-12)
     vth = 0.034
     got = [min(max(vth + off, lo), hi) for off, lo, hi in zip(sweep.NOISE_VTH_OFFSETS_V, floors, ceils)]
-    assert got == pytest.approx([0.0, 0.025, 0.05, 0.109, 0.184, 0.334, 0.534]) and len(set(got)) == n
+    assert got == pytest.approx([0.0, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.225, 0.25, 0.275, 0.334,
+                                 0.434, 0.534]) and len(set(got)) == n
     monkeypatch.setattr(sweep, "NOISE_VTH_OFFSETS_V", (-0.15, -0.14, 0.0))
     with pytest.raises(sweep.SweepError, match="rise by at least 0.025 V"):
         sweep.mos_deck("nfet_01v8", "tt", 27)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_noise_vth_read_at_each_bias_of_the_sub_grid(device):
+    """Before each vth that places a block of noise points, the deck sets the drain and bulk to that block's VDS
+    and VSB (signed for the pfet): every L walks the sub-grid's 12 biases, VDS outer, VSB inner."""
+    s = sweep._sign(device)
+    lines = sweep.mos_deck(device, "tt", 27)[0].splitlines()
+    reads = [n for n, ln in enumerate(lines) if ln.startswith("let vt = ")]
+    want = [(s * vds, -s * vsb) for vds in sweep.NOISE_VDS_V for vsb in sweep.NOISE_VSB_V]
+    assert len(reads) == len(tables.l_axis(device)) * len(want)
+    for n, (vd, vb) in zip(reads, want * len(tables.l_axis(device))):
+        block = lines[n - 4:n]
+        assert block[:2] == [f"alter vb dc={vb:g}", f"alter vd dc={vd:g}"] and block[3] == "op", block
 
 
 def test_negative_cap_just_inside_clipped_just_past_refused(tiny):
@@ -386,44 +405,49 @@ def test_noise_fit_reproduces_the_simulated_densities(real):
         th = 8 / 3 * sweep.K_B * (27 + 273.15) * arr["noise_gm_s"].astype(float)
         fit = (th * arr["thermal_g"])[..., None] + arr["flicker_k"][..., None] * f ** -arr["flicker_alpha"][..., None]
         assert np.max(np.abs(fit / arr["noise_sid_a2hz"] - 1)) < 0.10, dev
-        assert arr["noise_vgs_v"].shape == (len(tables.l_axis(dev)), len(sweep.NOISE_VTH_OFFSETS_V))
+        assert arr["noise_vgs_v"].shape == (len(tables.l_axis(dev)), len(sweep.NOISE_VDS_V), len(sweep.NOISE_VSB_V),
+                                            len(sweep.NOISE_VTH_OFFSETS_V))
 
 
 def test_stored_noise_against_direct_noise_run(real):
-    """The stored densities at nfet L = 0.5 um, third sub-grid point, against a direct .noise run, within 1%."""
+    """The stored densities at nfet L = 0.5 um, VDS 0.6 V, VSB 0.4 V, the point at vth, against a direct .noise
+    run, within 1% (a swapped VDS and VSB index reads VDS 0.9 V, VSB 0.2 V)."""
     arr = real["nfet_01v8"]
     il = int(np.argmin(np.abs(arr["l_um"] - 0.5)))
-    vgs = float(arr["noise_vgs_v"][il, 2])
+    at = (il, sweep.NOISE_VDS_V.index(0.6), sweep.NOISE_VSB_V.index(0.4), sweep.NOISE_VTH_OFFSETS_V.index(0.0))
+    vgs = float(arr["noise_vgs_v"][at])
     deck = "\n".join([
         "direct drain-current noise", "* Include", *ngspice.header("tt", 27),
-        "* Force", f"vg g 0 {vgs:.6f} ac 1", f"vd d 0 {sweep.NOISE_VDS_V:g}", "hout nout 0 vd 1",
-        "* DUT", f"x1 d g 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w={tables.FINGER_W_UM:g} nf=1",
+        "* Force", f"vg g 0 {vgs:.6f} ac 1", "vd d 0 0.6", "vb b 0 -0.4", "hout nout 0 vd 1",
+        "* DUT", f"x1 d g 0 b sky130_fd_pr__nfet_01v8 l=0.5 w={tables.FINGER_W_UM:g} nf=1",
         "* Control", ".control", "noise v(nout) vg dec 1 10 1e7",
         *[f'let s{j} = noise1.onoise_spectrum[{2 * j}]\necho "s{j} = $&s{j}"' for j in range(4)],
         ".endc", ".end", ""])
     got = ngspice.run(deck, RUNS / "noise", [f"s{j}" for j in range(4)], name="noise")
     for j in range(4):
-        assert float(arr["noise_sid_a2hz"][il, 2, j]) == pytest.approx(got[f"s{j}"] ** 2, rel=0.01)
+        assert float(arr["noise_sid_a2hz"][at + (j,)]) == pytest.approx(got[f"s{j}"] ** 2, rel=0.01)
 
 
 def noise_figs(vgs_step=0.1, hz=None):
     """Echoed noise figures of the tiny grid as ngspice prints them: S = thermal + 1/f at each point."""
     figs = {}
     f = np.array(tables.NOISE_F_HZ)
-    for i in range(len(tables.L_GRID_UM)):
-        for k in range(len(sweep.NOISE_VTH_OFFSETS_V)):
-            p = f"nz_l{i}_p{k}"
-            figs.update({f"{p}_vgs_v": 0.4 + vgs_step * k, f"{p}_id_a": 1e-6, f"{p}_gm_s": 2e-5})
-            s = 8 / 3 * sweep.K_B * 300.15 * 2e-5 + 1e-18 / f
-            for j in range(f.size):
-                figs[f"{p}_f{j}"] = float(np.sqrt(s[j]))
-                figs[f"{p}_hz{j}"] = float(f[j] if hz is None else hz[j])
+    sizes = (len(tables.L_GRID_UM), len(sweep.NOISE_VDS_V), len(sweep.NOISE_VSB_V), len(sweep.NOISE_VTH_OFFSETS_V))
+    for i, d, b, k in np.ndindex(*sizes):
+        p = sweep.noise_prefix(i, d, b, k)
+        figs.update({f"{p}_vgs_v": 0.4 + vgs_step * k, f"{p}_id_a": 1e-6, f"{p}_gm_s": 2e-5 * (1 + 0.1 * d + 0.2 * b)})
+        s = 8 / 3 * sweep.K_B * 300.15 * 2e-5 * (1 + 0.1 * d + 0.2 * b) + 1e-18 / f
+        for j in range(f.size):
+            figs[f"{p}_f{j}"] = float(np.sqrt(s[j]))
+            figs[f"{p}_hz{j}"] = float(f[j] if hz is None else hz[j])
     return figs
 
 
 def test_read_noise_checks_frequencies_and_sub_grid(tiny):
     out, worst = sweep.read_noise(noise_figs(), 27)
-    assert out["thermal_g"] == pytest.approx(np.ones((2, 7)), rel=1e-3) and worst < 1e-4
+    assert out["thermal_g"] == pytest.approx(np.ones((2, 4, 3, 15)), rel=1e-3) and worst < 1e-4
+    assert out["noise_gm_s"][1, 3, 2, 5] == pytest.approx(2e-5 * 1.7, rel=1e-12)
+    assert out["noise_vds_v"].tolist() == [0.3, 0.6, 0.9, 1.2] and out["noise_vsb_v"].tolist() == [0.0, 0.2, 0.4]
     with pytest.raises(sweep.SweepError, match="simulated at"):
         sweep.read_noise(noise_figs(hz=[10, 1e3, 1e5, 1.1e7]), 27)
     with pytest.raises(sweep.SweepError, match="collapsed"):

@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from tensyn import ngspice, tables
+from tensyn.sweep import NOISE_VDS_V, NOISE_VSB_V
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tests/tables"
@@ -48,18 +49,33 @@ def synthetic_device(sign, device="nfet_01v8"):
         "vdsat_v": 0.05 + 0.5 * np.maximum(g - vth, 0) + 0.01 * d + 0.001 * b,
     }
     arr = {k: (full(v, shape) if k in tables.QUANTITIES else v) for k, v in arr.items()}
-    n_n = 3
-    arr.update({
-        "noise_f_hz": np.array(tables.NOISE_F_HZ), "noise_vds_v": np.array(0.9),
-        "noise_vgs_v": 0.3 + 0.2 * np.arange(n_n)[None, :] + 0.01 * np.arange(l_um.size)[:, None],
-        "noise_gm_s": 1e-5 * (1 + np.arange(n_n))[None, :] * (1 + 0.1 * np.arange(l_um.size))[:, None],
-        "noise_id_a": 1e-6 * (1 + np.arange(n_n) ** 2)[None, :] * np.ones((l_um.size, 1)),
-        "thermal_g": np.full((l_um.size, n_n), 1.2), "flicker_k": np.full((l_um.size, n_n), 3e-18),
-        "flicker_alpha": 0.8 + 0.01 * np.arange(l_um.size)[:, None] + np.zeros((1, n_n)),
-    })
-    arr["noise_sid_a2hz"] = (1e-23 + 3e-18 / np.array(tables.NOISE_F_HZ)[None, None, :] ** 0.85
-                             + 0 * arr["noise_gm_s"][..., None])
+    arr.update(synthetic_noise(l_um))
     return arr
+
+
+def synthetic_noise(l_um):
+    """A noise sub-grid of four points a bias on NOISE_VDS_V x NOISE_VSB_V, each of L, VDS, VSB and the point
+    moving g, K and alpha differently. gm/ID falls 20, 16, 12, 8 /V (scaled by the bias) but at L 1.5 um, where
+    the second point repeats the first, and at L 3 um, where it rises."""
+    a = np.arange(l_um.size)[:, None, None, None]
+    d = np.array(NOISE_VDS_V)[None, :, None, None]
+    b = np.array(NOISE_VSB_V)[None, None, :, None]
+    k = np.arange(4)[None, None, None, :]
+    sub = (l_um.size, len(NOISE_VDS_V), len(NOISE_VSB_V), 4)
+    gm_id = np.broadcast_to((20.0 - 4 * k) * (1 + 0.1 * d) * (1 + 0.3 * b), sub).copy()
+    gm_id[l_um == 1.5, ..., 1] = gm_id[l_um == 1.5, ..., 0]
+    gm_id[l_um == 3.0] = gm_id[l_um == 3.0][..., ::-1]
+    i_d = np.broadcast_to(1e-6 * (1 + k ** 2) * (1 + 0.5 * d) * (1 - 0.5 * b), sub)
+    f = np.array(tables.NOISE_F_HZ)
+    return {
+        "noise_f_hz": f, "noise_vds_v": np.array(NOISE_VDS_V), "noise_vsb_v": np.array(NOISE_VSB_V),
+        "noise_vgs_v": np.broadcast_to(0.3 + 0.2 * k + 0.01 * a + 0.05 * b, sub),
+        "noise_gm_s": gm_id * i_d, "noise_id_a": i_d,
+        "thermal_g": np.broadcast_to(1.0 + 0.1 * k + 0.4 * d + 1.5 * b + 0.02 * a, sub),
+        "flicker_k": np.broadcast_to(3e-18 * (1 + k) ** 2 * np.exp(0.5 * d + 2 * b), sub),
+        "flicker_alpha": np.broadcast_to(0.8 + 0.01 * a + 0.02 * k + 0.2 * d + 0.5 * b, sub),
+        "noise_sid_a2hz": np.broadcast_to(1e-23 + 3e-18 / f ** 0.85, sub + f.shape),
+    }
 
 
 def write_synthetic(root, corner="tt", temp_c=27):
@@ -245,10 +261,11 @@ def test_resistor_and_noise_getters(syn):
     assert res.card_factor(25.0) == 1.0
     assert res.card_factor(125) == pytest.approx(1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2, rel=1e-12)
     assert res.card_factor(np.array([-40.0, 125.0])) == pytest.approx([1.1719575, 0.7800], abs=1e-9)
-    nz = syn.device("nfet_01v8").noise(1.5)
-    assert nz["flicker_alpha"] == pytest.approx([0.87] * 3)
-    assert nz["gm_id"] == pytest.approx([1e-5 * 1.7 / 1e-6, 2e-5 * 1.7 / 2e-6, 3e-5 * 1.7 / 5e-6])
-    assert nz["vgs_v"] == pytest.approx([0.37, 0.57, 0.77])
+    nz = syn.device("nfet_01v8").noise(1.5, vds=0.62, vsb=0.25)          # the nearest bias: 0.6 V, 0.2 V
+    assert (nz["vds_v"], nz["vsb_v"]) == (0.6, 0.2)
+    assert nz["flicker_alpha"] == pytest.approx([1.09 + 0.02 * k for k in range(4)])
+    assert nz["gm_id"] == pytest.approx(np.array([20, 20, 12, 8]) * 1.06 * 1.06, rel=1e-6)
+    assert nz["vgs_v"] == pytest.approx([0.38, 0.58, 0.78, 0.98])
 
 
 # --- refusals ------------------------------------------------------------------------------------------------
@@ -603,7 +620,158 @@ def test_noise_fit_just_past_each_end(real):
         dev.noise_fit(0.5, low * 0.9999)
 
 
-def test_noise_fit_refuses_a_sub_grid_that_does_not_fall(syn):
-    """The synthetic set's sub-grid reads gm/ID 17, 17, 10.2 /V: two equal points, which no fit may bracket."""
-    with pytest.raises(tables.Uncharacterised, match="does not fall strictly"):
-        syn.device("nfet_01v8").noise_fit(1.5, 12.0)
+def test_noise_branch_drops_a_point_that_does_not_fall(syn):
+    """At L 1.5 um the second point repeats the first gm/ID: the branch keeps the first (the lowest VGS, as
+    vgs_for_gm_id answers) and reads on to the third. At L 3 um gm/ID rises: no branch, refused."""
+    dev = syn.device("nfet_01v8")
+    nz, br = dev.noise(1.5), dev.noise_branch(1.5)
+    assert br["vgs_v"] == pytest.approx(nz["vgs_v"][[0, 2, 3]]) and br["id_a"] == pytest.approx(nz["id_a"][[0, 2, 3]])
+    x = 0.5 * (nz["gm_id"][0] + nz["gm_id"][2])
+    assert dev.noise_fit(1.5, x)["thermal_g"] == pytest.approx(0.5 * (nz["thermal_g"][0] + nz["thermal_g"][2]))
+    with pytest.raises(tables.Uncharacterised, match="L = 3 um, VDS = 0.9 V, VSB = 0 V: the noise sub-grid's "
+                                                     "gm/ID does not fall"):
+        dev.noise_fit(3.0, 12.0)
+
+
+L_SYN = 1.0                 # the synthetic sub-grid at L 1 um falls at every bias
+VDS_IN, VSB_IN = 0.7, 0.25  # a third of the way from VDS 0.6 to 0.9 V, a quarter from VSB 0.2 to 0.4 V
+
+
+def corner_fit(stored, l, j, b, x, id_a=None):
+    """One sub-grid bias read by hand: g and alpha linear in gm/ID, K log-linear in gm/ID or log-log in ID."""
+    at = (l, j, b)
+    g = stored["noise_gm_s"][at] / stored["noise_id_a"][at]
+    log_k = np.log(stored["flicker_k"][at])
+    out = {"thermal_g": np.interp(-x, -g, stored["thermal_g"][at]),
+           "flicker_alpha": np.interp(-x, -g, stored["flicker_alpha"][at]), "log_k": np.interp(-x, -g, log_k)}
+    if id_a is not None:
+        out["log_k"] = np.interp(np.log(id_a), np.log(stored["noise_id_a"][at]), log_k)
+    return out
+
+
+def bilinear_fit(stored, x, id_a, u, t):
+    """The four biases around (VDS_IN, VSB_IN) blended with weight u along VDS and t along VSB."""
+    weights = {(1, 1): (1 - u) * (1 - t), (2, 1): u * (1 - t), (1, 2): (1 - u) * t, (2, 2): u * t}
+    parts = [(w, corner_fit(stored, L1, j, b, x, id_a)) for (j, b), w in weights.items()]
+    out = {k: sum(w * p[k] for w, p in parts) for k in ("thermal_g", "flicker_alpha", "log_k")}
+    out["flicker_k"] = np.exp(out.pop("log_k"))
+    return out
+
+
+def test_noise_fit_bilinear_by_hand(syn, stored):
+    """gm/ID 14 /V and 3 uA a finger at VDS 0.7 V, VSB 0.25 V: each of the four sub-grid biases around it read on
+    its own branch, then blended (u = 1/3 along VDS, t = 1/4 along VSB). Swapped weights read another number
+    in each of g, alpha and K."""
+    dev = syn.device("nfet_01v8")
+    assert stored["l_um"][L1] == L_SYN and tuple(stored["noise_vds_v"][1:3]) == (0.6, 0.9)
+    want = bilinear_fit(stored, 14.0, 3e-6, 1 / 3, 1 / 4)
+    got = dev.noise_fit(L_SYN, 14.0, 3e-6, vds=VDS_IN, vsb=VSB_IN)
+    for key in ("thermal_g", "flicker_alpha", "flicker_k"):
+        assert got[key] == pytest.approx(want[key], rel=1e-9, abs=0), key
+    swapped = bilinear_fit(stored, 14.0, 3e-6, 1 / 4, 1 / 3)
+    for key in ("thermal_g", "flicker_alpha", "flicker_k"):
+        assert got[key] != pytest.approx(swapped[key], rel=1e-3, abs=0), key
+    no_id = dev.noise_fit(L_SYN, 14.0, vds=VDS_IN, vsb=VSB_IN)
+    assert no_id["flicker_k"] == pytest.approx(bilinear_fit(stored, 14.0, None, 1 / 3, 1 / 4)["flicker_k"], rel=1e-9,
+                                               abs=0)
+
+
+def test_noise_fit_arrays_each_at_its_own_bias(syn):
+    dev = syn.device("nfet_01v8")
+    x, vds, vsb = np.array([14.0, 13.0, 12.5]), np.array([0.7, 0.45, 1.0]), np.array([0.25, 0.1, 0.3])
+    got = dev.noise_fit(L_SYN, x, None, vds, vsb)
+    for n in range(3):
+        one = dev.noise_fit(L_SYN, x[n], vds=vds[n], vsb=vsb[n])
+        assert isinstance(one["thermal_g"], float)
+        assert got["thermal_g"][n] == pytest.approx(one["thermal_g"], rel=1e-12)
+
+
+def test_noise_fit_held_at_the_ends_of_the_bias_axes(syn):
+    """A VDS or VSB past the sub-grid's axes reads the axis's end: not refused, not extrapolated."""
+    dev = syn.device("nfet_01v8")
+    for (vds, vsb), (end_vds, end_vsb) in {(1.6, 0.7): (1.2, 0.4), (0.1, -0.1): (0.3, 0.0), (1.5, 0.25): (1.2, 0.25),
+                                           (0.7, 0.55): (0.7, 0.4)}.items():
+        assert dev.noise_fit(L_SYN, 13.0, 2e-6, vds=vds, vsb=vsb) == dev.noise_fit(L_SYN, 13.0, 2e-6, vds=end_vds,
+                                                                                 vsb=end_vsb)
+    top = dev.noise(L_SYN, 1.2, 0.4)
+    x = 0.5 * (top["gm_id"][1] + top["gm_id"][2])
+    assert dev.noise_fit(L_SYN, x, vds=1.8, vsb=0.75)["thermal_g"] == pytest.approx(
+        0.5 * (top["thermal_g"][1] + top["thermal_g"][2]), rel=1e-9)
+
+
+def test_noise_fit_just_outside_a_weighted_branch_refused(syn):
+    """At VDS 0.7 V, VSB 0.25 V the lowest branch top of the four biases is that of VDS 0.6 V, VSB 0.2 V: just
+    above it is refused, naming that bias. On the bias VDS 0.9 V, VSB 0.4 V the same gm/ID is read, as the
+    other three carry no weight there."""
+    dev = syn.device("nfet_01v8")
+    top = float(dev.noise_branch(L_SYN, 0.6, 0.2)["gm_id"][0])
+    assert dev.noise_fit(L_SYN, top, vds=VDS_IN, vsb=VSB_IN)["gm_id"] == top
+    with pytest.raises(tables.Uncharacterised, match=r"L = 1 um, VDS = 0.6 V, VSB = 0.2 V: gm/ID = .* is outside "
+                                                     r"the noise sub-grid .*nearest characterised gm/ID"):
+        dev.noise_fit(L_SYN, top * (1 + 1e-9), vds=VDS_IN, vsb=VSB_IN)
+    assert dev.noise_fit(L_SYN, top * 1.01, vds=0.9, vsb=0.4)["thermal_g"] > 0
+    least = max(float(dev.noise_branch(L_SYN, vds, vsb)["id_a"][0]) for vds in (0.6, 0.9) for vsb in (0.2, 0.4))
+    assert dev.noise_fit(L_SYN, 13.0, least, vds=VDS_IN, vsb=VSB_IN)["flicker_k"] > 0
+    with pytest.raises(tables.Uncharacterised, match=r"ID = .* A a finger is outside the noise sub-grid"):
+        dev.noise_fit(L_SYN, 13.0, least * (1 - 1e-9), vds=VDS_IN, vsb=VSB_IN)
+
+
+def test_noise_fit_inside_mask_holds_the_points_outside(syn):
+    """inside=True flags instead of refusing: a point above the branch reads the branch's top, one under its
+    least current reads its least current."""
+    dev = syn.device("nfet_01v8")
+    br = dev.noise_branch(L_SYN, 0.9, 0.2)
+    top, least = float(br["gm_id"][0]), float(br["id_a"][0])
+    fit, inside = dev.noise_fit(L_SYN, [13.0, top * 1.1, 13.0], [2e-6, 2e-6, least / 2], 0.9, 0.2, inside=True)
+    assert inside.tolist() == [True, False, False]
+    assert fit["thermal_g"][1] == pytest.approx(dev.noise_fit(L_SYN, top, vds=0.9, vsb=0.2)["thermal_g"], rel=1e-12)
+    assert fit["flicker_k"][2] == pytest.approx(dev.noise_fit(L_SYN, 13.0, least, 0.9, 0.2)["flicker_k"], rel=1e-12,
+                                                abs=0)
+    one, ok = dev.noise_fit(L_SYN, 13.0, 2e-6, 0.9, 0.2, inside=True)
+    assert ok is True and isinstance(one["flicker_k"], float)
+
+
+@pytest.mark.parametrize("key,shape_of,match", [
+    ("thermal_g", lambda a: a.transpose(0, 2, 1, 3), r"thermal_g has shape \(11, 3, 4, 4\), not \(11, 4, 3, 4\)"),
+    ("noise_sid_a2hz", lambda a: a[..., :3], r"noise_sid_a2hz has shape .*, not \(11, 4, 3, 4, 4\)"),
+    ("noise_id_a", lambda a: a[:, :, 0], r"noise_id_a has shape \(11, 4, 4\)"),
+    ("noise_vsb_v", lambda a: a[::-1], "noise_vsb_v is not a rising axis"),
+    ("noise_vgs_v", lambda a: a[:, :3], r"noise_vgs_v has shape \(11, 3, 3, 4\), not \(11, 4, 3, 'nN'\)"),
+    ("flicker_k", lambda a: np.where(a == a.max(), np.inf, a), "flicker_k has values that are not numbers"),
+    ("noise_vsb_v", None, "no noise array noise_vsb_v"),
+])
+def test_garbled_noise_arrays_refused(syn_root, tmp_path, key, shape_of, match):
+    """A noise array of a garbled shape, with a value that is not a number, or missing fails the reader (on the
+    first noise lookup) and the writer."""
+    folder = damaged_copy(syn_root, tmp_path)
+    arr = synthetic_device(1)
+    if shape_of is None:
+        del arr[key]
+    else:
+        arr[key] = shape_of(np.array(arr[key]))
+    np.savez_compressed(folder / "nfet_01v8.npz", **arr)          # written around the checking writer
+    dev = tables.load("tt", 27, tmp_path).device("nfet_01v8")
+    with pytest.raises(tables.Uncharacterised, match=match):
+        dev.noise_fit(L_SYN, 13.0)
+    with pytest.raises(ValueError, match="not written: .*" + match):
+        tables.save_device(tmp_path / "w", "nfet_01v8", arr)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8_lvt"])
+def test_noise_sub_grid_reaches_the_dc_peak(real, device):
+    """At every L and sub-grid bias the noise branch's greatest gm/ID is within 2% of the greatest on the DC
+    tables' branch at the same L, VDS and VSB (VSB 0.4 V read between the DC axis's 0.3 and 0.45 V, as at() reads
+    it), so the noise fit refuses no weak-inversion point that the DC lookup sizes.
+
+    pfet_01v8 is not held to it: its DC peak lies under 0.2 nA a finger (under 6 pA from L 0.25 um up), where the
+    drain noise at 10 MHz is that of the drain and body resistances, rising with frequency, which the fit
+    S = (8/3) k T g gm + K / f^alpha cannot follow: points that deep fail the fit's own check (test_sweep)."""
+    dev = real.device(device)
+    short = []
+    for l_um in dev.l_um:
+        for vds in dev.noise_vds_v:
+            for vsb in dev.noise_vsb_v:
+                top = float(dev.noise_branch(l_um, vds, vsb)["gm_id"][0])
+                peak = float(np.max(dev.gm_id_curve(l_um, vds, vsb)))
+                short += [(float(l_um), float(vds), float(vsb), round(top, 3), round(peak, 3))] * (top < 0.98 * peak)
+    assert not short, f"{device}: (L, VDS, VSB, noise gm/ID, DC gm/ID) short of 98%: {short}"

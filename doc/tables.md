@@ -12,7 +12,7 @@ nothing else; the lookup (`tensyn/tables.py`) refuses any query outside them (de
 | VDS | 0.05 to 1.8 V by 50 mV (36) |
 | VSB | 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75 V (0.75: the reference's follower M14 sits at up to 0.65 V) |
 | stored per point | ID, gm, gds, gmb, cgg, cgs, cgd (with overlaps, positive), vth (signed), vdsat; float32 rounded to 14 mantissa bits (3e-5 relative); the pfets as magnitudes |
-| noise | 7 gate voltages per L (vth + -0.15 ... +0.5 V), VDS = 0.9 V, VSB = 0, at 10 Hz, 1 kHz, 100 kHz, 10 MHz; fit S_id = (8/3) k T g gm + K/f^alpha |
+| noise | 15 gate voltages (vth + -0.4 ... +0.5 V, vth at that bias) at each L and each of VDS 0.3, 0.6, 0.9, 1.2 V and VSB 0, 0.2, 0.4 V, at 10 Hz, 1 kHz, 100 kHz, 10 MHz; fit S_id = (8/3) k T g gm + K/f^alpha, read bilinear in VDS and VSB |
 | `res_xhigh_po` | widths 0.35, 0.69, 1.41 um, lengths 2, 6, 18 um; body ohms per square and head ohms per end; the card's body tc1, tc2 and tnom read from the hashed model file (`card_factor(T)`) |
 | manifest | the request (axes, corner, temperature, finger) and the facts (library path, sha256 over its 119 files, ngspice version, noise sub-grid); a set whose manifest differs is rebuilt |
 
@@ -22,9 +22,11 @@ each, a folder each under `build/runs/tables/`; raw files are deleted once read.
 
 ## Figures
 
-The three-device sets with the card's coefficients and the VSB axis to 0.75 V: `python -m tensyn.sweep --all
---jobs 6`, 2026-12-25, 15 sets in 115 s; `du -sh build/tables` 405 MB (27 MB a set). The rows below are of the
-earlier two-device sets and were not run again.
+The sets with the noise sub-grid over VDS and VSB (format 3): `tensyn tables --all --jobs 3 --force`,
+2026-12-26, 15 sets in 361 s (67 to 78 s a set, of which ngspice 14 to 25 s a device); `du -sh build/tables`
+408 MB. The three-device sets before it, with 7 noise points a L at VDS 0.9 V and VSB 0: `python -m tensyn.sweep
+--all --jobs 6`, 2026-12-25, 15 sets in 115 s; 405 MB (27 MB a set). The rows below are of the earlier
+two-device sets and were not run again.
 
 From `tensyn tables --corner tt --temp 27 --force` and `tensyn tables --all --jobs 2 --force` (and `--jobs 4`),
 2026-12-25, on this 8-core machine shared with other runs:
@@ -55,8 +57,15 @@ The plot (`make plots`, `python -m tensyn.plots`) is at VDS = 0.9 V, VSB = 0.
 - The lvt pfet reports a negative vth (in ngspice's n-type sense) at ff and fs 125 C at L 0.35 and 0.5 um
   (about -0.04 and -0.10 V): vth is stored signed. There, at short L, it is already in moderate inversion at
   VSG = 0, so weak inversion is not in its tables.
-- The thermal factor g is far from the thesis's 1 (the card uses tnoimod = 1): nfet 1.5 to 3.6, pfet 0.6 to
-  3.4 over the sub-grid.
+- The thermal factor g is far from the thesis's 1 (the card uses tnoimod = 1): at tt 27 C and 1 nA a finger or
+  more, nfet 1.5 to 4.0, pfet 0.6 to 2.6, lvt pfet 0.65 to 1.7 over the sub-grid. Under 1 nA it falls, to 0.13
+  (nfet) and 0.08 (lvt pfet) at the deepest points.
+- The noise sub-grid's greatest gm/ID comes within 2% of the DC tables' for the nfet and the lvt pfet, but not
+  for pfet_01v8, which peaks only under 0.2 nA a finger: its sub-grid tops out 10 to 44% under (tt 27 C). Under
+  about 1 pA a finger the drain noise at 10 MHz is that of the drain and body resistances, which the fit cannot
+  follow; at -40 C the deepest point of the longest L sits there and its fit misses by up to 52%.
+- The pfets' gm/ID rises again over some tens of mV in moderate inversion (near 17 /V at 27 C); the noise fit
+  reads past those points, as the inverse lookup answers the lowest VGS there.
 - Quantities are BSIM4's at the internal nodes, behind the kit's source and drain resistances; the axes are
   terminal voltages. At 1 mA a finger they differ by about gm Rs.
 - At L = 0.15 um the pfet's total Cgd goes slightly negative in strong inversion (down to -2.7% of cgg at ff);
