@@ -114,18 +114,17 @@ def _at(dev, mask, l_um, vgs, vds, vsb, what):
     return dev.at(l_um, vgs, vds, vsb)
 
 
-def noise_fit(dev, mask, l_um, gm_id, id_a, what):
-    """tables.noise_fit over arrays of points, with a gm/ID or a current outside the noise sub-grid flagged in
-    mask (and held at the sub-grid's end, so the points that stay read the lookup itself)."""
-    nz = dev.noise_branch(l_um)
-    g, ids = nz["gm_id"], nz["id_a"]
-    x = np.asarray(gm_id, float)
-    i = np.broadcast_to(np.asarray(id_a, float), x.shape)
-    lo, hi = float(g[-1]), float(g[0])
-    mask.flag((x < lo) | (x > hi), f"{what}: gm/ID outside the noise sub-grid ({lo:.4g} to {hi:.4g} /V)")
-    mask.flag((i < ids[0]) | (i > ids[-1]), f"{what}: current a finger outside the noise sub-grid "
-                                            f"({ids[0]:.3g} to {ids[-1]:.3g} A)")
-    return dev.noise_fit(l_um, np.clip(x, lo, hi), np.clip(i, ids[0], ids[-1]))
+def noise_fit(dev, mask, l_um, gm_id, id_a, vds, vsb, what):
+    """tables.noise_fit over arrays of points, each at its own VDS and VSB, with a gm/ID or a current outside the
+    noise sub-grid flagged in mask (and held at the sub-grid's nearest value, so the points that stay read the
+    lookup itself)."""
+    fit, inside = dev.noise_fit(l_um, gm_id, id_a, vds, vsb, inside=True)
+    out = ~np.asarray(inside)
+    if out.any():
+        x, i, d, b = (np.broadcast_to(np.asarray(v, float), out.shape)[out][0] for v in (gm_id, id_a, vds, vsb))
+        mask.flag(out, f"{what}: gm/ID {x:.4g} /V at {i:.3g} A a finger (|VDS| {d:.3g} V, |VSB| {b:.3g} V) "
+                       "outside the noise sub-grid")
+    return fit
 
 
 def junction_cap(env, device, l_um, nf, v_rev):
@@ -246,15 +245,17 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     out.update(g_i=nan, g_l=nan, thermal_v2=nan, flicker_v2=nan, tail_bias_v2=nan, other_v2=nan, irn_v=nan,
                gm_noise=nan)
     if noise:
-        fi = noise_fit(n, m, l_i, gmid_i, 0.5 * (q1["id_a"] + q2["id_a"]), "pair")
-        fl = noise_fit(p, m, l_l, gmid_l, 0.5 * (q3["id_a"] + q4["id_a"]), "load")
-        f5 = noise_fit(n, m, TAIL_L_UM, q5["gm_id"], q5["id_a"], "tail")
-        f6 = noise_fit(n, m, TAIL_L_UM, q6["gm_id"], q6["id_a"], "bias diode")
+        f1 = noise_fit(n, m, l_i, q1["gm_id"], q1["id_a"], vds1, vs, "pair M1")
+        f2 = noise_fit(n, m, l_i, q2["gm_id"], q2["id_a"], vds2, vs, "pair M2")
+        f3 = noise_fit(p, m, l_l, q3["gm_id"], q3["id_a"], vsg, 0.0, "load M3")
+        f4 = noise_fit(p, m, l_l, q4["gm_id"], q4["id_a"], vsd4, 0.0, "load M4")
+        f5 = noise_fit(n, m, TAIL_L_UM, q5["gm_id"], q5["id_a"], vs, 0.0, "tail")
+        f6 = noise_fit(n, m, TAIL_L_UM, q6["gm_id"], q6["id_a"], vgs6, 0.0, "bias diode")
         f, t_k = env.f_noise, env.t_k
-        e["s_m1"] = ac.drain_noise(fi["thermal_g"], gm1, nf_i, fi["flicker_k"], fi["flicker_alpha"], f, t_k)
-        e["s_m2"] = ac.drain_noise(fi["thermal_g"], gm2, nf_i, fi["flicker_k"], fi["flicker_alpha"], f, t_k)
-        e["s_m3"] = ac.drain_noise(fl["thermal_g"], e["gm3"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
-        e["s_m4"] = ac.drain_noise(fl["thermal_g"], e["gm4"], nf_l, fl["flicker_k"], fl["flicker_alpha"], f, t_k)
+        e["s_m1"] = ac.drain_noise(f1["thermal_g"], gm1, nf_i, f1["flicker_k"], f1["flicker_alpha"], f, t_k)
+        e["s_m2"] = ac.drain_noise(f2["thermal_g"], gm2, nf_i, f2["flicker_k"], f2["flicker_alpha"], f, t_k)
+        e["s_m3"] = ac.drain_noise(f3["thermal_g"], e["gm3"], nf_l, f3["flicker_k"], f3["flicker_alpha"], f, t_k)
+        e["s_m4"] = ac.drain_noise(f4["thermal_g"], e["gm4"], nf_l, f4["flicker_k"], f4["flicker_alpha"], f, t_k)
         e["s_m5"] = ac.drain_noise(f5["thermal_g"], e["gm5"], nf_t, f5["flicker_k"], f5["flicker_alpha"], f, t_k)
         e["s_bias"] = ac.drain_noise(f6["thermal_g"], nf6 * q6["gm_s"], nf6, f6["flicker_k"], f6["flicker_alpha"],
                                      f, t_k)
@@ -264,9 +265,12 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         if good.any():
             irn[good], parts, amag = ac.noise({k: (v[good] if np.ndim(v) else v) for k, v in e.items()}, f, t_k)
             tail_bias[good] = (parts["m5"] + parts["bias"]) / amag ** 2
+        fi = {"thermal_g": 0.5 * (f1["thermal_g"] + f2["thermal_g"])}
+        fl = {"thermal_g": 0.5 * (f3["thermal_g"] + f4["thermal_g"])}
         thermal = thesis.irn2_thermal(gm_i, gm_l, t_k, fi["thermal_g"], fl["thermal_g"])
-        flicker = 2 * (nf_i * fi["flicker_k"] / f ** fi["flicker_alpha"]
-                       + nf_l * fl["flicker_k"] / f ** fl["flicker_alpha"]) / gm_i ** 2
+        flicker = (nf_i * (f1["flicker_k"] / f ** f1["flicker_alpha"] + f2["flicker_k"] / f ** f2["flicker_alpha"])
+                   + nf_l * (f3["flicker_k"] / f ** f3["flicker_alpha"]
+                             + f4["flicker_k"] / f ** f4["flicker_alpha"])) / gm_i ** 2
         out.update(g_i=fi["thermal_g"], g_l=fl["thermal_g"], thermal_v2=thermal, flicker_v2=flicker,
                    tail_bias_v2=tail_bias, other_v2=irn ** 2 - thermal - flicker, irn_v=irn)
         # the noise step of the procedure: eq. 6.9's root on the budget that the pair's and load's flicker and
@@ -387,9 +391,10 @@ def try_lengths(env, tg, l_i, l_l, i_tail):
 
 def pair_line(env, l_i, i_tail):
     """The pair's widths on the constant-power line: nf_i = 4, 8, ... up to NF_PAIR_MAX, and no wider than the
-    width at which a finger's current falls 10% under the least current of the noise sub-grid at Li (every
+    width at which a finger's current falls 10% under the least current of the noise sub-grids at Li (every
     point past it is refused by the noise fit anyway, so the answer is the same and the line is shorter)."""
-    least = float(env.n.noise_branch(l_i)["id_a"][0])
+    n = env.n
+    least = min(float(n.noise_branch(l_i, vds, vsb)["id_a"][0]) for vds in n.noise_vds_v for vsb in n.noise_vsb_v)
     top = min(NF_PAIR_MAX, int(1.1 * i_tail / 2 / least) + PAIR_STEP)
     return np.arange(PAIR_STEP, max(top, PAIR_STEP) + 1, PAIR_STEP)
 
