@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 .PHONY: setup tables tables-all plots size commit-design sizing-plot bias area-curve area-views commit-area-views \
-	area-layouts area-check area-signoff grid grid-doc views commit-views layout picture signoff test \
+	area-layouts area-check area-signoff grid grid-doc draw-doc views commit-views layout picture signoff test \
 	unit-tests test-area test-signoff demo clean
 
 setup:
@@ -81,6 +81,10 @@ grid: tables-all
 
 grid-doc: tables-all
 	$(PYTHON) -m tensyn verify tests/cases/grid40.csv --jobs 2 --doc doc/grid40.md
+
+# Twenty specifications drawn at random over the same ranges (tests/cases/draw20.py), sized and simulated.
+draw-doc: tables-all
+	$(PYTHON) -m tensyn verify tests/cases/draw20.csv --jobs 2 --doc doc/draw20.md
 
 views:
 	$(PYTHON) -m tensyn views $(DESIGN) --out build/views

@@ -4,9 +4,11 @@
     tensyn bound designs/ota5t/spec.toml
 
 size writes the design record (its first line names the command that wrote it) with the predicted figures, the
-robust table, the trace through the procedure and the table sets it read; it writes to a temporary name and
-renames it when whole, so a refusal or an error leaves nothing. Every refusal is one line naming its binding
-constraint with its numbers; exit 1 for a refusal, 2 for a specification or tables that cannot be read.
+robust table, the margins, the trace through the procedure and the table sets it read; it writes to a temporary
+name and renames it when whole, so a refusal or an error leaves nothing. It prints the margins aimed at and
+held. Every refusal is one line naming its binding constraint with its numbers, the best figure of everything
+tried and the least power that meets the specification; exit 1 for a refusal, 2 for a specification, a margin
+or tables that cannot be read.
 """
 import argparse
 import math

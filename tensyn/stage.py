@@ -277,9 +277,21 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         good = ~m.bad
         irn = np.full(nf_i.shape, np.nan)
         tail_bias = np.full(nf_i.shape, np.nan)
+        # each device's thermal and flicker parts, referred to the input
+        own = {"m1": (f1, gm1, nf_i), "m2": (f2, gm2, nf_i), "m3": (f3, e["gm3"], nf_l), "m4": (f4, e["gm4"], nf_l),
+               "m5": (f5, e["gm5"], nf_t), "bias": (f6, nf6 * q6["gm_s"], nf6)}
+        split = {k: (np.full(nf_i.shape, np.nan), np.full(nf_i.shape, np.nan)) for k in own}
         if good.any():
             irn[good], parts, amag = ac.noise({k: (v[good] if np.ndim(v) else v) for k, v in e.items()}, f, t_k)
             tail_bias[good] = (parts["m5"] + parts["bias"]) / amag ** 2
+            for k, (fit, gm, fingers) in own.items():
+                th = np.broadcast_to(ac.drain_noise(fit["thermal_g"], gm, fingers, 0.0, 1.0, f, t_k), nf_i.shape)
+                fl = np.broadcast_to(ac.drain_noise(0.0, gm, fingers, fit["flicker_k"], fit["flicker_alpha"], f, t_k),
+                                     nf_i.shape)
+                share = th[good] / (th[good] + fl[good])
+                split[k][0][good] = parts[k] * share / amag ** 2
+                split[k][1][good] = parts[k] * (1 - share) / amag ** 2
+        out["split_v2"] = split
         fi = {"thermal_g": 0.5 * (f1["thermal_g"] + f2["thermal_g"])}
         fl = {"thermal_g": 0.5 * (f3["thermal_g"] + f4["thermal_g"])}
         thermal = thesis.irn2_thermal(gm_i, gm_l, t_k, fi["thermal_g"], fl["thermal_g"])
@@ -423,7 +435,7 @@ def try_lengths(env, tg, l_i, l_l, i_tail, load_gm_id=LOAD_GM_ID):
                       best("vds_over_vdsat_mv", least * 1e3, "max", "mV", SAT_MARGIN_V * 1e3, noise))
     k = int(np.argmax(noise & sat))
     trace["N"] = k
-    pick = {key: (float(val[k]) if np.ndim(val) else float(val)) for key, val in r.items()}
+    pick = {key: (float(val[k]) if np.ndim(val) else float(val)) for key, val in r.items() if key != "split_v2"}
     pick.update(l_i=l_i, l_l=l_l, nf_i=int(nf[k]), nf_l=nf_l, tail_plan=tail, load_gm_id=load_gm_id)
     line = {key: r[key] for key in ("nf_i", "ad", "ugb_hz", "irn_v", "gm_i", "gm_noise")}
     line["ok"] = ok
@@ -574,7 +586,20 @@ def predict(env, d, tail_ratio=1.0, noise=True):
     if m.bad.any():
         raise Refused("tables", f"{env.corner} {env.temp_c} C: {m.why}")
     out = {k: float(v[0]) for k, v in r.items() if np.ndim(v)}
+    if "split_v2" in r:
+        out["split_v2"] = {k: (float(a[0]), float(b[0])) for k, (a, b) in r["split_v2"].items()}
     out.update(power_w=power, i_tail=i_tail, i_ref=iref, i_spare=spare)
+    return out
+
+
+def noise_split(env, d):
+    """The sized design's input noise at env split by device: {m1 ... m5, m6 (the bias diode): {"thermal",
+    "flicker": V^2/Hz}, "total": V^2/Hz}, at the tail current that predict() takes."""
+    r = predict(env, d)
+    names = {"m1": "m1", "m2": "m2", "m3": "m3", "m4": "m4", "m5": "m5", "m6": "bias"}
+    out = {dev: {"thermal": float(r["split_v2"][k][0]), "flicker": float(r["split_v2"][k][1])}
+           for dev, k in names.items()}
+    out["total"] = r["irn_v"] ** 2
     return out
 
 

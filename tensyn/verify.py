@@ -340,11 +340,11 @@ def listed(pending_text):
     return {ln.split()[0] for ln in pending_text.splitlines() if ln.strip() and not ln.lstrip().startswith("#")}
 
 
-def unlisted(summ, keys):
-    """The misses and the share that the pending list does not hold."""
-    out = [f"tensyn:grid40:{r['row']}" for r in summ["misses"] if f"tensyn:grid40:{r['row']}" not in keys]
-    if summ["share"] < SHARE_MIN and "tensyn:grid40" not in keys:
-        out.append("tensyn:grid40")
+def unlisted(summ, keys, name="grid40"):
+    """The misses and the share that the pending list does not hold, as tensyn:<name>:<row> and tensyn:<name>."""
+    out = [f"tensyn:{name}:{r['row']}" for r in summ["misses"] if f"tensyn:{name}:{r['row']}" not in keys]
+    if summ["share"] < SHARE_MIN and f"tensyn:{name}" not in keys:
+        out.append(f"tensyn:{name}")
     return out
 
 
@@ -425,7 +425,7 @@ def main(argv=None):
         doc = Path(a.doc)
         doc.write_text("\n".join(doc_head(command, summ, elapsed, a.jobs, doc) + markdown(results, summ, command))
                        + "\n")
-    missing = unlisted(summ, keys)
+    missing = unlisted(summ, keys, Path(a.csv).stem)
     if missing:
         print(f"tensyn verify: not listed in {a.pending}: {', '.join(missing)}", file=sys.stderr)
         return 1
@@ -442,7 +442,9 @@ def doc_head(command, summ, elapsed, jobs, doc=None):
     own = str(Path(doc).resolve().relative_to(ROOT)) if doc and Path(doc).resolve().is_relative_to(ROOT) else None
     dirty = [ln for ln in status.splitlines() if ln.strip() and ln[3:].strip() != own]
     when = datetime.date.today().isoformat()
-    return [f"# The grid of 40 (use case 1)", "",
+    title = {"grid40": "The grid of 40 (use case 1)", "draw20": "Twenty specifications drawn at random (use case 1)"}
+    stem = Path(doc).stem if doc else "grid40"
+    return [f"# {title.get(stem, stem)}", "",
             f"Written by `{command}`, {when}, at {rev or 'an unknown commit'}"
             f"{' with uncommitted changes' if dirty else ''}, {elapsed:.0f} s with {jobs} job(s) on "
             f"{os.cpu_count()} cores.", "",

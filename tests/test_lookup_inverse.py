@@ -167,7 +167,7 @@ def test_flicker_k_half_way_in_log_current(real_tt27, k):
     ids, ks = nz["id_a"], nz["flicker_k"]
     i_d = float(np.sqrt(ids[k] * ids[k + 1]))
     got = dev.noise_fit(0.5, float(nz["gm_id"][k]), i_d)
-    assert got["flicker_k"] == pytest.approx(np.sqrt(ks[k] * ks[k + 1]), rel=1e-9)
+    assert got["flicker_k"] == pytest.approx(np.sqrt(ks[k] * ks[k + 1]), rel=1e-9, abs=0)
     assert ks[k + 1] / ks[k] > 2               # the two K differ: a wrong point would read another number
 
 
@@ -176,8 +176,8 @@ def test_flicker_k_at_the_ends_of_the_currents(real_tt27):
     dev = real_tt27.device("nfet_01v8")
     nz = dev.noise_branch(0.5)
     ids, ks, g = nz["id_a"], nz["flicker_k"], float(nz["gm_id"][3])
-    assert dev.noise_fit(0.5, g, float(ids[0]))["flicker_k"] == pytest.approx(ks[0], rel=1e-9)
-    assert dev.noise_fit(0.5, g, float(ids[-1]))["flicker_k"] == pytest.approx(ks[-1], rel=1e-9)
+    assert dev.noise_fit(0.5, g, float(ids[0]))["flicker_k"] == pytest.approx(ks[0], rel=1e-9, abs=0)
+    assert dev.noise_fit(0.5, g, float(ids[-1]))["flicker_k"] == pytest.approx(ks[-1], rel=1e-9, abs=0)
     with pytest.raises(tables.Uncharacterised, match=r"ID = .* A a finger is outside the noise sub-grid.*nearest"):
         dev.noise_fit(0.5, g, float(ids[0]) * (1 - 1e-6))
     with pytest.raises(tables.Uncharacterised, match=r"ID = .* A a finger is outside the noise sub-grid.*nearest"):

@@ -98,10 +98,16 @@ def test_least_power_none_past_the_span(sets):
     assert power is None and res is None
 
 
+MISSES = {"121.37": pytest.mark.xfail(strict=True, raises=AssertionError,
+                                      reason="listed miss tensyn:review_case_121uw: refused at 8.26 nV/rtHz "
+                                             "against 8.17; in the grid's fixture, with its tail mirror, the "
+                                             "review's design reads 8.35 nV/rtHz in ngspice")}
+
+
 def review_rows():
     with open(REVIEW) as fh:
         rows = [r for r in csv.DictReader(ln for ln in fh if not ln.startswith("#"))]
-    return [pytest.param(r, id=f"{r['power_uw']}uW") for r in rows]
+    return [pytest.param(r, id=f"{r['power_uw']}uW", marks=MISSES.get(r["power_uw"], ())) for r in rows]
 
 
 @pytest.mark.parametrize("row", review_rows())

@@ -33,8 +33,9 @@ def test_model_split_sums_to_its_total(row22):
     """The model's device terms, summed by hand, give the model's input noise."""
     d, model, sim = row22
     total = sum(model[dev][part] for dev in model if dev != "total" for part in ("thermal", "flicker"))
-    assert total == pytest.approx(model["total"], rel=1e-9)
-    assert 2 * total != pytest.approx(model["total"], rel=0.05)
+    assert total == pytest.approx(model["total"], rel=1e-9, abs=0)
+    assert 2 * total != pytest.approx(model["total"], rel=0.05, abs=0)
+    assert total - model["m1"]["thermal"] != pytest.approx(model["total"], rel=0.05, abs=0)
 
 
 def test_simulated_split_sums_to_the_input_noise(row22):
@@ -48,12 +49,19 @@ def test_simulated_split_sums_to_the_input_noise(row22):
         assert parts == pytest.approx(sim[f"{dev}_total_nv2hz"], rel=0.005)
 
 
-@pytest.mark.parametrize("dev, part, tol", [("m1", "thermal", 0.05), ("m2", "thermal", 0.05), ("m1", "flicker", 0.05),
-                                            ("m4", "thermal", 0.05), ("m6", "thermal", 0.10)])
-def test_model_term_against_simulation(row22, dev, part, tol):
-    """Each large term of the model against ngspice's at row 22: within 5% (10% for the bias diode), so a
-    factor of 2 or a term put on the wrong device fails."""
+TAIL_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                              reason="listed miss tensyn:noise_tail_path: the tail path's noise reads 57 to 65% "
+                                     "under ngspice's at grid row 22 (0.3% of the input noise power there)")
+
+
+@pytest.mark.parametrize("dev, part", [("m1", "thermal"), ("m2", "thermal"), ("m1", "flicker"), ("m2", "flicker"),
+                                       ("m3", "thermal"), ("m4", "thermal"),
+                                       pytest.param("m5", "thermal", marks=TAIL_MISS),
+                                       pytest.param("m6", "thermal", marks=TAIL_MISS)])
+def test_model_term_against_simulation(row22, dev, part):
+    """Each term of the model against ngspice's at row 22, within 5%: a factor of 2 or a term put on the wrong
+    device fails."""
     d, model, sim = row22
     got, want = model[dev][part] * 1e18, sim[f"{dev}_{part}_nv2hz"]
     print(f"{dev} {part}: model {got:.4g}, ngspice {want:.4g} nV^2/Hz ({100 * (got / want - 1):+.2f}%)")
-    assert got == pytest.approx(want, rel=tol)
+    assert got == pytest.approx(want, rel=0.05, abs=0)

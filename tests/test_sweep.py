@@ -181,7 +181,7 @@ def synthetic_plots(device, swap=False, cgd_share=0.0):
 def test_read_dc_checks_axes_counts_and_vectors(tiny):
     arr, _ = sweep.read_dc(synthetic_plots("pfet_01v8"), "pfet_01v8")
     assert arr["id_a"].shape == (2, 2, 5, 19) and (arr["id_a"] > 0).all()
-    assert arr["cgs_f"].max() == pytest.approx(0.5e-15, rel=1e-4)
+    assert arr["cgs_f"].max() == pytest.approx(0.5e-15, rel=1e-4, abs=0)
     with pytest.raises(sweep.SweepError, match="swept gate voltages"):
         sweep.read_dc(synthetic_plots("nfet_01v8", swap=True), "nfet_01v8")
     with pytest.raises(sweep.SweepError, match="DC plots"):
@@ -425,7 +425,7 @@ def test_stored_noise_against_direct_noise_run(real):
         ".endc", ".end", ""])
     got = ngspice.run(deck, RUNS / "noise", [f"s{j}" for j in range(4)], name="noise")
     for j in range(4):
-        assert float(arr["noise_sid_a2hz"][at + (j,)]) == pytest.approx(got[f"s{j}"] ** 2, rel=0.01)
+        assert float(arr["noise_sid_a2hz"][at + (j,)]) == pytest.approx(got[f"s{j}"] ** 2, rel=0.01, abs=0)
 
 
 def noise_figs(vgs_step=0.1, hz=None):

@@ -158,7 +158,7 @@ def test_vsb_log_linear_id(syn, stored, t):
     want_id = i0 ** (1 - t) * i1 ** t
     assert got["id_a"] == pytest.approx(want_id, rel=1e-9)
     c = (1 - t) * node(stored, "cgg_f", L1, 1, 11, 50) / i0 + t * node(stored, "cgg_f", L1, 2, 11, 50) / i1
-    assert got["cgg_f"] == pytest.approx(c * want_id, rel=1e-9)
+    assert got["cgg_f"] == pytest.approx(c * want_id, rel=1e-9, abs=0)
     assert got["vth_v"] == pytest.approx((1 - t) * node(stored, "vth_v", L1, 1, 11, 50)
                                          + t * node(stored, "vth_v", L1, 2, 11, 50), rel=1e-12)
 
@@ -600,7 +600,7 @@ def test_noise_fit_between_two_points_by_hand(real):
     x = 0.5 * (nz["gm_id"][2] + nz["gm_id"][3])
     got = real.device("nfet_01v8").noise_fit(0.5, x)
     assert got["thermal_g"] == pytest.approx(0.5 * (nz["thermal_g"][2] + nz["thermal_g"][3]), rel=1e-9)
-    assert got["flicker_k"] == pytest.approx(np.sqrt(nz["flicker_k"][2] * nz["flicker_k"][3]), rel=1e-9)
+    assert got["flicker_k"] == pytest.approx(np.sqrt(nz["flicker_k"][2] * nz["flicker_k"][3]), rel=1e-9, abs=0)
     pz = real.device("pfet_01v8").noise(2.0)
     x = 0.75 * pz["gm_id"][4] + 0.25 * pz["gm_id"][5]
     got = real.device("pfet_01v8").noise_fit(2.0, x)

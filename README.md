@@ -8,10 +8,13 @@ from the kit's models in ngspice in place of the thesis's square-law models.
 
 State: steps 1 to 5 of the plan. `tensyn size SPEC.toml` sizes the stage from a
 specification (`doc/sizing.md`): the constant-power line, point A for gain, right for UGB, right for noise by
-the positive root of eq. 6.9, every grid L before a refusal; `--least-power`; `--corners all` holds each row
-where the limits file judges it. `tensyn bound SPEC.toml` prints the loaded Ad*UGB bound of section 6.5.
+the positive root of eq. 6.9, every grid L and five load gm/IDs before a refusal. It aims at a margin of 3% on
+Ad, UGB and noise (`--margin`), and sizes at the largest share of it that the tables reach. A refusal gives the
+best figure of everything tried and the least power that meets the specification. `--least-power`;
+`--corners all` holds each row where the limits file judges it. `tensyn bound SPEC.toml` prints the loaded Ad*UGB bound of section 6.5.
 `tensyn verify FILE.csv` sizes a file of specifications, simulates each sized stage in the sign-off's fixture
-and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`doc/grid40.md`).
+and confirms each refusal by simulating the nearest designs: use case 1's grid of 40 (`doc/grid40.md`) and
+twenty specifications drawn at random (`doc/draw20.md`).
 `tensyn area SPEC.toml` searches the pair and the load jointly over (L, gm/ID) for the least gate-plus-resistor
 area at each of 12 powers and prints the curve with the predicted layout area beside it (`doc/area.md`,
 `doc/area-power.png`); three of its designs are laid out and signed off as instances (`designs/ota5t_area_*`).
