@@ -5,7 +5,7 @@ Design review
 ---------------
 
 The table holds each finding of the plan's design review (DR1 to DR15), of the second review of the plan
-(S1 and S2, written up in section 3), and of the later reviews in "Design review of the plan" (R1 to R10 on
+(S1 and S2, written up in section 4), and of the later reviews in "Design review of the plan" (R1 to R10 on
 the first landing, R11 to R22 on main fd3a2fc). A finding is covered when the named test or run exists and
 passes in ``bash .ci/run``; an open finding names the issue that will cover it and its row in
 ``signoff/pending``. Severity is high where the finding lets a wrong figure or a failing design pass, medium
@@ -198,9 +198,9 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
    * - R13
      - sized designs miss their own specification (13 of 30, 8 of 13, 5 of 6 by 0.2 to 1.9%); noise predicted low in every sized row; a refusal's best figure from one (Li, Ll); the noise sub-grid stops at gm/ID 24
      - high
-     - find the noise model's bias, a default margin, the best figure and least power in a refusal, a wider noise sub-grid
-     - grid and draw reports (issue 16)
-     - open: ``tensyn:sizing_meets_spec``
+     - the noise sub-grid over VDS, VSB and down to vth - 0.4 V, each device's fit at its own bias; a default margin of 3%; the best figure of every length and load tried and the least power in a refusal; the load's gm/ID varied
+     - ``doc/grid40.md`` and ``doc/draw20.md`` at 34aaeb8: sized, meeting in simulation and within 15% counted apart, 22 of 22 and 15 of 15 meeting; the split by device in ``doc/sizing.md``; section 3 below
+     - covered; the tail path's noise open: ``tensyn:noise_tail_path``
    * - R14
      - crossings, extracted: sf 125 C with the resistor high reads the tail -31.69% and UGB 27.64 MHz; fs -40 C with the resistor low the tail +23.93%
      - high
@@ -247,8 +247,8 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - a default margin in the refusal path refuses the two cases that should be sized
      - medium
      - the margin is an aim: short of it the design is sized at the largest margin reached; refusals use the specification's figures
-     - both cases sized with their held margin (issue 16)
-     - open: ``tensyn:sizing_meets_spec``
+     - ``tests/test_margin.py``: ``test_half_percent_inside_sized_at_half_percent``, ``test_just_outside_the_specification_refused``, ``test_review_specifications`` (91.2 uW sized at a margin of 1.5%)
+     - partly covered: the 121.37 uW case is still refused, ``tensyn:review_case_121uw``
    * - R22
      - a datasheet generated from one run but printing crossings and curves of other commits names figures of a layout that no longer exists
      - medium
@@ -311,13 +311,48 @@ repaired or tested as the table gives, and each named test fails on the mutation
      - the table sets take a job a core; after them the unit tests (pytest-xdist, a worker a file), the grid, the area instances' sign-offs and the sizing with ota5t's sign-off run side by side
      - ``bash .ci/run`` on a clean clone: 2187 s at fd3a2fc, 1166 s at 503b470 (the closing note gives each step)
 
-3. Second review of the plan: cases that held
+3. Sizing that meets what it promises (R13, R21)
+-----------------------------------------------
+
+Each item of the work on R13 and R21 is built as the table gives. The runs are named in ``doc/sizing.md``,
+``doc/grid40.md`` and ``doc/draw20.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - item
+     - what was asked
+     - what is built
+     - test or run
+   * - 1
+     - find the noise model's bias by splitting the simulated noise by device
+     - ``tests/cases/noise_split.py`` with its deck; the noise sub-grid over VDS 0.3 to 1.2 V and VSB 0 to 0.4 V at 15 VGS points; each device's fit at its own bias (``tensyn/tables.py``, ``tensyn/stage.py``)
+     - ``tests/test_noise_split.py`` (each row's terms summed by hand against its total, in the model and in ngspice; each pair and load term within 5% of ngspice's; the tail path as two expected failures); ``tests/test_tables.py`` (the bilinear read by hand, the reach to the DC tables' gm/ID)
+   * - 2
+     - a default margin, held as an aim, refusals at the specification's own figures
+     - ``stage.size`` with ``margin`` (3%), ``tensyn size --margin``, the record's ``[margins]``; ``tensyn verify`` prints each design's margin and every sized design that misses its specification
+     - ``tests/test_margin.py``: the margin at its edges (0.5% inside sized at 0.469%, 0.1% outside refused), ``--margin 0`` and a given margin, a garbled ``--margin`` fails; ``tests/test_verify.py::test_summary_by_hand``, ``test_lines_name_each_outcome``
+   * - 3
+     - a refusal gives the best figure of everything tried and the least power that meets the specification
+     - ``Refused.best``, ``stage.furthest`` takes the best of the step that got furthest; ``stage.least_power_met`` up to ten times the power
+     - ``tests/test_stage.py::test_furthest_takes_the_best_figure_in_both_orders``; ``tests/test_margin.py``: ``test_least_power_meets_and_a_step_under_does_not``, ``test_least_power_none_past_the_span``
+   * - 4
+     - the weak-inversion edge: the sub-grid to the tables' gm/ID, the load's gm/ID varied
+     - the sub-grid from vth - 0.4 V; the load at 8, 6, 12, 4 and 16 /V
+     - ``tests/test_margin.py::test_review_specifications`` (121.37 uW: an expected failure, ``tensyn:review_case_121uw``)
+   * - 5
+     - the benchmark and the grid again, refusals by cause before and after
+     - ``tests/cases/sizing_benchmark.py --jobs``; ``tests/cases/draw20.py``
+     - ``doc/sizing.md`` (runs E and F), ``doc/grid40.md``, ``doc/draw20.md``
+
+4. Second review of the plan: cases that held
 ---------------------------------------------
 
 Cases from the second review of the plan (found by reading, nothing simulated by the reviewers). Each is
 entered here in the project's words; its state is in section 1, ids S1 and S2.
 
-3.1 Two self-biased loops, one start-up
+4.1 Two self-biased loops, one start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A compensated reference that adds a self-biased VGS/R branch to the beta-multiplier core has two loops, and
@@ -328,7 +363,7 @@ current) leaves it off, with the tail short by the branch's share. Rule for the 
 self-biased loop gets its own start-up sensing and injection, and the ``bias`` bench also releases each loop
 from zero current at full supply and prints the worse tail error. Built in step 4 (start-up paths M19 to M21).
 
-3.2 A refusal confirmed at the wrong design
+4.2 A refusal confirmed at the wrong design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Sizing fixes the smallest L whose gain is reachable; if that L needs a very wide pair, its capacitance can

@@ -2,43 +2,44 @@
 
 Use case 2 of the specification; "A CAD Tool for the Optimal Synthesis of Input Stage Differential Amplifier",
 section 6.3.2 (Fig. 6.8). `tensyn area designs/ota5t/spec.toml --design designs/ota5t/design.toml --powers 12
---csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-25: at each power
+--csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, at 9a6c1cf: at each power
 the pair and the load are searched jointly over the L grid and 30 gm/ID values each (the pair's widths
 vectorised), the tail is fixed by its current, the reference is ota5t's; the objective is gate area plus
 resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by
-the tables. The reference and the spare sinks take 25.85 uW, so the least feasible power is 51.65 uW.
+the tables. The reference and the spare sinks take 25.85 uW, and the least feasible power is 51.90 uW.
 
 ![least area against power](area-power.png)
 
 | power (uW) | gate + resistor (um^2) | predicted layout (um^2) | Li (um) | pair fingers | Ll (um) | load fingers | tail fingers |
 |---|---|---|---|---|---|---|---|
-| 51.65 | 314.9 | 2714.6 | 0.5 | 60 | 1.5 | 2 | 7 |
-| 56.04 | 224.9 | 2264.8 | 0.25 | 32 | 0.75 | 2 | 8 |
-| 60.44 | 214.9 | 2378.5 | 0.25 | 16 | 1 | 2 | 9 |
-| 64.83 | 212.9 | 2378.5 | 0.25 | 16 | 0.25 | 2 | 10 |
-| 69.23 | 212.9 | 2492.3 | 0.25 | 12 | 0.25 | 2 | 11 |
-| 73.63 | 216.9 | 2492.3 | 0.25 | 12 | 0.25 | 2 | 12 |
-| 78.02 | 220.9 | 2606.1 | 0.25 | 12 | 0.25 | 2 | 13 |
-| 82.42 | 221.7 | 2606.1 | 0.25 | 8 | 0.35 | 2 | 14 |
-| 86.81 | 224.9 | 2719.9 | 0.25 | 8 | 0.25 | 2 | 15 |
-| 91.21 | 232.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 17 |
-| 95.60 | 236.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 18 |
+| 51.90 | 314.9 | 2714.6 | 0.5 | 60 | 1.5 | 2 | 7 |
+| 56.27 | 224.9 | 2264.8 | 0.25 | 32 | 0.75 | 2 | 8 |
+| 60.65 | 216.9 | 2378.5 | 0.25 | 24 | 0.25 | 2 | 9 |
+| 65.02 | 212.9 | 2378.5 | 0.25 | 16 | 0.25 | 2 | 10 |
+| 69.39 | 214.9 | 2492.3 | 0.25 | 12 | 0.5 | 2 | 11 |
+| 73.76 | 216.9 | 2492.3 | 0.25 | 12 | 0.25 | 2 | 12 |
+| 78.14 | 220.9 | 2606.1 | 0.25 | 12 | 0.25 | 2 | 13 |
+| 82.51 | 222.9 | 2606.1 | 0.25 | 8 | 0.5 | 2 | 14 |
+| 86.88 | 224.9 | 2719.9 | 0.25 | 8 | 0.25 | 2 | 15 |
+| 91.25 | 232.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 17 |
+| 95.63 | 236.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 18 |
 | 100.00 | 240.9 | 2947.5 | 0.25 | 8 | 0.25 | 2 | 19 |
 
 The gate area falls from the least power to about 65 uW (the pair shrinks as its current grows) and rises
 after (the tail's fingers grow with the current); the reference's devices (but the tail) and its resistors are a fixed
 154.9 um^2 of it (138.0 of gates, 16.9 of resistor bodies). The predicted layout area is ten times the gate area: rings, wells, wiring and the reference's
-compartments. Peak resident memory: 230 MB for the whole run of 12 powers and its bisection, 243 MB for one
+compartments. Peak resident memory: 229 MB for the whole run of 12 powers and its bisection, 243 MB for one
 power in a process of its own (`tests/test_area.py`; design review DR9, under 1 GB). Not run: the curve at other
 corners, or with the stage's own margins at zero.
 
 ## Predicted against drawn area
 
-`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-25:
+`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-25, and for ota5t
+2026-12-26 at 9a6c1cf (its pair at L 0.25 um):
 
 | instance | power row (uW) | predicted (um^2) | drawn prBoundary (um^2) | error | sign-off |
 |---|---|---|---|---|---|
-| ota5t | 100 | 2473.2 | 2473.2 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
+| ota5t | 100 | 2264.8 | 2264.8 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
 | ota5t_area_52uw (least feasible) | 52 | 2714.6 | 2714.6 | 0.00% | `signoff run signoff/ota5t_area_52uw.toml`: SIGNOFF PASS |
 | ota5t_area_79uw (middle) | 79 | 2606.1 | 2606.1 | 0.00% | `signoff run signoff/ota5t_area_79uw.toml`: SIGNOFF PASS |
 | ota5t_area_100uw | 100 | 2947.5 | 2947.5 | 0.00% | `signoff run signoff/ota5t_area_100uw.toml`: SIGNOFF PASS |
@@ -54,8 +55,10 @@ about 10% under the spare nominal that the search plans with.
 
 ## Layout matching (issue of the layout review)
 
-Measured with klayout.db on ota5t's GDS before (main at the reference's landing) and after this change, and the
-extracted figures of `signoff run signoff/ota5t.toml --only spec` (sf and fs at 125 C):
+Measured with klayout.db on ota5t's GDS before (main at the reference's landing) and after the load's dummies,
+and the extracted figures of `signoff run signoff/ota5t.toml --only spec` (sf and fs at 125 C). Both columns are
+of the layout with the pair at L 0.5 um (2473.2 um^2); the layout with the pair at L 0.25 um (2264.8 um^2) was
+not measured this way.
 
 | figure | before | after |
 |---|---|---|
