@@ -141,31 +141,32 @@ Noise is judged at tt 27 C only, so it is predicted and simulated there only.
 
 ## After extraction
 
-`signoff run signoff/ota5t.toml -v`, 2026-12-25, SIGNOFF PASS (12 of 12 spec rows, 14 of 14 faults caught):
+`signoff run signoff/ota5t.toml -j 4`, 2026-12-26, at 9a6c1cf, SIGNOFF PASS (12 of 12 spec rows, 14 of 14
+faults caught). The rows are given in the following table, from the run's report.json.
 
 | row | limit | worst | where | predicted (tables) |
 |---|---|---|---|---|
-| power | <= 100 uW | 54.37 uW | tt 27 C | 54.53 |
-| Ad | >= 30 V/V | 87.1 | ff 125 C | 86.3 |
-| UGB | >= 30 MHz | 31.58 MHz | sf 125 C | 34.60 |
-| noise at 10 MHz | <= 20 nV/rtHz | 17.72 | tt 27 C | 17.50 |
-| tail current | +/-25% of 16.9 uA | -20.27% (+4.66% at the other end) | sf 125 C | -20.3% to +4.6% |
-| area | <= 3000 um^2 | 2473.2 um^2 | drawn | 2473.2 (floorplan arithmetic) |
-| fixture guard (project) | <= -100 dB | -278.5 dB | ff | |
+| power | <= 100 uW | 54.32 uW | tt 27 C | 54.48 |
+| Ad | >= 30 V/V | 43.66 (to 56.70) | ff 125 C | 40.42 |
+| UGB | >= 30 MHz | 31.56 MHz (to 58.35) | sf 125 C | 34.58 |
+| noise at 10 MHz | <= 20 nV/rtHz | 17.72 | tt 27 C | 17.57 |
+| tail current | +/-25% of 16.9 uA | -20.30% (+4.30% at the other end) | sf 125 C | -20.3% to +4.2% |
+| area | <= 3000 um^2 | 2264.8 um^2 | drawn | 2264.8 (floorplan arithmetic) |
+| fixture guard (project) | <= -100 dB | -277.1 dB | ff | |
 | spare A, spare B (project, each) | +/-25% of 2.2 uA | -20.90% (+7.15% at the other end) | sf 125 C | |
 | core loop (project) | 30 to 130 mV across R1 | 51.3 mV (to 79.5) | sf -40 C | |
 | VGS/R loop (project) | 350 to 800 mV across R2 | 444.5 mV (to 648.0) | sf 125 C | |
-| offset sigma (stretch) | <= 2 mV | 2.14 mV, missed | tt, 40 samples | |
-| startup (stretch) | <= 5 us | 0.45 us | ss -40 C | |
+| offset sigma (stretch) | <= 2 mV | 2.42 mV, missed | tt, 40 samples | |
+| startup (stretch) | <= 5 us | 0.46 us | ss -40 C | |
 
 Faults caught (the same run): tail mirror halved, UGB 16.7 MHz and tail -59.8% (sf 125 C); the VGS/R resistor
-halved, tail +159.4% (fs -40 C); the core's start-up removed, core loop 1.6e-5 mV (ss -40 C, 8 of 25 values
+halved, tail +157.6% (fs -40 C); the core's start-up removed, core loop 1.6e-5 mV (ss -40 C, 8 of 25 values
 outside); the VGS/R start-up removed, its loop 2.0e-5 mV (tt -40 C, 9 of 24 outside); spare A or B tripled,
 +221.5%; the two guard-ring faults; the stale view; the thesis-code faults by their tests; the re-sized design
-with the dropped load factor by the record's rebuilt pair (it writes the load at L 0.5 um).
+with the dropped load factor by the record's rebuilt pair.
 
-The sizing leaves the layout's wiring out: extraction puts 283 fF of wiring on the block, and the extracted
-UGB reads 9.4% below the prediction at tt 27 C (45.3 MHz against 49.6; `python -m tensyn.compare --design
-build/size/design.toml --signoff signoff/ota5t.toml`); the UGB margin of 15% in `spec.toml` is set for it. The
-offset stretch row is not held by the sizing: the load at L 0.75 um and 2 fingers is the larger part of it
-(listed as `tensyn:offset_stretch`).
+The sizing leaves the layout's wiring out: extraction puts 286 fF of wiring on the block (report.json of the
+run above), and the extracted UGB at sf 125 C reads 8.7% below the prediction there (31.56 MHz against 34.58);
+the UGB margin of 15% in `spec.toml` is set for it. The offset stretch row is not held by the sizing (listed as
+`tensyn:offset_stretch`). With the pair at L 0.5 um the load held 89% of the offset's variance (design review
+R16); the share was not measured with the pair at L 0.25 um.
