@@ -40,11 +40,11 @@ figures, up to ten times the given power in six halvings on a log scale (within 
 ## 2. The noise model
 
 The sizing predicted the input noise 1.2 to 3.0% low in every sized row of the grid at the review (design
-review R13). The causes
-were found by splitting the simulated noise by device (ngspice's noise contributions: each device's channel
-thermal noise, its flicker, and the rest, which is the drain, source and body resistances and gate currents)
-and comparing each term with the model's. The script is `python3 tests/cases/noise_split.py --rows 18,22,34`
-(deck `tests/cases/stage_noise_split.sp`, the grid's fixture). It referred every term to the input at 10 MHz.
+review R13). The causes were found by splitting the simulated noise by device (ngspice's noise contributions:
+each device's channel thermal noise, its flicker, and the rest, which is the drain, source and body
+resistances and gate currents) and comparing each term with the model's. The script is `python3
+tests/cases/noise_split.py --rows 18,22,34` (deck `tests/cases/stage_noise_split.sp`, the grid's fixture). It
+referred every term to the input at 10 MHz.
 
 The noise sub-grid of the tables was taken at VDS 0.9 V and VSB 0 only, at seven VGS points from vth - 0.15 V.
 The pair runs at VSB = VS (0.2 to 0.45 V) and VDS 0.45 to 0.7 V. There a single nfet_01v8 (L 0.25 um) read its
@@ -96,8 +96,8 @@ the unsafe side). On the twenty drawn specifications at 34aaeb8 (doc/draw20.md) 
 -0.6% to +1.4%, UGB -7.5% to +0.2% and noise -1.2% to +1.0%. The largest errors on the unsafe side are the
 noise's 1.5% at grid row 18, where the tail path is 10% of the noise, and Ad's 1.4% at row 20 of the draw. A
 margin of 3% covers both with 1.5% to spare, and every sized design of both runs met its specification in
-simulation (22 of 22 and 15 of 15). The 3% was set from the errors measured at the review (design
-review R13: noise up to 3.0% low, Ad up to 1.1% high), before the correction of section 2, and these two runs checked it.
+simulation (22 of 22 and 15 of 15). The 3% was set from the errors measured at the review (design review R13:
+noise up to 3.0% low, Ad up to 1.1% high), before the correction of section 2, and these two runs checked it.
 
 ## 4. The benchmark
 
