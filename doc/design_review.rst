@@ -340,7 +340,7 @@ Each item of the work on R13 and R21 is built as the table gives. The runs are n
    * - 4
      - the weak-inversion edge: the sub-grid to the tables' gm/ID, the load's gm/ID varied
      - the sub-grid from vth - 0.4 V; the load at 8, 6, 12, 4 and 16 /V
-     - ``tests/test_margin.py::test_review_specifications`` (121.37 uW: an expected failure, ``tensyn:review_case_121uw``)
+     - ``tests/test_margin.py::test_review_specifications`` (121.37 uW: an expected failure, ``tensyn:review_case_121uw``); ``tests/test_tables.py::test_noise_sub_grid_reaches_the_dc_peak`` (pfet_01v8: an expected failure, ``tensyn:pfet_noise_reach``)
    * - 5
      - the benchmark and the grid again, refusals by cause before and after
      - ``tests/cases/sizing_benchmark.py --jobs``; ``tests/cases/draw20.py``

@@ -20,6 +20,7 @@ Lengths: Li takes the grid from the shortest; at each Li, Ll takes the grid leng
 the first pair that meets everything is the design (the thesis takes the least permissible lengths), so a
 refusal at one L is tried at every longer grid L before the specification is refused (second review, S2).
 """
+import functools
 import math
 from pathlib import Path
 
@@ -37,6 +38,7 @@ LOAD_GM_IDS = (LOAD_GM_ID, 6.0, 12.0, 4.0, 16.0)     # the order tried where the
 TAIL_GM_ID = 10.0            # 1/V: the tail of a stage without its bias (the grid's), at TAIL_L_UM
 TAIL_L_UM = 2.0              # tail, bias diode and spare sinks
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
+SOLVED_MAX = 400             # solutions kept by an Env: one current's every (Li, Ll, load)
 AREA_WALK_STEPS = 12         # least_current: 15% steps down from the power limit where only the area refuses
 ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "noise": 3, "flicker floor": 3, "saturation": 4, "area": 5,
          "bound": 6}
@@ -373,6 +375,10 @@ def try_lengths(env, tg, l_i, l_l, i_tail, load_gm_id=LOAD_GM_ID):
         tail = planned_tail(env, i_tail)
         key = (l_i, l_l, nf_l, i_tail, tail["nf_t"], tail.get("nf6", 1), bool(tail.get("spares")))
         if key not in env.solved:
+            # the retries at a smaller margin reuse one current's 330 solutions; a bisection on the current
+            # never does, so the store is emptied rather than left to grow
+            if len(env.solved) >= SOLVED_MAX:
+                env.solved.clear()
             env.irn_target = None
             env.solved[key] = solve(env, l_i, nf, l_l, nf_l, i_tail, tail)
         r, m = env.solved[key]
@@ -791,6 +797,7 @@ ROBUST_RERUNS = 8
 HELD = ("ad", "ugb", "noise")
 DEFAULT_MARGIN = 0.03
 MARGIN_STEPS = 5
+MARGIN_FREE = ("power", "tail nominal", "limits", "tail")     # refusals that no margin moves
 POWER_SPAN = 10.0
 POWER_STEPS = 6
 TAIL_NOMINAL_TOL = 0.05
@@ -856,8 +863,8 @@ def size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, ma
         return _size(with_margins(s, aimed, scale), root, least_power, limits_path, sets, envs)
     try:
         res, scale = run(1.0), 1.0
-    except Refused:
-        if not any(aimed.values()):
+    except Refused as err:
+        if not any(aimed.values()) or err.binding in MARGIN_FREE:
             raise
         res, lo, hi = run(0.0), 0.0, 1.0
         for _ in range(MARGIN_STEPS):
@@ -928,6 +935,13 @@ def held(res, s):
     return {"ad": ad / s["ad"] - 1, "ugb": ugb / (s["ugb_mhz"] * 1e6) - 1, "noise": 1 - irn / (s["noise_nv"] * 1e-9)}
 
 
+@functools.lru_cache(maxsize=8)
+def reference_for(tail_nominal_ua, spare_nominal_ua, root):
+    """The sized reference of the nominal currents on the tables under root, sized once a process (the retries
+    at other margins and powers ask for it again)."""
+    return bias.size_reference(tail_nominal_ua * 1e-6, spare_nominal_ua * 1e-6, Path(root))
+
+
 def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, envs=None):
     """Size a checked specification at its margins as given. Returns a result dict: the design, its record, the
     figures predicted at the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
@@ -947,7 +961,7 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
 
     env0 = env_of(s["corner"], s["temp_c"])
     if s["bias"]:
-        ref = bias.size_reference(s["tail_nominal_ua"] * 1e-6, s["spare_nominal_ua"] * 1e-6, root)
+        ref = reference_for(s["tail_nominal_ua"], s["spare_nominal_ua"], str(root))
         for pt in [(c, t) for c in tables.CORNERS for t in tables.TEMPS_C]:
             env_of(*pt).reference = ref
         env0.reference = ref

@@ -252,7 +252,8 @@ def run_row(item):
                 out.update(confirmed=False, candidates=[], n_meet_tables=0,
                            unconfirmed_why=f"tail current {i_tail * 1e6:.3g} uA at the power limit")
                 return out
-            out["least_power_uw"], _ = stage.least_power_met(s, root=root, sets=_SETS)
+            if err.binding not in stage.MARGIN_FREE or err.binding == "power":
+                out["least_power_uw"], _ = stage.least_power_met(s, root=root, sets=_SETS)
             cands, n_meet = nearest(env, s, i_tail)
             out["n_meet_tables"] = n_meet
             out["candidates"] = cands

@@ -86,12 +86,15 @@ def test_command_refuses_fewer_than_twelve_powers(capsys):
 
 
 def test_one_power_under_one_gigabyte():
-    """One power over the whole L grid in a process of its own; its peak resident set (ru_maxrss)."""
-    code = ("import resource; from tensyn import area, design, spec, stage, tables; "
+    """One power over the whole L grid in a process of its own; its peak resident set. VmHWM is read, not
+    ru_maxrss: Linux keeps ru_maxrss across the exec, so it held the forking pytest worker's size (2035 MB in
+    one run), while VmHWM belongs to the process image that the exec started."""
+    code = ("from tensyn import area, design, spec, stage, tables; "
             f"s = spec.load({str(SPEC)!r}); rec = design.load({str(RECORD)!r}); "
             "env = stage.Env(tables.load('tt', 27), s); ref = area.reference_of(rec); env.reference = ref; "
             "d = area.least_at(env, spec.targets(s), ref, (100e-6 - area.bias_power_w(env, ref)) / 1.8, 2.0); "
-            "print('peak_rss_mb =', resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, d is not None)")
+            "hwm = [ln.split()[1] for ln in open('/proc/self/status') if ln.startswith('VmHWM:')]; "
+            "print('peak_rss_mb =', int(hwm[0]) / 1024, d is not None)")
     out = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     print(out.strip())
     mb = float(out.split("=")[1].split()[0])

@@ -757,15 +757,21 @@ def test_garbled_noise_arrays_refused(syn_root, tmp_path, key, shape_of, match):
         tables.save_device(tmp_path / "w", "nfet_01v8", arr)
 
 
-@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8_lvt"])
+PFET_REACH = pytest.mark.xfail(strict=True, raises=AssertionError,
+                               reason="listed miss tensyn:pfet_noise_reach: the pfet_01v8 sub-grid tops out 10 to 44% "
+                                      "under the DC tables' greatest gm/ID")
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8_lvt", pytest.param("pfet_01v8", marks=PFET_REACH)])
 def test_noise_sub_grid_reaches_the_dc_peak(real, device):
     """At every L and sub-grid bias the noise branch's greatest gm/ID is within 2% of the greatest on the DC
     tables' branch at the same L, VDS and VSB (VSB 0.4 V read between the DC axis's 0.3 and 0.45 V, as at() reads
     it), so the noise fit refuses no weak-inversion point that the DC lookup sizes.
 
-    pfet_01v8 is not held to it: its DC peak lies under 0.2 nA a finger (under 6 pA from L 0.25 um up), where the
-    drain noise at 10 MHz is that of the drain and body resistances, rising with frequency, which the fit
-    S = (8/3) k T g gm + K / f^alpha cannot follow: points that deep fail the fit's own check (test_sweep)."""
+    pfet_01v8 misses it (an expected failure): its DC peak lies under 0.2 nA a finger (under 6 pA from L 0.25 um
+    up), where the drain noise at 10 MHz is that of the drain and body resistances, rising with frequency, which
+    the fit S = (8/3) k T g gm + K / f^alpha cannot follow: points that deep fail the fit's own check
+    (test_sweep)."""
     dev = real.device(device)
     short = []
     for l_um in dev.l_um:
