@@ -89,10 +89,10 @@ with an ideal tail.
 
 ## 3. The default margin
 
-The margin covers the prediction's error on the figure that binds. On the grid of 40 at 34aaeb8
+The margin covers the prediction's error on the figure that binds. On the grid of 40 at 997b769
 (doc/grid40.md) the 22 sized designs read Ad -1.3% to +0.2% against simulation, UGB -4.7% to +0.3% and noise
 -1.5% to -0.2% (predicted against simulated: a positive error on Ad or UGB and a negative one on noise are on
-the unsafe side). On the twenty drawn specifications at 34aaeb8 (doc/draw20.md) the 15 sized designs read Ad
+the unsafe side). On the twenty drawn specifications at 997b769 (doc/draw20.md) the 15 sized designs read Ad
 -0.6% to +1.4%, UGB -7.5% to +0.2% and noise -1.2% to +1.0%. The largest errors on the unsafe side are the
 noise's 1.5% at grid row 18, where the tail path is 10% of the noise, and Ad's 1.4% at row 20 of the draw. A
 margin of 3% covers both with 1.5% to spare, and every sized design of both runs met its specification in
@@ -112,7 +112,10 @@ run.
 Run E is `python3 tests/cases/sizing_benchmark.py --count 2400 --seed 20261225` in a clean clone at 613b7b7 on
 2026-12-25, one process (no margin then; the load at gm/ID 8 only). Run F is the same command with `--jobs 4`
 in a clean clone at 34aaeb8 on 2026-12-26, four worker processes on the 8-core machine while other runs used
-the rest (so a specification's time is an upper figure). The results are given in the following table.
+the rest (so a specification's time is an upper figure). After 34aaeb8 the sizing changed only in what it keeps
+between its retries (at most one current's solutions, the reference sized once a process) and in skipping
+retries that no margin moves; the grid of 40 and the draw gave the same tables at 997b769, and run F was not
+repeated there. The results are given in the following table.
 
 | figure | run E | run F |
 |---|---|---|
