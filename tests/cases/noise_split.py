@@ -8,9 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
 
-from tensyn import ngspice, spec, stage, tables, verify  # noqa: E402
+from tensyn import ngspice, stage, tables, verify  # noqa: E402
+from test_grid_second import header  # noqa: E402  (verify's deck head for a sized stage)
 
 DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6")
 PARTS = ("thermal", "flicker", "other")
@@ -19,14 +20,6 @@ DECK = ROOT / "tests/cases/stage_noise_split.sp"
 
 def figures():
     return ["gain_fn", "vin_nv"] + [f"{d}_{p}_nv2hz" for d in DEVICES for p in PARTS + ("total",)]
-
-
-def header(dsg, s, title):
-    return "\n".join([title, *ngspice.header("tt", 27),
-                      f".param vdd={s['vdd_v']:g} cload={s['cl_pf'] * 1e-12:g} vcm={s['vcm_v']:g} "
-                      f"fnoise={s['noise_freq_mhz'] * 1e6:g}",
-                      ".param " + " ".join(f"{k}={verify._num(dsg[k])}" for k in verify.PARAMS)
-                      + f" ibias={dsg['ibias']:.6g}"]) + "\n" + verify.netlist(dsg)
 
 
 def simulated(dsg, s, folder):
