@@ -185,7 +185,7 @@ def plot_plane(res, s, png, root=tables.ROOT):
 
 def least_power_text(s, a, limits, err):
     """Where the specification's own figures are met, searched up to POWER_SPAN times its power."""
-    if err.binding in stage.MARGIN_FREE and err.binding != "power":
+    if not stage.power_moves(err.binding):
         return "no power was searched: more power does not move this refusal"
     top = s["power_uw"] * stage.POWER_SPAN
     try:

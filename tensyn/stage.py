@@ -498,9 +498,8 @@ def furthest(refusals):
     chosen = same[0]
     for r in same[1:]:
         b, c = r.best, chosen.best
-        if b is None or b["figure"] != (c or {}).get("figure", b["figure"]):
-            continue
-        if c is None or (b["value"] > c["value"] if b["sense"] == "max" else b["value"] < c["value"]):
+        if b is not None and (c is None or (b["value"] > c["value"] if b["sense"] == "max" else
+                                            b["value"] < c["value"])):
             chosen = r
     counts = ", ".join(f"{k} {v}" for k, v in sorted(summary(refusals).items()))
     text = chosen.text
@@ -903,6 +902,11 @@ def least_power_met(s, root=tables.ROOT, least_power=False, limits_path=None, se
         except Refused:
             lo = mid
     return hi, res
+
+
+def power_moves(binding):
+    """Whether more power can move a refusal of this binding (a least-power search is worth running)."""
+    return binding not in MARGIN_FREE or binding == "power"
 
 
 def margins_aimed(s, margin=None):

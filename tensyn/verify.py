@@ -174,19 +174,20 @@ def within(errs, tol=TOL):
     return all(abs(e) <= tol for e in errs.values())
 
 
-def meets(sim, s):
-    """The simulated figures meet the specification: Ad and UGB at least, noise at most."""
-    return sim["ad"] >= s["ad"] and sim["ugb_mhz"] >= s["ugb_mhz"] and sim["noise_nv"] <= s["noise_nv"]
-
-
 def shortfalls(sim, s):
-    """[(figure, simulated, limit)] of the simulated figures that miss the specification."""
+    """[(figure, simulated, limit)] of the simulated figures that miss the specification: Ad and UGB under, noise
+    over."""
     out = []
     for f in FIGURES:
         low = f == "noise_nv"
         if (sim[f] > s[f]) if low else (sim[f] < s[f]):
             out.append((f, sim[f], s[f]))
     return out
+
+
+def meets(sim, s):
+    """The simulated figures meet the specification: Ad and UGB at least, noise at most."""
+    return not shortfalls(sim, s)
 
 
 # ---------------------------------------------------------------- confirming a refusal
@@ -252,7 +253,7 @@ def run_row(item):
                 out.update(confirmed=False, candidates=[], n_meet_tables=0,
                            unconfirmed_why=f"tail current {i_tail * 1e6:.3g} uA at the power limit")
                 return out
-            if err.binding not in stage.MARGIN_FREE or err.binding == "power":
+            if stage.power_moves(err.binding):
                 out["least_power_uw"], _ = stage.least_power_met(s, root=root, sets=_SETS)
             cands, n_meet = nearest(env, s, i_tail)
             out["n_meet_tables"] = n_meet
@@ -309,14 +310,20 @@ def line(r):
         state = "confirmed" if r["confirmed"] else "UNCONFIRMED"
         if "unconfirmed_why" in r:
             state += f" ({r['unconfirmed_why']})"
-        power = r.get("least_power_uw")
-        met = (f"met from {power:.4g} uW" if power is not None else
-               f"not met up to {stage.POWER_SPAN * sp['power_uw']:.4g} uW") if "least_power_uw" in r else \
-            "least power not searched"
+        met = least_power_words(r)
         return (f"{head}: refused, {r['why']}; {met}; {r.get('n_meet_tables', 0)} points meet all three by the "
                 f"tables; "
                 f"nearest simulated: {cands or 'none'}; refusal {state}")
     return f"{head}: ERROR {r['why']}"
+
+
+def least_power_words(r):
+    """A refused row's least power: where it is met, that none is up to POWER_SPAN times, or not searched."""
+    if "least_power_uw" not in r:
+        return "least power not searched"
+    if r["least_power_uw"] is None:
+        return f"not met up to {stage.POWER_SPAN * r['spec']['power_uw']:.4g} uW"
+    return f"met from {r['least_power_uw']:.4g} uW"
 
 
 def summary(results):
@@ -369,8 +376,7 @@ def markdown(results, summ, command):
                        key=lambda c: c["shortfall"])
             sim = (f"nearest simulated: Ad {best['sim']['ad']:.3g}, UGB {best['sim']['ugb_mhz']:.3g}, noise "
                    f"{best['sim']['noise_nv']:.3g}") if best else "no candidate in the tables"
-            power = r.get("least_power_uw")
-            met = f"met from {power:.4g} uW" if power is not None else "not met up to 10x"
+            met = least_power_words(r)
             cells += [f"refused ({r['binding']}), {'confirmed' if r['confirmed'] else 'UNCONFIRMED'}; {met}", "",
                       sim, "", "", ""]
         else:

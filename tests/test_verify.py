@@ -496,3 +496,19 @@ def test_netlist_sizes_are_parameters():
     assert "XM2 vout vinn tail vss sky130_fd_pr__nfet_01v8 L={l_i} W={2*nf_i} nf={nf_i} " in text
     assert "XM4 vout nd vdd vdd sky130_fd_pr__pfet_01v8 L={l_l} W={2*nf_l} nf={nf_l} " in text
     assert "XM5 tail ibias vss vss sky130_fd_pr__nfet_01v8 L={2} W={2*nf_t} nf={nf_t} " in text
+
+
+@pytest.mark.parametrize("extra, words", [({}, "least power not searched"),
+                                          ({"least_power_uw": None}, "not met up to 1580 uW"),
+                                          ({"least_power_uw": 336.6}, "met from 336.6 uW")])
+def test_least_power_words_in_line_and_table(extra, words):
+    """A refusal's least power as searched, not found, or found; the table says the same as the line."""
+    r = dict(_refused(5, False), **extra)
+    assert words in verify.line(r)
+    assert words in "".join(verify.markdown([r], verify.summary([r]), "tensyn verify x.csv"))
+
+
+@pytest.mark.parametrize("binding, moves", [("power", True), ("noise", True), ("gain", True),
+                                            ("tail nominal", False), ("limits", False), ("tail", False)])
+def test_power_moves(binding, moves):
+    assert stage.power_moves(binding) is moves
