@@ -314,7 +314,7 @@ repaired or tested as the table gives, and each named test fails on the mutation
 3. Sizing that meets what it promises (R13, R21)
 -----------------------------------------------
 
-Each item of the work on R13 and R21 is built as the table gives. The runs are named in ``doc/sizing.md``,
+Each item of the work on R13 and R21 is built as the table gives; rows 6 and 7 are the review of 570922b. The runs are named in ``doc/sizing.md``,
 ``doc/grid40.md`` and ``doc/draw20.md``.
 
 .. list-table::
@@ -340,11 +340,19 @@ Each item of the work on R13 and R21 is built as the table gives. The runs are n
    * - 4
      - the weak-inversion edge: the sub-grid to the tables' gm/ID, the load's gm/ID varied
      - the sub-grid from vth - 0.4 V; the load at 8, 6, 12, 4 and 16 /V
-     - ``tests/test_margin.py::test_review_specifications`` (121.37 uW: an expected failure, ``tensyn:review_case_121uw``); ``tests/test_tables.py::test_noise_sub_grid_reaches_the_dc_peak`` (pfet_01v8: an expected failure, ``tensyn:pfet_noise_reach``)
+     - ``tests/test_margin.py::test_review_specifications`` (121.37 uW: an expected failure, ``tensyn:review_case_121uw``; 56.7 uW sized, row 6); ``tests/test_tables.py::test_noise_sub_grid_reaches_the_dc_peak`` (pfet_01v8: an expected failure, ``tensyn:pfet_noise_reach``)
    * - 5
      - the benchmark and the grid again, refusals by cause before and after
      - ``tests/cases/sizing_benchmark.py --jobs``; ``tests/cases/draw20.py``
      - ``doc/sizing.md`` (runs E and F), ``doc/grid40.md``, ``doc/draw20.md``
+   * - 6
+     - the review of 570922b: its unconfirmed refusal (56.7 uW, Ad 10.3, UGB 1.17 MHz, 12.02 nV/rtHz, CL 0.5 pF) kept as a case with its verdict
+     - a row of ``tests/cases/review_specs.csv``, expected sized
+     - ``tests/test_margin.py::test_review_specifications`` (sized at a margin of 1.03%); ``tensyn verify`` on it at 72e2fcf: noise 11.97 nV/rtHz predicted, 11.85 simulated, meets
+   * - 7
+     - the review of 570922b: a test of ``nearest`` that can fail
+     - four (Li, Ll) of unequal shortfalls set by hand, given in both orders
+     - ``tests/test_verify.py::test_nearest_returns_the_least_three_in_either_order`` (both orders fail with the sort reversed; the test it replaces passed)
 
 4. Second review of the plan: cases that held
 ---------------------------------------------

@@ -1,13 +1,13 @@
-"""Checks of `tensyn verify` (use case 1, the grid of 40): the comparison at 15%, the worst figure, the share and
-its misses, the pending list, the CSV reader's refusals, a figure that is not printed, the stage's netlist
-against the xschem netlist, and the committed grid against its generator.
-
-One test runs ngspice (a deck whose bench lost a figure), in its own folder under build/tests/; the rest run none.
-"""
+# --------------------------------------------------------------------------------------------------------------
+# test_verify.py  tensyn verify: the 15% comparison, the worst figure, the share and its misses, the pending list,
+#                 the CSV reader, nearest, the stage's netlist against xschem's, the grid against its generator
+# --------------------------------------------------------------------------------------------------------------
 import importlib.util
 import re
+import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tensyn import ngspice, spec, stage, verify
@@ -308,15 +308,42 @@ def test_nearest_least_shortfall_first(row4_all, row4):
     assert ranked[-1]["shortfall"] > 1.0 > 0.2 > ranked[2]["shortfall"]
 
 
-def test_nearest_returns_the_least_three_in_either_order(row4_all, row4, monkeypatch):
-    """The grid's (Li, Ll) pairs searched in reverse give the same three designs, in the same order."""
-    env, s, i_tail = row4
-    pairs = list(stage.length_pairs())
-    monkeypatch.setattr(stage, "length_pairs", lambda: list(reversed(pairs)))
-    three, _ = verify.nearest(env, s, i_tail)
-    key = [(c["l_i"], c["l_l"], c["nf_i"], c["nf_l"]) for c in three]
-    assert key == [(c["l_i"], c["l_l"], c["nf_i"], c["nf_l"]) for c in row4_all[0][:3]]
-    assert len(three) == verify.MAX_CANDIDATES
+# shortfall of each (Li, Ll), set by hand: Ad reads spec Ad / (1 + shortfall), UGB and noise meet
+HAND_SHORT = {(0.15, 0.15): 0.30, (0.25, 0.5): 0.05, (0.5, 1.0): 0.20, (1.0, 1.0): 0.10}
+HAND_ORDER = [(0.25, 0.5), (1.0, 1.0), (0.5, 1.0)]
+
+
+class _Bad:
+    def __init__(self, n):
+        self.bad = np.zeros(n, bool)
+
+
+def _hand_nearest(monkeypatch, pairs):
+    s = {"ad": 20.0, "ugb_mhz": 1.0, "noise_nv": 10.0}
+
+    def solve(env, l_i, nf, l_l, nf_l, i_tail, tail):
+        short = np.full(nf.size, 0.9)
+        short[3] = HAND_SHORT[(l_i, l_l)]
+        return ({"ad": s["ad"] / (1 + short), "ugb_hz": np.full(nf.size, 2e6), "irn_v": np.full(nf.size, 5e-9),
+                 "vs": np.zeros(nf.size)}, _Bad(nf.size))
+
+    monkeypatch.setattr(stage, "length_pairs", lambda: list(pairs))
+    monkeypatch.setattr(stage, "planned_tail", lambda env, i: {"nf_t": 8})
+    monkeypatch.setattr(stage, "load_fingers", lambda env, l_l, i, gm_id: 2)
+    monkeypatch.setattr(stage, "solve", solve)
+    monkeypatch.setattr(stage, "ibias_for", lambda *a: 0.0)
+    return verify.nearest(types.SimpleNamespace(), s, 50e-6)
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_nearest_returns_the_least_three_in_either_order(monkeypatch, order):
+    """Four (Li, Ll) of unequal shortfalls set by hand, given in both orders: the least three, least first."""
+    pairs = list(HAND_SHORT) if order == "given" else list(reversed(HAND_SHORT))
+    three, n_meet = _hand_nearest(monkeypatch, pairs)
+    assert [(c["l_i"], c["l_l"]) for c in three] == HAND_ORDER
+    assert [c["shortfall"] for c in three] == pytest.approx([0.05, 0.10, 0.20], abs=1e-12)
+    assert all(c["nf_i"] == 4 * stage.PAIR_STEP for c in three)
+    assert n_meet == 0
 
 
 # ---------------------------------------------------------------- the pending list

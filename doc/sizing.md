@@ -85,7 +85,9 @@ mirror's phase at 10 MHz, and the model reads it 29 to 63% low. It is 10% of the
 at 8.26 nV/rtHz against 8.17 (`tensyn:review_case_121uw`). In the grid's fixture, with the tail mirror and its
 one-finger diode, the review's design (Li 0.5 um, Wi 512 um, Ll 1 um, 4 load fingers) reads 8.35 nV/rtHz in
 ngspice. The two best designs of the sizing's search there read 8.235 and 8.251. The review's 8.10 was taken
-with an ideal tail.
+with an ideal tail. The refusal of the review of 570922b (56.7 uW, Ad 10.3, UGB 1.17 MHz,
+12.02 nV/rtHz) is now sized at a margin of 1.03%; `tensyn verify` on it at 72e2fcf read 11.97 nV/rtHz
+predicted and 11.85 simulated, which meets.
 
 ## 3. The default margin
 
