@@ -40,8 +40,8 @@ TAIL_L_UM = 2.0              # tail, bias diode and spare sinks
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
 SOLVED_MAX = 400             # solutions kept by an Env: one current's every (Li, Ll, load)
 AREA_WALK_STEPS = 12         # least_current: 15% steps down from the power limit where only the area refuses
-ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "noise": 3, "flicker floor": 3, "saturation": 4, "area": 5,
-         "bound": 6}
+ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "flicker floor": 3, "noise": 4, "saturation": 5, "area": 6,
+         "bound": 7}
 
 
 class Refused(Exception):
@@ -491,7 +491,8 @@ def summary(refusals):
 
 
 def furthest(refusals):
-    """The refusal whose procedure got furthest (gain < UGB < noise < saturation); among those, the one whose
+    """The refusal whose procedure got furthest (gain < UGB < flicker floor < noise < saturation: a noise refusal
+    has passed the flicker floor); among those, the one whose
     best figure is best (the first in the order tried on a tie or where none carries a figure)."""
     top = max(ORDER[r.binding] for r in refusals)
     same = [r for r in refusals if ORDER[r.binding] == top]
@@ -506,7 +507,7 @@ def furthest(refusals):
     b = chosen.best
     if b is not None:
         dsg = b["design"]
-        text = (f"{b['figure']} at best {b['value']:.4g} {b['unit']} against {b['goal']:.4g} over everything "
+        text = (f"{b['figure']} at best {b['value']:.4g} {b['unit']} against {b['goal']:.4g} {b['unit']} over everything "
                 f"tried, at Li {dsg['l_i']:g} um, Ll {dsg['l_l']:g} um, Wi {2 * dsg['nf_i']} um, {dsg['nf_l']} "
                 f"load fingers (gm/ID {dsg['load_gm_id']:g}); there {text}")
     return Refused(chosen.binding, f"{text} [every grid L and load tried: {len(refusals)} (Li, Ll, load) refused: "

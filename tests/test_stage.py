@@ -77,11 +77,21 @@ def test_gain_beyond_every_l(sets):
 
 
 def test_flicker_floor(sets):
-    """1 nV/rtHz at 50 uW: flicker alone reads 1.7 nV/rtHz at the shortest lengths that meet the gain, with the
-    pair at the weak-inversion end of the noise sub-grid (design review DR2)."""
-    err = refusal(stage_spec(power_uw=50.0, ad=10.0, ugb_mhz=1.0, noise_nv=1.0), sets)
+    """5 nV/rtHz at 10 kHz and 50 uW: flicker alone fills the budget at every (Li, Ll, load) that meets the gain;
+    the least, 6.72 nV/rtHz, at the longest and widest pair (design review DR2)."""
+    err = refusal(stage_spec(power_uw=50.0, ad=10.0, ugb_mhz=1.0, noise_nv=5.0, noise_freq_mhz=0.01), sets)
     assert err.binding == "flicker floor"
-    assert "flicker alone reads at least" in str(err) and "against 1 nV/rtHz" in str(err)
+    assert "flicker alone reads at least" in str(err) and "against 5 nV/rtHz" in str(err)
+    assert err.best["figure"] == "flicker_nv" and err.best["value"] == pytest.approx(6.72, abs=0.005)
+    assert "noise 0" not in str(err) and "refused: flicker floor 293, gain 6, tables 31" in str(err)
+
+
+def test_noise_past_the_floor_named_noise(sets):
+    """1 nV/rtHz at 10 MHz and 50 uW: some (Li, Ll, load) pass the flicker floor and fall short of eq. 6.9's
+    root, so the refusal is noise, with the least noise of those, 13.03 nV/rtHz."""
+    err = refusal(stage_spec(power_uw=50.0, ad=10.0, ugb_mhz=1.0, noise_nv=1.0), sets)
+    assert err.binding == "noise"
+    assert "noise_nv at best 13.03 nV/rtHz against 1 nV/rtHz" in str(err)
 
 
 def test_past_the_bound_names_the_bound(sets):
@@ -132,6 +142,17 @@ def test_furthest_takes_the_best_figure_in_both_orders(figure, sense, worse, bet
         got = stage.furthest(order)
         assert got.best["value"] == better and got.best["design"]["l_i"] == 4.0
         assert f"{figure} at best {better:.4g}" in str(got) and "Li 4 um" in str(got)
+
+
+def test_noise_past_the_flicker_floor_in_both_orders():
+    """A noise refusal has passed the flicker floor: it is named over a flicker-floor refusal with a smaller
+    figure (flicker 5.18 against noise 9.69 nV/rtHz: the two figures are not compared), in either order."""
+    floor = stage.Refused("flicker floor", "at 0.25", _best("flicker_nv", 5.184, "min", 0.25))
+    noise = stage.Refused("noise", "at 0.5", _best("noise_nv", 9.691, "min", 0.5))
+    for order in ([floor, noise], [noise, floor]):
+        got = stage.furthest(order)
+        assert got.binding == "noise" and got.best["figure"] == "noise_nv" and got.best["value"] == 9.691
+        assert "noise_nv at best 9.691" in str(got) and "Li 0.5 um" in str(got)
 
 
 # ---------------------------------------------------------------- least power and the tail nominal
