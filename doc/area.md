@@ -2,7 +2,7 @@
 
 Use case 2 of the specification; "A CAD Tool for the Optimal Synthesis of Input Stage Differential Amplifier",
 section 6.3.2 (Fig. 6.8). `tensyn area designs/ota5t/spec.toml --design designs/ota5t/design.toml --powers 12
---csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, at 9a6c1cf: at each power
+--csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, at 88b030d (the same bytes as at 9a6c1cf): at each power
 the pair and the load are searched jointly over the L grid and 30 gm/ID values each (the pair's widths
 vectorised), the tail is fixed by its current, the reference is ota5t's; the objective is gate area plus
 resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by

@@ -31,11 +31,13 @@ the 3% (`tests/test_margin.py`). The record's `[margins]` holds the margins aime
 held by the prediction.
 
 **Refusal.** A specification is refused only at its own figures. The refusal names the step that got furthest
-(gain, UGB, flicker floor, noise, saturation). It gives the best figure of that step over every combination
-and width tried where the earlier steps hold, with the design that reaches it. A gain or UGB refusal is first
-checked against the loaded Ad*UGB bound (section 6.5) and is named "bound" when the specification lies past
-it. `tensyn size` and `tensyn verify` then search for the least power that meets the specification's own
-figures, up to ten times the given power in six halvings on a log scale (within 3.7%).
+(gain, UGB, flicker floor, noise, saturation). A refusal is named flicker floor only where every combination
+that passed the gain and UGB steps stopped at the floor: a noise refusal has passed it. It gives the best figure
+of that step over every combination and width tried where the earlier steps hold, with the design that reaches
+it (5 nV/rtHz at 10 kHz and 50 uW: flicker at best 6.72 nV/rtHz at Li = Ll = 4 um, `tests/test_stage.py`). A
+gain or UGB refusal is first checked against the loaded Ad*UGB bound (section 6.5) and is named "bound" when the
+specification lies past it. `tensyn size` and `tensyn verify` then search for the least power that meets the
+specification's own figures, up to ten times the given power in six halvings on a log scale (within 3.7%).
 
 ## 2. The noise model
 
@@ -91,15 +93,16 @@ predicted and 11.85 simulated, which meets.
 
 ## 3. The default margin
 
-The margin covers the prediction's error on the figure that binds. On the grid of 40 at 997b769
-(doc/grid40.md) the 22 sized designs read Ad -1.3% to +0.2% against simulation, UGB -4.7% to +0.3% and noise
--1.5% to -0.2% (predicted against simulated: a positive error on Ad or UGB and a negative one on noise are on
-the unsafe side). On the twenty drawn specifications at 997b769 (doc/draw20.md) the 15 sized designs read Ad
--0.6% to +1.4%, UGB -7.5% to +0.2% and noise -1.2% to +1.0%. The largest errors on the unsafe side are the
-noise's 1.5% at grid row 18, where the tail path is 10% of the noise, and Ad's 1.4% at row 20 of the draw. A
-margin of 3% covers both with 1.5% to spare, and every sized design of both runs met its specification in
-simulation (22 of 22 and 15 of 15). The 3% was set from the errors measured at the review (design review R13:
-noise up to 3.0% low, Ad up to 1.1% high), before the correction of section 2, and these two runs checked it.
+The margin covers the prediction's error on the figure that binds. On the grid of 40 at 88b030d (doc/grid40.md;
+its sized rows read the same as at 997b769) the 22 sized designs read Ad -1.3% to +0.2% against simulation, UGB
+-4.7% to +0.3% and noise -1.5% to -0.2% (predicted against simulated: a positive error on Ad or UGB and a
+negative one on noise are on the unsafe side). On the twenty drawn specifications at 88b030d (doc/draw20.md) the
+15 sized designs read Ad -0.6% to +1.4%, UGB -7.5% to +0.2% and noise -1.2% to +1.0%. The largest errors on the
+unsafe side are the noise's 1.5% at grid row 18, where the tail path is 10% of the noise, and Ad's 1.4% at row
+20 of the draw. A margin of 3% covers both with 1.5% to spare, and every sized design of both runs met its
+specification in simulation (22 of 22 and 15 of 15). The 3% was set from the errors measured at the review
+(design review R13: noise up to 3.0% low, Ad up to 1.1% high), before the correction of section 2, and these two
+runs checked it.
 
 ## 4. The benchmark
 
@@ -112,47 +115,52 @@ the clock starts. Only `stage.size` is timed (time.perf_counter); the least-powe
 run.
 
 Run E is `python3 tests/cases/sizing_benchmark.py --count 2400 --seed 20261225` in a clean clone at 613b7b7 on
-2026-12-25, one process (no margin then; the load at gm/ID 8 only). Run F is the same command with `--jobs 4`
-in a clean clone at 34aaeb8 on 2026-12-26, four worker processes on the 8-core machine while other runs used
-the rest (so a specification's time is an upper figure). After 34aaeb8 the sizing changed only in what it keeps
-between its retries (at most one current's solutions, the reference sized once a process) and in skipping
-retries that no margin moves; the grid of 40 and the draw gave the same tables at 997b769, and run F was not
-repeated there. The results are given in the following table.
+2026-12-25, one process (no margin then; the load at gm/ID 8 only). Run F is the same command with `--jobs 4` in
+a clean clone at 34aaeb8 on 2026-12-26, four worker processes on the 8-core machine while other runs used the
+rest (so a specification's time is an upper figure). Run G is the same command with `--jobs 4` in a git worktree
+at 88b030d on 2026-12-26, on the tables that `make tables-all` built at 37df267, with the other four cores idle
+but for the first three minutes. Between runs F and G the sizing changed in what it keeps between its retries (at
+most one current's solutions, the reference sized once a process), in skipping retries that no margin moves, and
+in how a refusal is named: a noise refusal ranks past a flicker floor, which it has passed, so run G names a
+refusal flicker floor only where every combination that passed the gain and UGB steps stopped at the floor. Run
+F named it after the first of the two in the order tried. The results are given in the following table.
 
-| figure | run E | run F |
-|---|---|---|
-| commit | 613b7b7 | 34aaeb8 |
-| processes | 1 | 4 |
-| margin aimed | none | 3% |
-| loads tried before a refusal | gm/ID 8 | gm/ID 8, 6, 12, 4, 16 |
-| specifications | 2400 | 2400 |
-| seconds_tables_load (before the clock, a process) | 0.369 | 0.602 |
-| seconds_wall | 2046 | 2413 |
-| seconds_total (sum of stage.size) | 2045.65 | 9621.82 |
-| seconds_per_spec (mean) | 0.8524 | 4.0091 |
-| seconds_per_spec_median | 0.5620 | 1.0564 |
-| seconds_per_spec_max | 4.1824 | 24.5117 (specification 16, refused on noise) |
-| median seconds, feasible / refused | 0.510 / 1.756 | 0.910 / 11.18 |
-| feasible | 1729 | 1750 |
-| feasible at the full margin / part of it / none | | 1711 / 38 / 1 |
-| refused_share | 0.2796 | 0.2708 |
-| refused_noise | 532 | 560 |
-| refused_flicker_floor | 138 | 89 |
-| refused_ugb | 1 | 1 |
-| errors (exceptions other than a refusal) | 0 | 0 |
+| figure | run E | run F | run G |
+|---|---|---|---|
+| commit | 613b7b7 | 34aaeb8 | 88b030d |
+| processes | 1 | 4 | 4 |
+| margin aimed | none | 3% | 3% |
+| loads tried before a refusal | gm/ID 8 | gm/ID 8, 6, 12, 4, 16 | gm/ID 8, 6, 12, 4, 16 |
+| specifications | 2400 | 2400 | 2400 |
+| seconds_tables_load (before the clock, a process) | 0.369 | 0.602 | 0.509 |
+| seconds_wall | 2046 | 2413 | 1357 |
+| seconds_total (sum of stage.size) | 2045.65 | 9621.82 | 5407.63 |
+| seconds_per_spec (mean) | 0.8524 | 4.0091 | 2.2532 |
+| seconds_per_spec_median | 0.5620 | 1.0564 | 0.6025 |
+| seconds_per_spec_max | 4.1824 | 24.5117 (specification 16, refused on noise) | 11.5955 (specification 799, sized) |
+| median seconds, feasible / refused | 0.510 / 1.756 | 0.910 / 11.18 | 0.521 / 6.45 |
+| feasible | 1729 | 1750 | 1750 |
+| feasible at the full margin / part of it / none | | 1711 / 38 / 1 | 1711 / 38 / 1 |
+| refused_share | 0.2796 | 0.2708 | 0.2708 |
+| refused_noise | 532 | 560 | 649 |
+| refused_flicker_floor | 138 | 89 | 0 |
+| refused_ugb | 1 | 1 | 1 |
+| errors (exceptions other than a refusal) | 0 | 0 | 0 |
 
-No specification was refused for gain, saturation, tables or the Ad*UGB bound in either run. Flicker-floor
-refusals fell from 138 to 89 and noise refusals rose from 532 to 560, and 21 more specifications are sized. With
-the sub-grid down to vth - 0.4 V the pair reaches weak inversion, where its flicker at the same current is lower.
-The two CSV files were not compared row by row (run E's file is not kept). Of the 1750 feasible designs, 42 have
-their load at gm/ID 6 and the others at 8. The median feasible specification took 0.91 s against 0.51 s: the
-noise read between sub-grid biases, the margin's retries and the shared machine all add to it, and they were
-not timed apart. A refused specification took 6.4 times as long as before (median 11.2 s against 1.8 s): it
-tries 330 combinations instead of 66, at the margin and again at the specification's own figures.
+No specification was refused for gain, saturation, tables or the Ad*UGB bound in any run. From run E to run F
+flicker-floor refusals fell from 138 to 89 and noise refusals rose from 532 to 560, and 21 more specifications
+are sized. With the sub-grid down to vth - 0.4 V the pair reaches weak inversion, where its flicker at the same
+current is lower. Run G sizes as many at the full margin, at part of it and at none as run F, with the load at
+gm/ID 6 in 42 designs as in run F (the others at 8); its 649 noise refusals are as many as run F's 560 and 89
+together. Every refusal of the benchmark has some combination that passed the flicker floor. Runs E and F were
+not compared row by row with G (their files are not kept). The median feasible specification took 0.91 s in run
+F and 0.52 s in run G, against 0.51 s in run E; a refused one 11.2 s and 6.5 s, against 1.8 s: it tries 330
+combinations instead of 66, at the margin and again at the specification's own figures. What of the drop from F
+to G is the kept solutions and the skipped retries, and what is the less shared machine, was not timed apart.
 
 **Budget.** The plan's budget is under 4 ms a specification and 2,400 specifications under 10 s on one core.
-Both are missed, by more than before: 4.0 s a specification in run F (four processes on a shared machine)
-against 0.85 s in run E.
+Both are missed: 2.25 s a specification in run G (four processes), 4.0 s in run F (four processes on a shared
+machine), against 0.85 s in run E.
 
 ## 5. What the runs show besides the time
 
@@ -161,9 +169,9 @@ In run E, 265 of the 1729 feasible designs predicted their noise above the speci
 the equations drives the design), and the rest of the network's noise is not in that budget. The step is kept
 and listed (`tensyn:noise_step_network`; `tests/test_stage.py` keeps specification 1230 of run E as an
 expected failure at `--margin 0`): a check on the network's noise in the step would hold the design against a
-patched eq. 6.2 as well and lose that fault's catch. In run F the full margin of 3% takes the overshoot in: 13
+patched eq. 6.2 as well and lose that fault's catch. In runs F and G the full margin of 3% takes the overshoot in: 13
 of the 1750 designs predict their noise above the limit, by 0.02 to 0.43%, and each of them is sized at a
-share of the margin under 0.6% (`build/bench/sizing_34aaeb8.csv`, column margin). Robust mode (`--corners
+share of the margin under 0.6% (`build/bench/sizing_88b030d.csv` of run G, columns pred_noise_nv and margin). Robust mode (`--corners
 all`, ota5t) holds the noise row with the network's figure.
 
 ## 6. What was not run
