@@ -492,8 +492,8 @@ def summary(refusals):
 
 def furthest(refusals):
     """The refusal whose procedure got furthest (gain < UGB < flicker floor < noise < saturation: a noise refusal
-    has passed the flicker floor); among those, the one whose
-    best figure is best (the first in the order tried on a tie or where none carries a figure)."""
+    has passed the flicker floor); among those, the one whose best figure is best (the first in the order tried
+    on a tie or where none carries a figure)."""
     top = max(ORDER[r.binding] for r in refusals)
     same = [r for r in refusals if ORDER[r.binding] == top]
     chosen = same[0]
@@ -507,8 +507,8 @@ def furthest(refusals):
     b = chosen.best
     if b is not None:
         dsg = b["design"]
-        text = (f"{b['figure']} at best {b['value']:.4g} {b['unit']} against {b['goal']:.4g} {b['unit']} over everything "
-                f"tried, at Li {dsg['l_i']:g} um, Ll {dsg['l_l']:g} um, Wi {2 * dsg['nf_i']} um, {dsg['nf_l']} "
+        text = (f"{b['figure']} at best {b['value']:.4g} {b['unit']} against {b['goal']:.4g} {b['unit']} over "
+                f"everything tried, at Li {dsg['l_i']:g} um, Ll {dsg['l_l']:g} um, Wi {2 * dsg['nf_i']} um, {dsg['nf_l']} "
                 f"load fingers (gm/ID {dsg['load_gm_id']:g}); there {text}")
     return Refused(chosen.binding, f"{text} [every grid L and load tried: {len(refusals)} (Li, Ll, load) refused: "
                                    f"{counts}]", b)

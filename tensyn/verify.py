@@ -312,8 +312,7 @@ def line(r):
             state += f" ({r['unconfirmed_why']})"
         met = least_power_words(r)
         return (f"{head}: refused, {r['why']}; {met}; {r.get('n_meet_tables', 0)} points meet all three by the "
-                f"tables; "
-                f"nearest simulated: {cands or 'none'}; refusal {state}")
+                f"tables; nearest simulated: {cands or 'none'}; refusal {state}")
     return f"{head}: ERROR {r['why']}"
 
 
