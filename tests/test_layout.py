@@ -137,6 +137,20 @@ def test_build_is_parametric(tmp_path):
     assert guard_check.check(gds)[0]
 
 
+def test_two_layouts_keep_their_own_cells(tmp_path):
+    """ota5t_area_52uw's load (L 1.5 um) and ota5t's (L 0.75 um) share a cell name: each GDS keeps its own
+    cells folder, so ota5t built after the instance leaves the instance's cell as it was."""
+    area = ROOT / "designs" / "ota5t_area_52uw" / "design.toml"
+    out_a, out_b = tmp_path / "ota5t_area_52uw" / "ota5t.gds", tmp_path / "ota5t.gds"
+    assert top.cells_dir(out_a) != top.cells_dir(out_b)
+    top.build(area, out_a)
+    cell = top.cells_dir(out_a) / "ota5t_load_dummy.gds"
+    before = cell.read_bytes()
+    top.build(DESIGN, out_b)
+    assert cell.read_bytes() == before
+    assert (top.cells_dir(out_b) / "ota5t_load_dummy.gds").read_bytes() != before
+
+
 def test_refuses_a_pair_not_in_fours(tmp_path):
     rec = design.load(variant(tmp_path, {"M1": {"nf": 6}, "M2": {"nf": 6}}))
     with pytest.raises(LayoutError, match="multiple of 4"):

@@ -1,9 +1,7 @@
-"""Runs devices.tcl in Magic: each device cell of a plan drawn by the kit's generator, one GDS each.
-
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc devices.tcl, in a fresh
-folder; the cells go to build/layout/<cell>.gds, each written under a temporary folder and moved when Magic
-has written them all.
-"""
+# --------------------------------------------------------------------------------------------------------------
+# devices.py  each device cell of a plan drawn by the kit's generator in Magic (devices.tcl), one GDS each,
+#             in a fresh folder, moved into the layout's cells folder when Magic has written them all
+# --------------------------------------------------------------------------------------------------------------
 import os
 import shutil
 import subprocess

@@ -1,9 +1,7 @@
-"""Assembles the layout of a design: floorplan, Magic devices, placement, rings, wiring, labels and the
-prBoundary, written as one GDS (`tensyn layout design.toml --out build/gds/ota5t.gds`).
-
-The GDS is written under a temporary name beside the output and renamed when whole; on any error nothing
-is left at the output path and main() returns 1.
-"""
+# --------------------------------------------------------------------------------------------------------------
+# top.py  the layout of a design: floorplan, Magic devices, placement, rings, wiring, labels, prBoundary
+#         (tensyn layout design.toml --out build/gds/ota5t.gds); written under a temporary name, renamed when whole
+# --------------------------------------------------------------------------------------------------------------
 import os
 import sys
 import time
@@ -16,11 +14,17 @@ from tensyn.layout import devices, floorplan, place, rings, route
 from tensyn.layout.floorplan import LayoutError
 
 
-def build(design_toml, out_gds, layout_dir="build/layout", choice=None):
-    """Build the layout; returns the plan it drew."""
+def cells_dir(out_gds):
+    """The folder of one layout's device cells, beside its GDS: two layouts built at once share none."""
+    out = Path(out_gds)
+    return out.with_name(f"{out.stem}_cells")
+
+
+def build(design_toml, out_gds, layout_dir=None, choice=None):
+    """Build the layout; returns the plan it drew. layout_dir: the device cells' folder (None: cells_dir)."""
     rec = design.load(design_toml)
     plan = floorplan.plan(rec, choice)
-    paths = devices.draw(floorplan.cells(plan), layout_dir)
+    paths = devices.draw(floorplan.cells(plan), cells_dir(out_gds) if layout_dir is None else layout_dir)
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(plan["cell"])
@@ -55,7 +59,7 @@ def summary(plan):
     return f"prBoundary {w:.3f} x {h:.3f} um = {w * h:.1f} um^2; load {o['load']}"
 
 
-def main(design_toml, out_gds, layout_dir="build/layout"):
+def main(design_toml, out_gds, layout_dir=None):
     t0 = time.monotonic()
     try:
         plan = build(design_toml, out_gds, layout_dir)
