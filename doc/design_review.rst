@@ -199,7 +199,7 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - sized designs miss their own specification (13 of 30, 8 of 13, 5 of 6 by 0.2 to 1.9%); noise predicted low in every sized row; a refusal's best figure from one (Li, Ll); the noise sub-grid stops at gm/ID 24
      - high
      - the noise sub-grid over VDS, VSB and down to vth - 0.4 V, each device's fit at its own bias; a default margin of 3%; the best figure of every length and load tried and the least power in a refusal; the load's gm/ID varied
-     - ``doc/grid40.md`` and ``doc/draw20.md`` at 88b030d: sized, meeting in simulation and within 15% counted apart, 22 of 22 and 15 of 15 meeting; the split by device in ``doc/sizing.md``; section 3 below
+     - ``doc/grid40.md`` and ``doc/draw20.md`` at 79661f5: sized, meeting in simulation and within 15% counted apart, 22 of 22 and 15 of 15 meeting; the split by device in ``doc/sizing.md``; section 3 below
      - covered; the tail path's noise open: ``tensyn:noise_tail_path``
    * - R14
      - crossings, extracted: sf 125 C with the resistor high reads the tail -31.69% and UGB 27.64 MHz; fs -40 C with the resistor low the tail +23.93%

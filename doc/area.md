@@ -2,7 +2,7 @@
 
 Use case 2 of the specification; "A CAD Tool for the Optimal Synthesis of Input Stage Differential Amplifier",
 section 6.3.2 (Fig. 6.8). `tensyn area designs/ota5t/spec.toml --design designs/ota5t/design.toml --powers 12
---csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, at 88b030d (the same bytes as at 9a6c1cf): at each power
+--csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, at 79661f5 (the same bytes as at 9a6c1cf): at each power
 the pair and the load are searched jointly over the L grid and 30 gm/ID values each (the pair's widths
 vectorised), the tail is fixed by its current, the reference is ota5t's; the objective is gate area plus
 resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by
@@ -34,8 +34,8 @@ corners, or with the stage's own margins at zero.
 
 ## Predicted against drawn area
 
-`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-25, and for ota5t
-2026-12-26 at 9a6c1cf (its pair at L 0.25 um):
+`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-26 at 79661f5, the
+same figures as at 9a6c1cf (ota5t's pair at L 0.25 um); the sign-off column is `bash .ci/run` at d076943:
 
 | instance | power row (uW) | predicted (um^2) | drawn prBoundary (um^2) | error | sign-off |
 |---|---|---|---|---|---|

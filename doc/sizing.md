@@ -93,10 +93,10 @@ predicted and 11.85 simulated, which meets.
 
 ## 3. The default margin
 
-The margin covers the prediction's error on the figure that binds. On the grid of 40 at 88b030d (doc/grid40.md;
+The margin covers the prediction's error on the figure that binds. On the grid of 40 at 79661f5 (doc/grid40.md;
 its sized rows read the same as at 997b769) the 22 sized designs read Ad -1.3% to +0.2% against simulation, UGB
 -4.7% to +0.3% and noise -1.5% to -0.2% (predicted against simulated: a positive error on Ad or UGB and a
-negative one on noise are on the unsafe side). On the twenty drawn specifications at 88b030d (doc/draw20.md) the
+negative one on noise are on the unsafe side). On the twenty drawn specifications at 79661f5 (doc/draw20.md) the
 15 sized designs read Ad -0.6% to +1.4%, UGB -7.5% to +0.2% and noise -1.2% to +1.0%. The largest errors on the
 unsafe side are the noise's 1.5% at grid row 18, where the tail path is 10% of the noise, and Ad's 1.4% at row
 20 of the draw. A margin of 3% covers both with 1.5% to spare, and every sized design of both runs met its
@@ -119,11 +119,12 @@ Run E is `python3 tests/cases/sizing_benchmark.py --count 2400 --seed 20261225` 
 a clean clone at 34aaeb8 on 2026-12-26, four worker processes on the 8-core machine while other runs used the
 rest (so a specification's time is an upper figure). Run G is the same command with `--jobs 4` in a git worktree
 at 88b030d on 2026-12-26, on the tables that `make tables-all` built at 37df267, with the other four cores idle
-but for the first three minutes. Between runs F and G the sizing changed in what it keeps between its retries (at
-most one current's solutions, the reference sized once a process), in skipping retries that no margin moves, and
-in how a refusal is named: a noise refusal ranks past a flicker floor, which it has passed, so run G names a
+but for the first three minutes. Between runs F and G the sizing changed in what it keeps between its retries
+(at most one current's solutions, the reference sized once a process), in skipping retries that no margin moves,
+and in how a refusal is named: a noise refusal ranks past a flicker floor, which it has passed, so run G names a
 refusal flicker floor only where every combination that passed the gain and UGB steps stopped at the floor. Run
-F named it after the first of the two in the order tried. The results are given in the following table.
+F named it after the first of the two in the order tried. After 88b030d the sizing's code changed only in a
+docstring and the wrapping of a message (4b73e14). The results are given in the following table.
 
 | figure | run E | run F | run G |
 |---|---|---|---|
