@@ -35,7 +35,7 @@ corners, or with the stage's own margins at zero.
 ## Predicted against drawn area
 
 `make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-26 at 79661f5, the
-same figures as at 9a6c1cf (ota5t's pair at L 0.25 um); the sign-off column is `bash .ci/run` at d076943:
+same figures as at 9a6c1cf (ota5t's pair at L 0.25 um); the sign-off column is `bash .ci/run` at 1bbe365:
 
 | instance | power row (uW) | predicted (um^2) | drawn prBoundary (um^2) | error | sign-off |
 |---|---|---|---|---|---|

@@ -110,9 +110,10 @@ holds each of them to the digits printed here; k T at 300 K = 4.14e-21 J.
 
 ## Predicted against simulated, every point the binding table judges
 
-`python -m tensyn.compare --design designs/ota5t/design.toml --points`, 2026-12-26, at 9a6c1cf: the record's
-[points] against the schematic netlist in the sign-off benches (ngspice, one run a point and bench); the tail is
-the reference's, predicted through `tensyn/bias.py` at the stage's own tail node:
+`python -m tensyn.compare --design designs/ota5t/design.toml --points`, 2026-12-26, at 1bbe365 (the same
+table as at 9a6c1cf, 191 s): the record's [points] against the schematic netlist in the sign-off benches
+(ngspice, one run a point and bench); the tail is the reference's, predicted through `tensyn/bias.py` at the
+stage's own tail node:
 
 | point | Ad pred | Ad sim | err % | UGB pred (MHz) | UGB sim | err % | tail pred (uA) | tail sim | err % | noise pred (nV/rtHz) | noise sim | err % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -141,8 +142,10 @@ Noise is judged at tt 27 C only, so it is predicted and simulated there only.
 
 ## After extraction
 
-`signoff run signoff/ota5t.toml -j 4`, 2026-12-26, at 9a6c1cf, SIGNOFF PASS (12 of 12 spec rows, 14 of 14
-faults caught). The rows are given in the following table, from the run's report.json.
+`signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` on a clean clone at 1bbe365, 2026-12-26, SIGNOFF PASS
+(12 of 12 spec rows, 14 of 14 faults caught; every figure below and every fault's figure the same as in
+`signoff run signoff/ota5t.toml -j 4` at 9a6c1cf). The rows are given in the following table, from the run's
+report.json.
 
 | row | limit | worst | where | predicted (tables) |
 |---|---|---|---|---|
