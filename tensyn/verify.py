@@ -126,10 +126,6 @@ def deck(designs, s):
     if not m:
         raise VerifyError(f"{BENCH}: no block between '* @EACH' and '* @END'")
     first = designs[0]
-    head = [title, *ngspice.header("tt", 27),
-            f".param vdd={s['vdd_v']:g} cload={s['cl_pf'] * 1e-12:g} vcm={s['vcm_v']:g} "
-            f"fnoise={s['noise_freq_mhz'] * 1e6:g}",
-            ".param " + " ".join(f"{k}={_num(first[k])}" for k in PARAMS) + f" ibias={first['ibias']:.6g}"]
     runs = []
     for k, dsg in enumerate(designs, start=1):
         if k > 1:
@@ -137,7 +133,17 @@ def deck(designs, s):
             runs += [f"alterparam ibias={dsg['ibias']:.6g}", "reset"]
         runs.append(re.sub(r"_K\b", f"_{k}", m.group(1)).rstrip("\n"))
     body = body[:m.start()] + "\n".join(runs) + "\n" + body[m.end():]
-    return "\n".join(head) + "\n" + netlist(first) + body.replace("$ROOT", str(ROOT))
+    return deck_head(first, s, title) + body.replace("$ROOT", str(ROOT))
+
+
+def deck_head(dsg, s, title):
+    """A stage deck's lines before its bench: the title, the kit at tt 27 C, the specification's and the
+    design's parameters, the stage's netlist."""
+    return "\n".join([title, *ngspice.header("tt", 27),
+                      f".param vdd={s['vdd_v']:g} cload={s['cl_pf'] * 1e-12:g} vcm={s['vcm_v']:g} "
+                      f"fnoise={s['noise_freq_mhz'] * 1e6:g}",
+                      ".param " + " ".join(f"{k}={_num(dsg[k])}" for k in PARAMS) + f" ibias={dsg['ibias']:.6g}"]
+                     ) + "\n" + netlist(dsg)
 
 
 def simulate(designs, s, folder):

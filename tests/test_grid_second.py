@@ -24,19 +24,10 @@ OP_FIGS = ["gm_m1_us", "gm_m4_us", "id_m1_ua", "id_m4_ua", "vout_v", "gain_fn", 
            "load_thermal_nv", "flicker_nv"]
 
 
-def header(dsg, s, title):
-    """The lines that `verify.deck` puts before its bench: title, kit at tt 27 C, the parameters, the netlist."""
-    return "\n".join([title, *ngspice.header("tt", 27),
-                      f".param vdd={s['vdd_v']:g} cload={s['cl_pf'] * 1e-12:g} vcm={s['vcm_v']:g} "
-                      f"fnoise={s['noise_freq_mhz'] * 1e6:g}",
-                      ".param " + " ".join(f"{k}={verify._num(dsg[k])}" for k in verify.PARAMS)
-                      + f" ibias={dsg['ibias']:.6g}"]) + "\n" + verify.netlist(dsg)
-
-
 def instance(deck_path, dsg, s):
     """A deck of tests/cases/ made runnable for the sized stage, with verify's header."""
     title, _, body = Path(deck_path).read_text().partition("\n")
-    return header(dsg, s, title) + body.replace("$ROOT", str(ROOT))
+    return verify.deck_head(dsg, s, title) + body.replace("$ROOT", str(ROOT))
 
 
 @pytest.fixture(scope="module")
@@ -72,9 +63,9 @@ def op(row22):
 
 
 def test_header_is_verify_deck(row22):
-    """The helper's header is the one `verify.deck` writes (after the title), netlist included."""
+    """`verify.deck_head` is the head that `verify.deck` writes (after the title), netlist included."""
     s, dsg, _ = row22
-    ours = header(dsg, s, "title").splitlines()[1:]
+    ours = verify.deck_head(dsg, s, "title").splitlines()[1:]
     theirs = verify.deck([dsg], s).splitlines()[1:1 + len(ours)]
     assert ours == theirs
 

@@ -8,10 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
+sys.path.insert(0, str(ROOT))
 
 from tensyn import ngspice, stage, tables, verify  # noqa: E402
-from test_grid_second import header  # noqa: E402  (verify's deck head for a sized stage)
 
 DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6")
 PARTS = ("thermal", "flicker", "other")
@@ -24,7 +23,8 @@ def figures():
 
 def simulated(dsg, s, folder):
     title, _, body = DECK.read_text().partition("\n")
-    return ngspice.run(header(dsg, s, title) + body.replace("$ROOT", str(ROOT)), folder, figures(), name="split")
+    deck = verify.deck_head(dsg, s, title) + body.replace("$ROOT", str(ROOT))
+    return ngspice.run(deck, folder, figures(), name="split")
 
 
 def split(row, s, folder, sets):
