@@ -21,7 +21,8 @@ def cells_dir(out_gds):
 
 
 def build(design_toml, out_gds, layout_dir=None, choice=None):
-    """Build the layout; returns the plan it drew. layout_dir: the device cells' folder (None: cells_dir)."""
+    """Build the layout; returns the floorplan (floorplan.plan) it drew. layout_dir: the device cells' folder
+    (None: cells_dir)."""
     rec = design.load(design_toml)
     plan = floorplan.plan(rec, choice)
     paths = devices.draw(floorplan.cells(plan), cells_dir(out_gds) if layout_dir is None else layout_dir)
