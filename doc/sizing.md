@@ -60,8 +60,8 @@ added 2 to 3%. The correction is in the tables and the stage:
   its VSG, M4 at VDD - vcm, the tail at VS, the bias diode at its VGS.
 
 The split at c87d4a7 (before the correction; the split function was added to a copy for this run, uncommitted)
-and at 34aaeb8 (after) is given in the following table. Rows 22 and 34 of the grid are the same designs in both
-runs. Row 18 is sized at Li 0.15 um, Ll 0.18 um, Wi 24 um before and at Ll 0.15 um, Wi 192 um after, because
+and at 34aaeb8 (after) is given in the following table; the run after was repeated at c528e67, 2026-12-26 (12 s),
+with the same figures. Rows 22 and 34 of the grid are the same designs in both runs. Row 18 is sized at Li 0.15 um, Ll 0.18 um, Wi 24 um before and at Ll 0.15 um, Wi 192 um after, because
 the wider sub-grid admits the pair in weak inversion. Errors are model against ngspice, input-referred.
 
 | term | row 18 before | row 18 after | row 22 before | row 22 after | row 34 before | row 34 after |
