@@ -115,7 +115,7 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - a second self-biased loop in the compensated reference has its own zero state; start-up watches one
      - high
      - a start-up path for each loop; the bias bench releases each loop from zero
-     - a start-up path each (M19, M20 for the core; M21 for the VGS/R branch), each under 1% of its loop (``tests/test_startup_paths.py``: 0.57% and 0.0014% at worst); the bias bench releases both loops from zero at full supply (``.ic`` on the labelled n1, p1, xv, pv, without uic)
+     - a start-up path each (the switched injector M19 for the core, the diode M21 for the VGS/R branch), each under 1% of its loop (``tests/test_startup_paths.py``: 3.5e-10 % and 0.0014% at worst); the bias bench releases both loops from zero at full supply (``.ic`` on the labelled n1, p1, xv, pv, without uic), with the sense node sn held low in one copy and high in another
      - covered (step 4)
    * - S2
      - the grid can confirm a wrong refusal by simulating the widest pair
@@ -211,8 +211,8 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - the startup row times the tail on the ramp only; released from zero at ss -40 C the core takes 13.8 us (schematic) and 23.5 us (extracted), and no time row judges the release
      - medium
      - each loop timed by the row's definition after the ramp and after the release, the latest reported; a switched start-up driven by the VGS/R loop
-     - the startup bench at 15 points and the crossings (issue 17)
-     - open: ``tensyn:startup_release``
+     - ``benches/startup.sp`` times the tail, the core (v(rs)) and the VGS/R branch (v(yv)) after the ramp and after two releases from zero (sense node sn low and high), t_us the latest of the nine; the switched start-up M19 (injector), M20 and M22 (sense node), sized by ``bias.sense_fingers`` (``tests/test_bias.py``); the injector draws at most 3.5e-10 % of the core (``tests/test_startup_paths.py``); the nine times at the 15 points, extracted, in ``designs/ota5t/README.md``; faults ``startup_removed_core`` and ``startup_removed_vgsr`` caught by their loops' rows
+     - covered at the 15 points; at the crossings open: ``tensyn:crossings``
    * - R16
      - offset 2.39 mV extracted against the 2 mV stretch row; the load holds 89% of the variance
      - medium
@@ -235,8 +235,8 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - a start-up time to 90% is looser than the row's 'stays within 5%' (4.1 us against 5.4 us on a 1.8 us settle)
      - medium
      - the row's definition applied to each loop
-     - the bench's measures on a 1.8 us settle (issue 17)
-     - open: ``tensyn:startup_release``
+     - ``tests/test_startup_bench.py`` on a stand-in block: a 1.8 us first-order settle reads 5.391 us; an overshoot to 110% reads its last exit; each of the nine signals the latest once; a signal that leaves the band after 15 us, a loop under its row's floor or a tail 25% off voids t_us
+     - covered
    * - R20
      - a Verilog-A model fitted to the extracted tt figures and judged on the same figures cannot fail
      - high

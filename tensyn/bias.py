@@ -3,7 +3,10 @@
 The circuit: a beta-multiplier core (M9 diode, M10 K times wider over R1, the lvt PMOS mirror M11/M12) and a
 self-biased VGS/R branch (M15 senses VGS across R2, M14 follows, the lvt PMOS mirror M16/M17), their PMOS
 outputs M13 and M18 summed into the NMOS diode M6 (nb), which the tail M5 and the spare sinks M7, M8 mirror.
-Start-up: M19, M20 (p1 to n1) and M21 (pv to xv) are off at the operating point and are not counted.
+Start-up of the core: the sense node sn is pulled up by M22 (lvt, gate pv, so only once the VGS/R loop runs)
+and down by M20 (gate n1, so only once the core runs); while sn is high, M19 injects from p1 to n1. The VGS/R
+loop starts through the diode M21 (pv to xv). Running, M19 and M21 are off and not counted; M22's current is
+a bias branch (`i_sense`).
 Every MOS finger is 2 um wide (the tables' finger); a device of nf fingers carries nf times a finger. That holds
 at tt; at the other corners the kit shifts VT by a factor of the device's total W (delvto of the nfet's
 subcircuit), which one finger's table cannot hold: against ngspice the core reads up to 5.5% off and a spare
@@ -46,6 +49,10 @@ TAIL_VDS_V = 0.34            # the stage's tail node (designs/ota5t/design.toml 
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
 SAT_MARGIN_V = 0.05          # VDS >= VDSAT + 50 mV, as the stage holds
 CORE_SHARE = 0.07            # the core's output over the sum, at tt 27 C flat
+SENSE_PULL_MIN = 2.0         # M20 at V(n1) and VDS 50 mV over M22's current: sn under 50 mV once the core runs
+SENSE_LIFT_MIN = 100.0       # M22 over M20's leakage at VGS 0, sn at VDD/2: sn high while the core is dead
+INJECT_SHARE_MAX = 0.01      # M19's current once the core runs, over the core's
+SENSE_NF_MAX = 16
 SEG_MIN_UM = 0.51            # the drawable resistor segment (tensyn/design.py)
 SEG_MAX_UM = 9.0             # the longest segment drawn
 SEG_GRID_UM = 0.01
@@ -58,7 +65,8 @@ POINTS = tuple((c, t) for c in tables.CORNERS for t in tables.TEMPS_C)
 
 ROLES = ("core_diode", "core_wide", "core_res", "core_pdiode", "core_pmirror", "core_out",
          "vgsr_follower", "vgsr_sense", "vgsr_res", "vgsr_pdiode", "vgsr_pmirror", "vgsr_out",
-         "startup_core_a", "startup_core_b", "startup_vgsr", "bias_diode", "tail", "spare_a", "spare_b")
+         "startup_inject", "startup_sense_n", "startup_sense_p", "startup_vgsr", "bias_diode", "tail", "spare_a",
+         "spare_b")
 # role: (model, pins) of the topology; a resistor's pins are p n b
 TOPOLOGY = {
     "core_diode": (NFET, ("n1", "n1", "vss", "vss")),
@@ -73,15 +81,16 @@ TOPOLOGY = {
     "vgsr_pdiode": (PFET_LVT, ("pv", "pv", "vdd_bias", "vdd_bias")),
     "vgsr_pmirror": (PFET_LVT, ("xv", "pv", "vdd_bias", "vdd_bias")),
     "vgsr_out": (PFET_LVT, ("nb", "pv", "vdd_bias", "vdd_bias")),
-    "startup_core_a": (NFET, ("p1", "p1", "su", "vss")),
-    "startup_core_b": (NFET, ("su", "su", "n1", "vss")),
+    "startup_inject": (NFET, ("p1", "sn", "n1", "vss")),
+    "startup_sense_n": (NFET, ("sn", "n1", "vss", "vss")),
+    "startup_sense_p": (PFET_LVT, ("sn", "pv", "vdd_bias", "vdd_bias")),
     "startup_vgsr": (NFET, ("pv", "pv", "xv", "vss")),
     "bias_diode": (NFET, ("nb", "nb", "vss", "vss")),
     "tail": (NFET, ("tail", "nb", "vss", "vss")),
     "spare_a": (NFET, ("ispare_a", "nb", "vss", "vss")),
     "spare_b": (NFET, ("ispare_b", "nb", "vss", "vss")),
 }
-STARTUP = ("startup_core_a", "startup_core_b", "startup_vgsr")
+STARTUP = ("startup_inject", "startup_sense_n", "startup_sense_p", "startup_vgsr")
 
 
 class BiasError(ValueError):
@@ -106,8 +115,8 @@ HAND = [
     _mos("M11", "core_pdiode", 2.0, 4), _mos("M12", "core_pmirror", 2.0, 4), _mos("M13", "core_out", 2.0, 1),
     _mos("M14", "vgsr_follower", 2.0, 4), _mos("M15", "vgsr_sense", 2.0, 8), _res("R2", "vgsr_res", 9.5, 4),
     _mos("M16", "vgsr_pdiode", 2.0, 1), _mos("M17", "vgsr_pmirror", 2.0, 1), _mos("M18", "vgsr_out", 2.0, 2),
-    _mos("M19", "startup_core_a", 2.0, 1), _mos("M20", "startup_core_b", 2.0, 1),
-    _mos("M21", "startup_vgsr", 2.0, 1),
+    _mos("M19", "startup_inject", 1.0, 1), _mos("M20", "startup_sense_n", 1.0, 4),
+    _mos("M21", "startup_vgsr", 2.0, 1), _mos("M22", "startup_sense_p", 4.0, 1),
     _mos("M6", "bias_diode", 2.0, 2), _mos("M5", "tail", 2.0, 8), _mos("M7", "spare_a", 2.0, 1),
     _mos("M8", "spare_b", 2.0, 1),
 ]
@@ -292,8 +301,11 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
 
     Keys: i_core (M9), i_core_out (M13), i_vgsr (M14), i_vgsr_out (M18), i_sum (M6), i_tail (M5), i_spare
     (M7; M8 reads alike), v_n1 v_p1 v_rs v_pv v_xv v_yv v_nb, r1_ohm r2_ohm, headroom {name: V} (the start-up
-    devices left out), sat_worst (V) and sat_worst_at, m14_vsb_past_axis (V), v_startup_core (V(p1) - V(n1)
-    across M19 and M20) and v_startup_vgsr (V(pv) - V(xv) across M21).
+    devices left out), sat_worst (V) and sat_worst_at, m14_vsb_past_axis (V), v_startup_vgsr (V(pv) - V(xv)
+    across M21), and the core's start-up: i_sense (M22 with sn at the tables' least VDS), sense_pull (M20's
+    current there at VGS = V(n1), over i_sense), sense_lift (M22 over M20's leakage at VGS 0, both with sn at
+    VDD/2: the dead core), i_inject_max (M19 at VGS 0, VDS = V(p1) - V(n1), VSB = V(n1) held on the axis: a
+    bound, since sn sits below n1) and inject_share (that over i_core).
     """
     if abs(float(temp_c) - float(ts.temp_c)) > 1e-9:
         raise BiasError(f"temperature {temp_c} C is not the set's ({ts.corner} {ts.temp_c} C)")
@@ -369,12 +381,23 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
             vgs = float(dt.vgs_for_id(L(role), i_v / nf(role), vds, vsb))
         headroom[d[role]["name"]] = vds - float(dt.at(L(role), vgs, vds, vsb)["vdsat_v"])
     worst = min(headroom, key=lambda k: headroom[k])
+
+    # start-up of the core, running and dead
+    vsn = float(n.vds_v[0])
+    i_sense = nf("startup_sense_p") * float(p.at(L("startup_sense_p"), g["vsg16"], VDD_V - vsn, 0.0)["id_a"])
+    pull = nf("startup_sense_n") * float(n.at(L("startup_sense_n"), c["v_n1"], vsn, 0.0)["id_a"])
+    vsb19 = min(c["v_n1"], float(n.vsb_v[-1]))
+    leak = nf("startup_inject") * float(n.at(L("startup_inject"), 0.0, c["v_p1"] - c["v_n1"], vsb19)["id_a"])
+    mid = VDD_V / 2
+    lift = (nf("startup_sense_p") * float(p.at(L("startup_sense_p"), g["vsg16"], VDD_V - mid, 0.0)["id_a"])
+            / (nf("startup_sense_n") * float(n.at(L("startup_sense_n"), 0.0, mid, 0.0)["id_a"])))
     return {"i_core": float(c["i12"]), "i_core_out": i13, "i_vgsr": i_v, "i_vgsr_out": i18, "i_sum": i13 + i18,
             "i_tail": i_tail, "i_spare": i_spare,
             "v_n1": c["v_n1"], "v_p1": c["v_p1"], "v_rs": c["v_rs"], "v_pv": g["v_pv"], "v_xv": g["v_xv"],
             "v_yv": g["v_yv"], "v_nb": vnb, "r1_ohm": r1, "r2_ohm": r2, "headroom": headroom,
             "sat_worst": headroom[worst], "sat_worst_at": worst, "m14_vsb_past_axis": g["past"],
-            "v_startup_core": c["v_p1"] - c["v_n1"], "v_startup_vgsr": g["v_pv"] - g["v_xv"]}
+            "v_startup_vgsr": g["v_pv"] - g["v_xv"], "i_sense": i_sense, "sense_pull": pull / i_sense,
+            "sense_lift": lift, "i_inject_max": leak, "inject_share": leak / float(c["i12"])}
 
 
 # ---------------------------------------------------------------- the 15 points
@@ -427,9 +450,9 @@ def segments(total_um):
     return n_seg, l_um
 
 
-def with_sizes(template, r1_um=None, r2_um=None, nf6=None, nf5=None):
-    """A copy of a device list with R1's and R2's total lengths (um, drawn in segments) and M6's and M5's
-    finger counts replaced where given."""
+def with_sizes(template, r1_um=None, r2_um=None, nf6=None, nf5=None, nf20=None):
+    """A copy of a device list with R1's and R2's total lengths (um, drawn in segments) and the finger counts
+    of M6, M5 and the sense pull-down M20 replaced where given."""
     out = []
     for dev in template:
         dev = {**dev, "pins": dict(dev["pins"])}
@@ -441,6 +464,8 @@ def with_sizes(template, r1_um=None, r2_um=None, nf6=None, nf5=None):
             dev["nf"] = int(nf6)
         if dev["role"] == "tail" and nf5 is not None:
             dev["nf"] = int(nf5)
+        if dev["role"] == "startup_sense_n" and nf20 is not None:
+            dev["nf"] = int(nf20)
         out.append(dev)
     return out
 
@@ -474,6 +499,25 @@ def evaluate(devices, spare_nominal_a, tail_nominal_a, root=tables.ROOT, tail_vd
     return {"points": pts, "spare_centre": centre(spare), "tail_centre": centre(tail),
             "spare_err": spare / spare_nominal_a - 1, "tail_err": tail / tail_nominal_a - 1,
             "sat_worst": min(r["sat_worst"] for r in pts)}
+
+
+def sense_fingers(devices, pts):
+    """M20's finger count: the least that gives SENSE_PULL_MIN at every point of pts (predicted with devices;
+    its pull goes as its count), checked against SENSE_LIFT_MIN and INJECT_SHARE_MAX."""
+    nf_now = int(by_role(devices)["startup_sense_n"]["nf"])
+    pull = min(r["sense_pull"] for r in pts) / nf_now
+    nf = max(1, math.ceil(SENSE_PULL_MIN / pull - 1e-9))
+    if nf > SENSE_NF_MAX:
+        raise BiasError(f"the sense pull-down M20 needs {nf} fingers (at most {SENSE_NF_MAX})")
+    lift = min(r["sense_lift"] for r in pts) * nf_now / nf
+    if lift < SENSE_LIFT_MIN:
+        raise BiasError(f"M20 of {nf} fingers leaks {1 / lift:.3g} of M22's current with the core dead "
+                        f"(at most {1 / SENSE_LIFT_MIN:g})")
+    share = max(r["inject_share"] for r in pts)
+    if share > INJECT_SHARE_MAX:
+        raise BiasError(f"the injector M19 carries {100 * share:.3g}% of the core's current once it runs "
+                        f"(at most {100 * INJECT_SHARE_MAX:g}%)")
+    return nf
 
 
 def pick(rows):
@@ -543,7 +587,11 @@ def size_reference(tail_nominal_a, spare_nominal_a, root=tables.ROOT, template=N
         raise BiasError("every M6 finger count was refused: " + "; ".join(f"nf6 {t['nf6']}: {t['refused']}"
                                                                        for t in tried))
     best = pick(held)
-    return {"devices": best["devices"], "points": best["ev"]["points"], "spare_err_worst": best["spare_err_worst"],
+    devs = with_sizes(best["devices"], nf20=sense_fingers(best["devices"], best["ev"]["points"]))
+    ev = evaluate(devs, spare_nominal_a, tail_nominal_a, root, tail_vds_v, spare_vds_v)
+    say(f"nf20 = {by_role(devs)['startup_sense_n']['nf']} sense_pull_least = "
+        f"{min(r['sense_pull'] for r in ev['points']):.2f}")
+    return {"devices": devs, "points": ev["points"], "spare_err_worst": best["spare_err_worst"],
             "tail_err_worst": best["tail_err_worst"], "nf6": best["nf6"], "nf5": best["nf5"],
             "tried": [{k: v for k, v in t.items() if k not in ("devices", "ev")} for t in tried]}
 
@@ -626,4 +674,8 @@ def main(argv):
     print(f"r2_um = {total_um(d['vgsr_res']):.2f}")
     print(f"sat_worst_v = {min(r['sat_worst'] for r in flat + card):.3f}")
     print(f"m14_vsb_past_axis_v = {max(r['m14_vsb_past_axis'] for r in flat + card):.3f}")
+    print(f"sense_ua_greatest = {1e6 * max(r['i_sense'] for r in flat + card):.3f}")
+    print(f"sense_pull_least = {min(r['sense_pull'] for r in flat + card):.3f}")
+    print(f"sense_lift_least = {min(r['sense_lift'] for r in flat + card):.4g}")
+    print(f"inject_share_greatest = {max(r['inject_share'] for r in flat + card):.4g}")
     return 0

@@ -629,9 +629,9 @@ def reference_tail_unit(ref):
 
 
 def reference_supply(q):
-    """Current that the reference draws from vdd_bias, from bias.predict's figures: each loop's two branches and
-    the two outputs into the diode."""
-    return 2 * q["i_core"] + q["i_core_out"] + 2 * q["i_vgsr"] + q["i_vgsr_out"]
+    """Current that the reference draws from vdd_bias, from bias.predict's figures: each loop's two branches, the
+    two outputs into the diode and the start-up's sense branch."""
+    return 2 * q["i_core"] + q["i_core_out"] + 2 * q["i_vgsr"] + q["i_vgsr_out"] + q["i_sense"]
 
 
 def tail_current_max(s, env=None):

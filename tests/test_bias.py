@@ -2,8 +2,9 @@
 
 (a) The 15 points, flat resistor: tests/cases/reference.spice (the hand values) in a plain deck at each corner and
     temperature, .op; the core (M9), the VGS/R branch (M14) and the sum (M6) read on the fixture's 0 V ammeters,
-    the tail and a spare on the sources that hold their drains (0.34 V, 0.9 V). Tolerances (TOL, fractions of the
-    simulated value): sum, tail and VGS/R 3%, spare 6%, core 8%. The core and the spare are wider because the kit
+    the tail and a spare on the sources that hold their drains (0.34 V, 0.9 V), the start-up's sense branch on
+    M22's drain current. Tolerances (TOL, fractions of the simulated value): sum, tail and VGS/R 3%, sense 5%,
+    spare 6%, core 8%. The core and the spare are wider because the kit
     shifts a corner's VT by a factor of the device's total W (delvto of the nfet's subcircuit), which a table of
     one 2 um finger cannot hold: at sf 27 C a 2-finger nfet carries 2.5% less a finger than the table's. A
     factor of 2, or a sense of temperature swapped (the sum moves 20 to 30% from -40 to 125 C), fails. Four
@@ -27,8 +28,10 @@ from tensyn import bias, ngspice, tables
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests/cases/reference.spice"
 RUNS = ROOT / "build/tests/bias"
-TOL = {"i_sum": 0.03, "i_tail": 0.03, "i_vgsr": 0.03, "i_spare": 0.06, "i_core": 0.08}
-FIGS = {"i_core": "i_core_a", "i_vgsr": "i_vgsr_a", "i_sum": "i_sum_a", "i_tail": "i_tail_a", "i_spare": "i_spare_a"}
+TOL = {"i_sum": 0.03, "i_tail": 0.03, "i_vgsr": 0.03, "i_spare": 0.06, "i_core": 0.08, "i_sense": 0.05}
+FIGS = {"i_core": "i_core_a", "i_vgsr": "i_vgsr_a", "i_sum": "i_sum_a", "i_tail": "i_tail_a", "i_spare": "i_spare_a",
+        "i_sense": "i_sense_a"}
+SENSE = bias.by_role(bias.HAND)["startup_sense_p"]["name"].lower()
 JOBS = 4
 BODY_OFFSET_UM = 0.0592      # the card's leff = l - 0.0592 um (.subckt sky130_fd_pr__res_xhigh_po)
 
@@ -42,11 +45,12 @@ def deck(corner, temp_c, netlist_path):
         "* --- Force ---", "Vdd vdd_bias 0 {vdd}", "Vt tail 0 {vtail}", "Va ispare_a 0 {vspare}",
         "Vb ispare_b 0 {vspare}",
         "* --- DUT ---", "X1 vdd_bias 0 nb tail ispare_a ispare_b reference",
-        ".nodeset v(x1.n1)=0.6 v(x1.p1)=1.2 v(x1.pv)=1.0 v(x1.xv)=1.3",
+        ".nodeset v(x1.n1)=0.6 v(x1.p1)=1.2 v(x1.pv)=1.0 v(x1.xv)=1.3 v(x1.sn)=0",
         "* --- Measures ---",
         "* --- Control ---", ".control", "op",
         "let i_core_a = i(v.x1.vic)", "let i_vgsr_a = i(v.x1.viv)", "let i_sum_a = i(v.x1.vis)",
         "let i_tail_a = -i(vt)", "let i_spare_a = -i(va)",
+        f"let i_sense_a = abs(@m.x1.x{SENSE}.msky130_fd_pr__pfet_01v8_lvt[id])",
         *[f'echo "{f} = $&{f}"' for f in FIGS.values()], ".endc", ".end", ""])
 
 
@@ -318,6 +322,41 @@ def test_pick_takes_the_least_worse_case_in_saturation(order):
     assert bias.pick(rows)["nf6"] == 2
     with pytest.raises(bias.BiasError, match="saturation"):
         bias.pick([dict(r, sat_worst=m - 1e-6) for r in rows])
+
+
+def _pts(pull, lift=1e6, share=1e-9):
+    return [{"sense_pull": p, "sense_lift": lift, "inject_share": share} for p in pull]
+
+
+@pytest.mark.parametrize("pull,nf", [([2.0, 3.0], 4), ([3.0, 2.0], 4), ([1.99, 3.0], 5), ([3.0, 1.99], 5),
+                                     ([8.0, 9.0], 1), ([0.5, 9.0], 16)])
+def test_sense_fingers_take_the_least_pull(pull, nf):
+    # HAND has 4 fingers of M20: a pull of 2.0 there is the least that meets SENSE_PULL_MIN = 2
+    assert bias.by_role(bias.HAND)["startup_sense_n"]["nf"] == 4
+    assert bias.sense_fingers(bias.HAND, _pts(pull)) == nf
+
+
+def test_sense_fingers_limits():
+    with pytest.raises(bias.BiasError, match="fingers"):
+        bias.sense_fingers(bias.HAND, _pts([0.49, 9.0]))          # 17 fingers
+    assert bias.sense_fingers(bias.HAND, _pts([2.0], lift=bias.SENSE_LIFT_MIN)) == 4
+    with pytest.raises(bias.BiasError, match="leaks"):
+        bias.sense_fingers(bias.HAND, _pts([2.0], lift=bias.SENSE_LIFT_MIN * 0.999))
+    with pytest.raises(bias.BiasError, match="leaks"):         # more fingers leak more
+        bias.sense_fingers(bias.HAND, _pts([1.0], lift=bias.SENSE_LIFT_MIN * 1.5))
+    assert bias.sense_fingers(bias.HAND, _pts([2.0], share=bias.INJECT_SHARE_MAX)) == 4
+    with pytest.raises(bias.BiasError, match="injector"):
+        bias.sense_fingers(bias.HAND, [{"sense_pull": 2.0, "sense_lift": 1e6, "inject_share": 1e-9},
+                                       {"sense_pull": 3.0, "sense_lift": 1e6, "inject_share": 0.0101}])
+
+
+def test_startup_figures_at_one_set(tt27):
+    r = bias.predict(bias.HAND, tt27, 27)
+    assert r["sense_pull"] >= bias.SENSE_PULL_MIN
+    assert r["sense_lift"] >= bias.SENSE_LIFT_MIN
+    assert r["inject_share"] < bias.INJECT_SHARE_MAX
+    # M22 (W 2 L 4) shares M16's gate (W 2 L 2): about half the VGS/R current
+    assert 0.3 < r["i_sense"] / r["i_vgsr"] < 0.6
 
 
 def test_sat_worst_is_the_least_headroom(tt27):

@@ -1,14 +1,7 @@
-"""The bias bench's own arithmetic, on a stand-in block of ideal sinks whose currents are set by hand.
-
-The stand-in (a test circuit, never a design) draws chosen currents from vdd_stage and the two spare pins, so
-every figure that benches/bias.sp prints has a hand value: tail_error_pct = 100 (I/Inom - 1), each spare's
-against its nominal (both from the specification), and spare_error_pct, the spare farther from its nominal with
-its sign. The bench runs two copies, one ramped and one released from the loops' zero state (.ic on p1 and the
-other gate nets): the stand-in's tail grows with v(p1), which a 1 s RC holds at 0 in the ramped copy and at
-the .ic's full supply in the released one, so the two copies read unequal tails and tail_error_pct must be the
-one farther from 0. Every worse-of-two is run with unequal errors in both orders, so a bench that always
-printed A (or B, or one copy) fails. The loop figures read the stand-in's dividers on rs and yv.
-"""
+# --------------------------------------------------------------------------------------------------------------
+# test_bias_bench.py  the bias bench's arithmetic on ideal sinks
+# --------------------------------------------------------------------------------------------------------------
+import itertools
 import tomllib
 from pathlib import Path
 
@@ -19,34 +12,45 @@ from tensyn import bench, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tests/bias_bench"
 FIGS = ["tail_error_pct", "spare_a_error_pct", "spare_b_error_pct", "spare_error_pct", "tail_ramp_error_pct",
-        "tail_release_error_pct"]
+        "tail_release_error_pct", "tail_release_high_error_pct"]
 LOOPS = ["core_res_mv", "vgsr_res_mv"]
 SPEC = tomllib.loads((ROOT / "designs/ota5t/spec.toml").read_text())
 TAIL_NOM_UA, SPARE_NOM_UA = SPEC["tail_nominal_ua"], SPEC["spare_nominal_ua"]
+CORE_MV, VGSR_MV = (100.0, 90.0, 80.0), (600.0, 550.0, 500.0)
 
 
-def standin(path, tail_ua, a_ua, b_ua, release_step=0.0):
-    """release_step: the released copy's tail over the ramped copy's, less 1."""
-    path.write_text("\n".join([
+def per_copy(values, scale):
+    """values[0] in the ramped copy, [1] released with sn low, [2] with sn high."""
+    ramp, low, high = (scale * v for v in values)
+    return f"{ramp:.9g} + v(p1) / 1.8 * {low - ramp:.9g} + v(sn) / 1.8 * {high - low:.9g}"
+
+
+def standin(path, tail_pct, a_pct, b_pct, without=()):
+    """tail_pct, a_pct, b_pct: errors in % of the ramped, low and high copies."""
+    # a 1000 s RC holds each of p1 and sn at 0 in the ramped copy and at its .ic in the released ones
+    lines = [
         "* test stand-in for the bias bench: ideal sinks of set currents (a test circuit, not a design)",
         ".subckt ota5t vinp vinn vout vdd_stage vdd_bias vss ispare_a ispare_b",
-        f"Btail vdd_stage vss I = {tail_ua}u * (1 + {release_step} * v(p1) / 1.8)",
-        f"Ia ispare_a vss {a_ua}u",
-        f"Ib ispare_b vss {b_ua}u",
+        f"Btail vdd_stage vss I = 1e-6 * ({per_copy([1 + e / 100 for e in tail_pct], TAIL_NOM_UA)})",
+        f"Ba ispare_a vss I = 1e-6 * ({per_copy([1 + e / 100 for e in a_pct], SPARE_NOM_UA)})",
+        f"Bb ispare_b vss I = 1e-6 * ({per_copy([1 + e / 100 for e in b_pct], SPARE_NOM_UA)})",
         "Rout vout vss 1meg",
         "Rin vinp vss 1meg",
         "Rbias vdd_bias vss 1meg",
-        "Rp p1 vss 1G", "Cp p1 vss 1n",
+        "Rp p1 vss 1G", "Cp p1 vss 1u",
         "Rn n1 vss 1meg", "Rx xv vss 1meg", "Rv pv vss 1meg",
-        "Rs1 vdd_bias rs 17meg", "Rs2 rs vss 1meg",
-        "Ry1 vdd_bias yv 2meg", "Ry2 yv vss 1meg",
-        ".ends", ""]))
+        f"Bcore rs vss V = 1e-3 * ({per_copy(CORE_MV, 1)})",
+        f"Bvgsr yv vss V = 1e-3 * ({per_copy(VGSR_MV, 1)})"]
+    if "sn" not in without:
+        lines += ["Rsn sn vss 1G", "Csn sn vss 1u"]
+    else:
+        lines = [line.replace("v(sn)", "0") for line in lines]
+    path.write_text("\n".join([*lines, ".ends", ""]))
     return path
 
 
-def run(tmp_path, name, tail_pct, a_pct, b_pct, release_step=0.0):
-    net = standin(tmp_path / f"{name}.spice", TAIL_NOM_UA * (1 + tail_pct / 100),
-                  SPARE_NOM_UA * (1 + a_pct / 100), SPARE_NOM_UA * (1 + b_pct / 100), release_step)
+def run(tmp_path, name, tail_pct, a_pct, b_pct):
+    net = standin(tmp_path / f"{name}.spice", tail_pct, a_pct, b_pct)
     return ngspice.run(bench.instance(ROOT / "benches/bias.sp", net), RUNS / name, FIGS, lists=LOOPS)
 
 
@@ -59,24 +63,41 @@ def test_params_file_holds_the_nominals_used_here():
 @pytest.mark.parametrize("a_pct,b_pct,worse", [(10.0, -20.0, -20.0), (-20.0, 10.0, -20.0),
                                                 (15.0, -5.0, 15.0), (-5.0, 15.0, 15.0)])
 def test_each_spare_and_the_worse_of_two(tmp_path, a_pct, b_pct, worse):
-    got = run(tmp_path, f"spares_{a_pct:+g}_{b_pct:+g}", 7.0, a_pct, b_pct)
+    got = run(tmp_path, f"spares_{a_pct:+g}_{b_pct:+g}", [7.0] * 3, [a_pct] * 3, [b_pct] * 3)
     assert got["tail_error_pct"] == pytest.approx(7.0, abs=0.01)
     assert got["spare_a_error_pct"] == pytest.approx(a_pct, abs=0.01)
     assert got["spare_b_error_pct"] == pytest.approx(b_pct, abs=0.01)
     assert got["spare_error_pct"] == pytest.approx(worse, abs=0.01)
     for name in FIGS:
         assert not isinstance(got[name], list), f"{name} printed more than once"
-    # the loops, after the ramp and after the release: 1.8 V / 18 and 1.8 V / 3
-    assert got["core_res_mv"] == pytest.approx([100.0, 100.0], abs=0.01)
-    assert got["vgsr_res_mv"] == pytest.approx([600.0, 600.0], abs=0.01)
 
 
-@pytest.mark.parametrize("tail_pct,step,ramp,release,worse", [
-    (-10.0, 0.3, -10.0, 17.0, 17.0),        # released copy farther from 0
-    (-20.0, 0.1, -20.0, -12.0, -20.0),      # ramped copy farther
-    (12.0, -0.3, 12.0, -21.6, -21.6)])
-def test_worse_of_ramp_and_release(tmp_path, tail_pct, step, ramp, release, worse):
-    got = run(tmp_path, f"copies_{tail_pct:+g}_{step:+g}", tail_pct, 0.0, 0.0, step)
-    assert got["tail_ramp_error_pct"] == pytest.approx(ramp, abs=0.05)
-    assert got["tail_release_error_pct"] == pytest.approx(release, abs=0.05)
-    assert got["tail_error_pct"] == pytest.approx(worse, abs=0.05)
+# the worst: negative for the tail and spare B, positive for spare A; each copy takes each place in turn
+TAIL, SPARE_A, SPARE_B = (-21.0, 14.0, 6.0), (19.0, -12.0, 3.0), (-8.0, 7.5, 2.0)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))), ids=lambda o: "".join(map(str, o)))
+def test_worst_of_three_copies(tmp_path, order):
+    tail = [TAIL[i] for i in order]
+    a = [SPARE_A[i] for i in order]
+    b = [SPARE_B[i] for i in reversed(order)]
+    got = run(tmp_path, "copies_" + "".join(map(str, order)), tail, a, b)
+    assert got["tail_ramp_error_pct"] == pytest.approx(tail[0], abs=0.01)
+    assert got["tail_release_error_pct"] == pytest.approx(tail[1], abs=0.01)
+    assert got["tail_release_high_error_pct"] == pytest.approx(tail[2], abs=0.01)
+    assert got["tail_error_pct"] == pytest.approx(-21.0, abs=0.01)
+    assert got["spare_a_error_pct"] == pytest.approx(19.0, abs=0.01)
+    assert got["spare_b_error_pct"] == pytest.approx(-8.0, abs=0.01)
+    assert got["spare_error_pct"] == pytest.approx(19.0, abs=0.01)
+
+
+def test_loops_printed_once_per_copy(tmp_path):
+    got = run(tmp_path, "loops", [0.0] * 3, [0.0] * 3, [0.0] * 3)
+    assert got["core_res_mv"] == pytest.approx(list(CORE_MV), abs=0.01)
+    assert got["vgsr_res_mv"] == pytest.approx(list(VGSR_MV), abs=0.01)
+
+
+def test_a_block_without_the_sense_node_fails(tmp_path):
+    net = standin(tmp_path / "without_sn.spice", [0.0] * 3, [0.0] * 3, [0.0] * 3, without=("sn",))
+    with pytest.raises(ngspice.NgspiceError, match="ignored"):
+        ngspice.run(bench.instance(ROOT / "benches/bias.sp", net), RUNS / "without_sn", FIGS, lists=LOOPS)

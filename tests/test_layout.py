@@ -14,7 +14,7 @@ from tensyn.layout.floorplan import LayoutError
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "ota5t" / "design.toml"
 PORTS = ["vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b"]
-INNER = ["n1", "p1", "pv", "xv", "rs", "yv"]      # the loops' gate nets and the resistors' tops: named, not ports
+INNER = ["n1", "p1", "pv", "xv", "rs", "yv", "sn"]   # loop gates, sense node, resistor tops: named, not ports
 BLOCK = {"pair_a": "pair", "pair_b": "pair", "load_diode": "load", "load_out": "load", "tail": "mirror",
          "bias_diode": "mirror", "spare_a": "mirror", "spare_b": "mirror"}
 
@@ -138,10 +138,10 @@ def test_build_is_parametric(tmp_path):
 
 
 def test_two_layouts_keep_their_own_cells(tmp_path):
-    """ota5t_area_52uw's load (L 1.5 um) and ota5t's (L 0.75 um) share a cell name: each GDS keeps its own
+    """ota5t_area_54uw's load (L 1.5 um) and ota5t's (L 0.75 um) share a cell name: each GDS keeps its own
     cells folder, so ota5t built after the instance leaves the instance's cell as it was."""
-    area = ROOT / "designs" / "ota5t_area_52uw" / "design.toml"
-    out_a, out_b = tmp_path / "ota5t_area_52uw" / "ota5t.gds", tmp_path / "ota5t.gds"
+    area = ROOT / "designs" / "ota5t_area_54uw" / "design.toml"
+    out_a, out_b = tmp_path / "ota5t_area_54uw" / "ota5t.gds", tmp_path / "ota5t.gds"
     assert top.cells_dir(out_a) != top.cells_dir(out_b)
     top.build(area, out_a)
     cell = top.cells_dir(out_a) / "ota5t_load_dummy.gds"

@@ -1,9 +1,9 @@
-"""Each start-up path of the reference draws under 1% of its loop's current once the loop runs (second review
-S1), at all 15 points, on ota5t's schematic netlist after a supply ramp.
+"""Each start-up path of the reference draws under 1% of its loop's current once the loop runs, at all 15
+points, on ota5t's schematic netlist after a supply ramp.
 
-The core's path is the two diodes from p1 to n1 (startup_core_a, startup_core_b: one current), the VGS/R
-branch's the diode from pv to xv (startup_vgsr); the loops' currents are those of core_diode and
-vgsr_follower. Device names are read from the design record by role. A run whose figures do not print fails.
+The core's path is the injector from p1 to n1 (startup_inject), the VGS/R branch's the diode from pv to xv
+(startup_vgsr); the loops' currents are those of core_diode and vgsr_follower. Device names are read from the
+design record by role. A run whose figures do not print fails.
 """
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -35,10 +35,10 @@ def deck(corner, temp_c, n):
         "Xdut vcm vout vout vdd_stage vdd_bias 0 ispare_a ispare_b ota5t",
         ".options method=gear",
         ".control",
-        f"save {i(n['core_diode'])} {i(n['startup_core_b'])} {i(n['vgsr_follower'])} {i(n['startup_vgsr'])}",
+        f"save {i(n['core_diode'])} {i(n['startup_inject'])} {i(n['vgsr_follower'])} {i(n['startup_vgsr'])}",
         "tran 10n 20u",
         f"meas tran icore find {i(n['core_diode'])} at=19.9u",
-        f"meas tran isc find {i(n['startup_core_b'])} at=19.9u",
+        f"meas tran isc find {i(n['startup_inject'])} at=19.9u",
         f"meas tran ivgsr find {i(n['vgsr_follower'])} at=19.9u",
         f"meas tran isv find {i(n['startup_vgsr'])} at=19.9u",
         "let core_share = abs(isc)/icore",

@@ -146,8 +146,8 @@ def res_geom(l, w, n):
 NFET, PFET, LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 STAGE = ("pair_a", "pair_b", "load_diode", "load_out", "tail")
 MIRROR = ("bias_diode", "spare_a", "spare_b")
-REF_N = ("core_diode", "core_wide", "vgsr_follower", "vgsr_sense", "startup_core_a", "startup_core_b", "startup_vgsr")
-REF_P = ("core_pdiode", "core_pmirror", "core_out", "vgsr_pdiode", "vgsr_pmirror", "vgsr_out")
+REF_N = ("core_diode", "core_wide", "vgsr_follower", "vgsr_sense", "startup_inject", "startup_sense_n", "startup_vgsr")
+REF_P = ("core_pdiode", "core_pmirror", "core_out", "vgsr_pdiode", "vgsr_pmirror", "vgsr_out", "startup_sense_p")
 REF_R = ("core_res", "vgsr_res")
 ROLES = STAGE + MIRROR + REF_N + REF_P + REF_R
 
@@ -411,35 +411,36 @@ def mirror_block(by, fw, cell):
 
 
 def refn_block(by, fw, cell):
-    """The reference's nfets: the VGS/R pair, the core pair and the three start-up diodes, a row each."""
+    """The reference's nfets: the VGS/R pair; the core pair with the sense pull-down; the injector and the
+    VGS/R start-up diode."""
     d = {r: by[r] for r in REF_N}
     gnd = by["pair_a"]["pins"]["b"]
     net = lambda r, p: d[r]["pins"][p]
     p1, n1, rs = net("core_wide", "d"), net("core_diode", "d"), net("core_wide", "s")
     pv, xv, yv = net("vgsr_follower", "d"), net("vgsr_follower", "g"), net("vgsr_follower", "s")
-    su = net("startup_core_a", "s")
+    sn = net("startup_inject", "g")
+    unit = lambda r: _mos_unit(cell, d[r], fw, int(d[r]["nf"]))
     rows = [
-        {"flip": False, "slots": [_mos_unit(cell, d["vgsr_follower"], fw, int(d["vgsr_follower"]["nf"])),
-                                  _mos_unit(cell, d["vgsr_sense"], fw, int(d["vgsr_sense"]["nf"]))],
+        {"flip": False, "slots": [unit("vgsr_follower"), unit("vgsr_sense")],
          "tracks": [pv, xv, yv, gnd], "buses": [xv, yv]},
-        {"flip": True, "slots": [_mos_unit(cell, d["core_diode"], fw, int(d["core_diode"]["nf"])),
-                                 _mos_unit(cell, d["core_wide"], fw, int(d["core_wide"]["nf"]))],
-         "tracks": [n1, p1, rs, gnd], "buses": [n1]},
-        {"flip": False, "slots": [_mos_unit(cell, d[r], fw, int(d[r]["nf"]))
-                                  for r in ("startup_core_a", "startup_core_b", "startup_vgsr")],
-         "tracks": [p1, su, n1, pv, xv], "buses": [p1, su, pv]},
+        {"flip": True, "slots": [unit("core_diode"), unit("core_wide"), unit("startup_sense_n")],
+         "tracks": [n1, p1, rs, gnd, sn], "buses": [n1]},
+        {"flip": False, "slots": [unit("startup_inject"), unit("startup_vgsr")],
+         "tracks": [p1, n1, pv, xv], "buses": [sn, pv]},
     ]
-    return mos_block("refn", rows, left=[xv, pv, n1, p1], right=[su, rs, yv], ties={gnd: "left"},
+    return mos_block("refn", rows, left=[xv, pv, n1, p1, sn], right=[rs, yv], ties={gnd: "left"},
                      exits=("top", "bottom"))
 
 
 def refp_block(by, fw, cell):
-    """The reference's lvt pfets in their n-well: the core mirror row and the VGS/R mirror row."""
+    """The reference's lvt pfets in their n-well: the core mirror row, and the VGS/R mirror row with the
+    start-up's sense pull-up."""
     d = {r: by[r] for r in REF_P}
     vb = d["core_pdiode"]["pins"]["s"]
     p1, n1, pv, xv = (d["core_pdiode"]["pins"]["d"], d["core_pmirror"]["pins"]["d"], d["vgsr_pdiode"]["pins"]["d"],
                       d["vgsr_pmirror"]["pins"]["d"])
     nb = d["core_out"]["pins"]["d"]
+    sn = d["startup_sense_p"]["pins"]["d"]
 
     def abba(a, b, c):
         ua, ub = _split(a, fw, cell, max(1, int(a["nf"]) // 2)), _split(b, fw, cell, max(1, int(b["nf"]) // 2))
@@ -450,10 +451,11 @@ def refp_block(by, fw, cell):
     rows = [
         {"flip": True, "slots": abba(d["core_pdiode"], d["core_pmirror"], d["core_out"]),
          "tracks": [p1, n1, nb, vb], "buses": [p1]},
-        {"flip": False, "slots": abba(d["vgsr_pdiode"], d["vgsr_pmirror"], d["vgsr_out"]),
-         "tracks": [pv, xv, nb, vb], "buses": [pv]},
+        {"flip": False, "slots": abba(d["vgsr_pdiode"], d["vgsr_pmirror"], d["vgsr_out"])
+         + [_mos_unit(cell, d["startup_sense_p"], fw, int(d["startup_sense_p"]["nf"]))],
+         "tracks": [pv, xv, nb, vb, sn], "buses": [pv]},
     ]
-    return mos_block("refp", rows, left=[nb, xv], right=[p1, n1, pv], ties={vb: "both"}, exits=("top",))
+    return mos_block("refp", rows, left=[nb, xv], right=[p1, n1, pv, sn], ties={vb: "both"}, exits=("top",))
 
 
 def _res_cell(dev, cell_name):
@@ -708,7 +710,7 @@ def arrange(rec, load_arr):
     bot_exit = {}
     starts = [(_line(M, by["bias_diode"]["pins"]["d"], "right"), M)]
     for net in (by["core_wide"]["pins"]["d"], by["core_diode"]["pins"]["d"], by["vgsr_follower"]["pins"]["d"],
-                by["vgsr_follower"]["pins"]["g"]):
+                by["vgsr_follower"]["pins"]["g"], by["startup_inject"]["pins"]["g"]):
         starts.append((_line(N, net, "left"), N))
     qh = Q["h"]
     n_nets = len(starts)
@@ -752,7 +754,7 @@ def arrange(rec, load_arr):
         labels.append((dev["pins"]["d"], "met2", t["vias"][0], t["y"]))
     inner = []
     for net in (by["core_diode"]["pins"]["d"], by["core_wide"]["pins"]["d"], by["vgsr_follower"]["pins"]["d"],
-                by["vgsr_follower"]["pins"]["g"]):
+                by["vgsr_follower"]["pins"]["g"], by["startup_inject"]["pins"]["g"]):
         ln = _line(N, net, "left")
         inner.append((net, "met1", ln["x"], sorted(ln["vias"])[len(ln["vias"]) // 2]))
     for rc in R["res_cells"]:                      # the resistors' top nets, read by the bias bench

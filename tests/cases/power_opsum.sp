@@ -39,6 +39,7 @@ let id_m13_ua = @m.xdut.xm13.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let id_m16_ua = @m.xdut.xm16.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let id_m17_ua = @m.xdut.xm17.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let id_m18_ua = @m.xdut.xm18.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+let id_m22_ua = @m.xdut.xm22.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 echo "id_m3_ua = $&id_m3_ua"
 echo "id_m4_ua = $&id_m4_ua"
 echo "id_m5_ua = $&id_m5_ua"
@@ -51,5 +52,6 @@ echo "id_m13_ua = $&id_m13_ua"
 echo "id_m16_ua = $&id_m16_ua"
 echo "id_m17_ua = $&id_m17_ua"
 echo "id_m18_ua = $&id_m18_ua"
+echo "id_m22_ua = $&id_m22_ua"
 .endc
 .end

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from tensyn import bench, ngspice  # noqa: E402
 
-FIGS = ["tail_ua", "tail_error_pct", "core_res_mv", "vgsr_res_mv"]
+FIGS = ["tail_ua", "tail_error_pct"]
+LOOPS = ["core_res_mv", "vgsr_res_mv"]
 
 
 def run(section):
@@ -24,7 +25,7 @@ def run(section):
     if lib not in deck:
         raise SystemExit("the bench's kit line was not found")
     deck = deck.replace(lib, f".lib {ngspice.kit_library()} {section}")
-    return ngspice.run(deck, ROOT / f"build/tests/sheet_corners/{section}", FIGS)
+    return ngspice.run(deck, ROOT / f"build/tests/sheet_corners/{section}", FIGS, lists=LOOPS)
 
 
 def main():

@@ -93,14 +93,14 @@ build remakes the netlist and the layout. Written by tests/faults/design_patches
               parts, text)
 
     parts = blocks(text)
-    short_out(parts, by_role["startup_core_b"])
+    short_out(parts, by_role["startup_inject"])
     patch("startup_removed_core", f"""
-This is a deliberate test bug: it removes the start-up path of the reference's beta-multiplier core: the
-lower of its two diodes from p1 to n1, {by_role['startup_core_b']}, gets its source on its own drain, so the path carries no
-current. The VGS/R branch's start-up stays as designed.
-Second review S1: released from zero current, the core stays dead, and the binding project row core_loop
-must fail. Applied to a copy by signoff's faults check; the build remakes the netlist and the layout.
-Written by tests/faults/design_patches.py from the design record.""", parts, text)
+This is a deliberate test bug: it removes the start-up of the reference's beta-multiplier core: the
+injector from p1 to n1, {by_role['startup_inject']}, gets its source on its own drain, so it carries no current. The sense
+node that {by_role['startup_sense_p']} and {by_role['startup_sense_n']} drive stays as designed, and so does the VGS/R branch's start-up.
+Released from zero current, the core stays dead, and the binding project row core_loop must fail.
+Applied to a copy by signoff's faults check; the build remakes the netlist and the layout. Written by
+tests/faults/design_patches.py from the design record.""", parts, text)
 
     parts = blocks(text)
     short_out(parts, by_role["startup_vgsr"])

@@ -64,7 +64,7 @@ configuration (`doc/area.md`); the items of the specification not built yet stay
 |---|---|
 | `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode, the reference's tail at each point, the design record), `bias.py` (the reference: prediction from the tables and sizing), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `verify.py` (the grid: sizing, simulation, refusals confirmed), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
 | `designs/ota5t/` | `spec.toml` (targets, margins and bench intent), generated `design.toml` (`tensyn size`), `ota5t.sch`, `ota5t.sym`, `ota5t.spice` |
-| `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias` (a ramped copy and a copy released from zero current), `offset`, `startup`; the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
+| `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias` (a ramped copy and two copies released from zero current, the start-up's sense node low and high), `offset`, `startup` (each loop and the tail timed in the same three copies); the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
 | `signoff/` | `ota5t.toml` (cells, benches, goal, rebuilt views, faults), the locked `ota5t.limits.toml`, `pending` |
 | `tests/` | pytest; `cases/` decks and inputs written here, `faults/` deliberate test bugs |
 | `doc/` | the design review table (`design_review.rst`), the sizing and its benchmark, what the tables hold, plots of the tables and of the sizing, a picture of the layout |

@@ -5,9 +5,10 @@ The stage of "A CAD Tool for the Optimal Synthesis of Input Stage Differential A
 the specification asks for (architecture, section 7): a beta-multiplier core (M9 diode, M10 four times wider
 over R1, the lvt PMOS mirror M11/M12) and a self-biased VGS/R branch (M15 senses its VGS across R2, M14
 follows, the lvt PMOS mirror M16/M17), their outputs M13 and M18 summed into the NMOS diode M6, which the tail
-M5 and the spare sinks M7, M8 mirror as identical unit fingers. Start-up: M19 and M20 (two diodes from p1 to
-n1) for the core, M21 (one diode from pv to xv) for the VGS/R branch (second review, S1). Every finger is
-2 um wide; every L is on the plan's grid; resistors are `res_xhigh_po_0p35`.
+M5 and the spare sinks M7, M8 mirror as identical unit fingers. The VGS/R branch starts through M21, a diode
+from pv to xv. The core has a switched start-up: once the VGS/R branch runs, M22 (lvt, gate pv) pulls the
+sense node sn high, and M19 injects from p1 to n1 until the core's own n1 turns M20 on and pulls sn low.
+Every finger is 2 um wide; every L is on the plan's grid; resistors are `res_xhigh_po_0p35`.
 
 `spec.toml` is the source: the binding table's targets, the margins the sizing holds (Ad 15%, UGB 15%, noise
 10%, area 0: the floorplan's arithmetic is the drawn area), the common mode and the nominal currents.
@@ -27,7 +28,10 @@ and copied by `make commit-design`; sign-off's `[[rebuilt]]` holds the two equal
 | M14, M15 | VGS/R follower and sense, nfet | L 2 um, 4 and 8 fingers |
 | R2 | VGS/R resistor | 5 segments of 8.13 um |
 | M16, M17, M18 | VGS/R mirror and output, pfet_01v8_lvt | L 2 um, 1, 1, 2 fingers |
-| M19, M20, M21 | start-up diodes, nfet | L 2 um, 1 finger each |
+| M19 | core start-up injector (p1 to n1, gate sn), nfet | L 1 um, 1 finger |
+| M20 | sense pull-down (gate n1), nfet | L 1 um, 3 fingers |
+| M22 | sense pull-up (gate pv), pfet_01v8_lvt | L 4 um, 1 finger |
+| M21 | VGS/R start-up diode (pv to xv), nfet | L 2 um, 1 finger |
 
 The stage's least-power tail at tt 27 C is 15.07 uA (the least that meets every row with its margin); its
 fingers are the fewest whose unit current at tt 27 C carries it, 8, so the reference gives it 15.94 uA there.
