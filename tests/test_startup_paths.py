@@ -1,5 +1,5 @@
-"""Each start-up path of the reference draws under 1% of its loop's current once the loop runs, at all 15
-points, on ota5t's schematic netlist after a supply ramp.
+"""Each start-up path of the reference draws under 1% of its loop's current once the loop runs, and the core's
+sense node sn sits under 50 mV, at all 15 points, on ota5t's schematic netlist after a supply ramp.
 
 The core's path is the injector from p1 to n1 (startup_inject), the VGS/R branch's the diode from pv to xv
 (startup_vgsr); the loops' currents are those of core_diode and vgsr_follower. Device names are read from the
@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/tests/startup_paths"
 POINTS = [(c, t) for c in ngspice.CORNERS for t in (-40, 27, 125)]
 SHARE_MAX = 0.01
+SENSE_MAX_V = 0.05
 
 
 def names():
@@ -35,15 +36,17 @@ def deck(corner, temp_c, n):
         "Xdut vcm vout vout vdd_stage vdd_bias 0 ispare_a ispare_b ota5t",
         ".options method=gear",
         ".control",
-        f"save {i(n['core_diode'])} {i(n['startup_inject'])} {i(n['vgsr_follower'])} {i(n['startup_vgsr'])}",
+        f"save {i(n['core_diode'])} {i(n['startup_inject'])} {i(n['vgsr_follower'])} {i(n['startup_vgsr'])} v(xdut.sn)",
         "tran 10n 20u",
         f"meas tran icore find {i(n['core_diode'])} at=19.9u",
         f"meas tran isc find {i(n['startup_inject'])} at=19.9u",
         f"meas tran ivgsr find {i(n['vgsr_follower'])} at=19.9u",
         f"meas tran isv find {i(n['startup_vgsr'])} at=19.9u",
+        "meas tran vsn find v(xdut.sn) at=19.9u",
         "let core_share = abs(isc)/icore",
         "let vgsr_share = abs(isv)/ivgsr",
         'echo "core_ua = $&icore"', 'echo "core_share = $&core_share"', 'echo "vgsr_share = $&vgsr_share"',
+        'echo "sense_v = $&vsn"',
         ".endc", ".end", ""])
 
 
@@ -52,7 +55,7 @@ def shares():
     n = names()
 
     def one(pt):
-        return pt, ngspice.run(deck(*pt, n), RUNS / f"{pt[0]}_{pt[1]}", ["core_ua", "core_share", "vgsr_share"])
+        return pt, ngspice.run(deck(*pt, n), RUNS / f"{pt[0]}_{pt[1]}", ["core_ua", "core_share", "vgsr_share", "sense_v"])
     with ThreadPoolExecutor(4) as ex:
         return dict(ex.map(one, POINTS))
 
@@ -66,3 +69,11 @@ def test_each_path_under_one_percent_of_its_loop(shares):
         assert f["core_ua"] > 0, f"{pt}: the core does not run"
         assert f["core_share"] < SHARE_MAX, f"{pt}: the core's start-up draws {100 * f['core_share']:.3g}%"
         assert f["vgsr_share"] < SHARE_MAX, f"{pt}: the VGS/R start-up draws {100 * f['vgsr_share']:.3g}%"
+
+
+def test_sense_node_low_once_the_core_runs(shares):
+    """The tables size M20 so that sn sits under 50 mV (bias.SENSE_PULL_MIN at the axis' first VDS)."""
+    worst = max(shares, key=lambda p: shares[p]["sense_v"])
+    print(f"sense_mv_greatest = {1e3 * shares[worst]['sense_v']:.4g} at {worst}")
+    for pt, f in shares.items():
+        assert 0 <= f["sense_v"] < SENSE_MAX_V, f"{pt}: sn at {1e3 * f['sense_v']:.3g} mV with the core running"

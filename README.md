@@ -53,8 +53,8 @@ The sign-off is the machine's `signoff` command (`signoff run signoff/ota5t.toml
 deck and Magic, LVS with netgen, extraction, and every row of the binding table re-simulated on the extracted
 netlist at every corner and temperature it names. Only its last line `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`. ota5t (sized by `tensyn size`,
-with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -v` at 2026-12-25 (12 of 12 spec
-rows, 14 of 14 faults caught), and each laid-out instance of the area curve reads `SIGNOFF PASS` under its own
+with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` at 7976618
+(12 of 12 spec rows, 14 of 14 faults caught), and each laid-out instance of the area curve reads `SIGNOFF PASS` under its own
 configuration (`doc/area.md`); the items of the specification not built yet stay in
 `signoff/pending`.
 

@@ -2,54 +2,55 @@
 
 Use case 2 of the specification; "A CAD Tool for the Optimal Synthesis of Input Stage Differential Amplifier",
 section 6.3.2 (Fig. 6.8). `tensyn area designs/ota5t/spec.toml --design designs/ota5t/design.toml --powers 12
---csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, at 79661f5 (the same bytes as at 9a6c1cf): at each power
+--csv doc/area-power.csv --png doc/area-power.png --instances` (`make area-curve`), 2026-12-26, with the code and design of 7976618 (250 s): at each power
 the pair and the load are searched jointly over the L grid and 30 gm/ID values each (the pair's widths
 vectorised), the tail is fixed by its current, the reference is ota5t's; the objective is gate area plus
 resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by
-the tables. The reference and the spare sinks take 25.85 uW, and the least feasible power is 51.90 uW.
+the tables. The reference and the spare sinks take 27.44 uW, and the least feasible power is 53.50 uW (25.85 and
+51.90 uW before the switched start-up of the core, whose sense branch draws about 0.9 uA at tt 27 C).
 
 ![least area against power](area-power.png)
 
 | power (uW) | gate + resistor (um^2) | predicted layout (um^2) | Li (um) | pair fingers | Ll (um) | load fingers | tail fingers |
 |---|---|---|---|---|---|---|---|
-| 51.90 | 314.9 | 2714.6 | 0.5 | 60 | 1.5 | 2 | 7 |
-| 56.27 | 224.9 | 2264.8 | 0.25 | 32 | 0.75 | 2 | 8 |
-| 60.65 | 216.9 | 2378.5 | 0.25 | 24 | 0.25 | 2 | 9 |
-| 65.02 | 212.9 | 2378.5 | 0.25 | 16 | 0.25 | 2 | 10 |
-| 69.39 | 214.9 | 2492.3 | 0.25 | 12 | 0.5 | 2 | 11 |
-| 73.76 | 216.9 | 2492.3 | 0.25 | 12 | 0.25 | 2 | 12 |
-| 78.14 | 220.9 | 2606.1 | 0.25 | 12 | 0.25 | 2 | 13 |
-| 82.51 | 222.9 | 2606.1 | 0.25 | 8 | 0.5 | 2 | 14 |
-| 86.88 | 224.9 | 2719.9 | 0.25 | 8 | 0.25 | 2 | 15 |
-| 91.25 | 232.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 17 |
-| 95.63 | 236.9 | 2833.7 | 0.25 | 8 | 0.25 | 2 | 18 |
-| 100.00 | 240.9 | 2947.5 | 0.25 | 8 | 0.25 | 2 | 19 |
+| 53.50 | 322.9 | 2728.8 | 0.5 | 60 | 1.5 | 2 | 7 |
+| 57.73 | 232.9 | 2276.6 | 0.25 | 32 | 0.75 | 2 | 8 |
+| 61.95 | 224.9 | 2391.0 | 0.25 | 24 | 0.25 | 2 | 9 |
+| 66.18 | 221.7 | 2391.0 | 0.25 | 16 | 0.35 | 2 | 10 |
+| 70.41 | 222.9 | 2505.4 | 0.25 | 12 | 0.5 | 2 | 11 |
+| 74.64 | 224.9 | 2505.4 | 0.25 | 12 | 0.25 | 2 | 12 |
+| 78.86 | 232.9 | 2619.8 | 0.25 | 16 | 0.25 | 2 | 13 |
+| 83.09 | 230.9 | 2619.8 | 0.25 | 8 | 0.5 | 2 | 14 |
+| 87.32 | 232.9 | 2734.2 | 0.25 | 8 | 0.25 | 2 | 15 |
+| 91.55 | 236.9 | 2734.2 | 0.25 | 8 | 0.25 | 2 | 16 |
+| 95.77 | 240.9 | 2848.6 | 0.25 | 8 | 0.25 | 2 | 17 |
+| 100.00 | 244.9 | 2848.6 | 0.25 | 8 | 0.25 | 2 | 18 |
 
-The gate area falls from the least power to about 65 uW (the pair shrinks as its current grows) and rises
+The gate area falls from the least power to about 66 uW (the pair shrinks as its current grows) and rises
 after (the tail's fingers grow with the current); the reference's devices (but the tail) and its resistors are a fixed
-154.9 um^2 of it (138.0 of gates, 16.9 of resistor bodies). The predicted layout area is ten times the gate area: rings, wells, wiring and the reference's
+162.9 um^2 of it (146.0 of gates, 16.9 of resistor bodies). The predicted layout area is ten times the gate area: rings, wells, wiring and the reference's
 compartments. Peak resident memory: 229 MB for the whole run of 12 powers and its bisection, 243 MB for one
 power in a process of its own (`tests/test_area.py`; design review DR9, under 1 GB). Not run: the curve at other
 corners, or with the stage's own margins at zero.
 
 ## Predicted against drawn area
 
-`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%), 2026-12-26 at 79661f5, the
-same figures as at 9a6c1cf (ota5t's pair at L 0.25 um); the sign-off column is `bash .ci/run` at 1bbe365:
+`make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%) and the sign-off column
+are from `bash .ci/run` at 7976618, 2026-12-26:
 
 | instance | power row (uW) | predicted (um^2) | drawn prBoundary (um^2) | error | sign-off |
 |---|---|---|---|---|---|
-| ota5t | 100 | 2264.8 | 2264.8 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
-| ota5t_area_52uw (least feasible) | 52 | 2714.6 | 2714.6 | 0.00% | `signoff run signoff/ota5t_area_52uw.toml`: SIGNOFF PASS |
-| ota5t_area_79uw (middle) | 79 | 2606.1 | 2606.1 | 0.00% | `signoff run signoff/ota5t_area_79uw.toml`: SIGNOFF PASS |
-| ota5t_area_100uw | 100 | 2947.5 | 2947.5 | 0.00% | `signoff run signoff/ota5t_area_100uw.toml`: SIGNOFF PASS |
+| ota5t | 100 | 2276.6 | 2276.6 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
+| ota5t_area_54uw (least feasible) | 54 | 2728.8 | 2728.8 | 0.00% | `signoff run signoff/ota5t_area_54uw.toml`: SIGNOFF PASS |
+| ota5t_area_79uw (middle) | 79 | 2619.8 | 2619.8 | 0.00% | `signoff run signoff/ota5t_area_79uw.toml`: SIGNOFF PASS |
+| ota5t_area_100uw | 100 | 2848.6 | 2848.6 | 0.00% | `signoff run signoff/ota5t_area_100uw.toml`: SIGNOFF PASS |
 
 The prediction is exact because it is the generator's own pitch arithmetic and `place.py` stops the build when
 Magic's cells sit elsewhere; the 20% row therefore tests that the arithmetic is run on the design's record and
 that the GDS's prBoundary is read (`tests/test_area_check.py`: a case just past 20% either side fails, a
 missing GDS or prBoundary fails). The instances' rows, all at tt 27 C (their own limits files, beside the
-locked table): 52 uW instance 50.8 uW, Ad 114.7, UGB 35.8 MHz, noise 18.74 nV/rtHz; 79 uW instance 71.7 uW,
-Ad 36.0, UGB 80.2 MHz, noise 17.87; 100 uW instance 92.5 uW, Ad 36.9, UGB 110.2 MHz, noise 17.58 (extracted).
+locked table): 54 uW instance 52.4 uW, Ad 114.7, UGB 35.8 MHz, noise 18.69 nV/rtHz; 79 uW instance 73.4 uW,
+Ad 36.0, UGB 81.3 MHz, noise 16.96; 100 uW instance 90.6 uW, Ad 36.8, UGB 105.1 MHz, noise 17.82 (extracted).
 The measured power lies under the curve's: the tail's fingers carry the reference's unit current at tt 27 C,
 about 10% under the spare nominal that the search plans with.
 
@@ -57,8 +58,8 @@ about 10% under the spare nominal that the search plans with.
 
 Measured with klayout.db on ota5t's GDS before (main at the reference's landing) and after the load's dummies,
 and the extracted figures of `signoff run signoff/ota5t.toml --only spec` (sf and fs at 125 C). Both columns are
-of the layout with the pair at L 0.5 um (2473.2 um^2); the layout with the pair at L 0.25 um (2264.8 um^2) was
-not measured this way.
+of the layout with the pair at L 0.5 um (2473.2 um^2); the later layouts with the pair at L 0.25 um (2264.8 um^2,
+and 2276.6 um^2 with the switched start-up) were not measured this way.
 
 | figure | before | after |
 |---|---|---|

@@ -79,22 +79,58 @@ schematic, flat: within 2.0% on the tail at every point (compare above); the spa
 at sf and fs (the kit's corner shift of VT depends on a device's total width, which a table of one 2 um finger
 cannot hold; `tests/test_bias.py` states the tolerances).
 
-The resistor's sheet corners, `python tests/cases/sheet_corners.py` (the kit's `ll` and `hh` sections, fets
-typical, 27 C, schematic; judged by no row, as the specification's corners leave resistors typical):
+The resistor's sheet corners, `python tests/cases/sheet_corners.py` at 7976618 (the kit's `ll` and `hh`
+sections, fets typical, 27 C, schematic, the ramped copy's loop drops; judged by no row, as the
+specification's corners leave resistors typical):
 
 | section | tail (uA) | err % | core drop (mV) | VGS/R drop (mV) |
 |---|---|---|---|---|
-| tt | 15.94 | -5.7 | 60.9 | 560.8 |
-| ll (res low, -300 ohm/sq) | 18.95 | +12.1 | 61.9 | 568.9 |
-| hh (res high, +300 ohm/sq) | 13.74 | -18.7 | 60.2 | 554.0 |
+| tt | 15.91 | -5.8 | 60.9 | 560.8 |
+| ll (res low, -300 ohm/sq) | 18.92 | +11.9 | 61.9 | 568.9 |
+| hh (res high, +300 ohm/sq) | 13.72 | -18.8 | 60.2 | 554.0 |
 
-Start-up. Each path draws under 1% of its loop's current once the loop runs: the core's at most 0.57%
-(ff 125 C), the VGS/R branch's 0.0014% (`tests/test_startup_paths.py`, schematic, 15 points). Released from
-zero current at full supply (the bias bench's second copy), the core takes longest at ss -40 C: 14 us on the
-schematic, 23 us extracted, to reach half its current (its two diodes stop conducting while the loop still
-carries a few nA, and the loop grows from there); the bench reads at 199 us. On the 1 us ramp the startup
-bench reads t_us from 0.10 to 0.45 us (ss -40 C), extracted; on a 10 ms ramp the tail is within 5% of its
-final value before the supply reaches 1.62 V at every point (t_slow_us = 0).
+## Start-up
+
+The VGS/R branch starts through its diode M21. The core's start-up is switched: M22 (lvt, W 2 um, L 4 um,
+gate pv) pulls the sense node sn up once the VGS/R branch runs, and the injector M19 (W 2 um, L 1 um) then
+drives current from p1 into n1. When the core runs, its own V(n1) turns M20 on, which pulls sn low and turns
+M19 off. M20 has the fewest fingers (3) whose current at V(n1) and VDS 50 mV is at least twice M22's at each
+of the 30 points of the tables, flat and card (`tensyn bias` reads 2.03 at the least), so sn sits under
+50 mV once the core runs (17.6 mV at most on the schematic, at sf -40 C). With the core dead and sn at half the supply, M22 carries at least 8400 times M20's
+leakage. Running, the sense branch draws up to 1.10 uA (predicted), which the power row counts. M19 carries
+at most 3.5e-10 % of the core's current and M21 0.0014% of the VGS/R branch's (`tests/test_startup_paths.py`,
+schematic, 15 points).
+
+The startup bench times three signals in three copies of the block: the tail current, the core's drop v(rs)
+and the VGS/R branch's drop v(yv). One copy sees the 1 us supply ramp and is timed from the 1.62 V crossing;
+two are released from zero current at full supply, with sn held low and high, and are timed from the
+release. Each time runs until the signal stays within 5% of its final value, and t_us is the latest of the
+nine. The following table gives the times in us at the 15 points, extracted, read from the startup bench's
+logs of the sign-off in `bash .ci/run` at 7976618.
+
+| point | ramp: tail | core | VGS/R | sn low: tail | core | VGS/R | sn high: tail | core | VGS/R | t_us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 0.288 | 0.292 | 0.243 | 0.226 | 0.307 | 0.193 | 0.227 | 0.043 | 0.196 | 0.307 |
+| tt 27 C | 0.108 | 0.122 | 0.080 | 0.125 | 0.185 | 0.091 | 0.106 | 0.049 | 0.090 | 0.185 |
+| tt 125 C | 0.107 | 0.000 | 0.000 | 0.088 | 0.114 | 0.051 | 0.070 | 0.055 | 0.052 | 0.114 |
+| ss -40 C | 0.460 | 0.485 | 0.415 | 0.349 | 0.425 | 0.314 | 0.371 | 0.041 | 0.331 | 0.485 |
+| ss 27 C | 0.193 | 0.197 | 0.150 | 0.168 | 0.248 | 0.131 | 0.147 | 0.048 | 0.131 | 0.248 |
+| ss 125 C | 0.107 | 0.005 | 0.000 | 0.104 | 0.150 | 0.064 | 0.082 | 0.051 | 0.065 | 0.150 |
+| ff -40 C | 0.196 | 0.195 | 0.153 | 0.155 | 0.213 | 0.125 | 0.141 | 0.044 | 0.124 | 0.213 |
+| ff 27 C | 0.104 | 0.067 | 0.009 | 0.121 | 0.131 | 0.066 | 0.083 | 0.050 | 0.066 | 0.131 |
+| ff 125 C | 0.107 | 0.000 | 0.000 | 0.074 | 0.085 | 0.041 | 0.060 | 0.058 | 0.041 | 0.107 |
+| sf -40 C | 0.366 | 0.406 | 0.315 | 0.247 | 0.334 | 0.214 | 0.269 | 0.032 | 0.230 | 0.406 |
+| sf 27 C | 0.145 | 0.163 | 0.110 | 0.145 | 0.226 | 0.104 | 0.132 | 0.044 | 0.105 | 0.226 |
+| sf 125 C | 0.108 | 0.000 | 0.000 | 0.104 | 0.169 | 0.056 | 0.093 | 0.050 | 0.057 | 0.169 |
+| fs -40 C | 0.231 | 0.230 | 0.188 | 0.210 | 0.207 | 0.156 | 0.172 | 0.048 | 0.155 | 0.231 |
+| fs 27 C | 0.105 | 0.027 | 0.027 | 0.131 | 0.116 | 0.079 | 0.097 | 0.053 | 0.079 | 0.131 |
+| fs 125 C | 0.106 | 0.000 | 0.000 | 0.063 | 0.083 | 0.047 | 0.067 | 0.059 | 0.048 | 0.106 |
+
+The latest is 0.485 us (the core after the ramp at ss -40 C), against the row's 5 us. A time of 0.000 means
+that the signal had settled before the supply crossed 1.62 V. With the two stacked diodes that the switched
+start-up replaced, the core released from zero took 23.47 us at ss -40 C, extracted (review of main
+fd3a2fc). On a 10 ms ramp every signal is within 5% of its final value before the supply reaches 1.62 V at
+every point (t_slow_us = 0).
 
 ## Hand check at tt 27 C
 
@@ -114,8 +150,9 @@ holds each of them to the digits printed here; k T at 300 K = 4.14e-21 J.
 
 ## Predicted against simulated, every point the binding table judges
 
-`python -m tensyn.compare --design designs/ota5t/design.toml --points`, 2026-12-26, at 1bbe365 (the same
-table as at 9a6c1cf, 191 s): the record's [points] against the schematic netlist in the sign-off benches
+`python -m tensyn.compare --design designs/ota5t/design.toml --points`, 2026-12-26, at 7976618 (259 s; the
+switched start-up moved the simulated UGB at 125 C by up to 0.05 MHz and the tail by up to 0.02 uA from the run
+at 1bbe365): the record's [points] against the schematic netlist in the sign-off benches
 (ngspice, one run a point and bench); the tail is the reference's, predicted through `tensyn/bias.py` at the
 stage's own tail node:
 
@@ -123,19 +160,19 @@ stage's own tail node:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ff -40 C | 47.85 | 52.57 | -9.0 | 62.48 | 62.42 | +0.1 | 16.57 | 16.26 | +1.9 |  |  |  |
 | ff 27 C | 45.49 | 49.62 | -8.3 | 49.6 | 49.55 | +0.1 | 15.57 | 15.32 | +1.6 |  |  |  |
-| ff 125 C | 40.42 | 43.74 | -7.6 | 36.3 | 36.08 | +0.6 | 14.17 | 13.99 | +1.2 |  |  |  |
+| ff 125 C | 40.42 | 43.74 | -7.6 | 36.3 | 36.03 | +0.7 | 14.17 | 13.97 | +1.4 |  |  |  |
 | fs -40 C | 55.31 | 55.13 | +0.3 | 63.95 | 65.51 | -2.4 | 17.61 | 17.81 | -1.1 |  |  |  |
 | fs 27 C | 52.48 | 52.33 | +0.3 | 51.63 | 52.59 | -1.8 | 16.76 | 16.92 | -0.9 |  |  |  |
-| fs 125 C | 46.68 | 46.58 | +0.2 | 38.46 | 39.21 | -1.9 | 15.67 | 15.79 | -0.7 |  |  |  |
+| fs 125 C | 46.68 | 46.58 | +0.2 | 38.46 | 39.2 | -1.9 | 15.67 | 15.78 | -0.7 |  |  |  |
 | sf -40 C | 53.91 | 53.97 | -0.1 | 60.72 | 61.16 | -0.7 | 16.09 | 16 | +0.6 |  |  |  |
 | sf 27 C | 50.96 | 51.05 | -0.2 | 47.98 | 48.54 | -1.1 | 15.07 | 14.98 | +0.6 |  |  |  |
-| sf 125 C | 44.84 | 44.97 | -0.3 | 34.58 | 34.77 | -0.5 | 13.46 | 13.4 | +0.4 |  |  |  |
+| sf 125 C | 44.84 | 44.97 | -0.3 | 34.58 | 34.76 | -0.5 | 13.46 | 13.4 | +0.5 |  |  |  |
 | ss -40 C | 62.12 | 56.63 | +9.7 | 62.58 | 64.31 | -2.7 | 17.17 | 17.52 | -2.0 |  |  |  |
 | ss 27 C | 58.56 | 53.83 | +8.8 | 50.16 | 51.53 | -2.7 | 16.24 | 16.53 | -1.7 |  |  |  |
-| ss 125 C | 51.55 | 47.86 | +7.7 | 36.41 | 37.51 | -2.9 | 14.78 | 15 | -1.5 |  |  |  |
+| ss 125 C | 51.55 | 47.86 | +7.7 | 36.41 | 37.5 | -2.9 | 14.78 | 15 | -1.4 |  |  |  |
 | tt -40 C | 54.69 | 54.61 | +0.1 | 62.51 | 63.33 | -1.3 | 16.87 | 16.88 | -0.1 |  |  |  |
 | tt 27 C | 51.77 | 51.73 | +0.1 | 49.84 | 50.52 | -1.3 | 15.91 | 15.91 | -0.0 | 17.57 | 17.59 | -0.1 |
-| tt 125 C | 45.82 | 45.81 | +0.0 | 36.25 | 36.71 | -1.2 | 14.44 | 14.45 | -0.1 |  |  |  |
+| tt 125 C | 45.82 | 45.81 | +0.0 | 36.25 | 36.69 | -1.2 | 14.44 | 14.44 | -0.0 |  |  |  |
 
 Worst errors: Ad +9.7% (ss -40 C) and -9.0% (ff -40 C), UGB -2.9% (ss 125 C), tail -2.0% (ss -40 C), noise
 -0.1%. The Ad error at ss and ff came with the pair at L 0.25 um (the earlier pair at L 0.5 um read within
@@ -146,34 +183,35 @@ Noise is judged at tt 27 C only, so it is predicted and simulated there only.
 
 ## After extraction
 
-`signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` on a clean clone at 1bbe365, 2026-12-26, SIGNOFF PASS
-(12 of 12 spec rows, 14 of 14 faults caught; every figure below and every fault's figure the same as in
-`signoff run signoff/ota5t.toml -j 4` at 9a6c1cf). The rows are given in the following table, from the run's
+`signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` on a clean clone at 7976618, 2026-12-26, SIGNOFF PASS
+(12 of 12 spec rows, 14 of 14 faults caught). The rows are given in the following table, from the run's
 report.json.
 
 | row | limit | worst | where | predicted (tables) |
 |---|---|---|---|---|
-| power | <= 100 uW | 54.32 uW | tt 27 C | 54.48 |
+| power | <= 100 uW | 55.91 uW | tt 27 C | 56.07 |
 | Ad | >= 30 V/V | 43.66 (to 56.70) | ff 125 C | 40.42 |
-| UGB | >= 30 MHz | 31.56 MHz (to 58.35) | sf 125 C | 34.58 |
-| noise at 10 MHz | <= 20 nV/rtHz | 17.72 | tt 27 C | 17.57 |
-| tail current | +/-25% of 16.9 uA | -20.30% (+4.30% at the other end) | sf 125 C | -20.3% to +4.2% |
-| area | <= 3000 um^2 | 2264.8 um^2 | drawn | 2264.8 (floorplan arithmetic) |
-| fixture guard (project) | <= -100 dB | -277.1 dB | ff | |
-| spare A, spare B (project, each) | +/-25% of 2.2 uA | -20.90% (+7.15% at the other end) | sf 125 C | |
-| core loop (project) | 30 to 130 mV across R1 | 51.3 mV (to 79.5) | sf -40 C | |
+| UGB | >= 30 MHz | 31.55 MHz (to 58.35) | sf 125 C | 34.58 |
+| noise at 10 MHz | <= 20 nV/rtHz | 17.71 | tt 27 C | 17.57 |
+| tail current | +/-25% of 16.9 uA | -20.33% (+4.30% at the other end) | sf 125 C | -20.3% to +4.2% |
+| area | <= 3000 um^2 | 2276.6 um^2 | drawn | 2276.6 (floorplan arithmetic) |
+| fixture guard (project) | <= -100 dB | -277.0 dB | ff | |
+| spare A, spare B (project, each) | +/-25% of 2.2 uA | -20.93% (+7.15% at the other end) | sf 125 C | |
+| core loop (project) | 30 to 130 mV across R1 | 51.3 mV (to 79.3) | sf -40 C | |
 | VGS/R loop (project) | 350 to 800 mV across R2 | 444.5 mV (to 648.0) | sf 125 C | |
-| offset sigma (stretch) | <= 2 mV | 2.42 mV, missed | tt, 40 samples | |
-| startup (stretch) | <= 5 us | 0.46 us | ss -40 C | |
+| offset sigma (stretch) | <= 2 mV | 2.02 mV, missed | tt, 40 samples | |
+| startup (stretch) | <= 5 us | 0.48 us, the latest of the nine times | ss -40 C | |
 
 Faults caught (the same run): tail mirror halved, UGB 16.7 MHz and tail -59.8% (sf 125 C); the VGS/R resistor
-halved, tail +157.6% (fs -40 C); the core's start-up removed, core loop 1.6e-5 mV (ss -40 C, 8 of 25 values
-outside); the VGS/R start-up removed, its loop 2.0e-5 mV (tt -40 C, 9 of 24 outside); spare A or B tripled,
+halved, tail +157.6% (fs -40 C); the core's injector removed, core loop 1.2e-5 mV (ss -40 C, 16 of 31 values
+outside); the VGS/R start-up removed, its loop 3.6e-5 mV (ss -40 C, 17 of 32 outside); spare A or B tripled,
 +221.5%; the two guard-ring faults; the stale view; the thesis-code faults by their tests; the re-sized design
 with the dropped load factor by the record's rebuilt pair.
 
-The sizing leaves the layout's wiring out: extraction puts 286 fF of wiring on the block (report.json of the
-run above), and the extracted UGB at sf 125 C reads 8.7% below the prediction there (31.56 MHz against 34.58);
+The sizing leaves the layout's wiring out: extraction puts 298 fF of wiring on the block (report.json of the
+run above), and the extracted UGB at sf 125 C reads 8.8% below the prediction there (31.55 MHz against 34.58);
 the UGB margin of 15% in `spec.toml` is set for it. The offset stretch row is not held by the sizing (listed as
-`tensyn:offset_stretch`). With the pair at L 0.5 um the load held 89% of the offset's variance (design review
+`tensyn:offset_stretch`). It read 2.42 mV at 1bbe365 and 2.02 mV here with the stage unchanged. The
+extracted netlist that the 40 fixed-seed samples draw their mismatch on gained the start-up's devices, and a
+sigma of 40 samples has a standard error of about 11%; how the change arose was not analysed. With the pair at L 0.5 um the load held 89% of the offset's variance (design review
 R16); the share was not measured with the pair at L 0.25 um.
