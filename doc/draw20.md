@@ -1,6 +1,6 @@
 # Twenty specifications drawn at random (use case 1)
 
-Written by `tensyn verify tests/cases/draw20.csv --jobs 3 --doc doc/draw20.md`, 2026-12-26, at 79661f5, 108 s with 3 job(s) on 8 cores.
+Written by `tensyn verify tests/cases/draw20.csv --jobs 3 --doc doc/draw20.md`, 2026-12-26, at 16054fd, 97 s with 3 job(s) on 8 cores.
 
 n_feasible = 15, n_sized_meeting_spec = 15, n_sized_missing_spec = 0, n_within_15pct = 15, n_refused_confirmed = 5, n_refused_unconfirmed = 0, n_errors = 0; share = 100.0% (use case 1 holds at 90%). A refusal is confirmed only when the designs nearest to meeting it by the tables (at most 3) are simulated and none meets all three figures; a refusal with nothing to simulate is unconfirmed, and an unconfirmed refusal counts as a miss. Of the 15 sized, 15 meet their specification in simulation and 0 miss it; each is sized at the default margin of 3% on Ad, UGB and noise or at the largest share of it that the tables reach (the margin column).
 
