@@ -123,8 +123,12 @@ but for the first three minutes. Between runs F and G the sizing changed in what
 (at most one current's solutions, the reference sized once a process), in skipping retries that no margin moves,
 and in how a refusal is named: a noise refusal ranks past a flicker floor, which it has passed, so run G names a
 refusal flicker floor only where every combination that passed the gain and UGB steps stopped at the floor. Run
-F named it after the first of the two in the order tried. After 88b030d the sizing's code changed only in a
-docstring and the wrapping of a message (4b73e14). The results are given in the following table.
+F named it after the first of the two in the order tried. After 88b030d the sizing's code changed in a
+docstring and the wrapping of a message (4b73e14), and at 7976618 in the reference's supply current, which now
+counts the start-up's sense branch. The benchmark's specifications, like the grid's and the noise split's,
+carry no reference (no nominal currents), so none of the runs in this document goes through that code, and
+their figures still hold; the grid of 40 and the draw of twenty, rerun at e1339ec and 16054fd, read the same
+figures as before. The results are given in the following table.
 
 | figure | run E | run F | run G |
 |---|---|---|---|
