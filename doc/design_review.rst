@@ -127,7 +127,7 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - res_xhigh_po's card tc1/tc2 dropped by ngspice: the simulated resistor is flat in temperature
      - high
      - the reference meets the tail row as ngspice simulates it, and the card's coefficient is put back as the project's own figure
-     - ``tests/test_res_tc.py`` (the flat body recorded; the reference with the card's coefficient put back at all 15 points: -19.7% to +21.9%, inside +/-25%)
+     - ``tests/test_res_tc.py`` (the flat body recorded; the reference with the card's coefficient put back at all 15 points: -19.9% to +21.7% at f713dad, inside +/-25%)
      - covered (step 4)
    * - R2
      - the goal on ac.vinn_rel_db errored in every run

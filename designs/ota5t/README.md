@@ -43,33 +43,34 @@ mirror halved: UGB 18.1 MHz at sf 125 C (the record's [robust]), so the UGB row 
 
 ## The reference at the 15 points
 
-`make bias` (`tensyn bias designs/ota5t/spec.toml`, 2026-12-25) predicts from the tables: the resistor flat in
+`make bias` (`tensyn bias designs/ota5t/spec.toml`, 2026-12-26 at f713dad, the same table as on 2026-12-25)
+predicts from the tables: the resistor flat in
 temperature as ngspice simulates it (the binding row's case) and times the card's body factor
 1 + tc1 (T - 25) + tc2 (T - 25)^2 (tc1 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2, read by the tables from the kit's
 model file) as silicon follows it. The schematic columns: flat, `python -m tensyn.compare --design
-designs/ota5t/design.toml --points` (the bias bench); card, `tests/test_res_tc.py` (every segment's length
-scaled). Errors against `tail_nominal_ua` = 16.9 uA. "Core alone": the beta multiplier's own current, mirrored
+designs/ota5t/design.toml --points` (the bias bench) at 7976618; card, `tests/test_res_tc.py` (every segment's
+length scaled) at f713dad. Errors against `tail_nominal_ua` = 16.9 uA. "Core alone": the beta multiplier's own current, mirrored
 so that the centre of its spread sits on the nominal (the same tables).
 
 | point | tail flat, tables (uA) | schematic (uA) | err % flat | tail card, tables (err %) | schematic, card (err %) | core alone flat (err %) | core alone card (err %) | core share % |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 C | 17.05 | 16.92 | +0.1 | -14.7 | -15.2 | -31.3 | -41.8 | 5.5 |
-| tt 27 C | 15.94 | 15.94 | -5.7 | -5.2 | -5.2 | -19.6 | -19.2 | 7.0 |
-| tt 125 C | 14.34 | 14.46 | -14.4 | +11.5 | +12.2 | +1.5 | +32.2 | 9.9 |
-| ss -40 C | 17.40 | 17.56 | +3.9 | -12.9 | -11.9 | -32.9 | -43.1 | 5.3 |
-| ss 27 C | 16.32 | 16.55 | -2.1 | -2.9 | -1.5 | -21.2 | -20.8 | 6.7 |
-| ss 125 C | 14.71 | 15.01 | -11.2 | +14.4 | +16.3 | -1.0 | +29.3 | 9.4 |
-| ff -40 C | 16.69 | 16.30 | -3.6 | -16.5 | -18.4 | -29.9 | -40.5 | 5.8 |
-| ff 27 C | 15.56 | 15.35 | -9.2 | -7.4 | -8.7 | -18.0 | -17.6 | 7.3 |
-| ff 125 C | 14.03 | 14.01 | -17.1 | +9.1 | +8.7 | +5.8 | +37.1 | 10.6 |
-| sf -40 C | 16.17 | 16.03 | -5.1 | -19.1 | -19.7 | -33.1 | -43.3 | 5.7 |
-| sf 27 C | 15.04 | 15.00 | -11.2 | -10.6 | -10.8 | -21.4 | -20.9 | 7.3 |
-| sf 125 C | 13.32 | 13.41 | -20.7 | +3.9 | +4.4 | -1.4 | +28.6 | 10.4 |
-| fs -40 C | 17.91 | 17.87 | +5.7 | -10.3 | -10.3 | -29.6 | -40.3 | 5.4 |
-| fs 27 C | 16.88 | 16.95 | +0.3 | +0.4 | +0.8 | -17.3 | -16.9 | 6.8 |
-| fs 125 C | 15.62 | 15.80 | -6.5 | +20.7 | +21.9 | +11.1 | +43.3 | 9.9 |
+| tt -40 C | 17.05 | 16.88 | -0.1 | -14.7 | -15.4 | -31.3 | -41.8 | 5.5 |
+| tt 27 C | 15.94 | 15.91 | -5.9 | -5.2 | -5.3 | -19.6 | -19.2 | 7.0 |
+| tt 125 C | 14.34 | 14.44 | -14.6 | +11.5 | +12.1 | +1.5 | +32.2 | 9.9 |
+| ss -40 C | 17.40 | 17.52 | +3.7 | -12.9 | -12.0 | -32.9 | -43.1 | 5.3 |
+| ss 27 C | 16.32 | 16.53 | -2.2 | -2.9 | -1.7 | -21.2 | -20.8 | 6.7 |
+| ss 125 C | 14.71 | 15.00 | -11.2 | +14.4 | +16.3 | -1.0 | +29.3 | 9.4 |
+| ff -40 C | 16.69 | 16.26 | -3.8 | -16.5 | -18.6 | -29.9 | -40.5 | 5.8 |
+| ff 27 C | 15.56 | 15.32 | -9.3 | -7.4 | -8.9 | -18.0 | -17.6 | 7.3 |
+| ff 125 C | 14.03 | 13.97 | -17.3 | +9.1 | +8.5 | +5.8 | +37.1 | 10.6 |
+| sf -40 C | 16.17 | 16.00 | -5.3 | -19.1 | -19.9 | -33.1 | -43.3 | 5.7 |
+| sf 27 C | 15.04 | 14.98 | -11.4 | -10.6 | -10.9 | -21.4 | -20.9 | 7.3 |
+| sf 125 C | 13.32 | 13.40 | -20.7 | +3.9 | +4.3 | -1.4 | +28.6 | 10.4 |
+| fs -40 C | 17.91 | 17.81 | +5.4 | -10.3 | -10.6 | -29.6 | -40.3 | 5.4 |
+| fs 27 C | 16.88 | 16.92 | +0.1 | +0.4 | +0.6 | -17.3 | -16.9 | 6.8 |
+| fs 125 C | 15.62 | 15.78 | -6.6 | +20.7 | +21.7 | +11.1 | +43.3 | 9.9 |
 
-Flat, schematic: -20.7% (sf 125 C) to +5.7% (fs -40 C); card, schematic: -19.7% (sf -40 C) to +21.9%
+Flat, schematic: -20.7% (sf 125 C) to +5.4% (fs -40 C); card, schematic: -19.9% (sf -40 C) to +21.7%
 (fs 125 C); both inside +/-25% of one nominal. The beta multiplier alone spans -33% to +11% flat and -43% to
 +43% card: it is PTAT, and with the card's coefficient its resistor falls too. The VGS/R branch falls with
 temperature on the flat resistor and rises on the card's; the core's 5 to 11% share of the sum is what puts
