@@ -5,13 +5,14 @@
 PYTHON ?= python3
 DESIGN := designs/ota5t
 CELL := ota5t
+CROSSINGS := signoff/$(CELL)_crossings.limits.toml
 JOBS ?= $(shell nproc)
 # half the cores, for each of the checks that `make test` runs side by side
 HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 .PHONY: setup tables tables-all plots size commit-design sizing-plot bias area-curve area-views commit-area-views \
-	area-layouts area-check area-signoff grid grid-doc draw-doc views commit-views layout picture signoff test \
-	unit-tests test-area test-signoff demo clean
+	area-layouts area-check area-signoff grid grid-doc draw-doc views commit-views layout picture signoff crossings \
+	test unit-tests test-area test-signoff demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -59,7 +60,8 @@ plots: tables
 # The record is written under build/size; `make commit-design` copies it, and views and layout read the
 # committed record, so a fault that patches the record survives their build. [[rebuilt]] holds the two equal.
 size: tables-all
-	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/design.toml
+	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --crossings $(CROSSINGS) \
+		--out build/size/design.toml
 
 # The reference's 15 points from the tables, flat and with the card's resistor coefficient, beside the pure
 # beta multiplier's (tensyn bias, the reference as the sizing draws it for the specification's nominals).
@@ -71,7 +73,8 @@ commit-design: size
 
 # The committed picture of the sizing in Fig. 6.1's plane, doc/ota5t-sizing.png.
 sizing-plot: tables-all
-	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --out build/size/plot/design.toml \
+	$(PYTHON) -m tensyn size $(DESIGN)/spec.toml --least-power --corners all --crossings $(CROSSINGS) \
+		--out build/size/plot/design.toml \
 		--plot doc/$(CELL)-sizing.png
 
 # Use case 1: the grid of 40 specifications sized, simulated, refusals confirmed (tensyn verify); fails when a
@@ -103,6 +106,10 @@ picture: layout
 
 signoff: views layout
 	signoff run signoff/$(CELL).toml
+
+# sign-off at the crossings
+crossings: views layout
+	signoff run signoff/$(CELL)_crossings.toml -j $(HALF)
 
 # The tables first; then the unit tests, the grid, the area instances and the sizing with ota5t's sign-off
 # side by side, each to the end even when another fails (-k), each one's output kept together (-O).

@@ -2,9 +2,9 @@ ota5t startup: settle times of the tail current and of each reference loop, afte
 * A signal's time runs from the supply crossing 1.62 V on a 0 to 1.8 V ramp of 1 us (from t = 0 for a copy
 * released at full supply) until it stays within 5% of its final value, read at 19.9 us. Each of three copies
 * is timed on the tail current I(vdd_stage), the core's drop v(rs) and the VGS/R branch's drop v(yv); t_us is
-* the latest of the nine. The run is void, and t_us is not printed, when a copy's final tail is more than 25%
-* from tail_nominal_ua, a loop's final drop is under its floor, or a signal leaves the band after 15 us. The
-* ramped copy is timed again on a 10 ms ramp (t_slow_us, read at 11.9 ms).
+* the latest of the nine. The run is void, and t_us is not printed, when a copy's final tail is more than
+* tail_band_pct from tail_nominal_ua, a loop's final drop is under its floor, or a signal leaves the band after
+* 15 us. The ramped copy is timed again on a 10 ms ramp (t_slow_us, read at 11.9 ms).
 
 * --- Include ---
 .include $ROOT/benches/ota5t_params.spice
@@ -19,6 +19,8 @@ ota5t startup: settle times of the tail current and of each reference loop, afte
 * loop floors: the lower edges of rows core_loop and vgsr_loop in signoff/ota5t.toml
 .param core_floor_mv = 30
 .param vgsr_floor_mv = 350
+* final tail band: the row tail_current's; a corner at the resistor's sheet corners sets its own
+.param tail_band_pct = 25
 
 * --- Force ---
 * the ramped copy
@@ -62,6 +64,7 @@ Xrel_high vinp_high vinn_high vout_high vdd_stage_high vdd_bias_high vss ispare_
 .csparam vdd_v = {vdd}
 .csparam core_floor = {core_floor_mv}
 .csparam vgsr_floor = {vgsr_floor_mv}
+.csparam tail_band = {tail_band_pct}
 .csparam t_read = 19.9u
 .csparam t_late = 15u
 .csparam t_read_slow = 11.9m
@@ -146,15 +149,15 @@ let high_core_mv = fin_high_core*1e3
 let high_vgsr_mv = fin_high_vgsr*1e3
 * void rules
 let voids = 0
-if abs(ramp_tail_error_pct) > 25
+if abs(ramp_tail_error_pct) > tail_band
   echo "startup void: the ramped copy's final tail is $&ramp_tail_error_pct % from its nominal"
   let voids = voids + 1
 end
-if abs(low_tail_error_pct) > 25
+if abs(low_tail_error_pct) > tail_band
   echo "startup void: the final tail released with the sense node low is $&low_tail_error_pct % from its nominal"
   let voids = voids + 1
 end
-if abs(high_tail_error_pct) > 25
+if abs(high_tail_error_pct) > tail_band
   echo "startup void: the final tail released with the sense node high is $&high_tail_error_pct % from its nominal"
   let voids = voids + 1
 end
@@ -236,7 +239,7 @@ let settles_slow[2] = set_slow_vgsr
 let last_slow = vecmax(settles_slow)
 let last_slow_ms = last_slow*1e3
 let voids_slow = 0
-if abs(slow_tail_error_pct) > 25
+if abs(slow_tail_error_pct) > tail_band
   echo "startup void: the final tail on the 10 ms ramp is $&slow_tail_error_pct % from its nominal"
   let voids_slow = voids_slow + 1
 end

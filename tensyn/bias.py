@@ -35,7 +35,9 @@ flat), and M5 takes the finger count whose tail is nearest its nominal; the coun
 """
 import functools
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -153,10 +155,46 @@ def by_role(devices):
     return out
 
 
-def res_ohm(ts, dev, temp_c, card):
-    """A resistor device's ohms at a set: segments x (rsh l / w + 2 rhead), times card_factor(T) with card."""
+SHEETS = ("typ", "low", "high")
+SHEET_PARAMS = ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_poly_head_res")
+
+
+def _corner_value(text, name, path):
+    m = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+                  text, re.M)
+    if m is None:
+        raise BiasError(f"{path}: no line '.param {name} = {{A+corner_factor*B}}' to read")
+    return float(m[1]) + float(m[2])
+
+
+@functools.lru_cache(maxsize=None)
+def sheet_factors(sheet="typ", folder=None):
+    """(body, head): res_xhigh_po's sheet and head resistance at the kit's resistor corner over typical, read from
+    parameters_res_{nom,low,high}.spice beside the kit's combined library (corner_factor 1)."""
+    if sheet not in SHEETS:
+        raise BiasError(f"resistor corner {sheet!r} is not one of {', '.join(SHEETS)}")
+    if sheet == "typ":
+        return 1.0, 1.0
+    if folder is None:
+        from tensyn import ngspice
+        folder = ngspice.kit_library().parent / "continuous"
+    values = {}
+    for name in ("nom", sheet):
+        path = Path(folder) / f"parameters_res_{name}.spice"
+        try:
+            text = path.read_text()
+        except OSError as err:
+            raise BiasError(f"{path}: the kit's resistor corner cannot be read ({err.strerror})") from None
+        values[name] = [_corner_value(text, key, path) for key in SHEET_PARAMS]
+    return tuple(float(c / n) for c, n in zip(values[sheet], values["nom"]))
+
+
+def res_ohm(ts, dev, temp_c, card, sheet="typ"):
+    """A resistor device's ohms at a set: segments x (rsh l / w + 2 rhead), times card_factor(T) with card; body
+    and heads scaled to the resistor's corner `sheet`."""
     res = ts.resistor(dev["w_um"])
-    rsh, rhead = res
+    body, head = sheet_factors(sheet)
+    rsh, rhead = res[0] * body, res[1] * head
     r = int(dev["segments"]) * (rsh * float(dev["l_um"]) / float(dev["w_um"]) + 2 * rhead)
     if r <= 0:
         raise BiasError(f"{dev['name']}: {r:.4g} ohm is not a resistance")
@@ -296,7 +334,8 @@ def narrow(residual, lo, hi, what):
 
 # ---------------------------------------------------------------- one table set
 
-def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=SPARE_VDS_V):
+def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=SPARE_VDS_V, vdd_v=VDD_V,
+            sheet="typ"):
     """Currents (A), node voltages (V) and each MOS's VDS - VDSAT headroom (V) of the reference at one set.
 
     Keys: i_core (M9), i_core_out (M13), i_vgsr (M14), i_vgsr_out (M18), i_sum (M6), i_tail (M5), i_spare
@@ -306,6 +345,9 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
     current there at VGS = V(n1), over i_sense), sense_lift (M22 over M20's leakage at VGS 0, both with sn at
     VDD/2: the dead core), i_inject_max (M19 at VGS 0, VDS = V(p1) - V(n1), VSB = V(n1) held on the axis: a
     bound, since sn sits below n1) and inject_share (that over i_core).
+
+    vdd_v is vdd_bias; sheet is the resistor's corner ("typ", "low", "high"), as the kit's corner files move
+    res_xhigh_po's body and heads (sheet_factors).
     """
     if abs(float(temp_c) - float(ts.temp_c)) > 1e-9:
         raise BiasError(f"temperature {temp_c} C is not the set's ({ts.corner} {ts.temp_c} C)")
@@ -318,17 +360,17 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
     def nf(role):
         return int(d[role]["nf"])
 
-    r1 = res_ohm(ts, d["core_res"], temp_c, card)
-    r2 = res_ohm(ts, d["vgsr_res"], temp_c, card)
+    r1 = res_ohm(ts, d["core_res"], temp_c, card, sheet)
+    r2 = res_ohm(ts, d["vgsr_res"], temp_c, card, sheet)
 
     # VGS/R loop, on I_v
     def vgsr(i_v):
         vyv = i_v * r2
         vsg16 = diode_vgs(p, L("vgsr_pdiode"), nf("vgsr_pdiode"), i_v)
-        vpv = VDD_V - vsg16
+        vpv = vdd_v - vsg16
         vgs14, past = follower_vgs(n, L("vgsr_follower"), i_v / nf("vgsr_follower"), vpv - vyv, vyv)
         vxv = vyv + vgs14
-        i17 = nf("vgsr_pmirror") * p.at(L("vgsr_pmirror"), vsg16, VDD_V - vxv, 0.0)["id_a"]
+        i17 = nf("vgsr_pmirror") * p.at(L("vgsr_pmirror"), vsg16, vdd_v - vxv, 0.0)["id_a"]
         vgs15 = n.vgs_for_id(L("vgsr_sense"), i17 / nf("vgsr_sense"), vxv, 0.0)
         return {"res": vyv - vgs15, "v_yv": vyv, "vsg16": vsg16, "v_pv": vpv, "vgs14": vgs14, "past": past,
                 "v_xv": vxv, "i17": i17}
@@ -342,11 +384,11 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
         vsg11 = diode_vgs(p, L("core_pdiode"), nf("core_pdiode"), i_c)
 
         def copy12(v):                 # M12 copies M11 at VSD = VDD - V(n1)
-            return nf("core_pmirror") * p.at(L("core_pmirror"), vsg11[..., None], VDD_V - v, 0.0)["id_a"]
-        vn1 = diode_vgs(n, L("core_diode"), nf("core_diode"), copy12, i_c.shape, VDD_V - p.vds_v[0])
-        i12 = nf("core_pmirror") * p.at(L("core_pmirror"), vsg11, VDD_V - vn1, 0.0)["id_a"]
+            return nf("core_pmirror") * p.at(L("core_pmirror"), vsg11[..., None], vdd_v - v, 0.0)["id_a"]
+        vn1 = diode_vgs(n, L("core_diode"), nf("core_diode"), copy12, i_c.shape, vdd_v - p.vds_v[0])
+        i12 = nf("core_pmirror") * p.at(L("core_pmirror"), vsg11, vdd_v - vn1, 0.0)["id_a"]
         vrs = i_c * r1
-        vp1 = VDD_V - vsg11
+        vp1 = vdd_v - vsg11
         vgs10 = n.vgs_for_id(L("core_wide"), i_c / nf("core_wide"), vp1 - vrs, vrs)
         return {"res": vgs10 + vrs - vn1, "vsg11": vsg11, "v_n1": vn1, "i12": i12, "v_rs": vrs, "v_p1": vp1,
                 "vgs10": vgs10}
@@ -356,11 +398,11 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
 
     # the sum into M6
     def out_pmos(v):                   # M13 + M18 at VSD = VDD - V(nb)
-        return (nf("core_out") * p.at(L("core_out"), c["vsg11"], VDD_V - v, 0.0)["id_a"]
-                + nf("vgsr_out") * p.at(L("vgsr_out"), g["vsg16"], VDD_V - v, 0.0)["id_a"])
-    vnb = float(diode_vgs(n, L("bias_diode"), nf("bias_diode"), out_pmos, (), VDD_V - p.vds_v[0]))
-    i13 = nf("core_out") * float(p.at(L("core_out"), c["vsg11"], VDD_V - vnb, 0.0)["id_a"])
-    i18 = nf("vgsr_out") * float(p.at(L("vgsr_out"), g["vsg16"], VDD_V - vnb, 0.0)["id_a"])
+        return (nf("core_out") * p.at(L("core_out"), c["vsg11"], vdd_v - v, 0.0)["id_a"]
+                + nf("vgsr_out") * p.at(L("vgsr_out"), g["vsg16"], vdd_v - v, 0.0)["id_a"])
+    vnb = float(diode_vgs(n, L("bias_diode"), nf("bias_diode"), out_pmos, (), vdd_v - p.vds_v[0]))
+    i13 = nf("core_out") * float(p.at(L("core_out"), c["vsg11"], vdd_v - vnb, 0.0)["id_a"])
+    i18 = nf("vgsr_out") * float(p.at(L("vgsr_out"), g["vsg16"], vdd_v - vnb, 0.0)["id_a"])
     i_tail = nf("tail") * float(n.at(L("tail"), vnb, tail_vds_v, 0.0)["id_a"])
     i_spare = nf("spare_a") * float(n.at(L("spare_a"), vnb, spare_vds_v, 0.0)["id_a"])
 
@@ -368,11 +410,11 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
     vyv_held = min(g["v_yv"], float(n.vsb_v[-1]))
     at = {  # role: (device, vgs, vds, vsb)
         "core_diode": (n, c["v_n1"], c["v_n1"], 0.0), "core_wide": (n, c["vgs10"], c["v_p1"] - c["v_rs"], c["v_rs"]),
-        "core_pdiode": (p, c["vsg11"], c["vsg11"], 0.0), "core_pmirror": (p, c["vsg11"], VDD_V - c["v_n1"], 0.0),
-        "core_out": (p, c["vsg11"], VDD_V - vnb, 0.0),
+        "core_pdiode": (p, c["vsg11"], c["vsg11"], 0.0), "core_pmirror": (p, c["vsg11"], vdd_v - c["v_n1"], 0.0),
+        "core_out": (p, c["vsg11"], vdd_v - vnb, 0.0),
         "vgsr_follower": (n, None, g["v_pv"] - g["v_yv"], vyv_held),
         "vgsr_sense": (n, g["v_yv"], g["v_xv"], 0.0), "vgsr_pdiode": (p, g["vsg16"], g["vsg16"], 0.0),
-        "vgsr_pmirror": (p, g["vsg16"], VDD_V - g["v_xv"], 0.0), "vgsr_out": (p, g["vsg16"], VDD_V - vnb, 0.0),
+        "vgsr_pmirror": (p, g["vsg16"], vdd_v - g["v_xv"], 0.0), "vgsr_out": (p, g["vsg16"], vdd_v - vnb, 0.0),
         "bias_diode": (n, vnb, vnb, 0.0), "tail": (n, vnb, tail_vds_v, 0.0), "spare_a": (n, vnb, spare_vds_v, 0.0),
         "spare_b": (n, vnb, spare_vds_v, 0.0)}
     headroom = {}
@@ -384,12 +426,12 @@ def predict(devices, ts, temp_c, card=False, tail_vds_v=TAIL_VDS_V, spare_vds_v=
 
     # start-up of the core, running and dead
     vsn = float(n.vds_v[0])
-    i_sense = nf("startup_sense_p") * float(p.at(L("startup_sense_p"), g["vsg16"], VDD_V - vsn, 0.0)["id_a"])
+    i_sense = nf("startup_sense_p") * float(p.at(L("startup_sense_p"), g["vsg16"], vdd_v - vsn, 0.0)["id_a"])
     pull = nf("startup_sense_n") * float(n.at(L("startup_sense_n"), c["v_n1"], vsn, 0.0)["id_a"])
     vsb19 = min(c["v_n1"], float(n.vsb_v[-1]))
     leak = nf("startup_inject") * float(n.at(L("startup_inject"), 0.0, c["v_p1"] - c["v_n1"], vsb19)["id_a"])
-    mid = VDD_V / 2
-    lift = (nf("startup_sense_p") * float(p.at(L("startup_sense_p"), g["vsg16"], VDD_V - mid, 0.0)["id_a"])
+    mid = vdd_v / 2
+    lift = (nf("startup_sense_p") * float(p.at(L("startup_sense_p"), g["vsg16"], vdd_v - mid, 0.0)["id_a"])
             / (nf("startup_sense_n") * float(n.at(L("startup_sense_n"), 0.0, mid, 0.0)["id_a"])))
     return {"i_core": float(c["i12"]), "i_core_out": i13, "i_vgsr": i_v, "i_vgsr_out": i18, "i_sum": i13 + i18,
             "i_tail": i_tail, "i_spare": i_spare,

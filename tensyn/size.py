@@ -42,6 +42,10 @@ def sections(res, s, root=tables.ROOT):
         pred["ibias_ua"] = _f(d["ibias"], 1e6)
     if d.get("area_um2") is not None:
         pred["area_um2"] = _f(d["area_um2"])
+    if d.get("offset_v") is not None:
+        pred["offset_mv"] = _f(d["offset_v"], 1e3)
+    for net, c in (d.get("wire") or {}).items():
+        pred[f"wire_{net}_ff"] = _f(c, 1e15)
     out = [("predicted", pred)]
     if "at" in res:
         rows = res["rows"]
@@ -50,26 +54,30 @@ def sections(res, s, root=tables.ROOT):
                                       ("noise", "irn_v", 1e9, max), ("power", "power_w", 1e6, max)):
             v, pt = pick((res["at"][pt][fig], pt) for pt in rows[key][1])
             rob[f"{key}_worst"] = _f(v, scale)
-            rob[f"{key}_worst_at"] = f"{pt[0]} {pt[1]} C"
+            rob[f"{key}_worst_at"] = stage.where(pt)
             rob[f"{key}_points"] = len(rows[key][1])
         if "tail_error_pct" in res:
             (lo, lo_pt), (hi, hi_pt) = res["tail_error_pct"]
-            rob["tail_error_pct_low"], rob["tail_error_pct_low_at"] = _f(lo), f"{lo_pt[0]} {lo_pt[1]} C"
-            rob["tail_error_pct_high"], rob["tail_error_pct_high_at"] = _f(hi), f"{hi_pt[0]} {hi_pt[1]} C"
+            rob["tail_error_pct_low"], rob["tail_error_pct_low_at"] = _f(lo), stage.where(lo_pt)
+            rob["tail_error_pct_high"], rob["tail_error_pct_high_at"] = _f(hi), stage.where(hi_pt)
         v, pt = res["halved_ugb"]
-        rob["halved_tail_ugb_worst_mhz"], rob["halved_tail_ugb_worst_at"] = _f(v, 1e-6), f"{pt[0]} {pt[1]} C"
+        rob["halved_tail_ugb_worst_mhz"], rob["halved_tail_ugb_worst_at"] = _f(v, 1e-6), stage.where(pt)
         rob["reruns"] = len(res["reruns"]) - 1
+        if res.get("unpredicted"):
+            rob["not_predicted"] = [stage.where(pt) for pt in sorted(res["unpredicted"])]
+            rob["not_predicted_why"] = [res["unpredicted"][pt] for pt in sorted(res["unpredicted"])]
         out.append(("robust", rob))
         pts = sorted({pt for key in ("ad", "ugb", "noise") for pt in rows[key][1]})
-        per = {}
+        per, cross = {}, {}
         for pt in pts:
             a = res["at"][pt]
             vals = [_f(a["ad"]), _f(a["ugb_hz"], 1e-6), _f(a["i_tail"], 1e6)]
             if np.isfinite(a["irn_v"]):
                 vals.append(_f(a["irn_v"], 1e9))
-            per[f"{pt[0]}_{pt[1]}".replace("-", "m")] = vals
-        per = {"columns": design.POINT_COLUMNS, **per}
-        out.append(("points", per))
+            (cross if len(pt) > 2 else per)[stage.point_key(pt)] = vals
+        out.append(("points", {"columns": design.POINT_COLUMNS, **per}))
+        if cross:
+            out.append(("crossings", {"columns": "ad, ugb_mhz, tail_ua", **cross}))
     held = {"aimed_" + k: _f(v) for k, v in res["margins_aimed"].items()}
     held.update({"sized_" + k: _f(v) for k, v in res["margins"].items()})
     held.update({"held_" + k: _f(v) for k, v in res["held"].items()})
@@ -115,12 +123,14 @@ def write_atomic(path, text):
             tmp.unlink()
 
 
-def command_line(spec_path, least_power, corners, margin=stage.DEFAULT_MARGIN):
+def command_line(spec_path, least_power, corners, margin=stage.DEFAULT_MARGIN, crossings=None):
     cmd = f"tensyn size {spec_path}"
     if least_power:
         cmd += " --least-power"
     if corners:
         cmd += " --corners all"
+    if crossings:
+        cmd += f" --crossings {crossings}"
     if margin != stage.DEFAULT_MARGIN:
         cmd += f" --margin {margin:g}"
     return cmd
@@ -214,6 +224,7 @@ def main_size(argv=None):
     ap.add_argument("--least-power", action="store_true", help="the least power that meets every row")
     ap.add_argument("--corners", choices=("all",), help="robust: each row held where the limits file judges it")
     ap.add_argument("--limits", default="signoff/ota5t.limits.toml", help="the limits file of --corners all")
+    ap.add_argument("--crossings", help="a crossings' limits file whose Ad and UGB rows --corners all holds too")
     ap.add_argument("--out", default="build/size/design.toml")
     ap.add_argument("--plot", help="PNG of Fig. 6.1's plane")
     ap.add_argument("--root", default=str(tables.ROOT), help="table sets")
@@ -226,6 +237,12 @@ def main_size(argv=None):
         s = specmod.load(a.spec)
         if a.corners and not Path(a.limits).is_file():
             raise specmod.SpecError(f"{a.limits}: no such limits file (--corners all reads it)")
+        if a.crossings:
+            if not a.corners:
+                raise specmod.SpecError("--crossings is held by the robust sizing only (--corners all)")
+            if not Path(a.crossings).is_file():
+                raise specmod.SpecError(f"{a.crossings}: no such limits file (--crossings reads it)")
+            s = {**s, "crossings_path": a.crossings}
         res = stage.size(s, Path(a.root), a.least_power, limits, margin=a.margin)
     except (specmod.SpecError, tables.Uncharacterised) as err:
         print(f"tensyn size: {err}", file=sys.stderr)
@@ -233,7 +250,8 @@ def main_size(argv=None):
     except stage.Refused as err:
         print(f"tensyn size: refused: {err}; {least_power_text(s, a, limits, err)}", file=sys.stderr)
         return 1
-    first = f"# generated by {command_line(a.spec, a.least_power, a.corners, a.margin)}: the design record of the sizing"
+    first = (f"# generated by {command_line(a.spec, a.least_power, a.corners, a.margin, a.crossings)}: the design "
+             f"record of the sizing")
     text = stage.toml_text(res["record"], first, sections(res, s, Path(a.root)))
     write_atomic(a.out, text)
     if a.plot:

@@ -6,7 +6,8 @@ Optional, with their defaults: noise_freq_mhz 10, vcm_v 0.95, vdd_v 1.8, corner 
 that nominal sizing reads). A block with its bias gives tail_nominal_ua and spare_nominal_ua together (the
 specification's intent for the tail and each spare branch, design review DR13); then the sizing draws the
 reference too (tensyn/bias.py), and the power counts it; area_um2 (um^2, the most drawn area) is then
-held on the floorplan's arithmetic. [margins] ad, ugb, noise, area are fractions that the sizing holds beyond
+held on the floorplan's arithmetic. offset_mv (mV) is the input offset sigma that the sizing holds from the kit's
+matching constants (tensyn/mismatch.py), where given. [margins] ad, ugb, noise, area are fractions that the sizing holds beyond
 the limits; area is 0 if absent, and the sizing sets ad, ugb and noise where they are absent (`tensyn size
 --margin`).
 
@@ -46,7 +47,7 @@ def check(raw, where="spec"):
     """A checked specification dict (floats in the units of their names) from a parsed TOML table."""
     if not isinstance(raw, dict):
         raise SpecError(f"{where}: not a table of figures")
-    known = set(REQUIRED) | set(DEFAULTS) | set(BIAS) | {"corner", "temp_c", "margins", "area_um2"}
+    known = set(REQUIRED) | set(DEFAULTS) | set(BIAS) | {"corner", "temp_c", "margins", "area_um2", "offset_mv"}
     extra = sorted(set(raw) - known)
     if extra:
         raise SpecError(f"{where}: unknown field {extra[0]} (known: {', '.join(sorted(known))})")
@@ -65,6 +66,7 @@ def check(raw, where="spec"):
         out[key] = _number(where, key, raw[key])
     out["bias"] = bool(given)
     out["area_um2"] = _number(where, "area_um2", raw["area_um2"]) if "area_um2" in raw else None
+    out["offset_mv"] = _number(where, "offset_mv", raw["offset_mv"]) if "offset_mv" in raw else None
     corner = raw.get("corner", "tt")
     if corner not in CORNERS:
         raise SpecError(f"{where}: corner = {corner!r} is not one of {', '.join(CORNERS)}")
@@ -112,4 +114,5 @@ def targets(s):
     m = s["margins"]
     return {"ad": s["ad"] * (1 + m["ad"]), "ugb_hz": s["ugb_mhz"] * 1e6 * (1 + m["ugb"]),
             "irn_v": s["noise_nv"] * 1e-9 * (1 - m["noise"]),
-            "area_um2": None if s["area_um2"] is None else s["area_um2"] * (1 - m["area"])}
+            "area_um2": None if s["area_um2"] is None else s["area_um2"] * (1 - m["area"]),
+            "offset_v": None if s.get("offset_mv") is None else s["offset_mv"] * 1e-3}

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tensyn import ac, bias, junction, tables, thesis
+from tensyn import ac, bias, junction, mismatch, tables, thesis
 from tensyn.design import L_GRID_UM
 
 FINGER_W_UM = 2.0
@@ -40,8 +40,9 @@ TAIL_L_UM = 2.0              # tail, bias diode and spare sinks
 SPARE_VDS_V = 0.9            # the spare outputs' compliance in the benches
 SOLVED_MAX = 400             # solutions kept by an Env: one current's every (Li, Ll, load)
 AREA_WALK_STEPS = 12         # least_current: 15% steps down from the power limit where only the area refuses
-ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "flicker floor": 3, "noise": 4, "saturation": 5, "area": 6,
-         "bound": 7}
+ORDER = {"tables": 0, "power": 0, "gain": 1, "ugb": 2, "flicker floor": 3, "noise": 4, "saturation": 5, "offset": 6,
+         "area": 7, "bound": 8}
+WIRED = ("vout", "nd", "tail", "nb")   # stage nets whose drawn wiring the network counts
 
 
 class Refused(Exception):
@@ -65,6 +66,7 @@ class Env:
         self.f_noise = s["noise_freq_mhz"] * 1e6
         self.spare_nom = s["spare_nominal_ua"] * 1e-6 if s["bias"] else None
         self.reference = None          # the sized reference (tensyn/bias.py) where the stage has one
+        self.sheet = "typ"             # the resistor's corner
         self.n = ts.device("nfet_01v8")
         self.p = ts.device("pfet_01v8")
         self._cards = {}
@@ -146,13 +148,14 @@ def junction_cap(env, device, l_um, nf, v_rev):
 
 # ---------------------------------------------------------------- the stage's operating point and figures
 
-def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
+def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True, wire=None):
     """Operating point and figures of the stage at env for arrays of nf_i (and of i_tail), at the fixture's
     point (vout = vcm). `tail`: {"nf_t": tail fingers, "nf6": the diode M6's fingers (1 if absent), "spares":
     True where the two spare sinks hang on nb}; each finger of M6 carries the tail's current over nf_t (the
     reference's outputs into nb are current sources, left out of g_nb). Returns a dict of
     arrays and the mask of points that left the tables. noise=False leaves the noise figures out (NaN): where no
-    row judges noise, its sub-grid is not asked."""
+    row judges noise, its sub-grid is not asked. wire: {net: F} of drawn wiring on vout, nd, tail and nb."""
+    wire = {net: float((wire or {}).get(net, 0.0)) for net in WIRED}
     nf_i = np.atleast_1d(np.asarray(nf_i, float))
     i_tail = np.broadcast_to(np.asarray(i_tail, float), nf_i.shape).copy()
     m = _Mask(nf_i.size)
@@ -213,7 +216,7 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
     # drain junctions of M2 and M4 and their gate-drain capacitances at the output (eqs. 6.14 to 6.24)
     c_di = junction_cap(env, "nfet_01v8", l_i, nf_i, vcm) + nf_i * q2["cgd_f"]
     c_dl = junction_cap(env, "pfet_01v8", l_l, nf_l, vdd - vcm) + nf_l * q4["cgd_f"]
-    c_out = env.cl + c_di + c_dl
+    c_out = env.cl + c_di + c_dl + wire["vout"]
     nd_v = vdd - vsg
     nf6 = tail.get("nf6", 1)
     n_spares = 2 if tail.get("spares") else 0
@@ -227,13 +230,14 @@ def solve(env, l_i, nf_i, l_l, nf_l, i_tail, tail, noise=True):
         "cgd5": nf_t * q5["cgd_f"],
         "c_nd": (junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(nd_v)))
                  + junction_cap(env, "pfet_01v8", l_l, nf_l, float(np.mean(vsg)))
-                 + nf_l * (q3["cgg_f"] - q3["cgd_f"]) + nf_l * (q4["cgg_f"] - q4["cgd_f"])),
+                 + nf_l * (q3["cgg_f"] - q3["cgd_f"]) + nf_l * (q4["cgg_f"] - q4["cgd_f"]) + wire["nd"]),
         "c_out": c_out,
         "c_tail": (2 * junction_cap(env, "nfet_01v8", l_i, nf_i, float(np.mean(vs)))
-                   + junction_cap(env, "nfet_01v8", TAIL_L_UM, nf_t, float(np.mean(vs))) + nf_i * q2["cgs_f"]),
+                   + junction_cap(env, "nfet_01v8", TAIL_L_UM, nf_t, float(np.mean(vs))) + nf_i * q2["cgs_f"]
+                   + wire["tail"]),
         "c_nb": (nf_t * (q5["cgg_f"] - q5["cgd_f"]) + nf6 * (q6["cgg_f"] - q6["cgd_f"])
                  + junction_cap(env, "nfet_01v8", TAIL_L_UM, nf6, float(np.mean(vgs6)))
-                 + n_spares * q6["cgg_f"]),
+                 + n_spares * q6["cgg_f"] + wire["nb"]),
     }
     gmid_i = 0.5 * (q1["gm_id"] + q2["gm_id"])
     gmid_l = 0.5 * (q3["gm_id"] + q4["gm_id"])
@@ -439,10 +443,20 @@ def try_lengths(env, tg, l_i, l_l, i_tail, load_gm_id=LOAD_GM_ID):
                                     f"VDsat = {(r[f'sat_{worst}'][k0] + SAT_MARGIN_V) * 1e3:.0f} mV at vcm = "
                                     f"{env.vcm:g} V, under 50 mV, wherever Ad, UGB and noise hold",
                       best("vds_over_vdsat_mv", least * 1e3, "max", "mV", SAT_MARGIN_V * 1e3, noise))
-    k = int(np.argmax(noise & sat))
+    held = noise & sat
+    off = mismatch.offset_sigma({"model": "nfet_01v8", "l_um": l_i, "nf": nf},
+                                {"model": "pfet_01v8", "l_um": l_l, "nf": nf_l}, r["gm_l"] / r["gm_i"], FINGER_W_UM)
+    if tg.get("offset_v") is not None:
+        if not (held & (off <= tg["offset_v"])).any():
+            raise Refused("offset", f"{where}: the input offset sigma reads at least {np.min(off[held]) * 1e3:.3g} mV "
+                                    f"against {tg['offset_v'] * 1e3:.3g} mV wherever the rest holds",
+                          best("offset_mv", off * 1e3, "min", "mV", tg["offset_v"] * 1e3, held))
+        held = held & (off <= tg["offset_v"])
+    k = int(np.argmax(held))
     trace["N"] = k
     pick = {key: (float(val[k]) if np.ndim(val) else float(val)) for key, val in r.items() if key != "split_v2"}
-    pick.update(l_i=l_i, l_l=l_l, nf_i=int(nf[k]), nf_l=nf_l, tail_plan=tail, load_gm_id=load_gm_id)
+    pick.update(l_i=l_i, l_l=l_l, nf_i=int(nf[k]), nf_l=nf_l, tail_plan=tail, load_gm_id=load_gm_id,
+                offset_v=float(off[k]))
     line = {key: r[key] for key in ("nf_i", "ad", "ugb_hz", "irn_v", "gm_i", "gm_noise")}
     line["ok"] = ok
     trace["line"] = line
@@ -567,17 +581,19 @@ def diode_vgs(env, i_a, l_um=TAIL_L_UM):
 def predict(env, d, tail_ratio=1.0, noise=True):
     """Figures of a sized design at env: the stage at the tail current its bias gives there (the reference's,
     predicted by tensyn/bias.py at the stage's own tail node, or the sized current for a stage without its
-    bias). tail_ratio scales the tail mirror (0.5: halved)."""
+    bias). tail_ratio scales the tail mirror (0.5: halved). The drawn wiring counts where the design carries it."""
+    wire = d.get("wire")
     if d.get("bias") and "devices" in d["bias"]:
         b = d["bias"]
         devs = reference_devices(b["devices"], b["n_tail"])
         vs = env.vcm - 0.6
         tail = {"nf_t": b["n_tail"] * tail_ratio, "nf6": b["nf6"], "spares": True}
         for _ in range(4):
-            q = bias.predict(devs, env.ts, env.temp_c, tail_vds_v=max(vs, float(env.n.vds_v[0])))
+            q = bias.predict(devs, env.ts, env.temp_c, tail_vds_v=max(vs, float(env.n.vds_v[0])), vdd_v=env.vdd,
+                             sheet=env.sheet)
             i_tail = q["i_tail"] * tail_ratio
             env.irn_target = None
-            r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=False)
+            r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=False, wire=wire)
             vs = float(r["vs"][0])
         spare = q["i_spare"]
         iref = reference_supply(q)
@@ -588,7 +604,7 @@ def predict(env, d, tail_ratio=1.0, noise=True):
         spare, iref = 0.0, d.get("ibias", 0.0) * tail_ratio
         power = env.vdd * i_tail
     env.irn_target = None
-    r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=noise)
+    r, m = solve(env, d["l_i"], d["nf_i"], d["l_l"], d["nf_l"], i_tail, tail, noise=noise, wire=wire)
     if m.bad.any():
         raise Refused("tables", f"{env.corner} {env.temp_c} C: {m.why}")
     out = {k: float(v[0]) for k, v in r.items() if np.ndim(v)}
@@ -718,6 +734,14 @@ def finisher(env, s, area_max_um2=None):
     return accept
 
 
+def drawn_wiring(d):
+    """The design with what its floorplan draws on the stage's nets, tracks and device cells (design["wire"],
+    {net: F}); the scan leaves it out, and every prediction of the design counts it."""
+    from tensyn.layout import wiring
+    caps = wiring.drawn_caps(record(d))
+    return {**d, "wire": {net: float(caps.get(net, 0.0)) for net in WIRED}}
+
+
 def ibias_for(env, i_tail, n_tail, vs):
     """The current into the diode M6 (one finger) that makes the tail of n_tail fingers, at its own VDS = VS,
     carry i_tail: the `ibias` input of a stage without its bias."""
@@ -835,6 +859,60 @@ def judged_points(limits_path):
     if missing:
         raise Refused("limits", f"{limits_path}: no row of {', '.join(missing)} to hold")
     return out
+
+
+def crossing_points(limits_path):
+    """{row key: (limit dict, [(process, temp_c, res, vdd_v) ...])} of the Ad and UGB rows of a crossings limits
+    file, each at every corner it names, at the corner's own temperature, supply and resistor corner ("typ"
+    where the corner gives none)."""
+    import tomllib
+    from tensyn.spec import SpecError
+    try:
+        raw = tomllib.loads(Path(limits_path).read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise SpecError(f"{limits_path}: the crossings' limits file cannot be read: {err}") from None
+    corners = {}
+    for c in raw.get("corner", []):
+        try:
+            corners[c["name"]] = (c["process"], int(c["temp"]), c.get("res", "typ"), float(c["vdd"]))
+        except (KeyError, TypeError, ValueError) as err:
+            raise SpecError(f"{limits_path}: corner {c.get('name')!r} lacks process, temp or vdd ({err})") from None
+    out = {}
+    for row in raw.get("spec", []):
+        key = FIGURE_KEY.get(row.get("figure"))
+        if key not in ("ad", "ugb") or row.get("stretch"):
+            continue
+        pts = []
+        for name in row.get("corners", list(corners)):
+            if name not in corners:
+                raise SpecError(f"{limits_path}: row {row.get('name')} names corner {name!r}, which no [[corner]] "
+                                f"defines")
+            process, temp, res, vdd = corners[name]
+            for tc in row.get("at", {}).get("temp", [temp]):
+                pts.append((process, int(tc), res, vdd))
+        out[key] = ({k: row[k] for k in ("min", "max") if k in row}, pts)
+    missing = [k for k in ("ad", "ugb") if k not in out]
+    if missing:
+        raise Refused("limits", f"{limits_path}: no crossing row of {', '.join(missing)} to hold")
+    return out
+
+
+def where(pt):
+    """A judged point in words: 'sf 125 C', or 'sf 125 C, res high, 1.62 V' at a crossing."""
+    text = f"{pt[0]} {pt[1]} C"
+    if len(pt) > 2:
+        if pt[2] != "typ":
+            text += f", res {pt[2]}"
+        text += f", {pt[3]:g} V"
+    return text
+
+
+def point_key(pt):
+    """A judged point as a TOML key: sf_125, or sf_125_rhigh_1v62 at a crossing."""
+    key = f"{pt[0]}_{pt[1]}".replace("-", "m")
+    if len(pt) > 2:
+        key += ("" if pt[2] == "typ" else f"_r{pt[2]}") + "_" + f"{pt[3]:.2f}".rstrip("0").replace(".", "v")
+    return key
 
 
 def beyond(env, s, i_tail):
@@ -957,20 +1035,27 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
     envs = {} if envs is None else envs
     sets = {} if sets is None else sets
 
-    def env_of(corner, temp_c):
-        if (corner, temp_c) not in envs:
+    ref = reference_for(s["tail_nominal_ua"], s["spare_nominal_ua"], str(root)) if s["bias"] else None
+
+    def env_of(corner, temp_c, sheet="typ", vdd_v=None):
+        key = (corner, temp_c) if sheet == "typ" and vdd_v in (None, s["vdd_v"]) else (corner, temp_c, sheet, vdd_v)
+        if key not in envs:
             if (corner, temp_c) not in sets:
                 sets[(corner, temp_c)] = tables.load(corner, temp_c, root)
-            envs[(corner, temp_c)] = Env(sets[(corner, temp_c)], s)
-        return envs[(corner, temp_c)]
+            envs[key] = Env(sets[(corner, temp_c)], s if len(key) == 2 else {**s, "vdd_v": vdd_v})
+            envs[key].sheet = sheet
+            envs[key].reference = ref
+        return envs[key]
 
     env0 = env_of(s["corner"], s["temp_c"])
-    if s["bias"]:
-        ref = reference_for(s["tail_nominal_ua"], s["spare_nominal_ua"], str(root))
-        for pt in [(c, t) for c in tables.CORNERS for t in tables.TEMPS_C]:
-            env_of(*pt).reference = ref
-        env0.reference = ref
     rows = judged_points(limits_path) if limits_path else None
+    judge = rows
+    if rows is not None and s.get("crossings_path"):
+        judge = dict(rows)
+        for key, (lim, pts) in crossing_points(s["crossings_path"]).items():
+            own = rows[key][0]
+            judge[key] = ({"min": max(own.get("min", -math.inf), lim.get("min", -math.inf))},
+                          rows[key][1] + [pt for pt in pts if pt not in rows[key][1]])
     area_max = tg["area_um2"]
     if rows and "area" in rows and "max" in rows["area"][0]:
         lim = rows["area"][0]["max"] * (1 - s["margins"]["area"])
@@ -990,27 +1075,37 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
             if err.binding in ("gain", "ugb"):
                 beyond(env0, s, i_max)
             raise
+        if rows is not None and d.get("bias"):
+            d = drawn_wiring(d)
         nominal = predict(env0, d)
         if rows is None:
             break
-        at, short = {}, {}
+        at, short, unpredicted = {}, {}, {}
         noise_pts = set(rows["noise"][1])
-        for key, (lim, pts) in rows.items():
+        for key, (lim, pts) in judge.items():
             if key == "area":
                 continue
             for pt in pts:
-                if pt not in at:
+                if pt in at:
+                    continue
+                # a crossing that the tables do not reach (a supply past their VDS axis, a device pushed
+                # under 50 mV of VDS) is left to the crossings' sign-off and named in the record
+                try:
                     at[pt] = predict(env_of(*pt), d, noise=pt in noise_pts)
+                except (tables.Uncharacterised, Refused) as err:
+                    if len(pt) == 2 or (isinstance(err, Refused) and err.binding != "tables"):
+                        raise
+                    unpredicted[pt] = str(err)
         m = s["margins"]
 
         def worst(key, fig, pick):
-            vals = [(at[pt][fig], pt) for pt in rows[key][1]]
+            vals = [(at[pt][fig], pt) for pt in judge[key][1] if pt in at]
             return pick(vals)
         ad_w, ad_pt = worst("ad", "ad", min)
         ugb_w, ugb_pt = worst("ugb", "ugb_hz", min)
         irn_w, irn_pt = worst("noise", "irn_v", max)
-        need_ad = rows["ad"][0]["min"] * (1 + m["ad"])
-        need_ugb = rows["ugb"][0]["min"] * 1e6 * (1 + m["ugb"])
+        need_ad = judge["ad"][0]["min"] * (1 + m["ad"])
+        need_ugb = judge["ugb"][0]["min"] * 1e6 * (1 + m["ugb"])
         need_irn = rows["noise"][0]["max"] * 1e-9 * (1 - m["noise"])
         if ad_w < need_ad * (1 - 1e-3):
             short["ad"] = (ad_w, need_ad, ad_pt)
@@ -1020,16 +1115,16 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
             short["noise"] = (irn_w, need_irn, irn_pt)
         p_w, p_pt = worst("power", "power_w", max)
         if p_w > rows["power"][0]["max"] * 1e-6:
-            raise Refused("power", f"predicted power {p_w * 1e6:.4g} uW at {p_pt[0]} {p_pt[1]} C over the row's "
+            raise Refused("power", f"predicted power {p_w * 1e6:.4g} uW at {where(p_pt)} over the row's "
                                    f"{rows['power'][0]['max']:g} uW")
         reruns.append({"attempt": attempt, "i_tail_ua": i_tail * 1e6, "ad_worst": ad_w, "ugb_worst_mhz": ugb_w / 1e6,
                        "irn_worst_nv": irn_w * 1e9,
-                       "short": ", ".join(f"{k} at {v[2][0]} {v[2][1]} C" for k, v in short.items()) or "none"})
+                       "short": ", ".join(f"{k} at {where(v[2])}" for k, v in short.items()) or "none"})
         if not short:
             break
         if attempt == ROBUST_RERUNS:
             raise Refused("robust", f"after {ROBUST_RERUNS} reruns still short: " + "; ".join(
-                f"{k} {v[0]:.4g} against {v[1]:.4g} at {v[2][0]} {v[2][1]} C" for k, v in short.items()))
+                f"{k} {v[0]:.4g} against {v[1]:.4g} at {where(v[2])}" for k, v in short.items()))
         if "ad" in short:
             tg["ad"] *= short["ad"][1] / short["ad"][0]
         if "ugb" in short:
@@ -1037,7 +1132,7 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
         if "noise" in short:
             tg["irn_v"] *= short["noise"][1] / short["noise"][0]
     res = {"design": d, "record": record(d), "nominal": nominal, "targets": tg, "reruns": reruns,
-           "i_tail": i_tail, "sets": sorted(envs), "reference": env0.reference}
+           "i_tail": i_tail, "sets": sorted({key[:2] for key in envs}), "reference": env0.reference}
     if s["bias"]:
         nom = s["tail_nominal_ua"] * 1e-6
         # the tail's nominal is the centre of the reference's spread of the tail (15 points,
@@ -1051,7 +1146,8 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
                                           f"write tail_nominal_ua = {held * 1e6:.3g} there if that is the intent")
     if rows is not None:
         res["at"] = at
-        res["rows"] = rows
+        res["rows"] = {key: (lim, [pt for pt in pts if pt in at]) for key, (lim, pts) in judge.items()}
+        res["unpredicted"] = unpredicted
         if "tail" in rows and s["bias"]:
             nom = s["tail_nominal_ua"] * 1e-6
             errs = [(100 * (at[pt]["i_tail"] / nom - 1), pt) for pt in rows["tail"][1]]

@@ -75,6 +75,8 @@ BAD += [
     ("vcm_at_vdd", toml_text(with_(vcm_v=1.8)), "vcm_v = 1.8 must lie between 0 and vdd_v = 1.8"),
     ("vcm_over_vdd", toml_text(with_(vcm_v=1.2, vdd_v=1.1)), "vcm_v = 1.2 must lie between 0 and vdd_v = 1.1"),
     ("vcm_zero", toml_text(with_(vcm_v=0.0)), "vcm_v = 0 must be above zero"),
+    ("offset_zero", toml_text(with_(offset_mv=0.0)), "offset_mv = 0 must be above zero"),
+    ("offset_with_unit", toml_text(with_(offset_mv="1.5mV")), "offset_mv = '1.5mV' is not a number"),
 ]
 
 

@@ -65,10 +65,15 @@ def standin(path, shapes=(), finals=(), without=()):
     return path
 
 
-def run(tmp_path, name, shapes=(), finals=(), without=()):
+def run(tmp_path, name, shapes=(), finals=(), without=(), band_pct=None):
     """({figure: [values]}, [void lines]) of one run; each of the nine times is printed once."""
     net = standin(tmp_path / f"{name}.spice", shapes, finals, without)
-    log = ngspice.run_log(bench.instance(DECK, net), RUNS / name)
+    deck = bench.instance(DECK, net)
+    if band_pct is not None:
+        # after the deck's own default, where signoff puts a corner's parameters: the last .param wins
+        body, end = re.match(r"(?s)(.*\n)(\.end\s*)\Z", deck).groups()
+        deck = f"{body}.param tail_band_pct = {band_pct:g}\n{end}"
+    log = ngspice.run_log(deck, RUNS / name)
     figures = ngspice.parse_figures(log)
     for name in TIMES:
         assert len(figures.get(name, [])) == 1, f"{name} printed {len(figures.get(name, []))} times"
@@ -219,6 +224,27 @@ def test_a_flat_dead_loop_voids_without_a_failed_measure(tmp_path):
 def test_final_tail_band(tmp_path, copy, error_pct, voided):
     tail_ua = TAIL_NOM_UA * (1 + error_pct / 100)
     got, void = run(tmp_path, f"tail_{copy}_{error_pct:+g}", finals={(copy, "tail"): tail_ua})
+    if voided:
+        assert_void(got, void, "% from its nominal", slow_too=copy == "ramp")
+    else:
+        assert void == []
+        assert one(got, "t_us") == pytest.approx(0.5, abs=0.005)
+
+
+def test_band_default_equals_the_tail_row():
+    found = re.findall(r"(?m)^\.param tail_band_pct = (\S+)$", DECK.read_text())
+    assert len(found) == 1, f"tail_band_pct: {len(found)} definitions in {DECK.name}"
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/ota5t.limits.toml").read_text())["spec"]}
+    assert (-float(found[0]), float(found[0])) == (rows["tail_current"]["min"], rows["tail_current"]["max"])
+
+
+@pytest.mark.parametrize("band_pct,copy,error_pct,voided", [
+    (36, "ramp", -36.2, True), (36, "low", -35.8, False),
+    (50, "high", 50.2, True), (50, "ramp", 49.8, False)])
+def test_widened_tail_band(tmp_path, band_pct, copy, error_pct, voided):
+    tail_ua = TAIL_NOM_UA * (1 + error_pct / 100)
+    got, void = run(tmp_path, f"band_{band_pct}_{copy}_{error_pct:+g}", finals={(copy, "tail"): tail_ua},
+                    band_pct=band_pct)
     if voided:
         assert_void(got, void, "% from its nominal", slow_too=copy == "ramp")
     else:
