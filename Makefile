@@ -12,7 +12,7 @@ HALF := $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 .PHONY: setup tables tables-all plots size commit-design sizing-plot bias area-curve area-views commit-area-views \
 	area-layouts area-check area-signoff grid grid-doc draw-doc views commit-views layout picture signoff crossings \
-	test unit-tests test-area test-signoff demo clean
+	test unit-tests test-area test-signoff test-crossings demo clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -111,10 +111,10 @@ signoff: views layout
 crossings: views layout
 	signoff run signoff/$(CELL)_crossings.toml -j $(HALF)
 
-# The tables first; then the unit tests, the grid, the area instances and the sizing with ota5t's sign-off
-# side by side, each to the end even when another fails (-k), each one's output kept together (-O).
+# The tables first; then the unit tests, the grid, the area instances, the sizing with ota5t's sign-off and
+# its crossings side by side, each to the end even when another fails (-k), each one's output kept together (-O).
 test: tables-all
-	$(MAKE) -k -O -j 4 unit-tests grid test-area test-signoff
+	$(MAKE) -k -O -j 5 unit-tests grid test-area test-signoff test-crossings
 
 unit-tests: tables-all
 	$(PYTHON) -m pytest -q -n $(HALF) --dist loadfile
@@ -124,6 +124,9 @@ test-area: area-check
 
 test-signoff: size views layout
 	signoff run signoff/$(CELL).toml -j $(JOBS)
+
+test-crossings: views layout
+	signoff run signoff/$(CELL)_crossings.toml -j $(HALF)
 
 demo: size views layout
 	$(PYTHON) -m tensyn.compare --design build/size/design.toml --signoff signoff/$(CELL).toml

@@ -204,21 +204,21 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
    * - R14
      - crossings, extracted: sf 125 C with the resistor high reads the tail -31.69% and UGB 27.64 MHz; fs -40 C with the resistor low the tail +23.93%
      - high
-     - UGB and Ad held by the robust sizing at the crossings; the tail attempted three times, else listed with its best figure
-     - ``make crossings`` on the extracted netlist (issue 18)
-     - open: ``tensyn:crossings``
+     - the crossings in a configuration of their own (18 corners: the sheet corners against ss, ff, sf and fs at -40 and 125 C, 1.62 V at ss, ff, sf and tt, 1.98 V at tt); the robust sizing holds Ad and UGB at every crossing the tables predict and counts the capacitance the floorplan draws (``tensyn/layout/wiring.py``); the tail attempted three times
+     - ``make crossings`` (``signoff run signoff/ota5t_crossings.toml``, in CI) at b33cd18: Ad and UGB met at all 18 corners, UGB at least 41.80 MHz (sf 125 C, resistor high, 1.62 V; predicted 41.33); ``tests/test_extracted_ugb.py`` (predicted UGB within 3% of the extracted at tt 27 C, sf 125 C and four crossings); ``tests/test_wiring.py`` (the drawn capacitance against Magic's extraction within 10%); ``doc/crossings.md``
+     - covered for Ad, UGB and the loops; the tail and spares at the resistor corners open: ``ota5t_crossings:spec:tail_current``, ``tensyn:crossing_tail_resistor``
    * - R15
      - the startup row times the tail on the ramp only; released from zero at ss -40 C the core takes 13.8 us (schematic) and 23.5 us (extracted), and no time row judges the release
      - medium
      - each loop timed by the row's definition after the ramp and after the release, the latest reported; a switched start-up driven by the VGS/R loop
      - ``benches/startup.sp`` times the tail, the core (v(rs)) and the VGS/R branch (v(yv)) after the ramp and after two releases from zero (sense node sn low and high), t_us the latest of the nine; the switched start-up M19 (injector), M20 and M22 (sense node), sized by ``bias.sense_fingers`` (``tests/test_bias.py``); the injector draws at most 3.5e-10 % of the core (``tests/test_startup_paths.py``); the nine times at the 15 points, extracted, in ``designs/ota5t/README.md``; faults ``startup_removed_core`` and ``startup_removed_vgsr`` caught by their loops' rows
-     - covered at the 15 points; at the crossings open: ``tensyn:crossings``
+     - covered at the 15 points and at the 18 crossings (``doc/crossings.md``, stretch row ``startup`` met, 1.26 us at most)
    * - R16
      - offset 2.39 mV extracted against the 2 mV stretch row; the load holds 89% of the variance
      - medium
-     - the sizing holds offset from the kit's mismatch coefficients, aiming at 1.5 mV
-     - the offset row (issue 18)
-     - open: ``tensyn:offset_stretch``
+     - the sizing holds the offset sigma from the kit's matching constants (``tensyn/mismatch.py``, Pelgrom on VT, each finger a device as drawn), at 1.5 mV (``offset_mv`` in the specification)
+     - the stretch row ``offset_sigma`` at b33cd18: 1.526 mV extracted, 40 samples (predicted 1.469); ``tests/test_mismatch.py`` (the constants read from the kit, one device and the stage by hand, the sizing's step just past its aim, the estimate against the 40-sample run within 15%)
+     - covered
    * - R17
      - the reference's mirrors are not drawn for matching (M16/M17/M18 on separate islands 2.98 and 7.11 um apart; M9/M10 3.9 um apart; the core mirror at unequal well distances)
      - medium
@@ -229,8 +229,8 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - crossing corners added to signoff/ota5t.toml would make the locked rows judge there, so four faults would no longer turn a pass into a fail
      - high
      - the crossings in a configuration of their own; signoff/ota5t.toml declares no corner
-     - a test that fails on a corner in signoff/ota5t.toml (issue 18)
-     - open (nothing to guard until the crossings are built): ``tensyn:crossings``
+     - ``tests/test_crossings_config.py`` (fails on a ``[[corner]]`` in signoff/ota5t.toml, a planted one included); every fault of ``signoff/ota5t.toml`` caught at b33cd18
+     - covered
    * - R19
      - a start-up time to 90% is looser than the row's 'stays within 5%' (4.1 us against 5.4 us on a 1.8 us settle)
      - medium

@@ -77,8 +77,8 @@ def test_pair_in_saturation_at_vcm(op):
 
 
 # The figures that the notes mark (op), as printed there, from tests/cases/op_noise.sp at tt, 27 C.
-NOTES_OP = {"gm_m1_us": 197.45, "id_m1_ua": 8.001, "gm_m4_us": 70.08, "gds_m2_us": 3.42, "gds_m4_us": 0.33,
-            "flicker_nv": 4.38}
+NOTES_OP = {"gm_m1_us": 295.12, "id_m1_ua": 12.96, "gm_m4_us": 110.85, "gds_m2_us": 2.25, "gds_m4_us": 0.41,
+            "flicker_nv": 4.37}
 
 
 @pytest.mark.parametrize("name", sorted(NOTES_OP))
@@ -90,7 +90,7 @@ def test_notes_op_figures(op, name):
 
 
 def test_notes_op_ratios(op):
-    """gm/ID of the pair 24.7 /V, gm_l/gm_i 0.355, Ad 52.6 by eq. 6.3: the notes' (op) ratios."""
-    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(24.7, abs=0.05)
-    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.355, abs=0.005)
-    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(52.6, abs=0.5)
+    """gm/ID of the pair 22.8 /V, gm_l/gm_i 0.376, Ad 111.2 by eq. 6.3: the notes' (op) ratios."""
+    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(22.8, abs=0.05)
+    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.376, abs=0.005)
+    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(111.2, abs=0.5)

@@ -3,11 +3,13 @@
 # --------------------------------------------------------------------------------------------------------------
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
 from tensyn import bias, mismatch, ngspice
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = ngspice.kit_library().parent / "continuous"
 A_N, A_P = 3.356e-3, 5.856e-3          # models_global.spice, sw_mm_vth0_...
 
@@ -127,3 +129,53 @@ def test_sheet_factors_refuse_unknown_and_garbled(tmp_path):
         bias.sheet_factors("high", str(tmp_path))
     with pytest.raises(bias.BiasError, match="cannot be read"):
         bias.sheet_factors("low", str(tmp_path))
+
+
+# ---------------------------------------------------------------- the sizing's offset step
+
+def stage_env():
+    from tensyn import spec, stage, sweep, tables
+    sweep.ensure_set("tt", 27, tables.ROOT, runs=ROOT / "build/tests/mismatch/sweep")
+    s = spec.check({"power_uw": 100.0, "ad": 30.0, "ugb_mhz": 30.0, "noise_nv": 20.0, "cl_pf": 0.5})
+    return stage, stage.Env(tables.load("tt", 27), s), spec.targets(s)
+
+
+def test_offset_step_just_past_its_aim():
+    stage, env, tg = stage_env()
+    free = stage.try_lengths(env, {**tg, "offset_v": None}, 0.5, 1.0, 25e-6)
+    met = stage.try_lengths(env, {**tg, "offset_v": free["offset_v"] * (1 + 1e-3)}, 0.5, 1.0, 25e-6)
+    assert met["nf_i"] == free["nf_i"]
+    try:
+        past = stage.try_lengths(env, {**tg, "offset_v": free["offset_v"] * (1 - 1e-3)}, 0.5, 1.0, 25e-6)
+    except stage.Refused as err:
+        assert err.binding == "offset" and err.best["figure"] == "offset_mv"
+    else:
+        assert past["nf_i"] > free["nf_i"] and past["offset_v"] <= free["offset_v"] * (1 - 1e-3)
+
+
+def test_offset_step_refuses_out_of_reach():
+    stage, env, tg = stage_env()
+    with pytest.raises(stage.Refused, match="offset sigma reads at least"):
+        stage.try_lengths(env, {**tg, "offset_v": 1e-5}, 0.5, 1.0, 25e-6)
+
+
+# ---------------------------------------------------------------- the estimate against a 40-sample run
+
+# offset_sigma of `signoff run signoff/ota5t.toml -j 5` at b33cd18 (extracted, 40 fixed-seed samples at tt)
+SIGMA_40_MV = 1.5264
+RECORD = ROOT / "designs/ota5t/design.toml"
+
+
+def test_record_estimate_by_hand_and_against_forty_samples():
+    import tomllib
+    rec = tomllib.loads(RECORD.read_text())
+    pair = next(d for d in rec["device"] if d["role"] == "pair_a")
+    load = next(d for d in rec["device"] if d["role"] == "load_diode")
+    assert (pair["l_um"], pair["nf"], load["l_um"], load["nf"]) == (0.5, 40, 1.0, 4), \
+        "the design changed: run the offset row again and write its sigma here"
+    pred = rec["predicted"]
+    sp = A_N / math.sqrt(0.5 * 2 * 40) * nfet_terms(0.5, 2.0)
+    sl = A_P / math.sqrt(1.0 * 2 * 4)
+    hand = math.sqrt(2 * sp ** 2 + 2 * (sl * pred["gm_l_us"] / pred["gm_i_us"]) ** 2) * 1e3
+    assert pred["offset_mv"] == pytest.approx(hand, rel=0.02)
+    assert pred["offset_mv"] == pytest.approx(SIGMA_40_MV, rel=0.15)

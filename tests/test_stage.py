@@ -38,12 +38,28 @@ def refusal(s, sets):
 
 # ---------------------------------------------------------------- predictions against a second simulation
 
+def wired_netlist():
+    """The committed schematic with the record's drawn capacitance (wire_*_ff of [predicted]) from each stage net
+    to vss, as the prediction counts it."""
+    pred = tomllib.loads(RECORD.read_text())["predicted"]
+    caps = [f"Cdrawn_{net} {net} vss {pred[f'wire_{net}_ff']:g}f" for net in stage.WIRED]
+    text = NETLIST.read_text()
+    head, sep, tail = text.rpartition("\n.ends")
+    assert sep, f"{NETLIST}: no .ends"
+    path = RUNS / "wired" / "ota5t.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(head + "\n" + "\n".join(caps) + sep + tail)
+    return path
+
+
 @pytest.fixture(scope="module")
 def sim_tt27():
     got = {}
     got.update(ngspice.run(bench.instance(ROOT / "benches/ac.sp", NETLIST), RUNS / "ac", ["ad", "ugb_mhz"]))
     got.update(ngspice.run(bench.instance(ROOT / "benches/noise.sp", NETLIST), RUNS / "noise", ["vin_10mhz_nv"]))
     got.update(ngspice.run(bench.instance(ROOT / "benches/power.sp", NETLIST), RUNS / "power", ["total_uw"]))
+    wired = ngspice.run(bench.instance(ROOT / "benches/ac.sp", wired_netlist()), RUNS / "ac_wired", ["ugb_mhz"])
+    got["ugb_wired_mhz"] = wired["ugb_mhz"]
     return got
 
 
@@ -52,19 +68,22 @@ UGB_TOL = 0.04
 
 def test_predicted_against_the_schematic_at_tt27(sim_tt27):
     """The committed record's [predicted] figures (tt 27 C, the fixture's point) against the schematic in the
-    sign-off benches: Ad within 5%, UGB within 4%, noise within 5%, power within 3% (a factor of 2, a dropped
-    mirror pole or a dropped load factor would not pass: eq. 6.1 alone read 24% high on the hand-sized stage,
-    and reads 6.5% high on this one, whose load is at L 0.75 um; the last line holds the UGB tolerance under
-    what eq. 6.1 alone reads)."""
+    sign-off benches: Ad within 5%, UGB within 4% (the schematic given the drawn capacitance that the record
+    counts), noise within 5%, power within 3% (a factor of 2, a dropped mirror pole or a dropped load factor
+    would not pass: eq. 6.1 alone reads 5% over the schematic with the drawn capacitance; the last lines hold the
+    UGB tolerance under what eq. 6.1 alone reads, and the drawn capacitance worth more than the tolerance)."""
     pred = tomllib.loads(RECORD.read_text())["predicted"]
-    print(f"ad {pred['ad']} / {sim_tt27['ad']}, ugb_mhz {pred['ugb_mhz']} / {sim_tt27['ugb_mhz']}, noise_nv "
-          f"{pred['noise_nv']} / {sim_tt27['vin_10mhz_nv']}, power_uw {pred['power_uw']} / {sim_tt27['total_uw']}")
+    print(f"ad {pred['ad']} / {sim_tt27['ad']}, ugb_mhz {pred['ugb_mhz']} / {sim_tt27['ugb_wired_mhz']} (bare "
+          f"{sim_tt27['ugb_mhz']}), noise_nv {pred['noise_nv']} / {sim_tt27['vin_10mhz_nv']}, power_uw "
+          f"{pred['power_uw']} / {sim_tt27['total_uw']}")
     assert pred["ad"] == pytest.approx(sim_tt27["ad"], rel=0.05)
-    assert pred["ugb_mhz"] == pytest.approx(sim_tt27["ugb_mhz"], rel=UGB_TOL)
+    assert pred["ugb_mhz"] == pytest.approx(sim_tt27["ugb_wired_mhz"], rel=UGB_TOL)
     assert pred["noise_nv"] == pytest.approx(sim_tt27["vin_10mhz_nv"], rel=0.05)
     assert pred["power_uw"] == pytest.approx(sim_tt27["total_uw"], rel=0.03)
-    assert pred["ugb_eq_6_1_mhz"] > (1 + UGB_TOL) * sim_tt27["ugb_mhz"], \
+    assert pred["ugb_eq_6_1_mhz"] > (1 + UGB_TOL) * sim_tt27["ugb_wired_mhz"], \
         "eq. 6.1 alone would pass the UGB tolerance: a dropped mirror pole would not be caught; recheck"
+    assert sim_tt27["ugb_mhz"] > (1 + UGB_TOL) * sim_tt27["ugb_wired_mhz"], \
+        "the drawn capacitance moves UGB by less than the tolerance: leaving it out would not be caught; recheck"
 
 
 # ---------------------------------------------------------------- refusals with their numbers

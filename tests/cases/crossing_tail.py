@@ -6,6 +6,7 @@ import argparse
 import hashlib
 import os
 import re
+import subprocess
 import sys
 import time
 from multiprocessing import Pool
@@ -20,9 +21,10 @@ import numpy as np  # noqa: E402
 
 from tensyn import bench, bias, design, ngspice, spec, tables  # noqa: E402
 
-DECK = ROOT / "benches/bias.sp"
-DESIGN = ROOT / "designs/ota5t/design.toml"
-NETLIST = ROOT / "designs/ota5t/ota5t.spice"
+SOURCES = {"deck": ROOT / "benches/bias.sp", "params": ROOT / "benches/ota5t_params.spice",
+           "design": ROOT / "designs/ota5t/design.toml", "netlist": ROOT / "designs/ota5t/ota5t.spice",
+           "spec": ROOT / "designs/ota5t/spec.toml"}
+INPUT = dict(SOURCES)
 RUNS = ROOT / "build/tests/crossing_tail"
 PORTS = ("vinp", "vinn", "vout", "vdd_stage", "vdd_bias", "vss", "ispare_a", "ispare_b")
 TEMPS_C = (-40, 27, 125)
@@ -36,7 +38,7 @@ DEAD_SHARE = 0.5
 JOBS_MAX = 3
 
 CORE_SHARES = (0.07, 0.15, 0.25, 0.35, 0.5)
-MIX_SHARES = (0.5, 1.0)
+MIX_SHARES = (0.25, 0.5)
 ND = "sky130_fd_pr__res_generic_nd"
 ND_W_UM = 1.0
 # The kit's n+ diffusion body, its card's tref named tnom: ngspice-45 drops tref with a warning and would
@@ -50,8 +52,8 @@ xd1 b t2 sky130_fd_pr__diode_pw2nd_05v5 area='w*l*0.5' perim='w+l'
 .model rndiff_tnom r tc1={{tc1rsn}} tc2={{tc2rsn}} rsh={{sw_rdn}} dw={{-sw_activecd-nfom_dw/2}} tnom=30
 .ends {ND_LOCAL}
 """
-# the third loop's output fingers over its mirror's four, and the tail's fingers that keep the sum's share
-MOS_STEPS = ((0.25, 4, 6), (0.5, 12, 4), (0.75, 36, 2))
+# the share of the sum aimed at and the third loop's output fingers over its mirror's four
+MOS_STEPS = ((0.25, 4), (0.5, 12), (0.75, 36))
 TRIODE_L_UM = 20.0
 
 # sheet parameters of the kit that a resistor body of tens of kohm could be drawn in, and their device
@@ -93,8 +95,32 @@ def models(corner, sheet):
     return text
 
 
+def snapshot(out):
+    """Copies of the inputs, read once: a commit that lands during the run changes nothing of it."""
+    folder = out / "inputs"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, path in SOURCES.items():
+        if not path.is_file():
+            raise SystemExit(f"{path}: no such file")
+        INPUT[name] = folder / path.name
+        INPUT[name].write_text(path.read_text())
+    text = INPUT["deck"].read_text()
+    include = "$ROOT/benches/ota5t_params.spice"
+    if text.count(include) != 1:
+        raise SystemExit(f"{SOURCES['deck']}: the include of {include} was not found once")
+    INPUT["deck"].write_text(text.replace(include, str(INPUT["params"])))
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True, check=False).stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", *map(str, SOURCES.values())],
+                             capture_output=True, text=True, check=False).stdout.split("\n")
+    print(f"# inputs copied to {folder} at commit {commit}; changed in the tree: "
+          f"{', '.join(line[3:] for line in changed if line) or 'none'}")
+    for name, path in SOURCES.items():
+        print(f"# {path.relative_to(ROOT)} sha256 {hashlib.sha256(path.read_bytes()).hexdigest()[:16]}")
+
+
 def deck(netlist, corner, temp_c, sheet):
-    text = bench.instance(DECK, netlist, corner, temp_c)
+    text = bench.instance(INPUT["deck"], netlist, corner, temp_c)
     lib = f".lib {ngspice.kit_library()} {corner}"
     if text.count(lib) != 1:
         raise SystemExit("the bench's kit line was not found once")
@@ -157,7 +183,7 @@ def key(netlist_text):
 
 
 def record_devices():
-    return design.load(DESIGN)["device"]
+    return design.load(INPUT["design"])["device"]
 
 
 def with_reference(devices, reference):
@@ -168,9 +194,10 @@ def with_reference(devices, reference):
 def check_writer():
     """The writer on the design record must give the committed schematic netlist card for card."""
     made = plain(block(record_devices(), "check"))
-    committed = plain(NETLIST.read_text())
+    committed = plain(INPUT["netlist"].read_text())
     if made != committed:
-        raise SystemExit(f"the block written from {DESIGN} is not {NETLIST}; the variants would not be the design")
+        raise SystemExit(f"the block written from {SOURCES['design']} is not {SOURCES['netlist']}; the variants "
+                         f"would not be the design")
 
 
 # ---------------------------------------------------------------- figures
@@ -259,18 +286,18 @@ def complete(results, label, points):
 
 
 def present(runner):
-    path = NETLIST
+    path = INPUT["netlist"]
     results = runner.run([("present", path, p) for p in POINTS])
     got = complete(results, "present", POINTS)
     if got is None:
         print("\n# present: a run failed; no figure")
         return None
-    say_option("present", got, POINTS, f"{NETLIST.relative_to(ROOT)} as committed")
+    say_option("present", got, POINTS, f"{SOURCES['netlist'].relative_to(ROOT)} as committed")
     return got
 
 
 def size_share(share):
-    spec_ = spec.load(ROOT / "designs/ota5t/spec.toml")
+    spec_ = spec.load(INPUT["spec"])
     try:
         sized = bias.size_reference(spec_["tail_nominal_ua"] * 1e-6, spec_["spare_nominal_ua"] * 1e-6, share=share)
     except (bias.BiasError, tables.Uncharacterised) as err:
@@ -442,7 +469,8 @@ def mos_variant(runner, base):
     nf5_now = int(design.by_role({"device": record}, "tail")["nf"])
     tt = ("tt", 27, "typ")
     got_all = {}
-    for share, out_nf, nf5 in MOS_STEPS:
+    for share, out_nf in MOS_STEPS:
+        nf5 = max(1, round(nf5_now * (1 - share)))
         devices = [({**d, "nf": nf5} if d["role"] == "tail" else d) for d in record] + mos_loop(out_nf)
         label = f"mos_{share:.2f}".replace(".", "p")
         note = (f"a triode-nfet beta multiplier (M25 W 2 um L {TRIODE_L_UM:g} um) into nb through {out_nf} fingers "
@@ -474,6 +502,7 @@ def main(argv=None):
         raise SystemExit(f"no variant {', '.join(sorted(unknown))}")
     if not 1 <= args.jobs <= JOBS_MAX:
         raise SystemExit(f"--jobs must be 1 to {JOBS_MAX}")
+    snapshot(Path(args.out))
     check_writer()
     runner = Runner(args.jobs, Path(args.out))
     print(f"# benches/bias.sp at {len(POINTS)} points (5 corners x {TEMPS_C} C x sheet {SHEETS}), 1.8 V; the tail "
@@ -490,7 +519,7 @@ def main(argv=None):
                 mix_variant(runner)
             else:
                 if base is None:
-                    base = complete(runner.run([("present", NETLIST, ("tt", 27, "typ"))]), "present",
+                    base = complete(runner.run([("present", INPUT["netlist"], ("tt", 27, "typ"))]), "present",
                                     [("tt", 27, "typ")])
                 mos_variant(runner, base)
             print(f"{variant}_wall_s = {time.monotonic() - start:.0f}")

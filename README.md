@@ -32,12 +32,14 @@ listed, a row each, in `signoff/pending`.
     make demo    # sizes ota5t from designs/ota5t/spec.toml, writes its views and layout, and prints predicted
                  # against simulated (extracted) Ad, UGB, noise, power and area at tt 27 C
     make test    # all 15 table sets; then, side by side, the unit tests, the grid of 40, the area instances'
-                 # sign-offs, and the sizing followed by the sign-off run of ota5t
+                 # sign-offs, the sizing followed by the sign-off run of ota5t, and ota5t's sign-off at the
+                 # crossings
 
 `make test` uses every core that `nproc` gives (`JOBS=N` sets another count): the table sets take one job a
 core, the unit tests and each area instance's sign-off half of them. `make tables-all` builds all 15 table sets
 (166 s with 4 jobs on this 8-core machine; not timed on 2 cores); `make size` writes `build/size/design.toml`
-(about 5 minutes on one core: the reference is sized over 30 points, then the stage over 15) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make bias` prints the
+(about 6 minutes on one core: the reference is sized over 30 points, then the stage over the 15 points and
+the crossings that the tables reach) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make bias` prints the
 reference's 15-point table.
 
 `make setup` installs the Python package with its pinned dependencies; `bash .ci/run` does the whole CI job
@@ -62,10 +64,10 @@ configuration (`doc/area.md`); the items of the specification not built yet stay
 
 | path | holds |
 |---|---|
-| `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode, the reference's tail at each point, the design record), `bias.py` (the reference: prediction from the tables and sizing), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `verify.py` (the grid: sizing, simulation, refusals confirmed), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
+| `tensyn/` | the package: `thesis.py` (the chapter's equations, the one copy), `spec.py` (the specification), `stage.py` (the section 6.2 procedure on the tables, robust mode at the limits' points and the crossings, the reference's tail at each point, the design record), `bias.py` (the reference: prediction from the tables at any supply and resistor corner, and sizing), `mismatch.py` (the offset sigma from the kit's matching constants), `ac.py` (the stage's small-signal network in the benches' fixture: UGB with the mirror's pole, noise), `bound.py` and `size.py` (the commands), `verify.py` (the grid: sizing, simulation, refusals confirmed), `compare.py` (predicted against simulated), `design.py` (the design record), `views.py` (xschem views), `layout/` (Magic devices, klayout.db assembly, guard-ring check, the drawn capacitance of each net in `wiring.py`), `sweep.py` and `tables.py` (gm/ID tables and their refusing lookup), `junction.py` (junction capacitance from the model card), `plots.py`, `ngspice.py` (the one ngspice runner), `bench.py`, `cli.py` |
 | `designs/ota5t/` | `spec.toml` (targets, margins and bench intent), generated `design.toml` (`tensyn size`), `ota5t.sch`, `ota5t.sym`, `ota5t.spice` |
 | `benches/` | ngspice decks of the sign-off: `ac`, `noise`, `power`, `bias` (a ramped copy and two copies released from zero current, the start-up's sense node low and high), `offset`, `startup` (each loop and the tail timed in the same three copies); the open-loop `fixture.spice` they share with `stage_grid.sp` (the grid's bench); generated `ota5t_params.spice` |
-| `signoff/` | `ota5t.toml` (cells, benches, goal, rebuilt views, faults), the locked `ota5t.limits.toml`, `pending` |
+| `signoff/` | `ota5t.toml` (cells, benches, goal, rebuilt views, faults), the locked `ota5t.limits.toml`, `ota5t_crossings.toml` and its limits (the crossings, `make crossings`), the area instances' configurations, `pending` |
 | `tests/` | pytest; `cases/` decks and inputs written here, `faults/` deliberate test bugs |
 | `doc/` | the design review table (`design_review.rst`), the sizing and its benchmark, what the tables hold, plots of the tables and of the sizing, a picture of the layout |
 

@@ -8,6 +8,9 @@ vectorised), the tail is fixed by its current, the reference is ota5t's; the obj
 resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by
 the tables. The reference and the spare sinks take 27.44 uW, and the least feasible power is 53.50 uW (25.85 and
 51.90 uW before the switched start-up of the core, whose sense branch draws about 0.9 uA at tt 27 C).
+The curve and its instances were made with the specification of 7976618 (UGB margin 15%, no offset aim). From
+b33cd18 ota5t's specification holds a UGB margin of 10% and an offset sigma of 1.5 mV, and the curve has not
+been run again with it; the instances keep their own limits and sign-off.
 
 ![least area against power](area-power.png)
 
