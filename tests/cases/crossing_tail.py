@@ -1,7 +1,7 @@
 # --------------------------------------------------------------------------------------------------------------
 # crossing_tail.py  the tail at fet, temperature and sheet crossings
 # --------------------------------------------------------------------------------------------------------------
-# run: python3 tests/cases/crossing_tail.py [--variants present,share,mix,mos] [--jobs 3] [--out /work/crossing_tail]
+# run: python3 tests/cases/crossing_tail.py [--variants present,share,mix,mos] [--jobs 3] [--out build/crossing_tail]
 import argparse
 import hashlib
 import os
@@ -494,7 +494,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the tail at 45 crossings of fets, temperature and the sheet")
     ap.add_argument("--variants", default="present,share,mix,mos")
     ap.add_argument("--jobs", type=int, default=JOBS_MAX)
-    ap.add_argument("--out", default="/work/crossing_tail")
+    ap.add_argument("--out", default=str(ROOT / "build/crossing_tail"))
     args = ap.parse_args(argv)
     variants = args.variants.split(",")
     unknown = set(variants) - {"present", "share", "mix", "mos"}

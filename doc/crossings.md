@@ -93,10 +93,30 @@ resistor low at fs -40 C for the spares. These rows stay listed in `signoff/pend
 
 ## 4. The tail at the resistor's sheet corners
 
-Every current of the reference goes as 1/R, so the sheet alone moves the tail by -13% and +18%, while the fets
-and the temperature move it by -20.4% to +4.4% of the nominal at the 15 points (`signoff run
-signoff/ota5t.toml -j 5` at b33cd18). The union spans 18.5 to 33.9 uA across the crossings above, a ratio of
-1.83, where +/-25% of any nominal holds a ratio of 1.67. For the union to fit, the spread of the fets and the
-temperature would have to fall under 1.67 / 1.35 = 1.24 (the sheet's 2300 / 1700), against 1.31 today.
+Every current of the reference goes as 1/R, and the core's nearly as 1/R^2. The sheet alone moves the tail
+from 25.81 uA to 22.25 uA (high) and 30.68 uA (low) at tt 27 C, a ratio of 1.38 (`python
+tests/cases/sheet_corners.py` at b33cd18), while the fets and the temperature move it by -20.4% to +4.4% of
+the nominal at the 15 points (`signoff run signoff/ota5t.toml -j 5` at b33cd18), a ratio of 1.31. The union
+spans 18.5 to 33.9 uA across the crossings above, a ratio of 1.83, where +/-25% of any nominal holds a ratio
+of 1.67. For the union to fit, the spread over the fets and the temperature would have to fall under
+1.67 / 1.38 = 1.21.
 
-ATTEMPTS
+Three attempts were made, each on the schematic at 45 points (five process corners, -40, 27 and 125 C, the
+resistor typical, low and high, 1.8 V) with `tests/cases/crossing_tail.py` at b33cd18 (2320 s). Their records
+are the tail row's `out_of_reach` in `signoff/ota5t_crossings.limits.toml` (`doc/crossing_tail/`). The
+following table summarises them.
+
+| attempt | idea | 45 points (uA) | band about the centre |
+|---|---|---|---|
+| present design | | 18.56 to 34.29 | +/-29.8% |
+| 1 | the core's share re-tied for the flattest sum (0.15 of five tried) | 18.52 to 32.93 | +/-28.0% |
+| 2 | a share of R1 and R2 in n+ diffusion, the kind whose sheet moves least | 18.01 to 35.50 (0.50) | +/-32.7% |
+| 3 | a third branch set by a triode-nfet beta multiplier, about 79% of the sum | 22.50 to 36.85 | +/-24.2% about 29.67 uA |
+
+No resistor kind of the kit moves against res_xhigh_po in the resistor corners, so attempt 2 cannot cancel the
+sheet, and the diffusion's own temperature coefficient makes the sum steeper. Attempt 3 fits the band on the
+schematic by under one point, about a nominal of 29.67 uA rather than 27.4, and at the cost of nine devices,
+one of them a triode at L 20 um that lies outside the tables' L grid, so the tool could neither size nor
+predict it. Its start-up, mismatch and card temperature coefficient were not run, and it leaves nothing for
+extraction, so it was not built into ota5t. The tail and spare rows at the resistor corners stay listed in
+`signoff/pending` with the built design's figures (-32.64% to +23.60% for the tail, extracted).

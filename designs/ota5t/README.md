@@ -159,6 +159,24 @@ fd3a2fc). On a 10 ms ramp every signal is within 5% of its final value before th
 14 of the 15 points (t_slow_us = 0). At fs -40 C the tail enters its band 17.1 us after the crossing, with the
 supply still ramping 3 mV higher, so there the tail at 1.62 V lies just over 5% from its value at 1.8 V.
 
+## At the crossings
+
+The crossings that the specification's ranges allow (the resistor's sheet corners against the process
+corners at -40 and 125 C, and 1.62 V and 1.98 V) are signed off by `signoff/ota5t_crossings.toml`, and
+`doc/crossings.md` gives every corner. At b33cd18 Ad, UGB and both loops meet at all 18 crossings, and the
+least UGB is 41.80 MHz at sf 125 C with the resistor high at 1.62 V (41.33 MHz predicted). The tail and the
+spares miss at the resistor corners, where every current of the reference goes as 1/R: the tail reads -32.64%
+at sf 125 C with the resistor high at 1.62 V and +23.60% at fs -40 C with the resistor low. Three attempts at
+that row were recorded. The following table summarises them (schematic, 45 points, `tests/cases/crossing_tail.py`
+at b33cd18; the records are in `doc/crossing_tail/`).
+
+| attempt | idea | band about the centre |
+|---|---|---|
+| present design | | +/-29.8% |
+| 1 | the core's share re-tied for the flattest sum | +/-28.0% |
+| 2 | a share of R1 and R2 in n+ diffusion | +/-31.3% and +/-32.7% |
+| 3 | a third branch from a triode-nfet beta multiplier, about 79% of the sum | +/-24.2% about 29.67 uA, not built |
+
 ## Hand check at tt 27 C
 
 Figures marked (op) are from `tests/cases/op_noise.sp` on the schematic at tt, 27 C, run at b33cd18 through the
@@ -175,9 +193,10 @@ holds the (op) figures and checks eq. 6.3 and eq. 6.2 against the same runs. k T
    (op). With the tail and bias path the noise bench reads 14.69 nV/rtHz.
 3. **UGB.** Eq. 6.1 alone reads 81.4 MHz at tt 27 C. The stage's network (`tensyn/ac.py`), with the mirror's
    pole-zero pair and the drawn wiring, reads 70.3 MHz, against 77.5 MHz on the schematic, which has no wiring.
-   With the record's four wiring capacitances added to the schematic's subcircuit as capacitors to vss (a
-   one-off run of `benches/ac.sp` at b33cd18, kept in no case), the ac bench reads 71.85 MHz at tt 27 C, 2.2% above the prediction. It reads 88.64 MHz against 85.06 at ss -40 C
-   and 50.48 MHz against 49.74 at sf 125 C.
+   With the record's four drawn capacitances added to the schematic's subcircuit as capacitors to vss, the ac
+   bench reads 71.85 MHz at tt 27 C, 2.2% above the prediction (`tests/test_stage.py` holds the two within 4%).
+   A one-off run of the same netlist at b33cd18 read 88.64 MHz against 85.06 at ss -40 C and 50.48 MHz
+   against 49.74 at sf 125 C.
 
 ## Predicted against simulated, every point the binding table judges
 
