@@ -6,10 +6,10 @@ Optional, with their defaults: noise_freq_mhz 10, vcm_v 0.95, vdd_v 1.8, corner 
 that nominal sizing reads). A block with its bias gives tail_nominal_ua and spare_nominal_ua together (the
 specification's intent for the tail and each spare branch, design review DR13); then the sizing draws the
 reference too (tensyn/bias.py), and the power counts it; area_um2 (um^2, the most drawn area) is then
-held on the floorplan's arithmetic. offset_mv (mV) is the input offset sigma that the sizing holds from the kit's
-matching constants (tensyn/mismatch.py), where given. [margins] ad, ugb, noise, area are fractions that the sizing holds beyond
-the limits; area is 0 if absent, and the sizing sets ad, ugb and noise where they are absent (`tensyn size
---margin`).
+held on the floorplan's arithmetic. offset_mv (mV) is the input offset sigma that the sizing holds from the
+kit's matching constants (tensyn/mismatch.py), where given. [margins] ad, ugb, noise, area are fractions that
+the sizing holds beyond the limits; area is 0 if absent, and the sizing sets ad, ugb and noise where they are
+absent (`tensyn size --margin`).
 
 A number is a plain TOML number in the unit its name carries; a string such as "100uW" is refused, as are a
 missing field, an unknown field, a value of zero or below, and a corner or temperature that the tables do not

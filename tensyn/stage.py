@@ -15,7 +15,8 @@ The procedure at one tail current I (each pair device I/2) and one pair of lengt
     then right for noise, where gmi
     must reach the positive root of eq. 6.9 on the thermal budget that flicker leaves (IRN^2 - F_in), both
     recomputed at each Wi;
-  - every device in saturation at vcm (VDS >= VDsat + 50 mV).
+  - every device in saturation at vcm (VDS >= VDsat + 50 mV);
+  - the input offset sigma (tensyn/mismatch.py) at most the specification's offset_mv, where it gives one.
 Lengths: Li takes the grid from the shortest; at each Li, Ll takes the grid lengths >= Li from the shortest;
 the first pair that meets everything is the design (the thesis takes the least permissible lengths), so a
 refusal at one L is tried at every longer grid L before the specification is refused (second review, S2).
@@ -1027,8 +1028,10 @@ def reference_for(tail_nominal_ua, spare_nominal_ua, root):
 
 def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, envs=None):
     """Size a checked specification at its margins as given. Returns a result dict: the design, its record, the
-    figures predicted at the nominal set, and in robust mode (limits_path) the figures at every judged point, the reruns and the
-    worst-corner UGB with the tail halved. Raises Refused naming the binding constraint. `sets`: a dict
+    figures predicted at the nominal set, and in robust mode (limits_path) the figures at every judged point, the
+    reruns and the worst-corner UGB with the tail halved. In robust mode the design carries the capacitance that its
+    floorplan draws (drawn_wiring), and Ad and UGB are held at the crossings of s["crossings_path"] too, where the
+    tables reach them ("unpredicted" names the others). Raises Refused naming the binding constraint. `sets`: a dict
     {(corner, temp_c): TableSet} kept by the caller, so that many specifications load the tables once."""
     from tensyn import spec as specmod
     tg = specmod.targets(s)

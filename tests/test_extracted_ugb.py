@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------------------------------------------
-# test_extracted_ugb.py  the record's UGB against the extracted block
+# test_extracted_ugb.py  the record's UGB and tail against the extracted block
 # --------------------------------------------------------------------------------------------------------------
 import tomllib
 from pathlib import Path
@@ -39,6 +39,16 @@ def test_predicted_ugb_within_three_percent(point):
 def test_predicted_ugb_at_the_crossings(point):
     got = record()["crossings"][point][1]
     assert got == pytest.approx(EXTRACTED_CROSSING_MHZ[point], rel=TOL)
+
+
+# extracted bias.tail_error_pct of the same crossings run, against tail_nominal_ua = 27.4
+EXTRACTED_CROSSING_TAIL_PCT = {"sf_125_rhigh_1v62": -32.6369, "fs_m40_rlow_1v8": 23.6041, "tt_27_1v62": -7.08635}
+
+
+@pytest.mark.parametrize("point", sorted(EXTRACTED_CROSSING_TAIL_PCT))
+def test_predicted_tail_at_the_crossings(point):
+    got = record()["crossings"][point][2]
+    assert got == pytest.approx(27.4 * (1 + EXTRACTED_CROSSING_TAIL_PCT[point] / 100), rel=TOL)
 
 
 def test_the_worst_points_are_the_ones_measured():

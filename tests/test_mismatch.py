@@ -81,7 +81,8 @@ def test_missing_file_fails(tmp_path):
 def test_missing_constant_fails(tmp_path):
     kit = copy_kit(tmp_path)
     path = kit / "models_global.spice"
-    path.write_text(path.read_text().replace("sw_mm_vth0_sky130_fd_pr__pfet_01v8 =", "sw_mm_vth0_sky130_fd_pr__pfet_01v8_x ="))
+    name = "sw_mm_vth0_sky130_fd_pr__pfet_01v8"
+    path.write_text(path.read_text().replace(f"{name} =", f"{name}_x ="))
     with pytest.raises(mismatch.MismatchError, match="no matching constant"):
         mismatch.constant("pfet_01v8", kit)
 

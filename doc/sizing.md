@@ -128,7 +128,11 @@ docstring and the wrapping of a message (4b73e14), and at 7976618 in the referen
 counts the start-up's sense branch. The benchmark's specifications, like the grid's and the noise split's,
 carry no reference (no nominal currents), so none of the runs in this document goes through that code, and
 their figures still hold; the grid of 40 and the draw of twenty, rerun at e1339ec and 16054fd, read the same
-figures as before. The results are given in the following table.
+figures as before. At b33cd18 the sizing gained an offset step, which runs only where a specification gives
+`offset_mv`, and, in robust mode with a reference, the crossings and the drawn capacitance; the refusals'
+ranking also took the offset step between saturation and area. None of these specifications gives `offset_mv`,
+a reference or `--corners`, so their runs take the same path as before (the grid of 40 is run again in every
+`bash .ci/run`). The results are given in the following table.
 
 | figure | run E | run F | run G |
 |---|---|---|---|
