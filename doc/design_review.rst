@@ -229,7 +229,7 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - crossing corners added to signoff/ota5t.toml would make the locked rows judge there, so four faults would no longer turn a pass into a fail
      - high
      - the crossings in a configuration of their own; signoff/ota5t.toml declares no corner
-     - ``tests/test_crossings_config.py`` (fails on a ``[[corner]]`` in signoff/ota5t.toml, a planted one included); every fault of ``signoff/ota5t.toml`` caught at b33cd18
+     - ``tests/test_crossings_config.py`` (fails on a ``[[corner]]`` in signoff/ota5t.toml, a planted one included); every fault of ``signoff/ota5t.toml`` caught in ``bash .ci/run`` at b2699b4 (14 of 14)
      - covered
    * - R19
      - a start-up time to 90% is looser than the row's 'stays within 5%' (4.1 us against 5.4 us on a 1.8 us settle)

@@ -432,18 +432,25 @@ def mix_variant(runner):
         label = f"mix_nd_{share:.2f}".replace(".", "p")
         note = (f"share {share:g} of R1 and R2 in {ND} of W {ND_W_UM:g} um: {squares['xhigh']:.1f} squares of "
                 f"xhigh_po and {squares['other']:.1f} of n+ diffusion")
-        path = runner.netlist(label, block(devices, note))
-        results = runner.run([(label, path, p) for p in POINTS])
-        got = complete(results, label, POINTS)
+        got = run_option(runner, label, devices, note)
         if got is None:
-            print(f"\n# {label}: a run failed; no figure")
             continue
-        say_option(label, got, POINTS, note)
         print(f"{label}_xhigh_squares = {squares['xhigh']:.1f}")
         print(f"{label}_nd_squares = {squares['other']:.1f}")
         print(f"{label}_squares_added = {squares['xhigh'] + squares['other'] - base:.1f}")
         got_all[label] = got
     return got_all
+
+
+def run_option(runner, label, devices, note):
+    """A variant's block at the 45 points, its figures printed: {point: figures}, or None where a run failed."""
+    path = runner.netlist(label, block(devices, note))
+    got = complete(runner.run([(label, path, p) for p in POINTS]), label, POINTS)
+    if got is None:
+        print(f"\n# {label}: a run failed; no figure")
+        return None
+    say_option(label, got, POINTS, note)
+    return got
 
 
 def mos_loop(out_nf):
@@ -475,13 +482,9 @@ def mos_variant(runner, base):
         label = f"mos_{share:.2f}".replace(".", "p")
         note = (f"a triode-nfet beta multiplier (M25 W 2 um L {TRIODE_L_UM:g} um) into nb through {out_nf} fingers "
                 f"over 4, aimed at {share:g} of the sum; M5 nf {nf5}")
-        path = runner.netlist(label, block(devices, note))
-        results = runner.run([(label, path, p) for p in POINTS])
-        got = complete(results, label, POINTS)
+        got = run_option(runner, label, devices, note)
         if got is None:
-            print(f"\n# {label}: a run failed; no figure")
             continue
-        say_option(label, got, POINTS, note)
         if base is not None:
             # the other two branches' sum taken as the present design's, mirrored through M5's fingers
             third = 1 - (nf5 / nf5_now) * base[tt]["tail_ua"] / got[tt]["tail_ua"]

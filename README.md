@@ -55,8 +55,10 @@ The sign-off is the machine's `signoff` command (`signoff run signoff/ota5t.toml
 deck and Magic, LVS with netgen, extraction, and every row of the binding table re-simulated on the extracted
 netlist at every corner and temperature it names. Only its last line `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`. ota5t (sized by `tensyn size`,
-with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` at 7976618
-(12 of 12 spec rows, 14 of 14 faults caught), and each laid-out instance of the area curve reads `SIGNOFF PASS` under its own
+with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` at b2699b4
+(12 of 12 spec rows, 14 of 14 faults caught). Its crossings read `SIGNOFF OPEN` in `signoff run
+signoff/ota5t_crossings.toml` in the same run, with the tail and the spares at the resistor's sheet corners
+listed (`doc/crossings.md`), and each laid-out instance of the area curve reads `SIGNOFF PASS` under its own
 configuration (`doc/area.md`); the items of the specification not built yet stay in
 `signoff/pending`.
 

@@ -88,6 +88,9 @@ resistor high at 1.62 V, where the record predicts 41.33 MHz (1.1% low). The pre
 holds them within 3%. Without the drawn capacitance the schematic reads 77.49 MHz at tt 27 C, and 71.85 MHz
 with it (`tests/test_stage.py`).
 
+In `bash .ci/run` at b2699b4 the same configuration read the same figures and `SIGNOFF OPEN`, with the misses
+below listed in `signoff/pending` (1082 s for the rows, beside the other checks of CI).
+
 The tail misses at three crossings and each spare at four: the resistor high at ff and sf 125 C, and the
 resistor low at fs -40 C for the spares. These rows stay listed in `signoff/pending` (section 4).
 
