@@ -58,7 +58,8 @@ tables' 1.8 V axis. Both are simulated by the sign-off below and meet their rows
 
 The following table gives every corner of `signoff run signoff/ota5t_crossings.toml -j 3` at b33cd18
 (2026-12-26, extracted, 1588 s for the rows with other runs on the machine). The tail reads against 27.4 uA,
-each spare against 2.2 uA, and the loops are the least of the three copies.
+each spare against 2.2 uA, and each loop is the one figure a corner that signoff reports for the bench's three
+copies.
 
 | corner | Ad | UGB (MHz) | UGB predicted | tail (%) | spare (%) | core (mV) | VGS/R (mV) | t_us |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +84,7 @@ each spare against 2.2 uA, and the loops are the least of the three copies.
 
 Ad, UGB, both loops and the start-up meet at every crossing. The least UGB is 41.80 MHz at sf 125 C with the
 resistor high at 1.62 V, where the record predicts 41.33 MHz (1.1% low). The predictions of the record's
-`[crossings]` table lie 0.6% to 1.9% under the extracted figures, and at tt 27 C the record's 70.28 MHz lies
+`[crossings]` table lie 1.1% to 1.9% under the extracted figures, and at tt 27 C the record's 70.28 MHz lies
 1.5% under the extracted 71.37 MHz (`signoff run signoff/ota5t.toml -j 5` at b33cd18); `tests/test_extracted_ugb.py`
 holds them within 3%. Without the drawn capacitance the schematic reads 77.49 MHz at tt 27 C, and 71.85 MHz
 with it (`tests/test_stage.py`).
