@@ -225,7 +225,7 @@ stage's own tail node.
 
 The worst errors are Ad +1.2% (ss -40 C), UGB -11.1% (ss -40 C), tail -2.1% (ss -40 C) and noise +0.1%. The
 prediction counts the floorplan's drawn capacitance and the schematic does not, so the predicted UGB lies 8
-to 11% under the simulated one at every point. With the wiring added as capacitors the gap closes to 1.5 to 4%
+to 11% under the simulated one at every point. With the wiring added as capacitors the gap closes to 1.5 to 4.2% at the three points run
 (hand check, item 3), and the comparison of like with like is the extracted one below. With the pair back at
 L 0.5 um, Ad reads within 1.2% at every point, where the pair at L 0.25 um read up to 9.7% off at ss and ff
 (the run at 7976618). The worst simulated Ad is 92.98 at ff 125 C, against the row's 30. Noise is judged at
