@@ -18,6 +18,9 @@ Cl vout 0 {cload}
 * --- DUT ---
 * follower: vinn is vout
 Xdut vinp vout vout vdd_stage vdd_bias vss ispare_a ispare_b ota5t
+* Start the follower's output at the common mode: from the default guess, gmin stepping drove the
+* res_xhigh_po body expression out of range in one of the 40 samples, and ngspice's error voids that sample.
+.nodeset v(vout)={vcm}
 
 * --- Measures ---
 .control

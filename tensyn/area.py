@@ -230,8 +230,7 @@ INSTANCE_SPEC = (
     ("ad", "ac.ad", "min", "ad", "V/V", "differential DC gain, open loop, output loaded with cload", AT_TT),
     ("ugb", "ac.ugb_mhz", "min", "ugb", "MHz", "unity-gain frequency of the open-loop differential gain with cload",
      AT_TT),
-    ("noise", "noise.vin_10mhz_nv", "max", "noise", "nV/rtHz", "input-referred noise density at 10 MHz",
-     "the specification sets input noise at tt, 27 C only"),
+    ("noise", "noise.vin_10mhz_nv", "max", "noise", "nV/rtHz", "input-referred noise density at 10 MHz", AT_TT),
     ("area", "ota5t.area_um2", "max", "area", "um^2", "drawn area of the block, stage plus reference", None),
 )
 

@@ -77,7 +77,7 @@ def sections(res, s, root=tables.ROOT):
             (cross if len(pt) > 2 else per)[stage.point_key(pt)] = vals
         out.append(("points", {"columns": design.POINT_COLUMNS, **per}))
         if cross:
-            out.append(("crossings", {"columns": "ad, ugb_mhz, tail_ua", **cross}))
+            out.append(("crossings", {"columns": design.POINT_COLUMNS, **cross}))
     held = {"aimed_" + k: _f(v) for k, v in res["margins_aimed"].items()}
     held.update({"sized_" + k: _f(v) for k, v in res["margins"].items()})
     held.update({"held_" + k: _f(v) for k, v in res["held"].items()})
@@ -224,7 +224,7 @@ def main_size(argv=None):
     ap.add_argument("--least-power", action="store_true", help="the least power that meets every row")
     ap.add_argument("--corners", choices=("all",), help="robust: each row held where the limits file judges it")
     ap.add_argument("--limits", default="signoff/ota5t.limits.toml", help="the limits file of --corners all")
-    ap.add_argument("--crossings", help="a crossings' limits file whose Ad and UGB rows --corners all holds too")
+    ap.add_argument("--crossings", help="a crossings' limits file whose Ad, UGB and noise rows --corners all holds too")
     ap.add_argument("--out", default="build/size/design.toml")
     ap.add_argument("--plot", help="PNG of Fig. 6.1's plane")
     ap.add_argument("--root", default=str(tables.ROOT), help="table sets")

@@ -864,8 +864,8 @@ def judged_points(limits_path):
 
 def crossing_points(limits_path):
     """{row key: (limit dict, [(process, temp_c, res, vdd_v) ...])} of the Ad and UGB rows of a crossings limits
-    file, each at every corner it names, at the corner's own temperature, supply and resistor corner ("typ"
-    where the corner gives none)."""
+    file, and of its noise row where it has one, each at every corner it names, at the corner's own temperature,
+    supply and resistor corner ("typ" where the corner gives none)."""
     import tomllib
     from tensyn.spec import SpecError
     try:
@@ -881,7 +881,7 @@ def crossing_points(limits_path):
     out = {}
     for row in raw.get("spec", []):
         key = FIGURE_KEY.get(row.get("figure"))
-        if key not in ("ad", "ugb") or row.get("stretch"):
+        if key not in ("ad", "ugb", "noise") or row.get("stretch"):
             continue
         pts = []
         for name in row.get("corners", list(corners)):
@@ -895,6 +895,16 @@ def crossing_points(limits_path):
     missing = [k for k in ("ad", "ugb") if k not in out]
     if missing:
         raise Refused("limits", f"{limits_path}: no crossing row of {', '.join(missing)} to hold")
+    return out
+
+
+def stricter(one, other):
+    """The tighter of two limit dicts, bound by bound: the greater min, the lesser max."""
+    out = {}
+    if "min" in one or "min" in other:
+        out["min"] = max(one.get("min", -math.inf), other.get("min", -math.inf))
+    if "max" in one or "max" in other:
+        out["max"] = min(one.get("max", math.inf), other.get("max", math.inf))
     return out
 
 
@@ -1030,8 +1040,8 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
     """Size a checked specification at its margins as given. Returns a result dict: the design, its record, the
     figures predicted at the nominal set, and in robust mode (limits_path) the figures at every judged point, the
     reruns and the worst-corner UGB with the tail halved. In robust mode the design carries the capacitance that its
-    floorplan draws (drawn_wiring), and Ad and UGB are held at the crossings of s["crossings_path"] too, where the
-    tables reach them ("unpredicted" names the others). Raises Refused naming the binding constraint. `sets`: a dict
+    floorplan draws (drawn_wiring), and Ad, UGB and the noise are held at the crossings of s["crossings_path"]
+    too, where its rows judge them and the tables reach them ("unpredicted" names the others). Raises Refused naming the binding constraint. `sets`: a dict
     {(corner, temp_c): TableSet} kept by the caller, so that many specifications load the tables once."""
     from tensyn import spec as specmod
     tg = specmod.targets(s)
@@ -1056,9 +1066,7 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
     if rows is not None and s.get("crossings_path"):
         judge = dict(rows)
         for key, (lim, pts) in crossing_points(s["crossings_path"]).items():
-            own = rows[key][0]
-            judge[key] = ({"min": max(own.get("min", -math.inf), lim.get("min", -math.inf))},
-                          rows[key][1] + [pt for pt in pts if pt not in rows[key][1]])
+            judge[key] = (stricter(rows[key][0], lim), rows[key][1] + [pt for pt in pts if pt not in rows[key][1]])
     area_max = tg["area_um2"]
     if rows and "area" in rows and "max" in rows["area"][0]:
         lim = rows["area"][0]["max"] * (1 - s["margins"]["area"])
@@ -1084,7 +1092,7 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
         if rows is None:
             break
         at, short, unpredicted = {}, {}, {}
-        noise_pts = set(rows["noise"][1])
+        noise_pts = set(judge["noise"][1])
         for key, (lim, pts) in judge.items():
             if key == "area":
                 continue
@@ -1109,7 +1117,7 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
         irn_w, irn_pt = worst("noise", "irn_v", max)
         need_ad = judge["ad"][0]["min"] * (1 + m["ad"])
         need_ugb = judge["ugb"][0]["min"] * 1e6 * (1 + m["ugb"])
-        need_irn = rows["noise"][0]["max"] * 1e-9 * (1 - m["noise"])
+        need_irn = judge["noise"][0]["max"] * 1e-9 * (1 - m["noise"])
         if ad_w < need_ad * (1 - 1e-3):
             short["ad"] = (ad_w, need_ad, ad_pt)
         if ugb_w < need_ugb * (1 - 1e-3):

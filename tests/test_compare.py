@@ -128,7 +128,8 @@ def test_points_read_by_column():
     row = RECORD["points"]["tt_27"]
     assert pts[("tt", 27)] == {"ad": row[0], "ugb_mhz": row[1], "tail_ua": row[2], "noise_nv": row[3]}
     assert pts[("ss", -40)] == dict(zip(("ad", "ugb_mhz", "tail_ua"), RECORD["points"]["ss_m40"]))
-    assert pts[("tt", 27)]["ad"] > pts[("tt", 27)]["ugb_mhz"] > pts[("tt", 27)]["tail_ua"]
+    tt27 = pts[("tt", 27)]
+    assert tt27["ugb_mhz"] > tt27["ad"] > tt27["tail_ua"] > tt27["noise_nv"]
 
 
 def _points(**change):

@@ -59,6 +59,28 @@ def test_a_row_with_its_own_corners(tmp_path):
     assert len(got["ugb"][1]) == 2
 
 
+def test_a_noise_row_at_its_own_corners(tmp_path):
+    noise = '[[spec]]\nname = "noise"\nfigure = "noise.vin_10mhz_nv"\nmax = 20\ncorners = ["tt_low_supply"]\n'
+    got = stage.crossing_points(write(tmp_path, CORNERS + ROWS + noise))
+    assert got["noise"] == ({"max": 20}, [("tt", 27, "typ", 1.62)])
+    assert "noise" not in stage.crossing_points(write(tmp_path, CORNERS + ROWS))
+
+
+@pytest.mark.parametrize("one, other", [({"min": 30}, {"min": 33}), ({"min": 33}, {"min": 30})])
+def test_the_greater_min_holds_in_either_order(one, other):
+    assert stage.stricter(one, other) == {"min": 33}
+
+
+@pytest.mark.parametrize("one, other", [({"max": 20}, {"max": 18}), ({"max": 18}, {"max": 20})])
+def test_the_lesser_max_holds_in_either_order(one, other):
+    assert stage.stricter(one, other) == {"max": 18}
+
+
+def test_a_bound_on_one_side_only_is_kept():
+    assert stage.stricter({"min": -25, "max": 25}, {"max": 20}) == {"min": -25, "max": 20}
+    assert stage.stricter({}, {}) == {}
+
+
 def test_an_unknown_corner_fails(tmp_path):
     text = CORNERS + ROWS.replace('min = 30\n', 'min = 30\ncorners = ["nokit_corner"]\n', 1)
     with pytest.raises(spec.SpecError, match="nokit_corner"):
@@ -85,7 +107,9 @@ def test_a_garbled_file_fails(tmp_path):
 
 def test_the_project_file_reads():
     got = stage.crossing_points(LIMITS)
-    assert len(got["ugb"][1]) == 18 and ("sf", 125, "high", 1.62) in got["ugb"][1]
+    assert len(got["ugb"][1]) == 20 and ("sf", 125, "high", 1.62) in got["ugb"][1]
+    assert got["noise"] == ({"max": 20}, [("tt", 125, "high", 1.8), ("tt", 125, "low", 1.8), ("tt", 27, "typ", 1.62),
+                                          ("tt", 27, "typ", 1.98)])
 
 
 def test_points_in_words_and_as_keys():

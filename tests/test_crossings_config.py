@@ -22,6 +22,7 @@ CORNERS = [
     ("fs_m40_rhigh", "fs", -40, 1.8, "high"), ("fs_m40_rlow", "fs", -40, 1.8, "low"),
     ("fs_125_rhigh", "fs", 125, 1.8, "high"), ("fs_125_rlow", "fs", 125, 1.8, "low"),
     ("sf_125_rhigh_1v62", "sf", 125, 1.62, "high"), ("ff_125_rlow_1v62", "ff", 125, 1.62, "low"),
+    ("tt_125_rhigh", "tt", 125, 1.8, "high"), ("tt_125_rlow", "tt", 125, 1.8, "low"),
     ("tt_27_1v62", "tt", 27, 1.62, "typ"), ("tt_27_1v98", "tt", 27, 1.98, "typ"),
 ]
 
@@ -29,6 +30,7 @@ CORNERS = [
 ROWS = [
     ("ad", "ac.ad", 30, None, "V/V"),
     ("ugb", "ac.ugb_mhz", 30, None, "MHz"),
+    ("noise", "noise.vin_10mhz_nv", None, 20, "nV/rtHz"),
     ("tail_current", "bias.tail_error_pct", -25, 25, "%"),
     ("spare_a_current", "bias.spare_a_error_pct", -25, 25, "%"),
     ("spare_b_current", "bias.spare_b_error_pct", -25, 25, "%"),
@@ -74,6 +76,8 @@ def test_rows():
     assert [(row["name"], row["figure"], row.get("min"), row.get("max"), row["unit"]) for row in rows] == ROWS
     assert all(row.get("about") and "at" not in row for row in rows)
     assert [row["name"] for row in rows if row.get("stretch")] == ["startup"]
+    noise = next(row for row in rows if row["name"] == "noise")
+    assert noise["corners"] == [name for name, process, *_ in CORNERS if process == "tt"] and noise["reason"]
 
 
 @pytest.mark.parametrize("name", ["core_loop", "vgsr_loop"])
@@ -86,7 +90,7 @@ def test_loop_bands_equal_the_main_configuration(name):
 def test_configuration_is_apart():
     config = tomllib.loads(CROSSINGS.read_text())
     assert config["include"] == "signoff/ota5t_crossings.limits.toml"
-    assert [bench["name"] for bench in config["bench"]] == ["bias", "ac", "startup"]
+    assert [bench["name"] for bench in config["bench"]] == ["bias", "ac", "startup", "noise"]
     assert "fault" not in config and "rebuilt" not in config
 
 

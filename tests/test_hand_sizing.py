@@ -56,9 +56,9 @@ def thermal_factors(op, tt27):
 
 def test_noise_eq_6_2_with_table_factors(op, tt27):
     """Eq. 6.2 with each device's own factor: v^2 = (16/3) kT/gmi (g_i + g_l gml/gmi), against the pair's and
-    the load's simulated thermal noise. At tt 27 C the tables give g_i 2.05 and g_l 1.50 here, and the hand
-    value reads 16.99 against 16.89 nV/rtHz simulated (+0.6%). A tolerance of 3% fails a factor of 2 and a
-    dropped (1 + gml/gmi), which reads 15.14 nV/rtHz (-10%)."""
+    the load's simulated thermal noise. At tt 27 C the tables give g_i 2.03 and g_l 1.52 here, and the hand
+    value reads 11.93 against 11.88 nV/rtHz simulated (+0.4%). A tolerance of 3% fails a factor of 2 and a
+    dropped (1 + gml/gmi), which reads 10.72 nV/rtHz (-9.8%)."""
     g_i, g_l = thermal_factors(op, tt27)
     gmi, gml = op["gm_m1_us"] * 1e-6, op["gm_m4_us"] * 1e-6
     pair_v2 = 16 / 3 * K_B * T_K / gmi * g_i                 # V^2/Hz
@@ -77,8 +77,8 @@ def test_pair_in_saturation_at_vcm(op):
 
 
 # The figures that the notes mark (op), as printed there, from tests/cases/op_noise.sp at tt, 27 C.
-NOTES_OP = {"gm_m1_us": 295.12, "id_m1_ua": 12.96, "gm_m4_us": 110.85, "gds_m2_us": 2.25, "gds_m4_us": 0.41,
-            "flicker_nv": 4.37}
+NOTES_OP = {"gm_m1_us": 390.79, "id_m1_ua": 15.97, "gm_m4_us": 124.51, "gds_m2_us": 6.75, "gds_m4_us": 0.51,
+            "flicker_nv": 3.36}
 
 
 @pytest.mark.parametrize("name", sorted(NOTES_OP))
@@ -90,7 +90,7 @@ def test_notes_op_figures(op, name):
 
 
 def test_notes_op_ratios(op):
-    """gm/ID of the pair 22.8 /V, gm_l/gm_i 0.376, Ad 111.2 by eq. 6.3: the notes' (op) ratios."""
-    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(22.8, abs=0.05)
-    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.376, abs=0.005)
-    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(111.2, abs=0.5)
+    """gm/ID of the pair 24.5 /V, gm_l/gm_i 0.319, Ad 53.8 by eq. 6.3: the notes' (op) ratios."""
+    assert op["gm_m1_us"] / op["id_m1_ua"] == pytest.approx(24.5, abs=0.05)
+    assert op["gm_m4_us"] / op["gm_m1_us"] == pytest.approx(0.319, abs=0.005)
+    assert op["gm_m1_us"] / (op["gds_m2_us"] + op["gds_m4_us"]) == pytest.approx(53.8, abs=0.5)

@@ -38,7 +38,7 @@ def test_project_rows():
     for key in ("ad", "ugb", "tail"):
         assert sorted(rows[key][1]) == sorted(all15), key
         assert len(rows[key][1]) == 15, key
-    assert rows["noise"][1] == [("tt", 27)]
+    assert rows["noise"][1] == [("tt", -40), ("tt", 27), ("tt", 125)]
     assert rows["power"][1] == [("tt", 27)]
     assert "area" in rows
     assert rows["ad"][0] == {"min": 30}

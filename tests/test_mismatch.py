@@ -162,8 +162,9 @@ def test_offset_step_refuses_out_of_reach():
 
 # ---------------------------------------------------------------- the estimate against a 40-sample run
 
-# offset_sigma of `signoff run signoff/ota5t.toml -j 5` at b33cd18 (extracted, 40 fixed-seed samples at tt)
-SIGMA_40_MV = 1.5264
+# offset_sigma of `signoff sim signoff/ota5t.toml offset --samples 40` on the design of issue 37 (extracted, 40
+# fixed-seed samples at tt)
+SIGMA_40_MV = 1.2243
 RECORD = ROOT / "designs/ota5t/design.toml"
 
 
@@ -172,10 +173,10 @@ def test_record_estimate_by_hand_and_against_forty_samples():
     rec = tomllib.loads(RECORD.read_text())
     pair = next(d for d in rec["device"] if d["role"] == "pair_a")
     load = next(d for d in rec["device"] if d["role"] == "load_diode")
-    assert (pair["l_um"], pair["nf"], load["l_um"], load["nf"]) == (0.5, 40, 1.0, 4), \
+    assert (pair["l_um"], pair["nf"], load["l_um"], load["nf"]) == (0.25, 100, 1.0, 4), \
         "the design changed: run the offset row again and write its sigma here"
     pred = rec["predicted"]
-    sp = A_N / math.sqrt(0.5 * 2 * 40) * nfet_terms(0.5, 2.0)
+    sp = A_N / math.sqrt(0.25 * 2 * 100) * nfet_terms(0.25, 2.0)
     sl = A_P / math.sqrt(1.0 * 2 * 4)
     hand = math.sqrt(2 * sp ** 2 + 2 * (sl * pred["gm_l_us"] / pred["gm_i_us"]) ** 2) * 1e3
     assert pred["offset_mv"] == pytest.approx(hand, rel=0.02)

@@ -12,13 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_plane_of_a_stage_with_its_bias(tmp_path):
     """ota5t has a reference: the plot plans the stage on the reference that the sizing drew (about 90 s). Sized
-    at tt 27 C alone, the least-power tail's centre is 16.9 uA, not the robust sizing's 27.4, so the copy of the
+    at tt 27 C alone, the least-power tail's centre is 14.8 uA, not the robust sizing's 33.7, so the copy of the
     specification carries that nominal."""
     png = tmp_path / "plane.png"
     text = (ROOT / "designs/ota5t/spec.toml").read_text()
-    assert "tail_nominal_ua = 27.4 " in text
+    assert "tail_nominal_ua = 33.7 " in text
     spec_path = tmp_path / "spec.toml"
-    spec_path.write_text(text.replace("tail_nominal_ua = 27.4 ", "tail_nominal_ua = 16.9 "))
+    spec_path.write_text(text.replace("tail_nominal_ua = 33.7 ", "tail_nominal_ua = 14.8 "))
     code = size.main_size([str(spec_path), "--least-power", "--root", str(ROOT / "build/tables"),
                            "--out", str(tmp_path / "design.toml"), "--plot", str(png)])
     assert code == 0

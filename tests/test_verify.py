@@ -492,15 +492,16 @@ def test_simulate_second_design_takes_its_own_sizes():
 # ---------------------------------------------------------------- the netlist against the xschem netlist
 
 def _instance(text, ref):
-    """The text of one instance after its nf=...: its first line's rest and its continuation lines."""
+    """The text of one instance after its nf=...: its first line's rest and its continuation lines, joined with
+    single spaces (xschem breaks the line where its length says, which moves with the sizes)."""
     lines = text.splitlines()
     k = next(i for i, ln in enumerate(lines) if ln.split()[:1] == [ref])
     body = [lines[k]]
     for ln in lines[k + 1:]:
         if not ln.startswith("+"):
             break
-        body.append(ln)
-    joined = "\n".join(body)
+        body.append(ln[1:])
+    joined = " ".join(" ".join(body).split()) + " "
     m = re.search(r"\bnf=\S+ ", joined)
     assert m, f"{ref}: no nf= in {joined!r}"
     return joined[m.end():]
