@@ -20,9 +20,9 @@ ota5t bias: tail, spare and loop currents, after a supply ramp and after a relea
 .options method=gear
 .param vspare = 0.9
 .param tramp = 1u
-.param tend = 199u
-* the transient runs to 200 us (the .control line below); the currents are read at tend, long after a slow
-* start-up too (the core's diode start-up, before the switched one, took 23 us extracted at ss -40 C)
+.param tend = 39u
+* The transient runs to 40 us (the .control line below), and the currents are read at tend, 30 times the
+* latest settle that the startup bench reads at the crossings (1.26 us). A loop that starts later reads dead.
 
 * --- Force ---
 * the ramped copy
@@ -68,8 +68,10 @@ Xrel_high vinp_high vinn_high vout_high vdd_stage_high vdd_bias_high vss ispare_
 .csparam t_read = {tend}
 
 * --- Control ---
+* The largest step is the 10 ns print step: steps of up to 100 ns left the ramped copy of a block without its
+* VGS/R start-up in a state with v(yv) at -0.94 V.
 .control
-tran 10n 200u
+tran 10n 40u
 meas tran itail find i(Vstage) at=$&t_read
 meas tran ia find i(Va) at=$&t_read
 meas tran ib find i(Vb) at=$&t_read

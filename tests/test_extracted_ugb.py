@@ -11,7 +11,7 @@ RECORD = ROOT / "designs/ota5t/design.toml"
 TOL = 0.03
 
 # extracted ac.ugb_mhz of `signoff run signoff/ota5t.toml -j 5` and `signoff run signoff/ota5t_crossings.toml
-# -j 3` on the design this record holds (issue 37)
+# -j 3` at dd41488, the design this record holds
 EXTRACTED_MHZ = {"tt_27": 72.3237, "sf_125": 51.5399}
 EXTRACTED_CROSSING_MHZ = {"sf_125_rhigh_1v62": 41.2572, "sf_125_rhigh_1v8": 45.0223, "ff_125_rhigh_1v8": 47.0014,
                           "tt_27_1v62": 66.9849}

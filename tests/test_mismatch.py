@@ -162,8 +162,8 @@ def test_offset_step_refuses_out_of_reach():
 
 # ---------------------------------------------------------------- the estimate against a 40-sample run
 
-# offset_sigma of `signoff sim signoff/ota5t.toml offset --samples 40` on the design of issue 37 (extracted, 40
-# fixed-seed samples at tt)
+# offset_sigma of `signoff sim signoff/ota5t.toml offset --samples 40` at dd41488 (extracted, 40 fixed-seed
+# samples at tt)
 SIGMA_40_MV = 1.2243
 RECORD = ROOT / "designs/ota5t/design.toml"
 
