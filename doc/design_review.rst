@@ -255,6 +255,12 @@ where a check or a model is weaker than it claims, and low for budgets and bookk
      - the datasheet prints only figures of runs it names at its commit
      - the datasheet script refuses a crossings report of another commit (issue 20)
      - open: ``tensyn:datasheet``
+   * - issue 37
+     - noise judged at tt 27 C only; 20.34 nV/rtHz at tt 125 C
+     - high
+     - re-sized holding noise at tt -40, 27, 125 C and sheet corners
+     - ``signoff run`` at dd41488: 17.78 at tt 125 C, crossings 19.32
+     - covered
 
 2. Repairs from the review of main fd3a2fc
 ------------------------------------------

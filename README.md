@@ -38,9 +38,9 @@ listed, a row each, in `signoff/pending`.
 `make test` uses every core that `nproc` gives (`JOBS=N` sets another count): the table sets take one job a
 core, the unit tests and each area instance's sign-off half of them. `make tables-all` builds all 15 table sets
 (166 s with 4 jobs on this 8-core machine; not timed on 2 cores); `make size` writes `build/size/design.toml`
-(about 6 minutes on one core: the reference is sized over 30 points, then the stage over the 15 points and
-the crossings that the tables reach) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make bias` prints the
-reference's 15-point table.
+(300 s on one core at dd41488: the reference is sized over 30 points, then the stage over the 15 points and
+the crossings that the tables reach) and `make commit-design` copies it to `designs/ota5t/design.toml`; `make
+bias` prints the reference's 15-point table.
 
 `make setup` installs the Python package with its pinned dependencies; `bash .ci/run` does the whole CI job
 (installs, `make test`, prints the pending list, checks that the build left `designs/` and `benches/` as
@@ -55,11 +55,11 @@ The sign-off is the machine's `signoff` command (`signoff run signoff/ota5t.toml
 deck and Magic, LVS with netgen, extraction, and every row of the binding table re-simulated on the extracted
 netlist at every corner and temperature it names. Only its last line `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`. ota5t (sized by `tensyn size`,
-with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` at b2699b4
+with its reference) reads `SIGNOFF PASS` in `signoff run signoff/ota5t.toml -j 8` in `bash .ci/run` at ecd9219
 (12 of 12 spec rows, 14 of 14 faults caught). Its crossings read `SIGNOFF OPEN` in `signoff run
-signoff/ota5t_crossings.toml` in the same run, with the tail and the spares at the resistor's sheet corners
-listed (`doc/crossings.md`), and each laid-out instance of the area curve reads `SIGNOFF PASS` under its own
-configuration (`doc/area.md`); the items of the specification not built yet stay in
+signoff/ota5t_crossings.toml -j 4` in the same run, with the tail and the spares at the resistor's sheet
+corners listed (`doc/crossings.md`). Each laid-out instance of the area curve reads `SIGNOFF PASS` under its
+own configuration in the same run (`doc/area.md`). The items of the specification not built yet stay in
 `signoff/pending`.
 
 ## Layout of the repository

@@ -8,9 +8,9 @@ vectorised), the tail is fixed by its current, the reference is ota5t's; the obj
 resistor area; the designs kept meet ota5t's targets (its limits less the margins of spec.toml) at tt 27 C by
 the tables. The reference and the spare sinks take 27.44 uW, and the least feasible power is 53.50 uW (25.85 and
 51.90 uW before the switched start-up of the core, whose sense branch draws about 0.9 uA at tt 27 C).
-The curve and its instances were made with the specification of 7976618 (UGB margin 15%, no offset aim). From
-b33cd18 ota5t's specification holds a UGB margin of 10% and an offset sigma of 1.5 mV, and the curve has not
-been run again with it; the instances keep their own limits and sign-off.
+The curve and its instances were made with the specification of 7976618 (UGB margin 15%, noise margin 10%, no
+offset aim). ota5t's specification now holds a UGB margin of 10%, a noise margin of 5% and an offset sigma of
+1.5 mV, and the curve has not been run again with it; the instances keep their own limits and sign-off.
 
 ![least area against power](area-power.png)
 
@@ -39,11 +39,11 @@ corners, or with the stage's own margins at zero.
 ## Predicted against drawn area
 
 `make area-check` (`python -m tensyn.layout.area_check DESIGN.toml LAYOUT.gds`, 20%) and the sign-off column
-are from `bash .ci/run` at 7976618, 2026-12-26:
+are from `bash .ci/run` at ecd9219, 2026-12-27:
 
 | instance | power row (uW) | predicted (um^2) | drawn prBoundary (um^2) | error | sign-off |
 |---|---|---|---|---|---|
-| ota5t | 100 | 2276.6 | 2276.6 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
+| ota5t | 100 | 2962.9 | 2962.9 | 0.00% | `signoff run signoff/ota5t.toml`: SIGNOFF PASS |
 | ota5t_area_54uw (least feasible) | 54 | 2728.8 | 2728.8 | 0.00% | `signoff run signoff/ota5t_area_54uw.toml`: SIGNOFF PASS |
 | ota5t_area_79uw (middle) | 79 | 2619.8 | 2619.8 | 0.00% | `signoff run signoff/ota5t_area_79uw.toml`: SIGNOFF PASS |
 | ota5t_area_100uw | 100 | 2848.6 | 2848.6 | 0.00% | `signoff run signoff/ota5t_area_100uw.toml`: SIGNOFF PASS |
