@@ -38,6 +38,13 @@ their own).
 | M22 | sense pull-up (gate pv), pfet_01v8_lvt | L 4 um, 1 finger |
 | M21 | VGS/R start-up diode (pv to xv), nfet | L 2 um, 1 finger |
 
+Every figure here and in the sign-off is measured with the inputs at 0.95 V common mode (`vcm_v` in
+`spec.toml`). The input common-mode range is not characterised. A common mode well above 0.95 V lifts the
+pair's sources toward its drains, which sit a load VSG under the supply, and takes the pair out of saturation:
+Ad or UGB then fails at sf -40 C. One well below 0.95 V leaves the tail too little VDS, and Ad or UGB fails at
+the cold corners. At 1.62 V and sf -40 C, a supply and corner that no row of the sign-off or the crossings
+runs together, the pair is in triode already at 0.95 V and the stage fails as a follower.
+
 The stage's least-power tail at tt 27 C is 30.59 uA, the least that meets every row with its margin. Its
 fingers are the fewest whose unit current at tt 27 C carries it, 16, so the reference gives it 31.89 uA there
 (`tensyn bias`, the tail at 0.34 V) and 31.79 uA at the stage's own tail node (the record's [predicted]).
