@@ -1041,8 +1041,9 @@ def _size(s, root=tables.ROOT, least_power=False, limits_path=None, sets=None, e
     figures predicted at the nominal set, and in robust mode (limits_path) the figures at every judged point, the
     reruns and the worst-corner UGB with the tail halved. In robust mode the design carries the capacitance that its
     floorplan draws (drawn_wiring), and Ad, UGB and the noise are held at the crossings of s["crossings_path"]
-    too, where its rows judge them and the tables reach them ("unpredicted" names the others). Raises Refused naming the binding constraint. `sets`: a dict
-    {(corner, temp_c): TableSet} kept by the caller, so that many specifications load the tables once."""
+    too, where its rows judge them and the tables reach them ("unpredicted" names the others). Raises Refused
+    naming the binding constraint. `sets`: a dict {(corner, temp_c): TableSet} kept by the caller, so that many
+    specifications load the tables once."""
     from tensyn import spec as specmod
     tg = specmod.targets(s)
     envs = {} if envs is None else envs
